@@ -1,0 +1,50 @@
+# dautile: `make` builds every signed-off cell and runs the sign-off;
+# `make test` runs the project's own tests and the same whole sign-off run.
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+
+# cells in signoff/readout.toml's [library]
+CELLS  := detector pair_in
+LEAVES := $(wildcard layout/leaf/*.mag)
+
+GDS   := $(CELLS:%=build/gds/%.gds)
+SPICE := $(CELLS:%=build/spice/%.spice)
+
+.PHONY: all cells signoff test pytest clean
+.DELETE_ON_ERROR:
+
+all: signoff
+
+cells: $(GDS) $(SPICE)
+
+build/params.tcl build/sizing.txt &: sizing/sizing.tcl
+	tclsh sizing/sizing.tcl build
+
+build/spice/%.spice: schematic/netlist.tcl build/params.tcl
+	tclsh schematic/netlist.tcl build $*
+
+# Magic builds build/mag/CELL.mag (and CELL_ring.mag) and writes the GDS;
+# stale cells are removed first, since tile::new_cell refuses to tile over one.
+build/gds/%.gds: layout/cells/%.tcl layout/tile.tcl layout/build.tcl build/params.tcl $(LEAVES)
+	mkdir -p build/mag build/gds
+	rm -f build/mag/$*.mag build/mag/$*_ring.mag $@
+	(cd build/mag && CELL=$* $(MAGIC) ../../layout/build.tcl </dev/null >$*.log 2>&1) \
+	  || { tail -n 30 build/mag/$*.log; exit 1; }
+	test -s $@
+
+signoff: cells
+	$(SIGNOFF) run signoff/readout.toml
+
+pytest: build/params.tcl
+	$(PYTHON) -m pytest -q tests
+
+test: pytest cells
+	$(SIGNOFF) run signoff/readout.toml
+
+clean:
+	rm -rf build

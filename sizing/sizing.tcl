@@ -1,0 +1,248 @@
+# sizing.tcl: first hand sizing of the weak-inversion PMOS input pair and the
+# detector primitive (tt, 27 C). Plain tclsh 8.6, no packages.
+#
+# Usage: tclsh sizing/sizing.tcl OUTDIR [--id-ua X] [--nf N] [--leaf-dir DIR]
+#   Writes OUTDIR/params.tcl (set NAME VALUE) and OUTDIR/sizing.txt
+#   (name = value, predicted figures), both or neither; errors go to stderr
+#   with exit status 1.
+#   --id-ua X     size at X uA a device instead of the plan's 0.5 uA (used by
+#                 the tests to put IC just past its bound)
+#   --nf N        hold the finger count a side at N instead of choosing it, as
+#                 when a drawn pair is checked at another current
+#   --leaf-dir D  read the drawn leaves from D instead of layout/leaf (tests)
+
+# --- given: the drawn leaves and the budget (the plan, section 3)
+
+# One drawn size a leaf; the sizing only chooses finger counts.
+set pfet_unit_w 2.0   ;# um, sg13_lv_pmos finger
+set pfet_unit_l 0.5
+set nfet_unit_w 2.0   ;# um, sg13_lv_nmos finger
+set nfet_unit_l 0.5
+
+# Tail 1.0 uA at tt split over two devices.
+set pair_in_id_ua_plan 0.5
+
+# Slope factor: the plan's n of about 1.3. The bench's weak-inversion plateau
+# of gm/ID (30.8 1/V at IC 0.003) gives 1.25; keeping 1.3 errs towards less
+# gm and more noise.
+set n_p 1.3
+
+# IC bound: weak inversion for the most gm per current and the least noise
+# per current; at 0.1 gm is 8 % below its weak-inversion limit.
+set ic_max 0.1
+
+# Noise of the loads and CMFB as a fraction of the pair's noise power. The
+# plan's 43 nV/rtHz (0.5 uA a side, n 1.3, "loads +30 %") comes out only
+# when the 30 % is added in power, so it is read that way.
+set load_noise_frac 0.30
+
+# A common-centroid row is A B B A repeated. A finger count a side that is a
+# multiple of 4 fills whole ABBA groups in each of two half-rows as well, so
+# the pair can also be drawn as two rows, ABBA.. over BAAB.., for a 2-D
+# centroid.
+set pair_in_pattern 4
+# One dummy at each row end, so both end fingers of the pair see a
+# neighbouring poly finger like the inner ones.
+set pair_in_ndummy 1
+
+# Detector primitive: the thesis's double-finger FET detector (Terahertz
+# Circuits and Systems in CMOS, sections 3.1.4 and 3.1.5) uses 1 um wide
+# fingers at its node's least length, where the channel is most resistive
+# and most responsive; 0.13 um is the least drawn L of sg13_lv_nmos here.
+set det_w 1.0
+set det_l 0.13
+
+# --- physics
+
+set k_b 1.380649e-23
+set q_e 1.602176634e-19
+set temp_k 300.15   ;# 27 C, the tt row
+# Thermal voltage kT/q sets the weak-inversion exponential.
+set ut_v [expr {$k_b * $temp_k / $q_e}]
+
+# mu*Cox of sg13_lv_pmos, 127 uA/V^2, from benches/pair_op.sp (tt, 27 C,
+# bulk at source, VSD about 0.4 V, m = 8 units of 2.0/0.5): in the EKV
+# interpolation gm/ID falls to half its weak-inversion plateau at IC = 2,
+# which the sweep puts at ID = 14.14 uA on W/L = 32, so I_spec a square is
+# 14.14 / 2 / 32 = 0.221 uA; divided by 2 n UT^2 with n = 1.3 that is
+# 127 uA/V^2. (The model's Cox of 15.4 fF/um2 makes that a hole mobility of
+# 82 cm2/Vs.) The pytest re-runs the sweep and compares I_spec.
+set mu_cox_p 127.0e-6   ;# A/V^2
+
+# --- procedures
+
+proc fmt {x} { return [format %.6g $x] }
+
+# Gate rectangles of LAYER in a leaf, each as {w l} in 5 nm units. The leaves
+# use magscale 1 2 on the kit's 10 nm lambda, and draw gates with the length
+# along x, so a rect's x extent is L and its y extent W.
+proc leaf_gates {path layer} {
+    if {[catch {open $path r} fh]} { error "cannot read leaf $path: $fh" }
+    set text [read $fh]
+    close $fh
+    if {![regexp -line {^magscale 1 2$} $text]} {
+        error "leaf $path: expected magscale 1 2 (5 nm a unit)"
+    }
+    set in 0
+    set gates {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> section]} {
+            set in [expr {$section eq $layer}]
+        } elseif {$in && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} \
+                $line -> x1 y1 x2 y2]} {
+            lappend gates [list [expr {$y2 - $y1}] [expr {$x2 - $x1}]]
+        }
+    }
+    return $gates
+}
+
+# The equations must use the sizes the leaves are drawn with: COUNT gates of
+# W x L um in LEAF.
+proc assert_leaf {dir leaf layer count w_um l_um} {
+    set gates [leaf_gates [file join $dir $leaf.mag] $layer]
+    set want [list [expr {round($w_um / 0.005)}] [expr {round($l_um / 0.005)}]]
+    set drawn {}
+    foreach g $gates { lappend drawn "[expr {[lindex $g 0] * 0.005}] x [expr {[lindex $g 1] * 0.005}]" }
+    if {[llength $gates] != $count} {
+        error "leaf $leaf: $count $layer gate(s) of W $w_um x L $l_um um expected, drawn: [join $drawn {, }]"
+    }
+    foreach g $gates {
+        if {$g ne $want} {
+            error "leaf $leaf: sizing uses W $w_um x L $l_um um, drawn gates are [join $drawn {, }]"
+        }
+    }
+}
+
+proc usage {} {
+    return "usage: tclsh sizing/sizing.tcl OUTDIR \[--id-ua X\] \[--nf N\] \[--leaf-dir DIR\]"
+}
+
+proc parse_args {argv leaf_dir_default} {
+    if {[llength $argv] < 1 || [string match --* [lindex $argv 0]]} {
+        error "no output folder given\n[usage]"
+    }
+    set opt [dict create outdir [lindex $argv 0] id_ua {} nf {} leaf_dir $leaf_dir_default]
+    foreach {key value} [lrange $argv 1 end] {
+        if {$value eq ""} { error "option $key needs a value\n[usage]" }
+        switch -- $key {
+            --id-ua {
+                if {![string is double -strict $value] || $value <= 0} {
+                    error "--id-ua wants a positive current in uA, got '$value'"
+                }
+                dict set opt id_ua $value
+            }
+            --nf {
+                if {![string is integer -strict $value] || $value <= 0} {
+                    error "--nf wants a positive finger count, got '$value'"
+                }
+                dict set opt nf $value
+            }
+            --leaf-dir { dict set opt leaf_dir $value }
+            default { error "unknown option '$key'\n[usage]" }
+        }
+    }
+    return $opt
+}
+
+# Both files or neither: write temporaries beside the targets, then rename,
+# so a failure never leaves one new file next to an old one.
+proc write_outputs {dir files} {
+    if {![file isdirectory $dir] && [catch {file mkdir $dir} err]} {
+        error "cannot make output folder '$dir': $err"
+    }
+    if {![file writable $dir]} { error "output folder '$dir' is not writable" }
+    set tmps {}
+    try {
+        dict for {name text} $files {
+            set tmp [file join $dir .$name.[pid].tmp]
+            lappend tmps $tmp
+            set fh [open $tmp w]
+            puts -nonewline $fh $text
+            close $fh
+        }
+        foreach tmp $tmps name [dict keys $files] {
+            file rename -force $tmp [file join $dir $name]
+        }
+    } on error {msg} {
+        foreach tmp $tmps { file delete -force $tmp }
+        error "cannot write to output folder '$dir': $msg"
+    }
+}
+
+proc main {argv} {
+    foreach v {pfet_unit_w pfet_unit_l nfet_unit_w nfet_unit_l pair_in_id_ua_plan
+               n_p ic_max load_noise_frac pair_in_pattern pair_in_ndummy det_w det_l
+               q_e ut_v mu_cox_p} { upvar #0 $v $v }
+
+    set here [file dirname [file normalize [info script]]]
+    set opt [parse_args $argv [file join $here .. layout leaf]]
+
+    set leaf_dir [dict get $opt leaf_dir]
+    assert_leaf $leaf_dir pfet_unit pmos 1 $pfet_unit_w $pfet_unit_l
+    assert_leaf $leaf_dir nfet_unit nmos 1 $nfet_unit_w $nfet_unit_l
+    assert_leaf $leaf_dir detector_fet nmos 2 $det_w $det_l
+
+    set id_ua [expr {[dict get $opt id_ua] eq "" ? $pair_in_id_ua_plan : [dict get $opt id_ua]}]
+    set id_a [expr {$id_ua * 1e-6}]
+
+    # Specific current a square, EKV: I_spec = 2 n mu Cox UT^2; a device's
+    # inversion coefficient is IC = ID / (I_spec W/L).
+    set ispec_sq [expr {2.0 * $n_p * $mu_cox_p * $ut_v ** 2}]
+    set unit_wl [expr {$pfet_unit_w / $pfet_unit_l}]
+
+    # Least count of units meeting the IC bound, then up to whole patterns.
+    if {[dict get $opt nf] eq ""} {
+        set nf_raw [expr {int(ceil($id_a / ($ic_max * $ispec_sq * $unit_wl)))}]
+        set nf [expr {$pair_in_pattern * int(ceil(double($nf_raw) / $pair_in_pattern))}]
+    } else {
+        set nf [dict get $opt nf]
+    }
+    if {$nf % $pair_in_pattern != 0} {
+        error "pair_in_nf = $nf is not a multiple of $pair_in_pattern: the ABBA common-centroid rows do not fill"
+    }
+
+    set ic [expr {$id_a / ($ispec_sq * $unit_wl * $nf)}]
+    if {$ic > $ic_max} {
+        error "input pair not in weak inversion: IC = [fmt $ic] > [fmt $ic_max] at [fmt $id_ua] uA with $nf fingers a side"
+    }
+
+    # EKV gm, valid from weak into moderate inversion; weak-inversion limit
+    # ID / (n UT), falling as 2 / (1 + sqrt(1 + 4 IC)).
+    set gm [expr {$id_a / ($n_p * $ut_v) * 2.0 / (1.0 + sqrt(1.0 + 4.0 * $ic))}]
+
+    # Input-referred white noise. In weak inversion the drain current noise
+    # is shot noise 2 q ID, so a device gives sqrt(2 q ID) / gm; with the EKV
+    # gm this reads a little high in moderate inversion, the safe side. The
+    # two devices add in power, then the loads add their share of power.
+    set vn_dev [expr {sqrt(2.0 * $q_e * $id_a) / $gm}]
+    set vn_pair [expr {sqrt(2.0) * $vn_dev}]
+    set vn [expr {sqrt(1.0 + $load_noise_frac) * $vn_pair}]
+
+    set params [list \
+        pfet_unit_w $pfet_unit_w pfet_unit_l $pfet_unit_l \
+        nfet_unit_w $nfet_unit_w nfet_unit_l $nfet_unit_l \
+        pair_in_nf $nf pair_in_ndummy $pair_in_ndummy pair_in_id_ua $id_ua \
+        det_w $det_w det_l $det_l]
+    set ptext "# generated by sizing/sizing.tcl: device sizes (um, uA); do not edit\n"
+    foreach {name value} $params { append ptext "set $name [fmt $value]\n" }
+
+    set figures [list \
+        ut_mv [expr {$ut_v * 1e3}] n_p $n_p \
+        mu_cox_p_ua_per_v2 [expr {$mu_cox_p * 1e6}] \
+        ispec_sq_ua [expr {$ispec_sq * 1e6}] ic_max $ic_max \
+        pair_in_id_ua $id_ua pair_in_nf $nf \
+        pair_in_w_um [expr {$nf * $pfet_unit_w}] pair_in_l_um $pfet_unit_l \
+        pair_ic $ic pair_gm_us [expr {$gm * 1e6}] pair_gmid_per_v [expr {$gm / $id_a}] \
+        pair_vn_dev_nv [expr {$vn_dev * 1e9}] pair_vn_pair_nv [expr {$vn_pair * 1e9}] \
+        load_noise_frac $load_noise_frac pair_vn_nv [expr {$vn * 1e9}]]
+    set ftext "# generated by sizing/sizing.tcl: predicted figures, tt 27 C\n"
+    foreach {name value} $figures { append ftext "$name = [fmt $value]\n" }
+
+    write_outputs [dict get $opt outdir] [dict create params.tcl $ptext sizing.txt $ftext]
+    puts -nonewline $ftext
+}
+
+if {[catch {main $argv} msg]} {
+    puts stderr "sizing: $msg"
+    exit 1
+}

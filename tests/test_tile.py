@@ -1,0 +1,109 @@
+"""Tests of layout/tile.tcl and layout/build.tcl, run inside Magic in a
+temporary folder: grid refusal, argument refusal, the common-centroid order,
+the ring's owner label in the GDS, and a failing build exiting non-zero."""
+import shutil
+
+from conftest import ROOT, run_magic
+
+PREAMBLE = f"""
+addpath {ROOT}/layout/leaf
+source {ROOT}/layout/tile.tcl
+"""
+
+
+def magic_tcl(tmp_path, body):
+    script = tmp_path / "t.tcl"
+    script.write_text(PREAMBLE + body + "\nquit -noprompt\n")
+    res = run_magic(script, tmp_path)
+    return res.stdout + res.stderr
+
+
+def test_off_grid_micron_value_is_refused(tmp_path):
+    out = magic_tcl(tmp_path, """
+puts "ON [tile::i 0.005]"
+puts "OFF [catch {tile::i 0.0025} e] $e"
+""")
+    assert "ON 1" in out
+    assert "OFF 1 tile: 0.0025 um is not on the 5 nm grid" in out
+
+
+def test_bad_arguments_are_refused(tmp_path):
+    out = magic_tcl(tmp_path, """
+tile::new_cell t1
+puts "ODD [catch {tile::cc_pair pfet_unit 3 1 1.6} e] $e"
+puts "NODUM [catch {tile::cc_pair pfet_unit 4 0 1.6} e] $e"
+puts "KIND [catch {tile::guard_ring nwell t1 0.6} e] $e"
+puts "EMPTY [catch {tile::guard_ring ptap t1 0.6} e] $e"
+""")
+    assert "ODD 1 tile::cc_pair: fingers per side must be even" in out
+    assert "NODUM 1 tile::cc_pair: a matched row needs at least one dummy" in out
+    assert "KIND 1 tile::guard_ring: kind must be ntap or ptap" in out
+    assert "EMPTY 1 tile::guard_ring: cell t1 is empty" in out
+
+
+def test_stale_cell_is_refused(tmp_path):
+    (tmp_path / "old.mag").write_text("magic\ntech ihp-sg13g2\n<< end >>\n")
+    out = magic_tcl(tmp_path, 'puts "STALE [catch {tile::new_cell old} e] $e"')
+    assert "STALE 1 tile: cell old exists already" in out
+
+
+def slot_order(out):
+    line = next(l for l in out.splitlines() if l.startswith("KIDS "))
+    names = line.split()[1:]
+    fingers = [n for n in names if n.startswith("f")]
+    return sorted(fingers, key=lambda n: int(n[1:].split("_")[0]))
+
+
+def test_common_centroid_order_and_dummies(tmp_path):
+    out = magic_tcl(tmp_path, """
+tile::new_cell t2
+tile::cc_pair pfet_unit 4 2 1.6
+select top cell
+puts "KIDS [instance list children]"
+""")
+    order = [n.split("_")[1] for n in slot_order(out)]
+    assert order == ["DL", "DL", "A", "B", "B", "A", "A", "B", "B", "A", "DR", "DR"]
+    pos_a = [i for i, k in enumerate(order) if k == "A"]
+    pos_b = [i for i, k in enumerate(order) if k == "B"]
+    assert sum(pos_a) / len(pos_a) == sum(pos_b) / len(pos_b)
+
+
+def test_ring_is_a_cell_of_its_own_labelled_with_its_owner(tmp_path):
+    import klayout.db as pya
+    out = magic_tcl(tmp_path, """
+tile::new_cell t3
+tile::place detector_fet core 0 0
+set r [tile::guard_ring ptap t3 0.6]
+puts "RING $r"
+load t3
+select top cell
+gds write t3.gds
+""")
+    assert "RING " in out, out
+    layout = pya.Layout()
+    layout.read(str(tmp_path / "t3.gds"))
+    ring = layout.cell("t3_ring")
+    assert ring is not None, "no ring cell t3_ring in the GDS"
+    top = layout.cell("t3")
+    assert ring.cell_index() in [i.cell_index for i in top.each_inst()]
+    m1_text = layout.find_layer(8, 25)
+    assert m1_text is not None
+    texts = [s.text.string for s in ring.shapes(m1_text).each() if s.is_text()]
+    assert texts == ["ring_t3"]
+
+
+def test_failing_cell_script_makes_build_exit_nonzero(tmp_path):
+    root = tmp_path / "proj"
+    for sub in ("layout", "build/mag", "build/gds"):
+        (root / sub).mkdir(parents=True)
+    shutil.copytree(ROOT / "layout/leaf", root / "layout/leaf")
+    shutil.copy(ROOT / "layout/tile.tcl", root / "layout/tile.tcl")
+    shutil.copy(ROOT / "layout/build.tcl", root / "layout/build.tcl")
+    (root / "layout/cells").mkdir()
+    (root / "layout/cells/broken.tcl").write_text(
+        "tile::new_cell broken\ntile::place no_such_leaf x 0 0\n")
+    (root / "build/params.tcl").write_text("set pair_in_nf 8\n")
+    res = run_magic(root / "layout/build.tcl", root / "build/mag", env={"CELL": "broken"})
+    assert res.returncode != 0
+    assert "leaf no_such_leaf could not be placed" in res.stderr + res.stdout
+    assert not (root / "build/gds/broken.gds").exists()

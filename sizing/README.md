@@ -1,0 +1,65 @@
+# sizing
+
+`sizing.tcl` (tclsh 8.6, no packages) sizes the weak-inversion PMOS input
+pair and states the detector primitive's size. It writes `OUTDIR/params.tcl`
+(`set NAME VALUE`, for netlists and layout) and `OUTDIR/sizing.txt`
+(`name = value`, predicted figures), both or neither.
+
+    tclsh sizing/sizing.tcl build [--id-ua X] [--nf N] [--leaf-dir DIR]
+
+`--id-ua` sizes at another current a device, `--nf` holds the finger count a
+side, `--leaf-dir` reads other leaves; the tests use them to put IC just past
+its bound and to draw a wrong leaf. A missing or unwritable folder, a bad
+option, IC above 0.1, a finger count not a multiple of 4, or a leaf drawn at
+another size than the equations use stops it with a message on stderr and
+exit status 1.
+
+## Choices
+
+| item | value | why |
+|---|---|---|
+| pfet_unit, nfet_unit | one finger W 2.0 um, L 0.5 um | the drawn leaves; checked against the gate rectangles in layout/leaf |
+| pair_in_id_ua | 0.5 | tail 1.0 uA at tt (the plan, section 3) |
+| n | 1.3 | the plan, section 3; the bench's plateau gives 1.25 |
+| IC bound | 0.1 | weak inversion: gm at most 8 % below ID/(n UT) |
+| pair_in_nf | least count of units with IC <= 0.1, up to a multiple of 4 | whole ABBA groups in each of two half-rows (2-D common centroid possible) |
+| pair_in_ndummy | 1 a row end | end fingers see a poly neighbour like the inner ones |
+| loads | +30 % of the pair's noise power | reproduces the plan's 43 nV/rtHz at 0.5 uA, n 1.3 |
+| det_w, det_l | 1.0 um, 0.13 um a finger | the thesis detector (Terahertz Circuits and Systems in CMOS, 3.1.4, 3.1.5): 1 um fingers at the node's least L; 0.13 um is the least L of sg13_lv_nmos |
+
+## mu*Cox of sg13_lv_pmos
+
+127 uA/V^2, from `benches/pair_op.sp` (tt, 27 C, one pair device of 8
+units, bulk at source, VSD 0.40 V). In the EKV interpolation gm/ID halves
+its weak-inversion plateau at IC = 2; the sweep puts that at ID = 14.14 uA,
+so I_spec = 14.14 / 2 / 32 = 0.221 uA a square, and
+mu*Cox = I_spec / (2 n UT^2) with n = 1.3. Run with:
+
+    tclsh sizing/sizing.tcl build
+    mkdir -p build/pair_op && cd build/pair_op
+    cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
+    cp ../../benches/pair_op.sp .
+    sed -e '1s/^#/*/' -e 's/^set \([a-z0-9_]*\) \(.*\)$/.param \1 = \2/' ../params.tcl > sizing_params.sp
+    PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b pair_op.sp
+
+## Figures
+
+Predicted: `tclsh sizing/sizing.tcl build`. Simulated: the commands above
+(ngspice-45, kit in PDK_ROOT, tt, 27 C). Both taken before any commit.
+
+| figure | predicted | simulated |
+|---|---|---|
+| pair_in_nf (a side) | 8 (W 16 um, L 0.5 um) | - |
+| I_spec a square, uA | 0.2209 | 0.2209 |
+| IC | 0.0707 | - |
+| gm, uS | 13.95 | 14.69 (+5.3 %) |
+| gm/ID, 1/V | 27.89 | 29.37 |
+| VSG, V | - | 0.297 |
+| noise a device, nV/rtHz | 28.7 | - |
+| noise, pair | 40.6 | - |
+| noise, pair and loads | 46.3 | - |
+
+The pair's 46.3 nV/rtHz is above the plan's 43 (section 3) because it uses
+the EKV gm at IC 0.07, not the weak-inversion limit; with the simulated gm it
+would be 43.9. `tests/test_sizing.py` compares gm within 25 % and I_spec
+within 10 %.
