@@ -28,11 +28,11 @@ build/params.tcl build/sizing.txt &: sizing/sizing.tcl
 build/spice/%.spice: schematic/netlist.tcl build/params.tcl
 	tclsh schematic/netlist.tcl build $*
 
-# Magic builds build/mag/CELL.mag (and CELL_ring.mag) and writes the GDS;
+# Magic builds build/mag/CELL.mag (and its own CELL__*.mag) and writes the GDS;
 # stale cells are removed first, since tile::new_cell refuses to tile over one.
 build/gds/%.gds: layout/cells/%.tcl layout/tile.tcl layout/build.tcl build/params.tcl $(LEAVES)
 	mkdir -p build/mag build/gds
-	rm -f build/mag/$*.mag build/mag/$*_ring.mag $@
+	rm -f build/mag/$*.mag build/mag/$*__*.mag $@
 	(cd build/mag && CELL=$* $(MAGIC) ../../layout/build.tcl </dev/null >$*.log 2>&1) \
 	  || { tail -n 30 build/mag/$*.log; exit 1; }
 	test -s $@

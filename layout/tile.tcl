@@ -8,7 +8,6 @@ namespace eval tile {
     # "description" property); the procedures read them from here only.
     variable ring_edge_len 0.5   ;# guard-ring edge piece length
     variable ring_width 0.4      ;# guard-ring tap width (edge and corner)
-    variable ring_m1_lo 0.07     ;# Metal1 band of an edge piece, from the tap's inner side
     variable ring_m1_hi 0.33
     variable fet_s_x 0.15        ;# unit finger: source strip centre
     variable fet_d_x 1.03        ;# unit finger: drain strip centre
@@ -20,6 +19,7 @@ namespace eval tile {
     variable fet_sd_top 1.98     ;# top of the source and drain strips
     variable bus_w 0.3           ;# Metal2 bus width
     variable bus_pitch 0.6
+    variable current ""          ;# the cell being built, set by tile::new_cell
 }
 
 # tile::i -- microns to Magic internal units (5 nm), refusing off-grid values
@@ -44,12 +44,16 @@ proc tile::rect {layer x0 y0 x1 y1} {
 
 # tile::new_cell -- opens NAME for editing and refuses one that already has
 # contents (a stale build/mag file would be tiled over twice). Draws nothing.
+# Cells that tile.tcl makes for a cell X are named X__something, so that the
+# Makefile can clear them with X.
 proc tile::new_cell {name} {
+    variable current
     if {[file exists $name.mag] || [lsearch -exact [cellname list allcells] $name] >= 0} {
         error "tile: cell $name exists already; remove build/mag/$name.mag"
     }
     load $name
     snap internal
+    set current $name
 }
 
 # tile::place -- places leaf LEAF with its origin at (x, y) um, turned by ORIENT.
@@ -80,6 +84,31 @@ proc tile::port {name idx layer x y} {
 # Draws no shape of its own; ports: none.
 proc tile::via12 {name x y} {
     tile::place via_m1m2 $name $x $y
+}
+
+# tile::dummy_fet -- the dummy of unit finger LEAF as a cell of its own,
+# CURRENT__dummy_SIDE (SIDE l or r: the outer strip, away from the array),
+# with gate, source and drain joined on Metal1, so that the layout rule check
+# knows a dummy by its cell. Draws wiring only; ports: none. Returns its name.
+proc tile::dummy_fet {leaf side} {
+    variable current; variable fet_s_x; variable fet_d_x; variable fet_g_x
+    variable fet_strip_w; variable fet_strip_bot; variable fet_gate_top; variable fet_sd_top
+    set owner $current
+    set name "${owner}__dummy_$side"
+    if {[lsearch -exact [cellname list allcells] $name] >= 0} { return $name }
+    set hw [expr {$fet_strip_w / 2.0}]
+    tile::new_cell $name
+    tile::place $leaf finger 0 0
+    set xo [expr {$side eq "l" ? $fet_s_x : $fet_d_x}]
+    tile::rect metal1 [expr {min($xo,$fet_g_x)-$hw}] [expr {$fet_gate_top-$fet_strip_w}] \
+        [expr {max($xo,$fet_g_x)+$hw}] $fet_gate_top
+    tile::rect metal1 [expr {$xo-$hw}] $fet_sd_top [expr {$xo+$hw}] $fet_gate_top
+    tile::rect metal1 [expr {$fet_s_x-$hw}] $fet_strip_bot [expr {$fet_d_x+$hw}] [expr {$fet_strip_bot+$fet_strip_w}]
+    save $name
+    load $owner
+    snap internal
+    set current $owner
+    return $name
 }
 
 # tile::cc_pair -- one row of unit fingers LEAF in common-centroid order
@@ -118,7 +147,11 @@ proc tile::cc_pair {leaf nf ndummy pitch} {
     set first ""; set last ""
     foreach kind $slots {
         set x [expr {$n * $pitch}]
-        tile::place $leaf "f${n}_$kind" $x 0
+        if {$kind in {A B}} {
+            tile::place $leaf "f${n}_$kind" $x 0
+        } else {
+            tile::place [tile::dummy_fet $leaf [expr {$kind eq "DL" ? "l" : "r"}]] "f${n}_$kind" $x 0
+        }
         set xs [expr {$x + $fet_s_x}]
         set xd [expr {$x + $fet_d_x}]
         set xg [expr {$x + $fet_g_x}]
@@ -139,14 +172,8 @@ proc tile::cc_pair {leaf nf ndummy pitch} {
                 tile::via12 "v${n}g" $xg $yg
             }
             DL - DR {
-                # a dummy's gate, source and drain are one net; the outer strip
-                # carries it, so the inner side next to an active finger stays bare
-                set xo [expr {$kind eq "DL" ? $xs : $xd}]
-                tile::rect metal1 [expr {min($xo,$xg)-$hw}] [expr {$fet_gate_top-$fet_strip_w}] \
-                    [expr {max($xo,$xg)+$hw}] $fet_gate_top
-                tile::rect metal1 [expr {$xo-$hw}] $fet_sd_top [expr {$xo+$hw}] $fet_gate_top
-                tile::rect metal1 [expr {$xs-$hw}] $fet_strip_bot [expr {$xd+$hw}] [expr {$fet_strip_bot+$fet_strip_w}]
-                lappend dummies $xo
+                # the dummy's own cell joins its terminals on the outer strip
+                lappend dummies [expr {$kind eq "DL" ? $xs : $xd}]
             }
         }
         incr n
@@ -161,12 +188,13 @@ proc tile::cc_pair {leaf nf ndummy pitch} {
 
 # tile::guard_ring -- closes a ring of KIND (ntap or ptap) edge and corner
 # pieces around cell OWNER's bounding box grown by GAP um, as a subcell
-# named OWNER_ring labelled ring_OWNER on its Metal1 (review R8: a ring names
+# named OWNER__ring labelled ring_OWNER on its Metal1 (review R8: a ring names
 # the cell it belongs to). An ntap ring also fills its inside with NWell.
 # Ports: none (the cell script labels the ring's net). Returns the ring's
 # inner Metal1 edges {x0 y0 x1 y1} in um.
 proc tile::guard_ring {kind owner gap} {
-    variable ring_edge_len; variable ring_width; variable ring_m1_lo; variable ring_m1_hi
+    variable ring_edge_len; variable ring_width; variable ring_m1_hi
+    variable current
     if {$kind ni {ntap ptap}} {
         error "tile::guard_ring: kind must be ntap or ptap, got '$kind'"
     }
@@ -186,7 +214,7 @@ proc tile::guard_ring {kind owner gap} {
     set ix1 [expr {$ix0 + $nx * $ring_edge_len}]
     set iy1 [expr {$iy0 + $ny * $ring_edge_len}]
     set w $ring_width
-    set ring "${owner}_ring"
+    set ring "${owner}__ring"
 
     # the ring is a cell of its own, so its name travels into the GDS
     tile::new_cell $ring
@@ -220,7 +248,8 @@ proc tile::guard_ring {kind owner gap} {
 
     load $owner
     snap internal
-    tile::place $ring "${owner}_ring_0" 0 0
+    set current $owner
+    tile::place $ring "ring" 0 0
     # inner edges of the Metal1 band that straps can land on
     return [list [expr {$ix0 - $w + $ring_m1_hi}] [expr {$iy0 - $w + $ring_m1_hi}] \
                  [expr {$ix1 + $w - $ring_m1_hi}] [expr {$iy1 + $w - $ring_m1_hi}]]

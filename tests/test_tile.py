@@ -82,8 +82,8 @@ gds write t3.gds
     assert "RING " in out, out
     layout = pya.Layout()
     layout.read(str(tmp_path / "t3.gds"))
-    ring = layout.cell("t3_ring")
-    assert ring is not None, "no ring cell t3_ring in the GDS"
+    ring = layout.cell("t3__ring")
+    assert ring is not None, "no ring cell t3__ring in the GDS"
     top = layout.cell("t3")
     assert ring.cell_index() in [i.cell_index for i in top.each_inst()]
     m1_text = layout.find_layer(8, 25)
