@@ -9,7 +9,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 
 # cells in signoff/readout.toml's [library]
-CELLS  := detector pair_in
+CELLS  := detector pair_in tail rptat ctime
 LEAVES := $(wildcard layout/leaf/*.mag)
 
 GDS   := $(CELLS:%=build/gds/%.gds)
@@ -28,14 +28,15 @@ build/params.tcl build/sizing.txt &: sizing/sizing.tcl
 build/spice/%.spice: schematic/netlist.tcl build/params.tcl
 	tclsh schematic/netlist.tcl build $*
 
-# Magic builds build/mag/CELL.mag (and its own CELL__*.mag) and writes the GDS;
+# Magic builds build/mag/CELL.mag (and its own CELL__*.mag) and writes its
+# GDS, to which layout/markers.py adds what Magic leaves out of an rhigh (F6);
 # stale cells are removed first, since tile::new_cell refuses to tile over one.
-build/gds/%.gds: layout/cells/%.tcl layout/tile.tcl layout/build.tcl build/params.tcl $(LEAVES)
+build/gds/%.gds: layout/cells/%.tcl layout/tile.tcl layout/build.tcl layout/markers.py build/params.tcl $(LEAVES)
 	mkdir -p build/mag build/gds
-	rm -f build/mag/$*.mag build/mag/$*__*.mag $@
-	(cd build/mag && CELL=$* $(MAGIC) ../../layout/build.tcl </dev/null >$*.log 2>&1) \
+	rm -f build/mag/$*.mag build/mag/$*__*.mag build/mag/$*.magic.gds $@
+	(cd build/mag && CELL=$* GDS_OUT=$*.magic.gds $(MAGIC) ../../layout/build.tcl </dev/null >$*.log 2>&1) \
 	  || { tail -n 30 build/mag/$*.log; exit 1; }
-	test -s $@
+	$(PYTHON) layout/markers.py build/mag/$*.magic.gds $@
 
 signoff: cells
 	$(SIGNOFF) run signoff/readout.toml

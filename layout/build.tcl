@@ -1,6 +1,7 @@
 # Builds one cell inside Magic: sources the tiling procedures, the sizing
 # parameters and layout/cells/$CELL.tcl, then writes $CELL.mag (cwd, build/mag)
-# and ../gds/$CELL.gds. Run by the Makefile with CELL in the environment.
+# and the GDS $GDS_OUT (relative to the cwd). Run by the Makefile with CELL
+# and GDS_OUT in the environment.
 # Any Tcl error exits non-zero, so make stops instead of keeping a half cell.
 
 if {[catch {
@@ -12,7 +13,7 @@ if {[catch {
     source $root/layout/cells/$cell.tcl
     load $cell
     select top cell
-    gds write ../gds/$cell.gds
+    gds write $env(GDS_OUT)
 } err]} {
     puts stderr "layout/build.tcl: $err\n$::errorInfo"
     exit 1

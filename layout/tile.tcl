@@ -73,7 +73,7 @@ proc tile::place {leaf name x y {orient 0}} {
 # patch of that layer, since a label sticks only to paint of its own cell and
 # the wire under it may lie in a leaf. Draws the patch; ports: NAME.
 proc tile::port {name idx layer x y} {
-    set h [dict get {metal1 0.08 metal2 0.1} $layer]
+    set h [dict get {metal1 0.08 metal2 0.1 metal5 0.1 metal7 1.0} $layer]
     tile::rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     box values [tile::i $x]i [tile::i $y]i [tile::i $x]i [tile::i $y]i
     label $name c $layer
@@ -111,79 +111,258 @@ proc tile::dummy_fet {leaf side} {
     return $name
 }
 
-# tile::cc_pair -- one row of unit fingers LEAF in common-centroid order
-# (A B B A repeated), NDUMMY dummies at each row end, PITCH um apart; Metal2
-# buses S, D1, D2 below the row and G1, G2 above it. Ports: none (the cell
-# script labels them). Returns a dict of bus centres and dummy strips.
-proc tile::cc_pair {leaf nf ndummy pitch} {
+# tile::fet_row -- one row of unit fingers LEAF, PITCH um apart, in the order
+# SLOTS: DL and DR are dummies (cells of their own, terminals joined), any
+# other kind K is wired by CONN, a dict K -> {s BUS d BUS g BUS}: each strip
+# runs on Metal1 to its Metal2 bus, down to a bus below the row, up to one
+# above it, with a via there and none where it crosses another bus. BUSES is
+# a dict BUS -> centre y in um. Ports: none (the cell script labels them).
+# Returns a dict: bus (BUSES), dummies (x of each dummy's outer strip),
+# x0 x1 (bus ends), strip_bot, strip_w.
+proc tile::fet_row {leaf slots pitch buses conn} {
     variable fet_s_x; variable fet_d_x; variable fet_g_x; variable fet_strip_w
-    variable fet_strip_bot; variable fet_gate_top; variable fet_gate_bot
-    variable fet_sd_top; variable bus_w; variable bus_pitch
+    variable fet_strip_bot; variable fet_gate_top; variable fet_sd_top; variable bus_w
+    if {[lsearch -exact $slots DL] < 0 || [lsearch -exact $slots DR] < 0} {
+        error "tile::fet_row: a matched row needs at least one dummy at each end"
+    }
+    set hw [expr {$fet_strip_w / 2.0}]
+    set hb [expr {$bus_w / 2.0}]
+    set n 0
+    set dummies {}
+    set first ""; set last ""
+    foreach kind $slots {
+        set x [expr {$n * $pitch}]
+        set xs [expr {$x + $fet_s_x}]
+        set xd [expr {$x + $fet_d_x}]
+        set xg [expr {$x + $fet_g_x}]
+        if {$kind in {DL DR}} {
+            set side [expr {$kind eq "DL" ? "l" : "r"}]
+            tile::place [tile::dummy_fet $leaf $side] "f${n}_$kind" $x 0
+            lappend dummies [expr {$side eq "l" ? $xs : $xd}]
+            incr n
+            continue
+        }
+        if {![dict exists $conn $kind]} {
+            error "tile::fet_row: no wiring given for finger kind '$kind'"
+        }
+        tile::place $leaf "f${n}_$kind" $x 0
+        if {$first eq ""} { set first $xs }
+        set last $xd
+        foreach {term xt} [list s $xs d $xd g $xg] {
+            set y [dict get $buses [dict get $conn $kind $term]]
+            if {$term eq "g"} {
+                if {$y < $fet_gate_top} { error "tile::fet_row: gate bus below the row" }
+                tile::rect metal1 [expr {$xt-$hw}] $fet_gate_top [expr {$xt+$hw}] [expr {$y+$hb}]
+            } elseif {$y < $fet_strip_bot} {
+                tile::rect metal1 [expr {$xt-$hw}] [expr {$y-$hb}] [expr {$xt+$hw}] $fet_strip_bot
+            } elseif {$y > $fet_gate_top} {
+                tile::rect metal1 [expr {$xt-$hw}] $fet_sd_top [expr {$xt+$hw}] [expr {$y+$hb}]
+            } else {
+                error "tile::fet_row: bus at y $y um runs through the row"
+            }
+            tile::via12 "v${n}$term" $xt $y
+        }
+        # a drain on its own gate's bus (a diode): one Metal1 pad spans both
+        # vias, whose pads would otherwise sit closer than M1.b
+        if {[dict get $conn $kind d] eq [dict get $conn $kind g]} {
+            set y [dict get $buses [dict get $conn $kind g]]
+            tile::rect metal1 [expr {$xg-$hw}] [expr {$y-0.105}] [expr {$xd+$hw}] [expr {$y+0.105}]
+        }
+        incr n
+    }
+    dict for {b y} $buses {
+        tile::rect metal2 [expr {$first-0.2}] [expr {$y-$hb}] [expr {$last+0.2}] [expr {$y+$hb}]
+    }
+    return [dict create bus $buses dummies $dummies x0 [expr {$first-0.2}] x1 [expr {$last+0.2}] \
+                strip_bot $fet_strip_bot strip_w $fet_strip_w]
+}
+
+# tile::bus_levels -- centres of NBELOW Metal2 buses under a FET row and
+# NABOVE over it, nearest first, as {below {y..} above {y..}} in um.
+proc tile::bus_levels {nbelow nabove} {
+    variable fet_strip_bot; variable fet_gate_top; variable bus_pitch
+    set below {}; set above {}
+    for {set k 0} {$k < $nbelow} {incr k} { lappend below [expr {$fet_strip_bot - 0.4 - $k * $bus_pitch}] }
+    for {set k 0} {$k < $nabove} {incr k} { lappend above [expr {$fet_gate_top + 0.35 + $k * $bus_pitch}] }
+    return [dict create below $below above $above]
+}
+
+# tile::dummies -- N copies of KIND, for the ends of a row
+proc tile::dummies {kind n} { return [lrepeat $n $kind] }
+
+# tile::cc_pair -- a differential pair of unit fingers LEAF in common-centroid
+# order (A B B A repeated, NF a side), NDUMMY dummies at each end, PITCH um
+# apart; buses S, D1, D2 below and G1, G2 above. Ports: none. Returns as
+# tile::fet_row.
+proc tile::cc_pair {leaf nf ndummy pitch} {
     if {$nf < 2 || $nf % 2} {
         error "tile::cc_pair: fingers per side must be even and at least 2, got $nf"
     }
     if {$ndummy < 1} {
         error "tile::cc_pair: a matched row needs at least one dummy at each end"
     }
-    set hw [expr {$fet_strip_w / 2.0}]
-    # common-centroid order: A B B A for each pair of fingers a side
-    set order {}
-    for {set k 0} {$k < $nf / 2} {incr k} { lappend order A B B A }
-    set slots {}
-    for {set k 0} {$k < $ndummy} {incr k} { lappend slots DL }
-    lappend slots {*}$order
-    for {set k 0} {$k < $ndummy} {incr k} { lappend slots DR }
+    set slots [tile::dummies DL $ndummy]
+    for {set k 0} {$k < $nf / 2} {incr k} { lappend slots A B B A }
+    lappend slots {*}[tile::dummies DR $ndummy]
+    set lv [tile::bus_levels 3 2]
+    lassign [dict get $lv below] ys yd1 yd2
+    lassign [dict get $lv above] yg1 yg2
+    set buses [dict create S $ys D1 $yd1 D2 $yd2 G1 $yg1 G2 $yg2]
+    set conn [dict create A {s S d D1 g G1} B {s S d D2 g G2}]
+    return [tile::fet_row $leaf $slots $pitch $buses $conn]
+}
 
-    # bus centres: source nearest the row, then the two drains; gates above
-    set y_s  [expr {$fet_strip_bot - 0.4}]
-    set y_d1 [expr {$y_s - $bus_pitch}]
-    set y_d2 [expr {$y_d1 - $bus_pitch}]
-    set y_g1 [expr {$fet_gate_top + 0.35}]
-    set y_g2 [expr {$y_g1 + $bus_pitch}]
-    set busy [dict create S $y_s D1 $y_d1 D2 $y_d2 G1 $y_g1 G2 $y_g2]
+# tile::mirror -- a 1:N ratioed mirror of unit fingers LEAF: NREF reference
+# fingers in the middle, NOUT output fingers split evenly on both sides,
+# NDUMMY dummies at each end, PITCH um apart. The reference is diode
+# connected (its drain strip runs up to the gate bus G); buses S and D below,
+# G above. Ports: none. Returns as tile::fet_row.
+proc tile::mirror {leaf nref nout ndummy pitch} {
+    if {$nref < 1 || $nout < 2 || $nout % 2} {
+        error "tile::mirror: need at least one reference finger and an even output count, got $nref:$nout"
+    }
+    if {$ndummy < 1} {
+        error "tile::mirror: a matched row needs at least one dummy at each end"
+    }
+    set slots [tile::dummies DL $ndummy]
+    lappend slots {*}[lrepeat [expr {$nout / 2}] O] {*}[lrepeat $nref R] {*}[lrepeat [expr {$nout / 2}] O]
+    lappend slots {*}[tile::dummies DR $ndummy]
+    set lv [tile::bus_levels 2 1]
+    lassign [dict get $lv below] ys yd
+    set yg [lindex [dict get $lv above] 0]
+    set buses [dict create S $ys D $yd G $yg]
+    set conn [dict create O {s S d D g G} R {s S d G g G}]
+    return [tile::fet_row $leaf $slots $pitch $buses $conn]
+}
 
-    set n 0
+# tile::dummy_wrap -- a dummy of LEAF (a resistor or capacitor unit) as a cell
+# of its own, CURRENT__dummy_LEAF, holding the leaf alone; the cell script
+# ties its terminals. Draws nothing; ports: none. Returns its name.
+proc tile::dummy_wrap {leaf} {
+    variable current
+    set owner $current
+    set name "${owner}__dummy_$leaf"
+    if {[lsearch -exact [cellname list allcells] $name] >= 0} { return $name }
+    tile::new_cell $name
+    tile::place $leaf unit 0 0
+    save $name
+    load $owner
+    snap internal
+    set current $owner
+    return $name
+}
+
+# tile::rstring -- N rhigh unit segments LEAF in series, PITCH um apart,
+# joined head to head on Metal1 (top, bottom, top ...), with NDUMMY dummy
+# segments at each end. Head pads lie at HEAD_X across the segment and at
+# y HEAD_LO and HEAD_HI. Ports: none. Returns a dict: ends {{x y} {x y}}
+# (the two free heads), taps {{x y} ...} (every junction, for trim taps),
+# dummies {{x ylo yhi} ...}.
+proc tile::rstring {leaf n ndummy pitch head_x head_lo head_hi} {
+    if {$n < 1 || $ndummy < 1} {
+        error "tile::rstring: need at least one segment and one dummy at each end, got $n and $ndummy"
+    }
+    set pad 0.25   ;# half the Metal1 bridge width, as wide as the head pads
     set dummies {}
-    set first ""; set last ""
-    foreach kind $slots {
-        set x [expr {$n * $pitch}]
-        if {$kind in {A B}} {
-            tile::place $leaf "f${n}_$kind" $x 0
-        } else {
-            tile::place [tile::dummy_fet $leaf [expr {$kind eq "DL" ? "l" : "r"}]] "f${n}_$kind" $x 0
+    set taps {}
+    set k 0
+    for {set j 0} {$j < $n + 2 * $ndummy} {incr j} {
+        set x [expr {$j * $pitch}]
+        set xc [expr {$x + $head_x}]
+        if {$j < $ndummy || $j >= $n + $ndummy} {
+            tile::place [tile::dummy_wrap $leaf] "r${j}_D" $x 0
+            lappend dummies [list $xc $head_lo $head_hi]
+            continue
         }
-        set xs [expr {$x + $fet_s_x}]
-        set xd [expr {$x + $fet_d_x}]
-        set xg [expr {$x + $fet_g_x}]
-        switch -- $kind {
-            A - B {
-                if {$first eq ""} { set first $xs }
-                set last $xd
-                set dbus [expr {$kind eq "A" ? "D1" : "D2"}]
-                set gbus [expr {$kind eq "A" ? "G1" : "G2"}]
-                set yd [dict get $busy $dbus]
-                set yg [dict get $busy $gbus]
-                # strips run on to their bus; crossings of other buses carry no via
-                tile::rect metal1 [expr {$xs-$hw}] [expr {$y_s-$bus_w/2}] [expr {$xs+$hw}] $fet_strip_bot
-                tile::rect metal1 [expr {$xd-$hw}] [expr {$yd-$bus_w/2}] [expr {$xd+$hw}] $fet_strip_bot
-                tile::rect metal1 [expr {$xg-$hw}] $fet_gate_top [expr {$xg+$hw}] [expr {$yg+$bus_w/2}]
-                tile::via12 "v${n}s" $xs $y_s
-                tile::via12 "v${n}d" $xd $yd
-                tile::via12 "v${n}g" $xg $yg
+        tile::place $leaf "r${j}" $x 0
+        if {$k > 0} {
+            # segment k joins segment k-1 at the top when k is odd
+            set y [expr {$k % 2 ? $head_hi : $head_lo}]
+            tile::rect metal1 [expr {$xc - $pitch - $pad}] [expr {$y - $pad}] [expr {$xc + $pad}] [expr {$y + $pad}]
+            lappend taps [list [expr {$xc - $pitch / 2.0}] $y]
+        }
+        if {$k == 0} { set end0 [list $xc $head_lo] }
+        set endn [list $xc [expr {$k % 2 ? $head_lo : $head_hi}]]
+        incr k
+    }
+    return [dict create ends [list $end0 $endn] taps $taps dummies $dummies]
+}
+
+# tile::mim_array -- one capacitor of COLS x ROWS cap_cmim units LEAF (SIZE
+# um square MiM, PITCH um apart both ways), ringed by dummies on every side.
+# Plates join by 2 um straps across the gaps, never by one wide plane (the
+# slot rule, Slt.c): all bottom plates, dummies' too, on Metal5 (net CB);
+# the units' top plates on TopMetal1, brought out on TopMetal2 through a
+# TopVia2 and up over the dummy row (net CT); the dummies' top plates on a
+# TopMetal1 ring tied by a TopVia1 to Metal5, so every dummy is shorted to CB.
+# Ports: none. Returns a dict: ct {x y} (TopMetal2 strap end), cb {x y}
+# (a Metal5 point), dummies {{x y} ...}.
+proc tile::mim_array {leaf cols rows pitch size} {
+    if {$cols < 2 || $rows < 1} {
+        error "tile::mim_array: need at least two columns and one row, got $cols x $rows"
+    }
+    if {$pitch - $size < 2.0} {
+        error "tile::mim_array: pitch $pitch um leaves under 2 um between units (TopMetal1 space)"
+    }
+    set sur 0.6     ;# Metal5 beyond the MiM, as the leaf draws it
+    set hs 1.0      ;# half a strap
+    set mid [expr {$size / 2.0}]
+    set nc [expr {$cols + 2}]; set nr [expr {$rows + 2}]
+    set dummies {}
+    for {set c 0} {$c < $nc} {incr c} {
+        for {set r 0} {$r < $nr} {incr r} {
+            set x [expr {$c * $pitch}]; set y [expr {$r * $pitch}]
+            set dum [expr {$c == 0 || $r == 0 || $c == $nc - 1 || $r == $nr - 1}]
+            if {$dum} {
+                tile::place [tile::dummy_wrap $leaf] "c${c}_${r}_D" $x $y
+                lappend dummies [list $x $y]
+            } else {
+                tile::place $leaf "c${c}_${r}" $x $y
             }
-            DL - DR {
-                # the dummy's own cell joins its terminals on the outer strip
-                lappend dummies [expr {$kind eq "DL" ? $xs : $xd}]
+            # straps to the right and upper neighbours: Metal5 always; TopMetal1
+            # only between two units or between two dummies of the ring
+            foreach {dc dr} {1 0 0 1} {
+                set c2 [expr {$c + $dc}]; set r2 [expr {$r + $dr}]
+                if {$c2 >= $nc || $r2 >= $nr} { continue }
+                set dum2 [expr {$c2 == 0 || $r2 == 0 || $c2 == $nc - 1 || $r2 == $nr - 1}]
+                if {$dc} {
+                    set m5 [list [expr {$x + $size + $sur}] [expr {$y + $mid - $hs}] \
+                                [expr {$x + $pitch - $sur}] [expr {$y + $mid + $hs}]]
+                    set m6 [list [expr {$x + $size}] [expr {$y + $mid - $hs}] \
+                                [expr {$x + $pitch}] [expr {$y + $mid + $hs}]]
+                } else {
+                    set m5 [list [expr {$x + $mid - $hs}] [expr {$y + $size + $sur}] \
+                                [expr {$x + $mid + $hs}] [expr {$y + $pitch - $sur}]]
+                    set m6 [list [expr {$x + $mid - $hs}] [expr {$y + $size}] \
+                                [expr {$x + $mid + $hs}] [expr {$y + $pitch}]]
+                }
+                tile::rect metal5 {*}$m5
+                if {$dum == $dum2} { tile::rect metal6 {*}$m6 }
             }
         }
-        incr n
     }
-    foreach b {S D1 D2 G1 G2} {
-        set y [dict get $busy $b]
-        tile::rect metal2 [expr {$first-0.2}] [expr {$y-$bus_w/2}] [expr {$last+0.2}] [expr {$y+$bus_w/2}]
+    # dummies' TopMetal1 ring to Metal5: a TopVia1 below the lower-left dummy,
+    # on tabs of both plates, 1.17 um from its MiM contact field (MIM.c+d)
+    set vy [expr {-1.2}]
+    tile::rect metal5 [expr {$mid - 0.5}] [expr {$vy - 0.4}] [expr {$mid + 0.5}] [expr {-$sur}]
+    tile::rect metal6 [expr {$mid - 0.82}] [expr {$vy - 0.63}] [expr {$mid + 0.82}] 0
+    tile::place via_m5m6 dtie $mid $vy
+    # units' top plates out on TopMetal2: a TopVia2 on the strap between the
+    # two top-row units nearest the middle (or on the single unit's plate),
+    # a strap straight up past the dummy row
+    set c [expr {($cols + 1) / 2}]
+    set r $rows
+    if {$cols > 1} {
+        set tx [expr {$c * $pitch + $size + ($pitch - $size) / 2.0}]
+    } else {
+        set tx [expr {$pitch + $mid}]
     }
-    return [dict create bus $busy dummies $dummies x0 [expr {$first-0.2}] x1 [expr {$last+0.2}] \
-                strip_bot $fet_strip_bot strip_w $fet_strip_w]
+    set ty [expr {$r * $pitch + $mid}]
+    tile::place via_m6m7 ctop $tx $ty
+    set yend [expr {$nr * $pitch + 1.0}]
+    tile::rect metal7 [expr {$tx - $hs}] [expr {$ty - $hs}] [expr {$tx + $hs}] $yend
+    return [dict create ct [list $tx [expr {$yend - $hs}]] cb [list [expr {$mid}] [expr {-$sur + 0.5}]] \
+                dummies $dummies]
 }
 
 # tile::guard_ring -- closes a ring of KIND (ntap or ptap) edge and corner

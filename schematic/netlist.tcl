@@ -32,6 +32,48 @@ proc netlist::detector {} {
         ".ends detector"] \n]
 }
 
+# tail -- PMOS tail mirror: diode-connected reference fingers and output
+# fingers in parallel (m), the row-end dummies on the well, as drawn.
+proc netlist::tail {} {
+    global pfet_unit_w pfet_unit_l tail_nref tail_nout tail_ndummy
+    set w [um $pfet_unit_w]; set l [um $pfet_unit_l]
+    return [join [list \
+        ".subckt tail IREF ITAIL S B" \
+        "XMR IREF IREF S B sg13_lv_pmos w=$w l=$l ng=1 m=$tail_nref" \
+        "XMO ITAIL IREF S B sg13_lv_pmos w=$w l=$l ng=1 m=$tail_nout" \
+        "XMDUM B B B B sg13_lv_pmos w=$w l=$l ng=1 m=[expr {2 * $tail_ndummy}]" \
+        ".ends tail"] \n]
+}
+
+# rptat -- the PTAT resistor: rhigh unit segments in series, one node
+# between each pair, and the end dummies with both heads on the ring.
+proc netlist::rptat {} {
+    global rhigh_unit_w rhigh_unit_l rptat_nseg rptat_ndummy
+    set w [um $rhigh_unit_w]; set l [um $rhigh_unit_l]
+    set lines [list ".subckt rptat A B SUB"]
+    for {set k 1} {$k <= $rptat_nseg} {incr k} {
+        set a [expr {$k == 1 ? "A" : "n[expr {$k - 1}]"}]
+        set b [expr {$k == $rptat_nseg ? "B" : "n$k"}]
+        lappend lines "XR$k $a $b SUB rhigh w=$w l=$l m=1 b=0"
+    }
+    lappend lines "XRDUM SUB SUB SUB rhigh w=$w l=$l m=[expr {2 * $rptat_ndummy}] b=0"
+    lappend lines ".ends rptat"
+    return [join $lines \n]
+}
+
+# ctime -- the timing capacitor: its units in parallel, and the ring of
+# dummies, shorted to the bottom plate as drawn.
+proc netlist::ctime {} {
+    global cmim_unit_w ctime_cols ctime_rows
+    set w [um $cmim_unit_w]
+    set ndum [expr {2 * ($ctime_cols + $ctime_rows) + 4}]
+    return [join [list \
+        ".subckt ctime CT CB SUB" \
+        "XC CT CB cap_cmim w=$w l=$w m=[expr {$ctime_cols * $ctime_rows}]" \
+        "XCDUM CB CB cap_cmim w=$w l=$w m=$ndum" \
+        ".ends ctime"] \n]
+}
+
 proc netlist::main {argv} {
     if {[llength $argv] < 2} {
         error "usage: tclsh schematic/netlist.tcl BUILD CELL..."

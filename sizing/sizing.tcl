@@ -52,6 +52,44 @@ set pair_in_ndummy 1
 set det_w 1.0
 set det_l 0.13
 
+# Passive leaves, one drawn size each (layout/leaf): an rhigh segment and a
+# cap_cmim unit.
+set rhigh_unit_w 0.5   ;# um, body width (Rhi.a least)
+set rhigh_unit_l 10.0  ;# um, body length
+set cmim_unit_w 5.0    ;# um, square MiM top plate
+
+# rhigh, typical: 1360 ohm/sq (the plan, section 3, F1); the kit model takes
+# 0.04 um off the drawn width; each head adds 1568 ohm, the rest of one
+# ngspice look-up of a segment at tt (32.70 kohm; sizing/README.md).
+set rhigh_rsh 1360.0
+set rhigh_dw 0.04
+set rhigh_rhead 1568.0
+# cap_cmim: 1.5 fF/um2 (F1) and the extraction's 40 aF/um of edge.
+set cmim_ca 1.5e-15
+set cmim_cp 40e-18
+
+# Bias cell: delta-VBE with 1:N emitters, I = UT ln(N) / R_P at 100 nA
+# (the plan, section 1 item 4 and section 3). One dummy segment a string end.
+set bias_n 8
+set bias_i_na 100.0
+set rptat_ndummy 1
+
+# Tail mirror: the tail carries at least 4 times its reference leg, so an
+# open tail takes I(VDDA) below 0.4 uA (the design review, R7). Fingers of
+# pfet_unit; one dummy a row end.
+set tail_ratio_min 4
+set tail_nref 1
+set tail_ndummy 1
+
+# Timing capacitor (F1): one capacitor charged by I to I R_TH and reset, a
+# toggle halving the rate, so fchop = 1 / (2 R_TH C) with the reset time
+# left out. The trim search aims at 94.1 kHz. R_TH = 3 Mohm puts the
+# threshold I R_TH at 0.3 V at tt and, against the capacitor's area, near
+# the least total area (resistor area grows with R_TH, capacitor area falls).
+set osc_f_khz 94.1
+set osc_rth_ohm 3.0e6
+set ctime_cols 8
+
 # --- physics
 
 set k_b 1.380649e-23
@@ -172,7 +210,9 @@ proc write_outputs {dir files} {
 proc main {argv} {
     foreach v {pfet_unit_w pfet_unit_l nfet_unit_w nfet_unit_l pair_in_id_ua_plan
                n_p ic_max load_noise_frac pair_in_pattern pair_in_ndummy det_w det_l
-               q_e ut_v mu_cox_p} { upvar #0 $v $v }
+               q_e ut_v mu_cox_p rhigh_unit_w rhigh_unit_l cmim_unit_w rhigh_rsh rhigh_dw
+               rhigh_rhead cmim_ca cmim_cp bias_n bias_i_na rptat_ndummy tail_ratio_min
+               tail_nref tail_ndummy osc_f_khz osc_rth_ohm ctime_cols} { upvar #0 $v $v }
 
     set here [file dirname [file normalize [info script]]]
     set opt [parse_args $argv [file join $here .. layout leaf]]
@@ -181,6 +221,8 @@ proc main {argv} {
     assert_leaf $leaf_dir pfet_unit pmos 1 $pfet_unit_w $pfet_unit_l
     assert_leaf $leaf_dir nfet_unit nmos 1 $nfet_unit_w $nfet_unit_l
     assert_leaf $leaf_dir detector_fet nmos 2 $det_w $det_l
+    # the rhigh body runs along y: its y extent is L, its x extent W
+    assert_leaf $leaf_dir rhigh_unit xpolyres 1 $rhigh_unit_l $rhigh_unit_w
 
     set id_ua [expr {[dict get $opt id_ua] eq "" ? $pair_in_id_ua_plan : [dict get $opt id_ua]}]
     set id_a [expr {$id_ua * 1e-6}]
@@ -218,11 +260,40 @@ proc main {argv} {
     set vn_pair [expr {sqrt(2.0) * $vn_dev}]
     set vn [expr {sqrt(1.0 + $load_noise_frac) * $vn_pair}]
 
+    # PTAT resistor: the least even count of segments (both ends of the
+    # string on one side) nearest to R_P = UT ln(N) / I.
+    set rseg [expr {$rhigh_rsh * $rhigh_unit_l / ($rhigh_unit_w - $rhigh_dw) + 2.0 * $rhigh_rhead}]
+    set rp_target [expr {$ut_v * log($bias_n) / ($bias_i_na * 1e-9)}]
+    set rptat_nseg [expr {2 * max(1, int(round($rp_target / $rseg / 2.0)))}]
+    set rp [expr {$rptat_nseg * $rseg}]
+    set ibias_na [expr {$ut_v * log($bias_n) / $rp * 1e9}]
+    if {abs($ibias_na / $bias_i_na - 1.0) > 0.1} {
+        error "PTAT string of $rptat_nseg segments gives [fmt $ibias_na] nA, more than 10 % from $bias_i_na nA"
+    }
+
+    # Tail mirror ratio.
+    set tail_nout [expr {$tail_ratio_min * $tail_nref}]
+    if {$tail_nout % 2} { incr tail_nout }
+    if {$tail_nout < $tail_ratio_min * $tail_nref} {
+        error "tail mirror $tail_nref:$tail_nout is under the 1:$tail_ratio_min of review R7"
+    }
+
+    # Timing capacitor: units for C = 1 / (2 f R_TH), in rows of ctime_cols.
+    set c_target [expr {1.0 / (2.0 * $osc_f_khz * 1e3 * $osc_rth_ohm)}]
+    set c_unit [expr {$cmim_ca * $cmim_unit_w ** 2 + $cmim_cp * 4.0 * $cmim_unit_w}]
+    set ctime_rows [expr {int(ceil($c_target / $c_unit / $ctime_cols))}]
+    set c_time [expr {$ctime_cols * $ctime_rows * $c_unit}]
+    set f_untrimmed [expr {1.0 / (2.0 * $osc_rth_ohm * $c_time)}]
+
     set params [list \
         pfet_unit_w $pfet_unit_w pfet_unit_l $pfet_unit_l \
         nfet_unit_w $nfet_unit_w nfet_unit_l $nfet_unit_l \
         pair_in_nf $nf pair_in_ndummy $pair_in_ndummy pair_in_id_ua $id_ua \
-        det_w $det_w det_l $det_l]
+        det_w $det_w det_l $det_l \
+        rhigh_unit_w $rhigh_unit_w rhigh_unit_l $rhigh_unit_l cmim_unit_w $cmim_unit_w \
+        rptat_nseg $rptat_nseg rptat_ndummy $rptat_ndummy \
+        tail_nref $tail_nref tail_nout $tail_nout tail_ndummy $tail_ndummy \
+        ctime_cols $ctime_cols ctime_rows $ctime_rows]
     set ptext "# generated by sizing/sizing.tcl: device sizes (um, uA); do not edit\n"
     foreach {name value} $params { append ptext "set $name [fmt $value]\n" }
 
@@ -234,7 +305,12 @@ proc main {argv} {
         pair_in_w_um [expr {$nf * $pfet_unit_w}] pair_in_l_um $pfet_unit_l \
         pair_ic $ic pair_gm_us [expr {$gm * 1e6}] pair_gmid_per_v [expr {$gm / $id_a}] \
         pair_vn_dev_nv [expr {$vn_dev * 1e9}] pair_vn_pair_nv [expr {$vn_pair * 1e9}] \
-        load_noise_frac $load_noise_frac pair_vn_nv [expr {$vn * 1e9}]]
+        load_noise_frac $load_noise_frac pair_vn_nv [expr {$vn * 1e9}] \
+        rhigh_seg_kohm [expr {$rseg * 1e-3}] rptat_target_kohm [expr {$rp_target * 1e-3}] \
+        rptat_nseg $rptat_nseg rptat_kohm [expr {$rp * 1e-3}] bias_i_na $ibias_na \
+        tail_ratio [expr {double($tail_nout) / $tail_nref}] \
+        ctime_target_pf [expr {$c_target * 1e12}] ctime_units [expr {$ctime_cols * $ctime_rows}] \
+        ctime_pf [expr {$c_time * 1e12}] fchop_untrimmed_khz [expr {$f_untrimmed * 1e-3}]]
     set ftext "# generated by sizing/sizing.tcl: predicted figures, tt 27 C\n"
     foreach {name value} $figures { append ftext "$name = [fmt $value]\n" }
 
