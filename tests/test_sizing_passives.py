@@ -1,0 +1,69 @@
+"""The sizing's predictions for the passive cells, the PTAT string's
+resistance and the timing capacitance, against ngspice on the netlists that
+the netlister writes from the same sizing (benches/passives_op.sp), at tt.
+Tolerances are tight enough to fail a factor of 2 or a segment count off by
+a quarter."""
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+R_TOL = 0.10   # the head resistance in the sizing came from one look-up; 10 %
+C_TOL = 0.10   # area and edge capacitance as the extraction counts them; 10 %
+
+
+def figures(text, names):
+    out = {}
+    for name in names:
+        m = re.search(rf"^{name} = ([-+0-9.eE]+)$", text, re.M)
+        if not m:
+            raise AssertionError(f"{name} missing from the output")
+        out[name] = float(m.group(1))
+    return out
+
+
+@pytest.fixture(scope="module")
+def sized_and_simulated(tmp_path_factory):
+    build = tmp_path_factory.mktemp("build")
+    res = subprocess.run(["tclsh", str(ROOT / "sizing/sizing.tcl"), str(build)],
+                         capture_output=True, text=True, timeout=60)
+    assert res.returncode == 0, res.stderr
+    pred = figures((build / "sizing.txt").read_text(), ["rptat_kohm", "ctime_pf", "bias_i_na"])
+    res = subprocess.run(["tclsh", str(ROOT / "schematic/netlist.tcl"), str(build), "rptat", "ctime"],
+                         capture_output=True, text=True, timeout=60)
+    assert res.returncode == 0, res.stderr
+    run = build / "run"
+    run.mkdir()
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    shutil.copy(f"{pdk}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", run)
+    for f in ("rptat.spice", "ctime.spice"):
+        shutil.copy(build / "spice" / f, run)
+    shutil.copy(ROOT / "benches/passives_op.sp", run)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    res = subprocess.run(["ngspice", "-b", "passives_op.sp"], cwd=run, env=env,
+                         capture_output=True, text=True, timeout=120)
+    assert res.returncode == 0, res.stdout[-2000:] + res.stderr[-2000:]
+    sim = figures(res.stdout, ["rptat_kohm", "ctime_pf"])
+    return pred, sim
+
+
+def test_ptat_string_resistance_matches_ngspice(sized_and_simulated):
+    pred, sim = sized_and_simulated
+    assert sim["rptat_kohm"] == pytest.approx(pred["rptat_kohm"], rel=R_TOL)
+
+
+def test_timing_capacitance_matches_ngspice(sized_and_simulated):
+    pred, sim = sized_and_simulated
+    assert sim["ctime_pf"] == pytest.approx(pred["ctime_pf"], rel=C_TOL)
+
+
+def test_bias_current_is_the_hand_formula(sized_and_simulated):
+    # UT ln 8 / R_P with the simulated R_P, against the sizing's figure
+    pred, sim = sized_and_simulated
+    ut = 1.380649e-23 * 300.15 / 1.602176634e-19
+    i_na = ut * 2.0794415416798357 / (sim["rptat_kohm"] * 1e3) * 1e9
+    assert i_na == pytest.approx(pred["bias_i_na"], rel=R_TOL)
