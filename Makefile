@@ -9,13 +9,13 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 
 # cells in signoff/readout.toml's [library]
-CELLS  := detector pair_in tail rptat ctime
+CELLS  := detector pair_in tail rptat ctime input_stage
 LEAVES := $(wildcard layout/leaf/*.mag)
 
 GDS   := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 
-.PHONY: all cells signoff test pytest clean
+.PHONY: all cells check-layout signoff test pytest clean
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -38,13 +38,22 @@ build/gds/%.gds: layout/cells/%.tcl layout/tile.tcl layout/build.tcl layout/mark
 	  || { tail -n 30 build/mag/$*.log; exit 1; }
 	$(PYTHON) layout/markers.py build/mag/$*.magic.gds $@
 
+# a cell that places other cells reads their build/mag views
+build/gds/input_stage.gds: build/gds/pair_in.gds build/gds/tail.gds
+
 signoff: cells
 	$(SIGNOFF) run signoff/readout.toml
 
-pytest: build/params.tcl
+# the project's own layout rule check: owned guard rings, dummies, the
+# detector as one device (layout/rules.py)
+check-layout: $(GDS)
+	$(PYTHON) layout/rules.py $(GDS)
+
+# some tests read the built cells, so the cells come first
+pytest: cells
 	$(PYTHON) -m pytest -q tests
 
-test: pytest cells
+test: check-layout pytest
 	$(SIGNOFF) run signoff/readout.toml
 
 clean:

@@ -69,6 +69,18 @@ proc tile::place {leaf name x y {orient 0}} {
     return $name
 }
 
+# tile::bbox -- bounding box of placed instance NAME in the current cell,
+# {x0 y0 x1 y1} in um. Draws nothing.
+proc tile::bbox {name} {
+    select clear
+    select cell $name
+    units internal
+    set b [box values]
+    select clear
+    if {[lindex $b 2] <= [lindex $b 0]} { error "tile: no instance $name here" }
+    return [lmap v $b { expr {$v / 200.0} }]
+}
+
 # tile::port -- labels port NAME (index IDX) on LAYER at point (x, y) um, on a
 # patch of that layer, since a label sticks only to paint of its own cell and
 # the wire under it may lie in a leaf. Draws the patch; ports: NAME.
@@ -87,14 +99,14 @@ proc tile::via12 {name x y} {
 }
 
 # tile::dummy_fet -- the dummy of unit finger LEAF as a cell of its own,
-# CURRENT__dummy_SIDE (SIDE l or r: the outer strip, away from the array),
+# CURRENT__dummy_LEAF_SIDE (SIDE l or r: the outer strip, away from the array),
 # with gate, source and drain joined on Metal1, so that the layout rule check
 # knows a dummy by its cell. Draws wiring only; ports: none. Returns its name.
 proc tile::dummy_fet {leaf side} {
     variable current; variable fet_s_x; variable fet_d_x; variable fet_g_x
     variable fet_strip_w; variable fet_strip_bot; variable fet_gate_top; variable fet_sd_top
     set owner $current
-    set name "${owner}__dummy_$side"
+    set name "${owner}__dummy_${leaf}_$side"
     if {[lsearch -exact [cellname list allcells] $name] >= 0} { return $name }
     set hw [expr {$fet_strip_w / 2.0}]
     tile::new_cell $name

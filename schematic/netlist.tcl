@@ -74,6 +74,16 @@ proc netlist::ctime {} {
         ".ends ctime"] \n]
 }
 
+# input_stage -- the input pair on its tail mirror; both wells and the
+# stage's ring are one n-well, NW.
+proc netlist::input_stage {} {
+    return [join [list \
+        ".subckt input_stage D1 D2 G1 G2 IREF VDDA NW" \
+        "X1 D1 D2 G1 G2 TAIL NW pair_in" \
+        "X2 IREF TAIL VDDA NW tail" \
+        ".ends input_stage"] \n]
+}
+
 proc netlist::main {argv} {
     if {[llength $argv] < 2} {
         error "usage: tclsh schematic/netlist.tcl BUILD CELL..."

@@ -1,0 +1,193 @@
+"""Tests of layout/rules.py, the own layout rule check (the plan (architecture),
+section 6; the design review, R8). Layouts are drawn at test time by
+tests/cases/rules_cases.py into tmp_path; the real cells come from `make cells`."""
+import re
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from conftest import ROOT
+
+sys.path[:0] = [str(ROOT / "layout"), str(ROOT / "tests/cases")]
+import rules  # noqa: E402
+import rules_cases  # noqa: E402
+
+SUMMARY = re.compile(r"^layout rules: (\d+) findings in (\d+) files \((\d+) cells, (\d+) rings, "
+                     r"(\d+) arrays, (\d+) devices checked\)$")
+
+
+def case(tmp_path, name):
+    return str(rules_cases.write(name, tmp_path / f"{name}.gds"))
+
+
+def check(capsys, *args):
+    """The check run in this process: (exit code, finding lines, summary match, stderr)."""
+    rc = rules.main(list(args))
+    out, err = capsys.readouterr()
+    lines = out.splitlines()
+    return rc, lines[:-1], SUMMARY.match(lines[-1]) if lines else None, err
+
+
+def cli(*args):
+    return subprocess.run([sys.executable, str(ROOT / "layout/rules.py"), *args],
+                          capture_output=True, text=True, timeout=120)
+
+
+@pytest.mark.parametrize("name", [
+    "single_ok", "nested_ok_outer_first", "nested_ok_inner_first", "grid_ok",
+    "two_arrays_ok", "rhigh_ok", "rhigh_polyres_ok", "mim_ptap_ok", "detector_ok"])
+def test_correct_layouts_pass(tmp_path, capsys, name):
+    rc, found, summary, err = check(capsys, case(tmp_path, name))
+    assert (rc, found) == (0, []), err
+    assert summary and summary.group(1) == "0" and int(summary.group(6)) > 0
+
+
+# (case, rule, words every finding of that rule holds, least number of such findings)
+FAILING = [
+    ("ring_gap", "ring", ["guard ring", "pair_in__ring", "not one closed loop", "gap near"], 1),
+    ("ring_gap", "device-ring", ["guard ring", "PMOS", "pair_in", " um"], 4),
+    ("ring_two_holes", "ring", ["guard ring", "pair_in__ring", "1 piece(s) with 2 hole(s)"], 1),
+    ("ring_extra_piece", "ring", ["guard ring", "pair_in__ring", "2 piece(s) with 1 hole(s)"], 1),
+    ("ring_label_missing", "ring", ["guard ring", "pair_in__ring", "no label"], 1),
+    ("ring_label_other", "ring", ["guard ring", "pair_in__ring", "ring_preamp"], 1),
+    ("ring_kind_wrong", "device-ring", ["guard ring", "PMOS", "pair_in", "needs a ntap"], 4),
+    ("nested_inner_removed_outer_first", "device-ring",
+     ["guard ring", "NMOS", "pair_in", "preamp__ring", " um"], 4),
+    ("nested_inner_removed_inner_first", "device-ring",
+     ["guard ring", "NMOS", "pair_in", "preamp__ring", " um"], 4),
+    ("nested_outer_removed_outer_first", "device-ring",
+     ["guard ring", "NMOS", "preamp", "no closed guard ring", " um"], 4),
+    ("nested_outer_removed_inner_first", "device-ring",
+     ["guard ring", "NMOS", "preamp", "no closed guard ring", " um"], 4),
+    ("rhigh_no_ring", "device-ring", ["guard ring", "rhigh", "rstring"], 5),
+    ("rhigh_polyres_in_ntap", "device-ring", ["guard ring", "rhigh", "rstring", "needs a ptap"], 5),
+    ("mim_in_ntap", "device-ring", ["guard ring", "MiM", "cap", "needs a ptap"], 1),
+    ("row_no_left_dummy", "dummy", ["dummy", "mirror", "nfet_unit", "left end", "(0.000, 0.000) um"], 1),
+    ("row_no_right_dummy", "dummy", ["dummy", "mirror", "nfet_unit", "right end", "(3.600, 0.000) um"], 1),
+    ("column_no_bottom_dummy", "dummy", ["dummy", "mirror", "bottom end", "(0.000, 0.000) um"], 1),
+    ("column_no_top_dummy", "dummy", ["dummy", "mirror", "top end", "(0.000, 6.000) um"], 1),
+    ("grid_no_left_column", "dummy", ["dummy", "mirror", "nfet_unit", "boundary", "(1.200, "], 2),
+    ("grid_no_right_column", "dummy", ["dummy", "mirror", "nfet_unit", "boundary", "(3.600, "], 2),
+    ("grid_one_dummy_missing", "dummy", ["dummy", "mirror", "(4.800, 6.000) um", "empty"], 1),
+    ("two_arrays_bad_first", "dummy", ["dummy", "mirror", "nfet_unit", "right end"], 1),
+    ("two_arrays_bad_second", "dummy", ["dummy", "mirror", "nfet_unit", "right end"], 1),
+    ("detector_two_actives", "detector", ["detector", "2 active islands"], 1),
+    ("detector_split_poly", "detector", ["detector", "2 gate poly pieces"], 1),
+    ("detector_no_source", "detector", ["detector", "2 strips, not three"], 1),
+    ("across_cells", "device", ["formed across cells", "stray"], 1),
+]
+
+
+@pytest.mark.parametrize("name,rule,words,least", FAILING, ids=[f"{c[0]}-{c[1]}" for c in FAILING])
+def test_faulty_layouts_fail(tmp_path, capsys, name, rule, words, least):
+    path = case(tmp_path, name)
+    rc, found, summary, _ = check(capsys, path)
+    assert rc == 1 and summary and int(summary.group(1)) == len(found) > 0
+    mine = [l for l in found if l.startswith(f"{path}: {rule}: ")]
+    assert len(mine) >= least, found
+    for line in mine:
+        assert all(w in line for w in words), line
+
+
+def test_faulty_array_is_the_only_finding_in_either_order(tmp_path, capsys):
+    for name in ("two_arrays_bad_first", "two_arrays_bad_second"):
+        rc, found, summary, _ = check(capsys, case(tmp_path, name))
+        assert rc == 1 and len(found) == 1 and "unit nfet_unit" in found[0], found
+        assert summary.group(5) == "2"
+
+
+def ring_at(name, x0, y0, x1, y1, kind="ptap"):
+    return {"name": name, "kind": kind, "hole": db.Polygon(db.Box(x0, y0, x1, y1))}
+
+
+@pytest.mark.parametrize("small_first", [True, False])
+def test_nearest_ring_is_the_smallest_hole_in_either_order(small_first):
+    ly = db.Layout()
+    ly.dbu = 0.001
+    leaf = ly.create_cell("nfet_unit")
+    dev = {"kind": "NMOS", "box": db.Box(100, 100, 200, 200), "cell": leaf, "owner": "pair_in"}
+    small, big = ring_at("pair_in__ring", 0, 0, 300, 300), ring_at("preamp__ring", -900, -900, 900, 900)
+    ok = [small, big] if small_first else [big, small]
+    assert rules.device_ring_findings(ly, [dev], ok) == []
+    # the owner's ring made the larger one: the smaller, foreign ring is nearest
+    small["name"], big["name"] = big["name"], small["name"]
+    found = rules.device_ring_findings(ly, [dev], ok)
+    assert len(found) == 1 and "nearest enclosing guard ring is preamp__ring" in found[0][1]
+
+
+@pytest.mark.parametrize("strips,ok", [((70, 580, 1090), True), ((70, 1090, 1340), False),
+                                       ((-300, 70, 1090), False)])
+def test_source_strip_must_lie_between_the_gates(strips, ok):
+    gates = db.Region([db.Box(300, 0, 500, 2000), db.Box(820, 0, 1020, 2000)])
+    cont = db.Region([db.Box(x, y, x + 160, y + 160) for x in strips for y in (200, 600)])
+    why = rules.strip_order(gates, cont)
+    assert (why is None) == ok, why
+    assert ok or "D1 | G | S | G | D2" in why
+
+
+def test_ring_summary_counts_both_nested_rings(tmp_path, capsys):
+    rc, _, summary, _ = check(capsys, case(tmp_path, "nested_ok_inner_first"))
+    assert rc == 0 and summary.group(4) == "2" and summary.group(5) == "2"
+
+
+def test_each_file_is_checked(tmp_path, capsys):
+    good, bad = case(tmp_path, "single_ok"), case(tmp_path, "row_no_right_dummy")
+    for order in ((good, bad), (bad, good)):
+        rc, found, summary, _ = check(capsys, *order)
+        assert rc == 1 and summary.group(2) == "2"
+        assert [l.split(":")[0] for l in found] == [bad]
+
+
+@pytest.mark.parametrize("name,message", [
+    ("missing", "no such file"),
+    ("empty", "no top cell"),
+    ("garbled", "not a readable layout"),
+    ("truncated", "not a readable layout"),
+    ("no_devices", "no devices"),
+])
+def test_unreadable_input_exits_2(tmp_path, name, message):
+    path = str(tmp_path / "missing.gds") if name == "missing" else case(tmp_path, name)
+    res = cli(path)
+    assert res.returncode == 2, res.stdout + res.stderr
+    assert f"{path}: error: {message}" in res.stderr
+    assert "could not be checked" in res.stderr
+
+
+def test_unreadable_file_beside_a_good_one_still_exits_2(tmp_path, capsys):
+    rc, _, _, err = check(capsys, case(tmp_path, "single_ok"), str(tmp_path / "none.gds"))
+    assert rc == 2 and "1 of 2 files could not be checked" in err
+
+
+def test_crash_exits_2(tmp_path, capsys, monkeypatch):
+    def boom(*_):
+        raise ValueError("probe")
+    monkeypatch.setattr(rules, "check_file", boom)
+    rc, _, _, err = check(capsys, case(tmp_path, "single_ok"))
+    assert rc == 2 and "crashed" in err and "ValueError: probe" in err
+
+
+def test_named_detector_cell_must_exist(tmp_path, capsys):
+    det = case(tmp_path, "detector_ok")
+    assert check(capsys, det, "--detector-cell", "detector")[0] == 0
+    rc, _, _, err = check(capsys, det, "--detector-cell", "detectr")
+    assert rc == 2 and "no cell detectr in any file" in err
+    rc, found, _, _ = check(capsys, case(tmp_path, "detector_no_source"), "--detector-cell", "detector")
+    assert rc == 1 and "detector" in found[0]
+
+
+def test_no_arguments_exits_2():
+    assert cli().returncode == 2
+
+
+def test_real_cells_pass():
+    gds = [ROOT / "build/gds/pair_in.gds", ROOT / "build/gds/detector.gds"]
+    missing = [str(p) for p in gds if not p.is_file()]
+    if missing:
+        pytest.fail(f"{', '.join(missing)} missing: run `make cells` first")
+    res = cli(*map(str, gds))
+    assert res.returncode == 0, res.stdout + res.stderr
+    summary = SUMMARY.match(res.stdout.splitlines()[-1])
+    assert summary.group(1, 2) == ("0", "2")
+    assert int(summary.group(4)) == 2 and int(summary.group(5)) >= 1 and int(summary.group(6)) > 2

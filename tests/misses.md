@@ -6,4 +6,4 @@ fail CI.
 
 | test or case | what fails | since |
 |---|---|---|
-| (none yet) | | |
+| layout/rules.py, dummy rule | the same leaf placed as two separate arrays in one cell is read as one grid, so the gap between them is reported as empty positions; no test case covers it yet (found by reading the check) | first layout rule check |
