@@ -1,0 +1,24 @@
+# Review table
+
+This table answers the design review of the plan: one row for each finding,
+R1 to R10. Each row gives the failing case in a line, the fix the plan takes,
+and what covers it, meaning the test or run that would catch the case again.
+Most parts are not built yet. Where nothing covers a finding, the row names
+the part that will, by its key in the locked pending list.
+That key stays on the list until the part is built. The numbers in the
+second column are the design review's own hand figures. They were not
+recomputed or re-simulated for this table. The cases of the second review
+are in the project's document "Second review of the plan".
+
+| id | failing case | fix in the plan | covered by |
+|---|---|---|---|
+| R1 | Loads and CMFB carry DC after the demodulator, so their mismatch (about 220 uV sigma for 1 x 9 um PMOS loads) and their 1/f noise are never chopped. | Every DC-carrying device of the signal path sits inside the chopper pair. The loads are chopped as well, or the demodulation comes after the loads. The sizing code carries the load term (the plan, section 1 item 4 and F2). | Not built yet: `unbuilt:block:preamplifier` and `unbuilt:block:demodulator`. The term is caught by the offset row `readout:spec:residual_offset*` and by `unbuilt:study:sizing_in_code`. |
+| R2 | One noise realisation over 100 Hz to 1 kHz scatters by about 12 % in density, so the noise row would pass or fail at random. | The bench records its injected sources and estimates the in-band transfer from them. The scatter between two realisations is stated and tested (the plan, section 2). | Not built yet: `unbuilt:study:noise_from_dotnoise` and `readout:spec:input_noise*`. |
+| R3 | With the tail open, the gain difference is near zero with either sign. log10 of a negative value stops ngspice, so the run is void instead of failing. | The bench prints the signed linear gain. gain_db = -200 when the gain is not positive, and vos_uv = 1e6 when the offset has no positive gain (the plan, section 2). | Not built yet: `readout:spec:chopped_gain*`, `readout:spec:residual_offset*` and the fault `unbuilt:fault:tail_open_gain`. |
+| R4 | Minimum input switches near mid-rail reach 197 kohm at ss, -20 C. Their noise lifts the total to about 97 nV/rtHz against 80. | V_CM and the switch size are sizing outputs. Two conducting switches add at most 20 kohm at the worst corner, and their noise is in the budget (the plan, section 1 item 4 and section 3). | Not built yet: `unbuilt:block:input_chopper` and `unbuilt:study:sizing_in_code`. |
+| R5 | Trim steps of 1.45 aimed at 100 kHz settle near the edge of the window. A span that reaches 2.45 times R_TH trims a halved R_TH back in, so rhigh_halved is never caught. | The search aims at 94.1 kHz, adjacent codes differ by at most 1.2, and the span is 0.75 to 1.6 times R_TH. The sizing code asserts these bounds (the plan, section 3, F1). | Not built yet: `unbuilt:block:oscillator` and the fault `unbuilt:fault:rhigh_halved`. |
+| R6 | A bench that starts from a DC operating point at full supply may land in the conducting state, so a bias cell that never starts passes. | Every transient bench ramps the supplies from 0 without uic. The fault startup_removed must fail chop_frequency (the plan, sections 2 and 7). | Not built yet: `unbuilt:block:bias` and the fault `unbuilt:fault:startup_removed`. The second review, case 3, adds a slow supply ramp to this finding. |
+| R7 | VDDA also fed the bias cell, so with the tail open I(VDDA) stayed above 0.4 uA at four of five corners. | VDDA feeds the preamplifier alone, and its tail carries at least 4 times its reference leg (the plan, section 1 item 4). | Not built yet: `readout:spec:preamp_current*` and the fault `unbuilt:fault:tail_open_current`. |
+| R8 | Any enclosing ring meets "inside a closed ring of the right tap". A missing inner ring inside an outer one is not flagged, and row-end dummies miss the columns of a 2-D array. | Rings are owned and labelled by tile.tcl. Each ringed cell has its own ring as the nearest enclosing one, with dummies on all open sides. Tests cover nested rings with the inner ring removed and with the outer one removed (the plan, section 6). | layout/tile.tcl makes each ring a cell OWNER__ring labelled ring_OWNER, and each dummy a cell OWNER__dummy_*; layout/rules.py (`make check-layout`) holds every device to its own closed ring of the right tap as the nearest enclosing one, and every matched array to dummies on all sides. tests/test_rules.py: a 5 nm ring gap, nested rings with the inner and with the outer removed (both creation orders), wrong tap kind, missing end dummies, a 2-D array missing a column of dummies, two arrays in both orders. The signed-off cell input_stage nests pair_in's and tail's rings in its own; the fault guard_ring_removed deletes pair_in's nested ring and `make check-layout` says "guard ring" (signoff faults check). |
+| R9 | The clock faults land before readout is in [library], so they have no passing item to turn failing. A netlist-only patch fails LVS rather than the row. | readout is listed from the oscillator step with layout = "", and its rows run on its schematic. Fault patches change sources that both the netlister and the layout read (the plan, sections 5 and 7). | Not built yet: `unbuilt:block:oscillator`, with the faults `unbuilt:fault:rhigh_halved` and `unbuilt:fault:nonoverlap_shorted`. |
+| R10 | 165 to 200 ms of simulated time of the extracted readout does not fit 60 minutes on 2 cores. | A 100 us tt run of the extracted block is timed first and the plan is made from it. Other cuts: cross-spectral noise on a few ms, a two-code trim search, one run a sample for gain and offset, `minutes` on every bench. Only record lengths are cut, each with a stated uncertainty (the plan, section 8). | Not built yet: the timing run needs `unbuilt:block:readout_layout` and `unbuilt:study:rc_extraction`. No bench exists yet to set `minutes`. |
