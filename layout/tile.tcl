@@ -9,10 +9,12 @@ namespace eval tile {
     variable ring_edge_len 0.5   ;# guard-ring edge piece length
     variable ring_width 0.4      ;# guard-ring tap width (edge and corner)
     variable ring_m1_hi 0.33
-    variable fet_s_x 0.15        ;# unit finger: source strip centre
-    variable fet_d_x 1.03        ;# unit finger: drain strip centre
-    variable fet_g_x 0.59        ;# unit finger: gate contact centre
-    variable fet_strip_w 0.16    ;# Metal1 strip width of a unit finger
+    # W 2 um fingers: source strip, drain strip and gate contact centres (x)
+    variable fet_x {
+        pfet_unit {0.15 1.03 0.59}  nfet_unit {0.15 1.03 0.59}
+        pfet_l2   {0.15 2.53 1.34}  nfet_l2   {0.15 2.53 1.34}
+    }
+    variable fet_strip_w 0.16    ;# Metal1 strip width of a finger
     variable fet_strip_bot -0.5  ;# where the leaf's source and drain strips end
     variable fet_gate_top 2.75   ;# where the leaf's gate strip ends
     variable fet_gate_bot 2.09
@@ -98,13 +100,21 @@ proc tile::via12 {name x y} {
     tile::place via_m1m2 $name $x $y
 }
 
+# tile::fet_x -- source, drain and gate x centres of finger LEAF, in um
+proc tile::fet_x {leaf} {
+    variable fet_x
+    if {![dict exists $fet_x $leaf]} { error "tile: $leaf is not a W 2 um finger leaf" }
+    return [dict get $fet_x $leaf]
+}
+
 # tile::dummy_fet -- the dummy of unit finger LEAF as a cell of its own,
 # CURRENT__dummy_LEAF_SIDE (SIDE l or r: the outer strip, away from the array),
 # with gate, source and drain joined on Metal1, so that the layout rule check
 # knows a dummy by its cell. Draws wiring only; ports: none. Returns its name.
 proc tile::dummy_fet {leaf side} {
-    variable current; variable fet_s_x; variable fet_d_x; variable fet_g_x
+    variable current
     variable fet_strip_w; variable fet_strip_bot; variable fet_gate_top; variable fet_sd_top
+    lassign [tile::fet_x $leaf] fet_s_x fet_d_x fet_g_x
     set owner $current
     set name "${owner}__dummy_${leaf}_$side"
     if {[lsearch -exact [cellname list allcells] $name] >= 0} { return $name }
@@ -132,11 +142,12 @@ proc tile::dummy_fet {leaf side} {
 # Returns a dict: bus (BUSES), dummies (x of each dummy's outer strip),
 # x0 x1 (bus ends), strip_bot, strip_w.
 proc tile::fet_row {leaf slots pitch buses conn} {
-    variable fet_s_x; variable fet_d_x; variable fet_g_x; variable fet_strip_w
+    variable fet_strip_w
     variable fet_strip_bot; variable fet_gate_top; variable fet_sd_top; variable bus_w
     if {[lsearch -exact $slots DL] < 0 || [lsearch -exact $slots DR] < 0} {
         error "tile::fet_row: a matched row needs at least one dummy at each end"
     }
+    lassign [tile::fet_x $leaf] fet_s_x fet_d_x fet_g_x
     set hw [expr {$fet_strip_w / 2.0}]
     set hb [expr {$bus_w / 2.0}]
     set n 0
