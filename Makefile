@@ -9,7 +9,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 
 # cells in signoff/readout.toml's [library]
-CELLS  := detector pair_in tail rptat ctime input_stage
+CELLS  := detector pair_in tail rptat ctime input_stage pcore ncore su_p su_n su_long
 LEAVES := $(wildcard layout/leaf/*.mag)
 
 GDS   := $(CELLS:%=build/gds/%.gds)

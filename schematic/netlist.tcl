@@ -84,6 +84,62 @@ proc netlist::input_stage {} {
         ".ends input_stage"] \n]
 }
 
+# fet -- one SPICE line of a MOS device: NAME D G S B, KIND p or n, leaf
+# sizes W L (um) and M fingers in parallel
+proc netlist::fet {name d g s b kind w l m} {
+    return "$name $d $g $s $b sg13_lv_${kind}mos w=[um $w] l=[um $l] ng=1 m=$m"
+}
+
+# pcore -- the bias cell's PMOS mirror M3 M4 (diode) M5 and its dummies
+proc netlist::pcore {} {
+    global l2_unit_w l2_unit_l bias_core_m
+    set a [list $l2_unit_w $l2_unit_l]
+    return [join [list ".subckt pcore S X IOUT GP B" \
+        [fet XM3 X GP S B p {*}$a $bias_core_m] \
+        [fet XM4 GP GP S B p {*}$a $bias_core_m] \
+        [fet XM5 IOUT GP S B p {*}$a $bias_core_m] \
+        [fet XMDUM B B B B p {*}$a 2] ".ends pcore"] \n]
+}
+
+# ncore -- the bias cell's NMOS pair M1 (diode) M2 and its dummies
+proc netlist::ncore {} {
+    global l2_unit_w l2_unit_l bias_core_m
+    set a [list $l2_unit_w $l2_unit_l]
+    return [join [list ".subckt ncore Q1 S2 GP X B" \
+        [fet XM1 X X Q1 B n {*}$a $bias_core_m] \
+        [fet XM2 GP X S2 B n {*}$a $bias_core_m] \
+        [fet XMDUM B B B B n {*}$a 2] ".ends ncore"] \n]
+}
+
+# su_p -- start-up PMOS: second inverter pull-up and the switch on X
+proc netlist::su_p {} {
+    global pfet_unit_w pfet_unit_l
+    set a [list $pfet_unit_w $pfet_unit_l]
+    return [join [list ".subckt su_p S X EN1 EN2 B" \
+        [fet XMIP2 EN2 EN1 S B p {*}$a 1] \
+        [fet XMS X EN2 S B p {*}$a 1] \
+        [fet XMDUM B B B B p {*}$a 2] ".ends su_p"] \n]
+}
+
+# su_n -- start-up NMOS: degenerated first pull-down, its diode, second
+# inverter pull-down
+proc netlist::su_n {} {
+    global nfet_unit_w nfet_unit_l
+    set a [list $nfet_unit_w $nfet_unit_l]
+    return [join [list ".subckt su_n VSS EN2 X EN1 B" \
+        [fet XMIN EN1 X M B n {*}$a 1] \
+        [fet XMD M M VSS B n {*}$a 1] \
+        [fet XMIN2 EN2 EN1 VSS B n {*}$a 1] \
+        [fet XMDUM B B B B n {*}$a 2] ".ends su_n"] \n]
+}
+
+# su_long -- start-up sensing PMOS, one long finger
+proc netlist::su_long {} {
+    global plong_w plong_l
+    return [join [list ".subckt su_long S G D B" \
+        [fet XMIP D G S B p $plong_w $plong_l 1] ".ends su_long"] \n]
+}
+
 proc netlist::main {argv} {
     if {[llength $argv] < 2} {
         error "usage: tclsh schematic/netlist.tcl BUILD CELL..."
