@@ -140,6 +140,33 @@ proc netlist::su_long {} {
         [fet XMIP D G S B p $plong_w $plong_l 1] ".ends su_long"] \n]
 }
 
+# qarray -- the delta-VBE transistors, diode connected: Q1 one npn13G2, Q2
+# bias_n of them, emitters on E; the ring of dummies with every terminal on
+# the substrate, as drawn.
+proc netlist::qarray {} {
+    global bias_n qarray_ndummy
+    return [join [list ".subckt qarray Q1 Q2 E SUB" \
+        "XQ1 Q1 Q1 E SUB npn13G2 Nx=1" \
+        "XQ2 Q2 Q2 E SUB npn13G2 Nx=1 m=$bias_n" \
+        "XQDUM SUB SUB SUB SUB npn13G2 Nx=1 m=$qarray_ndummy" \
+        ".ends qarray"] \n]
+}
+
+# bias -- the delta-VBE current cell on VDDD: PMOS mirror, NMOS pair, PTAT
+# resistor, npn pair 1 : N, the DC start-up (an inverter pair sensing X) and
+# the output leg IOUT. Inner nets X GP Q1 Q2 S2 EN1 EN2 are the probes.
+proc netlist::bias {} {
+    return [join [list ".subckt bias IOUT VDDD VSS" \
+        "X1 VDDD X IOUT GP VDDD pcore" \
+        "X2 Q1 S2 GP X VSS ncore" \
+        "X3 VDDD X EN1 EN2 VDDD su_p" \
+        "X4 VSS EN2 X EN1 VSS su_n" \
+        "X5 GP X EN1 VDDD su_long" \
+        "X6 S2 Q2 VSS rptat" \
+        "X7 Q1 Q2 VSS VSS qarray" \
+        ".ends bias"] \n]
+}
+
 proc netlist::main {argv} {
     if {[llength $argv] < 2} {
         error "usage: tclsh schematic/netlist.tcl BUILD CELL..."

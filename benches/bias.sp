@@ -1,0 +1,28 @@
+bias: the delta-VBE bias cell alone, supplies ramped from 0 in 1 us, output current, supply current and npn VCE
+* Own rows in signoff/readout.toml. signoff supplies models, corner and
+* cells; tests/test_bias_prediction.py runs the deck alone, adding them.
+.param vdd = 1.2
+.param vout = 0.6
+
+* VDDD ramps 0 to vdd in 1 us without uic (review R6); the output leg sinks
+* into a source at mid supply, where a user's mirror would hold it
+Vdd vddd 0 pwl(0 0 1u {vdd})
+Vout iout 0 dc {vout}
+Xdut iout vddd 0 bias
+
+.control
+tran 20n 200u
+* the last 50 us: the cell has long settled (a first run here settled within 20 us)
+meas tran iout_a avg i(vout) from=150u to=200u
+meas tran idd_a avg i(vdd) from=150u to=200u
+let iout_pos_na = iout_a*1e9
+let idd_pos_na = -idd_a*1e9
+* emitters sit on VSS: VCE of Q1 and of the Q2 group is the node voltage
+let vq1 = vecmax(v(xdut.q1))
+let vq2 = vecmax(v(xdut.q2))
+let vce_max_v = (vq1 + vq2 + abs(vq1 - vq2))/2
+echo "iout_na = $&iout_pos_na"
+echo "idd_na = $&idd_pos_na"
+echo "vce_max_v = $&vce_max_v"
+.endc
+.end
