@@ -33,10 +33,11 @@ build/spice/%.spice: schematic/netlist.tcl build/params.tcl
 # Magic builds build/mag/CELL.mag (and its own CELL__*.mag) and writes its
 # GDS, to which layout/markers.py adds what Magic leaves out of an rhigh (F6);
 # stale cells are removed first, since tile::new_cell refuses to tile over one.
-build/gds/%.gds: layout/cells/%.tcl layout/tile.tcl layout/build.tcl layout/markers.py build/params.tcl $(LEAVES)
+build/gds/%.gds: layout/cells/%.tcl layout/tile.tcl layout/build.tcl layout/gds.tcl layout/markers.py build/params.tcl $(LEAVES)
 	mkdir -p build/mag build/gds
 	rm -f build/mag/$*.mag build/mag/$*__*.mag build/mag/$*.magic.gds $@
-	(cd build/mag && CELL=$* GDS_OUT=$*.magic.gds $(MAGIC) ../../layout/build.tcl </dev/null >$*.log 2>&1) \
+	(cd build/mag && CELL=$* $(MAGIC) ../../layout/build.tcl </dev/null >$*.log 2>&1 \
+	  && CELL=$* GDS_OUT=$*.magic.gds $(MAGIC) ../../layout/gds.tcl </dev/null >>$*.log 2>&1) \
 	  || { tail -n 30 build/mag/$*.log; exit 1; }
 	$(PYTHON) layout/markers.py build/mag/$*.magic.gds $@
 

@@ -1,7 +1,8 @@
 # Builds one cell inside Magic: sources the tiling procedures, the sizing
-# parameters and layout/cells/$CELL.tcl, then writes $CELL.mag (cwd, build/mag)
-# and the GDS $GDS_OUT (relative to the cwd). Run by the Makefile with CELL
-# and GDS_OUT in the environment.
+# parameters and layout/cells/$CELL.tcl, which saves $CELL.mag (cwd,
+# build/mag). Run by the Makefile with CELL in the environment; the GDS is
+# written by layout/gds.tcl in a fresh Magic, since after tiling the
+# window's root was seen to be the last placed subcell, not $CELL.
 # Any Tcl error exits non-zero, so make stops instead of keeping a half cell.
 
 if {[catch {
@@ -11,9 +12,7 @@ if {[catch {
     source $root/layout/tile.tcl
     source $root/build/params.tcl
     source $root/layout/cells/$cell.tcl
-    load $cell
-    select top cell
-    gds write $env(GDS_OUT)
+    if {![file exists $cell.mag]} { error "layout/cells/$cell.tcl saved no $cell.mag" }
 } err]} {
     puts stderr "layout/build.tcl: $err\n$::errorInfo"
     exit 1

@@ -94,6 +94,62 @@ proc tile::port {name idx layer x y} {
     ::magic::port make $idx
 }
 
+# tile::netlabel -- a plain label NAME (a net name, not a port) on LAYER at
+# (x, y) um, on a patch of that layer as tile::port. Draws the patch.
+proc tile::netlabel {name layer x y} {
+    set h [dict get {metal1 0.08 metal2 0.1 metal5 0.1 metal7 1.0} $layer]
+    tile::rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    box values [tile::i $x]i [tile::i $y]i [tile::i $x]i [tile::i $y]i
+    label $name c $layer
+}
+
+# tile::cell_bbox -- bounding box of cell CELL in its own coordinates, um,
+# read from a trial instance in the cell being built (loading CELL instead
+# would leave it the window's cell for a later gds write). Draws nothing.
+proc tile::cell_bbox {cell} {
+    tile::place $cell trial_bbox 0 0
+    set b [tile::bbox trial_bbox]
+    select clear
+    select cell trial_bbox
+    delete
+    select clear
+    return $b
+}
+
+# tile::port_xy -- where label NAME of cell CELL sits, {x y} um in CELL's
+# coordinates, read from CELL.mag in the current folder (build/mag), since
+# Magic's findlabel answers for the window's cell only. Draws nothing.
+proc tile::port_xy {cell name} {
+    if {[catch {open $cell.mag r} fh]} { error "tile: no view $cell.mag here" }
+    set text [read $fh]
+    close $fh
+    # a .mag without a magscale line counts in lambda (10 nm)
+    set unit [expr {[regexp -line {^magscale 1 2$} $text] ? 0.005 : 0.01}]
+    set found [regexp -all -inline -line "^rlabel \\S+ (-?\\d+) (-?\\d+) -?\\d+ -?\\d+ -?\\d+ $name\$" $text]
+    if {[llength $found] != 3} {
+        error "tile: cell $cell has [expr {[llength $found] / 3}] labels $name, not one"
+    }
+    return [list [expr {[lindex $found 1] * $unit}] [expr {[lindex $found 2] * $unit}]]
+}
+
+# tile::drop -- a vertical Metal3 wire from a port at (x, y) um on LAYER
+# (metal1 or metal2) down to a Metal2 track at y TRACK: Via2 on the port (for
+# Metal1, a Via1 and a 0.5 um Metal2 jog first, since Magic stacks no vias)
+# and Via2 on the track. Draws wiring and vias; ports: none.
+proc tile::drop {name layer x y track} {
+    if {$layer eq "metal1"} {
+        tile::via12 "${name}_v1" $x $y
+        tile::rect metal2 [expr {$x - 0.1}] [expr {$y - 0.645}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+        set y [expr {$y - 0.5}]
+    } elseif {$layer ne "metal2"} {
+        error "tile::drop: a port on $layer is not handled"
+    }
+    if {$track >= $y} { error "tile::drop: track at $track um is not below the port at $y um" }
+    tile::place via_m2m3 "${name}_v2" $x $y
+    tile::place via_m2m3 "${name}_v2t" $x $track
+    tile::rect metal3 [expr {$x - 0.1}] [expr {$track - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+}
+
 # tile::via12 -- places the via_m1m2 stack centred at (x, y) um.
 # Draws no shape of its own; ports: none.
 proc tile::via12 {name x y} {
