@@ -9,9 +9,9 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 
 # cells in signoff/readout.toml's [library]
-CELLS  := detector pair_in tail rptat ctime input_stage pcore ncore su_p su_n su_long
+CELLS  := detector pair_in tail rptat ctime input_stage pcore ncore su_p su_n su_long npn1 qarray bias
 # cells with a schematic only, until their layout is drawn
-SCHEMATIC_ONLY := qarray bias
+SCHEMATIC_ONLY :=
 LEAVES := $(wildcard layout/leaf/*.mag)
 
 GDS   := $(CELLS:%=build/gds/%.gds)
@@ -31,7 +31,8 @@ build/spice/%.spice: schematic/netlist.tcl build/params.tcl
 	tclsh schematic/netlist.tcl build $*
 
 # Magic builds build/mag/CELL.mag (and its own CELL__*.mag) and writes its
-# GDS, to which layout/markers.py adds what Magic leaves out of an rhigh (F6);
+# GDS, to which layout/markers.py adds what Magic leaves out of an rhigh and
+# an npn13G2 (F6);
 # stale cells are removed first, since tile::new_cell refuses to tile over one.
 build/gds/%.gds: layout/cells/%.tcl layout/tile.tcl layout/build.tcl layout/gds.tcl layout/markers.py build/params.tcl $(LEAVES)
 	mkdir -p build/mag build/gds
@@ -43,6 +44,8 @@ build/gds/%.gds: layout/cells/%.tcl layout/tile.tcl layout/build.tcl layout/gds.
 
 # a cell that places other cells reads their build/mag views
 build/gds/input_stage.gds: build/gds/pair_in.gds build/gds/tail.gds
+build/gds/qarray.gds: build/gds/npn1.gds
+build/gds/bias.gds: $(foreach c,su_long su_p pcore ncore su_n rptat qarray,build/gds/$(c).gds)
 
 signoff: cells
 	$(SIGNOFF) run signoff/readout.toml

@@ -18,6 +18,11 @@ meas tran idd_a avg i(vdd) from=150u to=200u
 let iout_pos_na = iout_a*1e9
 let idd_pos_na = -idd_a*1e9
 * emitters sit on VSS: VCE of Q1 and of the Q2 group is the node voltage
+* headroom of the npn-side branch: M3's source-drain voltage, VDDD - X
+meas tran vx_end find v(xdut.x) at=200u
+meas tran vdd_end find v(vddd) at=200u
+let vsd3_v = vdd_end - vx_end
+echo "vsd3_v = $&vsd3_v"
 let vq1 = vecmax(v(xdut.q1))
 let vq2 = vecmax(v(xdut.q2))
 let vce_max_v = (vq1 + vq2 + abs(vq1 - vq2))/2

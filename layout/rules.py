@@ -22,12 +22,12 @@ import numpy as np
 import klayout.db as db
 
 LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1_text": (8, 25),
-          "psd": (14, 0), "salblock": (28, 0), "nwell": (31, 0), "mim": (36, 0),
-          "polyres": (128, 0)}
+          "psd": (14, 0), "salblock": (28, 0), "nwell": (31, 0), "emwind": (33, 0),
+          "mim": (36, 0), "polyres": (128, 0)}
 # the layers a device is recognised from
-DEVICE_LAYERS = ("activ", "gatpoly", "salblock", "mim", "polyres")
+DEVICE_LAYERS = ("activ", "gatpoly", "salblock", "mim", "polyres", "emwind")
 # the plan, section 1: p-tap rings for NMOS and resistors, n-tap rings for n-wells
-NEEDS = {"PMOS": "ntap", "NMOS": "ptap", "rhigh": "ptap", "MiM": "ptap"}
+NEEDS = {"PMOS": "ntap", "NMOS": "ptap", "rhigh": "ptap", "MiM": "ptap", "npn": "ptap"}
 RING = re.compile(r"^(.+)__ring$")
 # closing distance that locates a ring's gap for the message (gaps up to 2x this)
 GAP_PROBE_UM = 0.1
@@ -67,6 +67,8 @@ def own_devices(ly, cell):
     own = {n: region(ly, cell.shapes, n) for n in DEVICE_LAYERS}
     found = [("MOS", p) for p in (own["activ"] & own["gatpoly"]).merged().each()]
     found += [("rhigh", p) for p in rhigh_body(own).each()]
+    # an npn13G2 by its emitter window
+    found += [("npn", p) for p in own["emwind"].merged().each()]
     return found + [("MiM", p) for p in own["mim"].merged().each()]
 
 
@@ -231,7 +233,9 @@ def device_ring_findings(ly, devs, placed):
 
 def array_members(ly, cell, dev_leaves):
     """CELL's direct children that are array members: rows (unit, x, y, dummy)
-    with the unit leaf's origin in CELL, and findings on malformed dummies."""
+    with the unit leaf's origin in CELL, and findings on malformed dummies. A
+    child cell that holds exactly one device leaf (a unit in its own ring,
+    such as an npn13G2) is an element of that leaf's unit."""
     prefix = cell.name + "__dummy"
     rows, found = [], []
     for inst in cell.each_inst():
@@ -246,7 +250,10 @@ def array_members(ly, cell, dev_leaves):
                 continue
             unit, inner, dummy = ly.cell(held[0][0]).name, held[0][1], 1
         else:
-            continue
+            held = [(ci, t) for ci, _, t in occurrences(ly, child) if ci in dev_leaves]
+            if len(held) != 1:
+                continue
+            unit, inner, dummy = ly.cell(held[0][0]).name, held[0][1], 0
         for it in inst.cell_inst.each_cplx_trans():
             d = (it * inner).disp
             rows.append((unit, d.x, d.y, dummy))
@@ -385,7 +392,7 @@ def check_file(path, detector_cell):
         counts[1] += len(placed)
         counts[3] += len(devs) + len(strays)
     if counts[3] == 0:
-        raise InputError("no devices (MOS gate, rhigh body or MiM) under any top cell: nothing to check")
+        raise InputError("no devices (MOS gate, rhigh body, npn13G2 or MiM) under any top cell: nothing to check")
     dev_leaves = {ci for ci in cells if ly.cell(ci).is_leaf() and cache.get(ci)}
     for ci in sorted(cells):
         c = ly.cell(ci)

@@ -87,7 +87,7 @@ proc tile::bbox {name} {
 # patch of that layer, since a label sticks only to paint of its own cell and
 # the wire under it may lie in a leaf. Draws the patch; ports: NAME.
 proc tile::port {name idx layer x y} {
-    set h [dict get {metal1 0.08 metal2 0.1 metal5 0.1 metal7 1.0} $layer]
+    set h [dict get {metal1 0.08 metal2 0.1 metal3 0.1 metal5 0.1 metal7 1.0} $layer]
     tile::rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     box values [tile::i $x]i [tile::i $y]i [tile::i $x]i [tile::i $y]i
     label $name c $layer
@@ -133,7 +133,7 @@ proc tile::port_xy {cell name} {
 }
 
 # tile::drop -- a vertical Metal3 wire from a port at (x, y) um on LAYER
-# (metal1 or metal2) down to a Metal2 track at y TRACK: Via2 on the port (for
+# (metal1, metal2 or metal3) down to a Metal2 track at y TRACK: Via2 on the port (for
 # Metal1, a Via1 and a 0.5 um Metal2 jog first, since Magic stacks no vias)
 # and Via2 on the track. Draws wiring and vias; ports: none.
 proc tile::drop {name layer x y track} {
@@ -141,11 +141,11 @@ proc tile::drop {name layer x y track} {
         tile::via12 "${name}_v1" $x $y
         tile::rect metal2 [expr {$x - 0.1}] [expr {$y - 0.645}] [expr {$x + 0.1}] [expr {$y + 0.145}]
         set y [expr {$y - 0.5}]
-    } elseif {$layer ne "metal2"} {
+    } elseif {$layer ni {metal2 metal3}} {
         error "tile::drop: a port on $layer is not handled"
     }
     if {$track >= $y} { error "tile::drop: track at $track um is not below the port at $y um" }
-    tile::place via_m2m3 "${name}_v2" $x $y
+    if {$layer ne "metal3"} { tile::place via_m2m3 "${name}_v2" $x $y }
     tile::place via_m2m3 "${name}_v2t" $x $track
     tile::rect metal3 [expr {$x - 0.1}] [expr {$track - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
 }
@@ -365,6 +365,28 @@ proc tile::rstring {leaf n ndummy pitch head_x head_lo head_hi} {
         incr k
     }
     return [dict create ends [list $end0 $endn] taps $taps dummies $dummies]
+}
+
+# tile::unit_row -- a row of CELL (a unit in its own ring, such as npn1),
+# PITCH um apart, origins on y 0: NDUMMY dummies (CURRENT__dummy_CELL) at each
+# end and N units between. Draws nothing; ports: none. Returns the units' and
+# the dummies' x origins, {units {x ..} dummies {x ..}}.
+proc tile::unit_row {cell n ndummy pitch} {
+    if {$n < 1 || $ndummy < 1} {
+        error "tile::unit_row: need at least one unit and one dummy at each end, got $n and $ndummy"
+    }
+    set units {}; set dummies {}
+    for {set k 0} {$k < $n + 2 * $ndummy} {incr k} {
+        set x [expr {$k * $pitch}]
+        if {$k < $ndummy || $k >= $n + $ndummy} {
+            tile::place [tile::dummy_wrap $cell] "u${k}_D" $x 0
+            lappend dummies $x
+        } else {
+            tile::place $cell "u$k" $x 0
+            lappend units $x
+        }
+    }
+    return [dict create units $units dummies $dummies]
 }
 
 # tile::mim_array -- one capacitor of COLS x ROWS cap_cmim units LEAF (SIZE

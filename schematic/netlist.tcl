@@ -140,15 +140,27 @@ proc netlist::su_long {} {
         [fet XMIP D G S B p $plong_w $plong_l 1] ".ends su_long"] \n]
 }
 
+# npn1 -- one npn13G2, single emitter, in its own p-tap ring (SUB). The
+# emitter is the drawn leaf's (layout/leaf/npn13g2.mag), the kit's one size
+# for npn13G2: le 0.9 um, we 0.07 um, Nx 1.
+proc netlist::npn1 {} {
+    set le 0.9; set we 0.07
+    return [join [list \
+        ".subckt npn1 C B E SUB" \
+        "XQ1 C B E SUB npn13G2 Nx=1 le=[um $le] we=[um $we]" \
+        ".ends npn1"] \n]
+}
+
 # qarray -- the delta-VBE transistors, diode connected: Q1 one npn13G2, Q2
-# bias_n of them, emitters on E; the ring of dummies with every terminal on
-# the substrate, as drawn.
+# bias_n of them, emitters and rings on VSS; the end dummies with every
+# terminal on VSS, as drawn.
 proc netlist::qarray {} {
     global bias_n qarray_ndummy
-    return [join [list ".subckt qarray Q1 Q2 E SUB" \
-        "XQ1 Q1 Q1 E SUB npn13G2 Nx=1" \
-        "XQ2 Q2 Q2 E SUB npn13G2 Nx=1 m=$bias_n" \
-        "XQDUM SUB SUB SUB SUB npn13G2 Nx=1 m=$qarray_ndummy" \
+    set npn "npn13G2 Nx=1 le=[um 0.9] we=[um 0.07]"
+    return [join [list ".subckt qarray Q1 Q2 VSS" \
+        "XQ1 Q1 Q1 VSS VSS $npn" \
+        "XQ2 Q2 Q2 VSS VSS $npn m=$bias_n" \
+        "XQDUM VSS VSS VSS VSS $npn m=$qarray_ndummy" \
         ".ends qarray"] \n]
 }
 
@@ -163,7 +175,7 @@ proc netlist::bias {} {
         "X4 VSS EN2 X EN1 VSS su_n" \
         "X5 GP X EN1 VDDD su_long" \
         "X6 S2 Q2 VSS rptat" \
-        "X7 Q1 Q2 VSS VSS qarray" \
+        "X7 Q1 Q2 VSS qarray" \
         ".ends bias"] \n]
 }
 

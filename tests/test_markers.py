@@ -119,3 +119,142 @@ def test_rhigh_cell_without_body_fails(tmp_path):
     res = run(src, tmp_path / "out.gds")
     assert res.returncode == 2
     assert "has no resistor body" in res.stderr
+
+
+# --- npn13G2 (layout/leaf/npn13g2.mag): TRANS from the ring, nBuLay out
+
+NBL, TRANS, EMW, HEAT = (32, 0), (26, 0), (33, 0), (51, 0)
+M2, M2PIN, PSD, TEXT = (10, 0), (10, 2), (14, 0), (63, 0)
+
+
+def npn_synthetic(path, rings, windows=1, metal2=True, nbl_top=False, outer=()):
+    """npn cells like the leaf (one EmWind 0.07 x 0.9 um at its origin, Metal2
+    over it, and the nBuLay and TRANS that Magic writes from the leaf alone)
+    placed at each x of RINGS, a dict x -> hole half-size h (um): a pSD ring
+    whose hole is x-h..x+h by -h..h; h None places the npn with no ring.
+    OUTER: half-sizes of more rings about the origin, drawn first."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    npn = ly.create_cell("npn13g2")
+    for k in range(windows):
+        npn.shapes(ly.layer(*EMW)).insert(db.DBox(-0.035 + k, -0.45, 0.035 + k, 0.45))
+    if metal2:
+        npn.shapes(ly.layer(*M2)).insert(db.DBox(-0.925, -0.78, 0.925, 0.78))
+    npn.shapes(ly.layer(*NBL)).insert(db.DBox(-1.015, -2.47, 1.015, 0.98))
+    npn.shapes(ly.layer(*TRANS)).insert(db.DBox(-3.2, -3.6, 3.2, 3.6))
+    top = ly.create_cell("top")
+    for h in outer:
+        ring = db.Region(db.DBox(-h - 0.8, -h - 0.8, h + 0.8, h + 0.8).to_itype(ly.dbu))
+        ring -= db.Region(db.DBox(-h, -h, h, h).to_itype(ly.dbu))
+        top.shapes(ly.layer(*PSD)).insert(ring)
+    for x, h in rings.items():
+        top.insert(db.DCellInstArray(npn.cell_index(), db.DTrans(x, 0)))
+        if h is not None:
+            ring = db.Region(db.DBox(x - h - 0.8, -h - 0.8, x + h + 0.8, h + 0.8).to_itype(ly.dbu))
+            ring -= db.Region(db.DBox(x - h, -h, x + h, h).to_itype(ly.dbu))
+            top.shapes(ly.layer(*PSD)).insert(ring)
+    if nbl_top:
+        top.shapes(ly.layer(*NBL)).insert(db.DBox(-0.5, -0.5, 0.5, 0.5))
+    ly.write(str(path))
+    return path
+
+
+def texts(path):
+    ly = db.Layout()
+    ly.read(str(path))
+    found = []
+    it = ly.top_cell().begin_shapes_rec(ly.layer(*TEXT))
+    while not it.at_end():
+        if it.shape().is_text():
+            t = it.shape().text.transformed(it.trans())
+            found.append((t.string, round(t.x * ly.dbu, 3), round(t.y * ly.dbu, 3)))
+        it.next()
+    return sorted(found)
+
+
+def test_npn_gets_trans_from_its_ring_and_loses_nbulay(tmp_path):
+    out = tmp_path / "out.gds"
+    res = run(npn_synthetic(tmp_path / "one.gds", {0.0: 2.5}), out)
+    assert res.returncode == 0, res.stderr
+    assert "1 npn13G2 marked" in res.stdout
+    # hand figures: TRANS is the ring's hole; HeatTrans the window grown 0.05 um
+    assert marker_boxes(out, TRANS)[0] == [(-2.5, -2.5, 2.5, 2.5)]
+    assert marker_boxes(out, NBL)[0] == []
+    assert marker_boxes(out, HEAT)[0] == [(-0.085, -0.5, 0.085, 0.5)]
+    assert marker_boxes(out, M2PIN)[0] == [(-0.925, -0.78, 0.925, 0.78)]
+    assert texts(out) == [("E", 0.0, 0.0), ("npn13G2", 0.0, 0.0)]
+
+
+def test_two_npns_each_take_their_own_ring_in_both_orders(tmp_path):
+    out = tmp_path / "out.gds"
+    for rings in ({0.0: 2.5, 10.0: 3.0}, {0.0: 3.0, 10.0: 2.5}):
+        res = run(npn_synthetic(tmp_path / "two.gds", rings), out)
+        assert res.returncode == 0, res.stderr
+        assert "2 npn13G2 marked" in res.stdout
+        want = sorted((round(x - h, 3), -h, round(x + h, 3), h) for x, h in rings.items())
+        assert marker_boxes(out, TRANS)[0] == want
+
+
+def test_npn_in_nested_rings_takes_the_inner_one_in_both_orders(tmp_path):
+    out = tmp_path / "out.gds"
+    # the inner ring drawn after the outer one, then an outer one drawn after
+    for rings, outer in (({0.0: 2.5}, (6.0,)), ({0.0: 6.0}, (2.5,))):
+        res = run(npn_synthetic(tmp_path / "nest.gds", rings, outer=outer), out)
+        assert res.returncode == 0, res.stderr
+        assert marker_boxes(out, TRANS)[0] == [(-2.5, -2.5, 2.5, 2.5)]
+
+
+def test_window_on_the_hole_edge_passes_and_one_step_over_fails(tmp_path):
+    out = tmp_path / "out.gds"
+    # the window's top edge is at 0.45 um: a hole of half-size 0.45 holds it
+    assert run(npn_synthetic(tmp_path / "edge.gds", {0.0: 0.45}), out).returncode == 0
+    res = run(npn_synthetic(tmp_path / "over.gds", {0.0: 0.445}), out)
+    assert res.returncode == 2
+    assert "has no p-tap ring" in res.stderr
+
+
+def test_npn_without_ring_fails(tmp_path):
+    res = run(npn_synthetic(tmp_path / "bare.gds", {0.0: None}), tmp_path / "out.gds")
+    assert res.returncode == 2
+    assert "npn13g2 at (0.000, 0.000) um has no p-tap ring" in res.stderr
+
+
+def test_one_ring_missing_of_two_fails_in_both_orders(tmp_path):
+    for rings in ({0.0: 2.5, 10.0: None}, {0.0: None, 10.0: 2.5}):
+        res = run(npn_synthetic(tmp_path / "half.gds", rings), tmp_path / "out.gds")
+        assert res.returncode == 2
+        assert "has no p-tap ring" in res.stderr
+
+
+def test_npn_cell_with_two_windows_or_no_metal2_fails(tmp_path):
+    res = run(npn_synthetic(tmp_path / "two.gds", {0.0: 2.5}, windows=2), tmp_path / "out.gds")
+    assert res.returncode == 2
+    assert "has 2 emitter windows" in res.stderr
+    res = run(npn_synthetic(tmp_path / "nom2.gds", {0.0: 2.5}, metal2=False), tmp_path / "out.gds")
+    assert res.returncode == 2
+    assert "no Metal2 over its emitter window" in res.stderr
+
+
+def test_nbulay_left_in_trans_fails(tmp_path):
+    res = run(npn_synthetic(tmp_path / "nbl.gds", {0.0: 2.5}, nbl_top=True), tmp_path / "out.gds")
+    assert res.returncode == 2
+    assert "nBuLay 32/0 left inside" in res.stderr
+
+
+def test_real_npn_leaf_from_magic(tmp_path):
+    script = tmp_path / "w.tcl"
+    script.write_text(
+        f"addpath {ROOT}/layout/leaf\nsource {ROOT}/layout/tile.tcl\n"
+        "tile::new_cell t\ntile::place npn13g2 q 0 0\ntile::guard_ring ptap t 0.16\n"
+        "save t\ngds write t.gds\nquit -noprompt\n")
+    res = run_magic(script, tmp_path)
+    assert (tmp_path / "t.gds").is_file(), res.stdout + res.stderr
+    assert marker_boxes(tmp_path / "t.gds", NBL)[0] != [], \
+        "Magic no longer writes nBuLay from the npn's base; markers.py may be obsolete"
+    res = run(tmp_path / "t.gds", tmp_path / "out.gds")
+    assert res.returncode == 0, res.stderr
+    # hand figure: the leaf's outline x -2.59..2.59, y -2.47..3.21 um less the
+    # 0.16 um gap is the ring's inner Activ edge, rounded up to 0.5 um pieces
+    # on top (y 3.37); the pSD grows 0.2 um inward from it
+    assert marker_boxes(tmp_path / "out.gds", TRANS)[0] == [(-2.55, -2.43, 2.55, 3.17)]
+    assert marker_boxes(tmp_path / "out.gds", NBL)[0] == []

@@ -12,7 +12,7 @@ set subs {
     ncore   {Q1 Q1 metal2 S2 S2 metal2 GP GP metal2 X X metal2 B VSS metal1}
     su_n    {VSS VSS metal2 EN2 EN2 metal2 X X metal2 EN1 EN1 metal2 B VSS metal1}
     rptat   {A S2 metal1 B Q2 metal1 SUB VSS metal1}
-    qarray  {Q1 Q1 metal1 Q2 Q2 metal1 E VSS metal1 SUB VSS metal1}
+    qarray  {Q1 Q1 metal3 Q2 Q2 metal3 VSS VSS metal2}
 }
 set nets {VDDD VSS IOUT GP X Q1 Q2 S2 EN1 EN2}
 set gap 1.0          ;# between rings: NWell space 0.62 um, tap to NWell 0.24 um
