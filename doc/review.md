@@ -17,7 +17,7 @@ are in the project's document "Second review of the plan".
 | R3 | With the tail open, the gain difference is near zero with either sign. log10 of a negative value stops ngspice, so the run is void instead of failing. | The bench prints the signed linear gain. gain_db = -200 when the gain is not positive, and vos_uv = 1e6 when the offset has no positive gain (the plan, section 2). | Not built yet: `readout:spec:chopped_gain*`, `readout:spec:residual_offset*` and the fault `unbuilt:fault:tail_open_gain`. |
 | R4 | Minimum input switches near mid-rail reach 197 kohm at ss, -20 C. Their noise lifts the total to about 97 nV/rtHz against 80. | V_CM and the switch size are sizing outputs. Two conducting switches add at most 20 kohm at the worst corner, and their noise is in the budget (the plan, section 1 item 4 and section 3). | Not built yet: `unbuilt:block:input_chopper` and `unbuilt:study:sizing_in_code`. |
 | R5 | Trim steps of 1.45 aimed at 100 kHz settle near the edge of the window. A span that reaches 2.45 times R_TH trims a halved R_TH back in, so rhigh_halved is never caught. | The search aims at 94.1 kHz, adjacent codes differ by at most 1.2, and the span is 0.75 to 1.6 times R_TH. The sizing code asserts these bounds (the plan, section 3, F1). | Not built yet: `unbuilt:block:oscillator` and the fault `unbuilt:fault:rhigh_halved`. |
-| R6 | A bench that starts from a DC operating point at full supply may land in the conducting state, so a bias cell that never starts passes. | Every transient bench ramps the supplies from 0 without uic. The fault startup_removed must fail chop_frequency (the plan, sections 2 and 7). | Not built yet: `unbuilt:block:bias` and the fault `unbuilt:fault:startup_removed`. The second review, case 3, adds a slow supply ramp to this finding. |
+| R6 | A bench that starts from a DC operating point at full supply may land in the conducting state, so a bias cell that never starts passes. | Every transient bench ramps the supplies from 0 without uic. The fault startup_removed must fail chop_frequency (the plan, sections 2 and 7). | Partly. The bias cell is built with a start-up that works at DC (doc/bias.md); its benches ramp VDDD from 0 without uic, in 1 us (bench bias) and in 10 ms (bench bias_slow, second review case 3), and it starts at all five corners on both. The fault startup_removed waits for the clock bench: `unbuilt:fault:startup_removed`. |
 | R7 | VDDA also fed the bias cell, so with the tail open I(VDDA) stayed above 0.4 uA at four of five corners. | VDDA feeds the preamplifier alone, and its tail carries at least 4 times its reference leg (the plan, section 1 item 4). | Not built yet: `readout:spec:preamp_current*` and the fault `unbuilt:fault:tail_open_current`. |
 | R8 | Any enclosing ring meets "inside a closed ring of the right tap". A missing inner ring inside an outer one is not flagged, and row-end dummies miss the columns of a 2-D array. | Rings are owned and labelled by tile.tcl. Each ringed cell has its own ring as the nearest enclosing one, with dummies on all open sides. Tests cover nested rings with the inner ring removed and with the outer one removed (the plan, section 6). | layout/tile.tcl makes each ring a cell OWNER__ring labelled ring_OWNER, and each dummy a cell OWNER__dummy_*; layout/rules.py (`make check-layout`) holds every device to its own closed ring of the right tap as the nearest enclosing one, and every matched array to dummies on all sides. tests/test_rules.py: a 5 nm ring gap, nested rings with the inner and with the outer removed (both creation orders), wrong tap kind, missing end dummies, a 2-D array missing a column of dummies, two arrays in both orders. The signed-off cell input_stage nests pair_in's and tail's rings in its own; the fault guard_ring_removed deletes pair_in's nested ring and `make check-layout` says "guard ring" (signoff faults check). |
 | R9 | The clock faults land before readout is in [library], so they have no passing item to turn failing. A netlist-only patch fails LVS rather than the row. | readout is listed from the oscillator step with layout = "", and its rows run on its schematic. Fault patches change sources that both the netlister and the layout read (the plan, sections 5 and 7). | Not built yet: `unbuilt:block:oscillator`, with the faults `unbuilt:fault:rhigh_halved` and `unbuilt:fault:nonoverlap_shorted`. |
