@@ -10,16 +10,21 @@ not met or not built yet is listed, a row each, in `signoff/pending`.
 
 | part | where |
 |---|---|
-| hand-drawn leaves (PMOS and NMOS unit fingers, detector FET, Via1, n-tap and p-tap ring pieces) | `layout/leaf/*.mag` |
-| tiling procedures (common-centroid pair with dummies, guard ring owned by its cell) | `layout/tile.tcl` |
-| cell build scripts, run inside Magic | `layout/cells/*.tcl`, `layout/build.tcl` |
-| first hand sizing of the weak-inversion input pair | `sizing/sizing.tcl` |
+| hand-drawn leaves (MOS fingers, detector FET, rhigh segment, cap_cmim unit, npn13G2, via stacks, n-tap and p-tap ring pieces) | `layout/leaf/*.mag` |
+| tiling procedures (FET rows, common-centroid pair, ratioed mirror, rhigh string, MiM array, unit rows, guard ring owned by its cell, channel routing) | `layout/tile.tcl` |
+| cell build scripts, run inside Magic; GDS writer; markers Magic leaves out (rhigh, npn13G2) | `layout/cells/*.tcl`, `layout/build.tcl`, `layout/gds.tcl`, `layout/markers.py` |
+| the project's own layout rule check (`make check-layout`) | `layout/rules.py` |
+| hand sizing: input pair, PTAT string, tail ratio, timing capacitor, bias cell | `sizing/sizing.tcl` |
+| benches and post scripts | `benches/` |
 | netlisters, one proc a cell | `schematic/netlist.tcl` |
 | sign-off configuration | `signoff/readout.toml` |
 | the project's tests, cases and planted faults | `tests/` |
 | review tables | `doc/review.md`, `doc/design_review.rst` |
 
-Signed-off cells so far: `detector` and `pair_in`.
+Cells in the sign-off library so far: `detector`, `pair_in`, `tail`,
+`input_stage`, `rptat`, `ctime`, `npn1`, `qarray`, `pcore`, `ncore`,
+`su_p`, `su_n`, `su_long` and the bias cell `bias`. The central block
+`readout` is not built yet.
 
 ## Needed tools
 
@@ -38,7 +43,8 @@ The main job (sizing, netlists, layouts and GDS, then the whole sign-off run):
 
     make
 
-The tests (pytest on the project's own code, then the same whole sign-off run):
+The tests (the layout rule check, pytest on the project's own code, then the
+same whole sign-off run):
 
     make test
 
