@@ -256,6 +256,19 @@ proc tile::fet_row {leaf slots pitch buses conn} {
                 strip_bot $fet_strip_bot strip_w $fet_strip_w]
 }
 
+# tile::ring_row -- closes OWNER's guard ring of KIND (ntap or ptap) GAP um
+# around a FET row drawn by tile::fet_row (ROW, its returned dict) and ties
+# each dummy's outer strip down to the ring on Metal1. Draws the ring and the
+# straps; ports: none. Returns the ring's inner Metal1 edges as guard_ring.
+proc tile::ring_row {kind owner row gap} {
+    set ring [tile::guard_ring $kind $owner $gap]
+    set hw [expr {[dict get $row strip_w] / 2.0}]
+    foreach xo [dict get $row dummies] {
+        tile::rect metal1 [expr {$xo-$hw}] [lindex $ring 1] [expr {$xo+$hw}] [dict get $row strip_bot]
+    }
+    return $ring
+}
+
 # tile::bus_levels -- centres of NBELOW Metal2 buses under a FET row and
 # NABOVE over it, nearest first, as {below {y..} above {y..}} in um.
 proc tile::bus_levels {nbelow nabove} {

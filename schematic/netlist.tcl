@@ -8,27 +8,30 @@ namespace eval netlist {}
 # um -- a length in microns as a SPICE value
 proc netlist::um {x} { return [format %gu $x] }
 
+# fet -- one SPICE line of a MOS device: NAME D G S B, KIND p or n, leaf
+# sizes W L (um) and M fingers in parallel
+proc netlist::fet {name d g s b kind w l m} {
+    return "$name $d $g $s $b sg13_lv_${kind}mos w=[um $w] l=[um $l] ng=1 m=$m"
+}
+
 # pair_in -- PMOS input pair: fingers a side in parallel (m), the row-end
 # dummies with gate, source and drain on the well, as drawn.
 proc netlist::pair_in {} {
     global pfet_unit_w pfet_unit_l pair_in_nf pair_in_ndummy
-    set w [um $pfet_unit_w]; set l [um $pfet_unit_l]
-    return [join [list \
-        ".subckt pair_in D1 D2 G1 G2 S B" \
-        "XMA D1 G1 S B sg13_lv_pmos w=$w l=$l ng=1 m=$pair_in_nf" \
-        "XMB D2 G2 S B sg13_lv_pmos w=$w l=$l ng=1 m=$pair_in_nf" \
-        "XMDUM B B B B sg13_lv_pmos w=$w l=$l ng=1 m=[expr {2 * $pair_in_ndummy}]" \
+    set a [list $pfet_unit_w $pfet_unit_l]
+    return [join [list ".subckt pair_in D1 D2 G1 G2 S B" \
+        [fet XMA D1 G1 S B p {*}$a $pair_in_nf] \
+        [fet XMB D2 G2 S B p {*}$a $pair_in_nf] \
+        [fet XMDUM B B B B p {*}$a [expr {2 * $pair_in_ndummy}]] \
         ".ends pair_in"] \n]
 }
 
 # detector -- the THz detector FET: two fingers, common gate, source and bulk
 proc netlist::detector {} {
     global det_w det_l
-    set w [um $det_w]; set l [um $det_l]
-    return [join [list \
-        ".subckt detector D1 D2 G S B" \
-        "XM1 D1 G S B sg13_lv_nmos w=$w l=$l ng=1 m=1" \
-        "XM2 D2 G S B sg13_lv_nmos w=$w l=$l ng=1 m=1" \
+    return [join [list ".subckt detector D1 D2 G S B" \
+        [fet XM1 D1 G S B n $det_w $det_l 1] \
+        [fet XM2 D2 G S B n $det_w $det_l 1] \
         ".ends detector"] \n]
 }
 
@@ -36,12 +39,11 @@ proc netlist::detector {} {
 # fingers in parallel (m), the row-end dummies on the well, as drawn.
 proc netlist::tail {} {
     global pfet_unit_w pfet_unit_l tail_nref tail_nout tail_ndummy
-    set w [um $pfet_unit_w]; set l [um $pfet_unit_l]
-    return [join [list \
-        ".subckt tail IREF ITAIL S B" \
-        "XMR IREF IREF S B sg13_lv_pmos w=$w l=$l ng=1 m=$tail_nref" \
-        "XMO ITAIL IREF S B sg13_lv_pmos w=$w l=$l ng=1 m=$tail_nout" \
-        "XMDUM B B B B sg13_lv_pmos w=$w l=$l ng=1 m=[expr {2 * $tail_ndummy}]" \
+    set a [list $pfet_unit_w $pfet_unit_l]
+    return [join [list ".subckt tail IREF ITAIL S B" \
+        [fet XMR IREF IREF S B p {*}$a $tail_nref] \
+        [fet XMO ITAIL IREF S B p {*}$a $tail_nout] \
+        [fet XMDUM B B B B p {*}$a [expr {2 * $tail_ndummy}]] \
         ".ends tail"] \n]
 }
 
@@ -82,12 +84,6 @@ proc netlist::input_stage {} {
         "X1 D1 D2 G1 G2 TAIL NW pair_in" \
         "X2 IREF TAIL VDDA NW tail" \
         ".ends input_stage"] \n]
-}
-
-# fet -- one SPICE line of a MOS device: NAME D G S B, KIND p or n, leaf
-# sizes W L (um) and M fingers in parallel
-proc netlist::fet {name d g s b kind w l m} {
-    return "$name $d $g $s $b sg13_lv_${kind}mos w=[um $w] l=[um $l] ng=1 m=$m"
 }
 
 # pcore -- the bias cell's PMOS mirror M3 M4 (diode) M5 and its dummies

@@ -19,3 +19,30 @@ def run_magic(script, cwd, env=None, timeout=300):
         ["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(script)],
         cwd=cwd, env=full_env, stdin=subprocess.DEVNULL,
         capture_output=True, text=True, timeout=timeout)
+
+
+def sized_netlists(build, *cells):
+    """Runs the sizing into BUILD and the netlister for CELLS; a failure of
+    either fails the calling test."""
+    res = subprocess.run(["tclsh", str(ROOT / "sizing/sizing.tcl"), str(build)],
+                         capture_output=True, text=True, timeout=60)
+    assert res.returncode == 0, res.stderr
+    res = subprocess.run(["tclsh", str(ROOT / "schematic/netlist.tcl"), str(build), *cells],
+                         capture_output=True, text=True, timeout=60)
+    assert res.returncode == 0, res.stderr
+
+
+def run_ngspice(run_dir, deck, files=(), timeout=300):
+    """Runs DECK (a file name in RUN_DIR) in ngspice, one thread, with the
+    kit's .spiceinit and FILES copied beside it; returns its standard output.
+    A missing ngspice, a non-zero exit or a time-out fails the calling test."""
+    import shutil
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(pathlib.Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run_dir)
+    for f in files:
+        shutil.copy(f, run_dir)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    res = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, env=env,
+                         capture_output=True, text=True, timeout=timeout)
+    assert res.returncode == 0, res.stdout[-2000:] + res.stderr[-2000:]
+    return res.stdout

@@ -4,14 +4,11 @@ kit's model card for Nx = 1 (sg13g2_hbt_mod.lib: is = 4.81e-17 * Nx * 0.25,
 nf = 1.018, ver = 5.3, pe = 0.92, me = 0.12). The tolerance, 1 mV, fails an
 IS off by a factor of 2 (18 mV) or a reversed current (no forward VBE)."""
 import math
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_ngspice, sized_netlists
 
 I_A = 100e-9
 IS_A = 4.81e-17 * 0.25
@@ -41,23 +38,9 @@ def vbe_hand():
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
-    res = subprocess.run(["tclsh", str(ROOT / "sizing/sizing.tcl"), str(build)],
-                         capture_output=True, text=True, timeout=60)
-    assert res.returncode == 0, res.stderr
-    res = subprocess.run(["tclsh", str(ROOT / "schematic/netlist.tcl"), str(build), "npn1"],
-                         capture_output=True, text=True, timeout=60)
-    assert res.returncode == 0, res.stderr
-    run = build / "run"
-    run.mkdir()
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    shutil.copy(f"{pdk}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", run)
-    shutil.copy(build / "spice/npn1.spice", run)
-    shutil.copy(ROOT / "benches/npn1_op.sp", run)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    res = subprocess.run(["ngspice", "-b", "npn1_op.sp"], cwd=run, env=env,
-                         capture_output=True, text=True, timeout=120)
-    assert res.returncode == 0, res.stdout[-2000:] + res.stderr[-2000:]
-    return res.stdout
+    sized_netlists(build, "npn1")
+    return run_ngspice(build / "run", "npn1_op.sp",
+                       [build / "spice/npn1.spice", ROOT / "benches/npn1_op.sp"], timeout=120)
 
 
 def test_vbe_matches_the_hand_figure(simulated):

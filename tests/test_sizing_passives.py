@@ -3,14 +3,11 @@ resistance and the timing capacitance, against ngspice on the netlists that
 the netlister writes from the same sizing (benches/passives_op.sp), at tt.
 Tolerances are tight enough to fail a factor of 2 or a segment count off by
 a quarter."""
-import os
 import re
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_ngspice, sized_netlists
 
 R_TOL = 0.10   # the head resistance in the sizing came from one look-up; 10 %
 C_TOL = 0.10   # area and edge capacitance as the extraction counts them; 10 %
@@ -29,25 +26,12 @@ def figures(text, names):
 @pytest.fixture(scope="module")
 def sized_and_simulated(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
-    res = subprocess.run(["tclsh", str(ROOT / "sizing/sizing.tcl"), str(build)],
-                         capture_output=True, text=True, timeout=60)
-    assert res.returncode == 0, res.stderr
+    sized_netlists(build, "rptat", "ctime")
     pred = figures((build / "sizing.txt").read_text(), ["rptat_kohm", "ctime_pf", "bias_i_na"])
-    res = subprocess.run(["tclsh", str(ROOT / "schematic/netlist.tcl"), str(build), "rptat", "ctime"],
-                         capture_output=True, text=True, timeout=60)
-    assert res.returncode == 0, res.stderr
-    run = build / "run"
-    run.mkdir()
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    shutil.copy(f"{pdk}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", run)
-    for f in ("rptat.spice", "ctime.spice"):
-        shutil.copy(build / "spice" / f, run)
-    shutil.copy(ROOT / "benches/passives_op.sp", run)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    res = subprocess.run(["ngspice", "-b", "passives_op.sp"], cwd=run, env=env,
-                         capture_output=True, text=True, timeout=120)
-    assert res.returncode == 0, res.stdout[-2000:] + res.stderr[-2000:]
-    sim = figures(res.stdout, ["rptat_kohm", "ctime_pf"])
+    out = run_ngspice(build / "run", "passives_op.sp",
+                      [build / "spice/rptat.spice", build / "spice/ctime.spice",
+                       ROOT / "benches/passives_op.sp"], timeout=120)
+    sim = figures(out, ["rptat_kohm", "ctime_pf"])
     return pred, sim
 
 

@@ -14,11 +14,7 @@ set half {}
 for {set k 0} {$k < $bias_core_m / 2} {incr k} { lappend half M1 M2 }
 set slots [concat [tile::dummies DL 1] $half [lreverse $half] [tile::dummies DR 1]]
 set row [tile::fet_row nfet_l2 $slots $pitch $buses $conn]
-set ring [tile::guard_ring ptap ncore 0.6]
-set hw [expr {[dict get $row strip_w] / 2.0}]
-foreach xo [dict get $row dummies] {
-    tile::rect metal1 [expr {$xo-$hw}] [lindex $ring 1] [expr {$xo+$hw}] [dict get $row strip_bot]
-}
+set ring [tile::ring_row ptap ncore $row 0.6]
 set xl [expr {[dict get $row x0] + 0.1}]
 tile::port Q1 1 metal2 $xl $yq
 tile::port S2 2 metal2 $xl $ys2

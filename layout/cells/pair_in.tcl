@@ -5,11 +5,7 @@
 set pitch 1.6   ;# finger pitch: 0.42 um of field between actives, room for via pads
 tile::new_cell pair_in
 set row [tile::cc_pair pfet_unit $pair_in_nf $pair_in_ndummy $pitch]
-set ring [tile::guard_ring ntap pair_in 0.6]
-set hw [expr {[dict get $row strip_w] / 2.0}]
-foreach xo [dict get $row dummies] {
-    tile::rect metal1 [expr {$xo-$hw}] [lindex $ring 1] [expr {$xo+$hw}] [dict get $row strip_bot]
-}
+set ring [tile::ring_row ntap pair_in $row 0.6]
 set xl [expr {[dict get $row x0] + 0.1}]
 set bus [dict get $row bus]
 tile::port D1 1 metal2 $xl [dict get $bus D1]

@@ -12,11 +12,7 @@ lassign [dict get $lv above] yx ym ye1
 set buses [dict create VSS $yv EN2 $ye2 X $yx M $ym EN1 $ye1]
 set conn [dict create IN {s M d EN1 g X} MD {s VSS d M g M} I2 {s VSS d EN2 g EN1}]
 set row [tile::fet_row nfet_unit {DL IN MD I2 DR} $pitch $buses $conn]
-set ring [tile::guard_ring ptap su_n 0.6]
-set hw [expr {[dict get $row strip_w] / 2.0}]
-foreach xo [dict get $row dummies] {
-    tile::rect metal1 [expr {$xo-$hw}] [lindex $ring 1] [expr {$xo+$hw}] [dict get $row strip_bot]
-}
+set ring [tile::ring_row ptap su_n $row 0.6]
 set xl [expr {[dict get $row x0] + 0.1}]
 tile::port VSS 1 metal2 $xl $yv
 tile::port EN2 2 metal2 $xl $ye2

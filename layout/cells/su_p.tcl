@@ -11,11 +11,7 @@ lassign [dict get $lv above] ye1 ye2
 set buses [dict create S $ys X $yx EN1 $ye1 EN2 $ye2]
 set conn [dict create I2 {s S d EN2 g EN1} MS {s S d X g EN2}]
 set row [tile::fet_row pfet_unit {DL I2 MS DR} $pitch $buses $conn]
-set ring [tile::guard_ring ntap su_p 0.6]
-set hw [expr {[dict get $row strip_w] / 2.0}]
-foreach xo [dict get $row dummies] {
-    tile::rect metal1 [expr {$xo-$hw}] [lindex $ring 1] [expr {$xo+$hw}] [dict get $row strip_bot]
-}
+set ring [tile::ring_row ntap su_p $row 0.6]
 set xl [expr {[dict get $row x0] + 0.1}]
 tile::port S   1 metal2 $xl $ys
 tile::port X   2 metal2 $xl $yx

@@ -6,11 +6,7 @@
 set pitch 1.6   ;# as pair_in: 0.42 um of field between actives
 tile::new_cell tail
 set row [tile::mirror pfet_unit $tail_nref $tail_nout $tail_ndummy $pitch]
-set ring [tile::guard_ring ntap tail 0.6]
-set hw [expr {[dict get $row strip_w] / 2.0}]
-foreach xo [dict get $row dummies] {
-    tile::rect metal1 [expr {$xo-$hw}] [lindex $ring 1] [expr {$xo+$hw}] [dict get $row strip_bot]
-}
+set ring [tile::ring_row ntap tail $row 0.6]
 set xl [expr {[dict get $row x0] + 0.1}]
 set bus [dict get $row bus]
 tile::port IREF  1 metal2 $xl [dict get $bus G]
