@@ -10,12 +10,10 @@ SIGNOFF ?= signoff
 
 # cells in signoff/readout.toml's [library]
 CELLS  := detector pair_in tail rptat ctime input_stage pcore ncore su_p su_n su_long npn1 qarray bias
-# cells with a schematic only, until their layout is drawn
-SCHEMATIC_ONLY :=
 LEAVES := $(wildcard layout/leaf/*.mag)
 
 GDS   := $(CELLS:%=build/gds/%.gds)
-SPICE := $(CELLS:%=build/spice/%.spice) $(SCHEMATIC_ONLY:%=build/spice/%.spice)
+SPICE := $(CELLS:%=build/spice/%.spice)
 
 .PHONY: all cells check-layout signoff test pytest clean
 .DELETE_ON_ERROR:

@@ -17,7 +17,6 @@ namespace eval tile {
     variable fet_strip_w 0.16    ;# Metal1 strip width of a finger
     variable fet_strip_bot -0.5  ;# where the leaf's source and drain strips end
     variable fet_gate_top 2.75   ;# where the leaf's gate strip ends
-    variable fet_gate_bot 2.09
     variable fet_sd_top 1.98     ;# top of the source and drain strips
     variable bus_w 0.3           ;# Metal2 bus width
     variable bus_pitch 0.6
@@ -58,6 +57,15 @@ proc tile::new_cell {name} {
     set current $name
 }
 
+# tile::return_to -- reopens cell OWNER for editing after a helper cell of
+# it was made and saved. Draws nothing.
+proc tile::return_to {owner} {
+    variable current
+    load $owner
+    snap internal
+    set current $owner
+}
+
 # tile::place -- places leaf LEAF with its origin at (x, y) um, turned by ORIENT.
 # Draws nothing itself; ports: none. Returns the instance name.
 proc tile::place {leaf name x y {orient 0}} {
@@ -83,23 +91,27 @@ proc tile::bbox {name} {
     return [lmap v $b { expr {$v / 200.0} }]
 }
 
-# tile::port -- labels port NAME (index IDX) on LAYER at point (x, y) um, on a
-# patch of that layer, since a label sticks only to paint of its own cell and
-# the wire under it may lie in a leaf. Draws the patch; ports: NAME.
-proc tile::port {name idx layer x y} {
+# tile::patch -- a small square of LAYER centred on (x, y) um, at least the
+# layer's least width, for a label to stick to: a label sticks only to paint
+# of its own cell and the wire under it may lie in a leaf. Draws the patch.
+proc tile::patch {layer x y} {
     set h [dict get {metal1 0.08 metal2 0.1 metal3 0.1 metal5 0.1 metal7 1.0} $layer]
     tile::rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
     box values [tile::i $x]i [tile::i $y]i [tile::i $x]i [tile::i $y]i
+}
+
+# tile::port -- labels port NAME (index IDX) on LAYER at point (x, y) um, on
+# a patch of that layer. Draws the patch; ports: NAME.
+proc tile::port {name idx layer x y} {
+    tile::patch $layer $x $y
     label $name c $layer
     ::magic::port make $idx
 }
 
 # tile::netlabel -- a plain label NAME (a net name, not a port) on LAYER at
-# (x, y) um, on a patch of that layer as tile::port. Draws the patch.
+# (x, y) um, on a patch of that layer. Draws the patch.
 proc tile::netlabel {name layer x y} {
-    set h [dict get {metal1 0.08 metal2 0.1 metal5 0.1 metal7 1.0} $layer]
-    tile::rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    box values [tile::i $x]i [tile::i $y]i [tile::i $x]i [tile::i $y]i
+    tile::patch $layer $x $y
     label $name c $layer
 }
 
@@ -183,9 +195,7 @@ proc tile::dummy_fet {leaf side} {
     tile::rect metal1 [expr {$xo-$hw}] $fet_sd_top [expr {$xo+$hw}] $fet_gate_top
     tile::rect metal1 [expr {$fet_s_x-$hw}] $fet_strip_bot [expr {$fet_d_x+$hw}] [expr {$fet_strip_bot+$fet_strip_w}]
     save $name
-    load $owner
-    snap internal
-    set current $owner
+    tile::return_to $owner
     return $name
 }
 
@@ -338,9 +348,7 @@ proc tile::dummy_wrap {leaf} {
     tile::new_cell $name
     tile::place $leaf unit 0 0
     save $name
-    load $owner
-    snap internal
-    set current $owner
+    tile::return_to $owner
     return $name
 }
 
@@ -462,16 +470,11 @@ proc tile::mim_array {leaf cols rows pitch size} {
     tile::rect metal6 [expr {$mid - 0.82}] [expr {$vy - 0.63}] [expr {$mid + 0.82}] 0
     tile::place via_m5m6 dtie $mid $vy
     # units' top plates out on TopMetal2: a TopVia2 on the strap between the
-    # two top-row units nearest the middle (or on the single unit's plate),
-    # a strap straight up past the dummy row
+    # two top-row units nearest the middle, a strap straight up past the
+    # dummy row
     set c [expr {($cols + 1) / 2}]
-    set r $rows
-    if {$cols > 1} {
-        set tx [expr {$c * $pitch + $size + ($pitch - $size) / 2.0}]
-    } else {
-        set tx [expr {$pitch + $mid}]
-    }
-    set ty [expr {$r * $pitch + $mid}]
+    set tx [expr {$c * $pitch + $size + ($pitch - $size) / 2.0}]
+    set ty [expr {$rows * $pitch + $mid}]
     tile::place via_m6m7 ctop $tx $ty
     set yend [expr {$nr * $pitch + 1.0}]
     tile::rect metal7 [expr {$tx - $hs}] [expr {$ty - $hs}] [expr {$tx + $hs}] $yend
@@ -539,9 +542,7 @@ proc tile::guard_ring {kind owner gap} {
     label "ring_$owner" c metal1
     save $ring
 
-    load $owner
-    snap internal
-    set current $owner
+    tile::return_to $owner
     tile::place $ring "ring" 0 0
     # inner edges of the Metal1 band that straps can land on
     return [list [expr {$ix0 - $w + $ring_m1_hi}] [expr {$iy0 - $w + $ring_m1_hi}] \

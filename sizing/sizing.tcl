@@ -168,6 +168,29 @@ proc assert_leaf {dir leaf layer count w_um l_um} {
     }
 }
 
+# The square of a cap_cmim leaf: the union of its MiM top plate and contact
+# field must be SIDE_UM square.
+proc assert_cmim {dir leaf side_um} {
+    if {[catch {open [file join $dir $leaf.mag] r} fh]} { error "cannot read leaf $leaf: $fh" }
+    set text [read $fh]
+    close $fh
+    set in 0
+    set xs {}; set ys {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> section]} {
+            set in [expr {$section in {mimcap mimcapcontact}}]
+        } elseif {$in && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            lappend xs $x1 $x2; lappend ys $y1 $y2
+        }
+    }
+    if {![llength $xs]} { error "leaf $leaf: no MiM drawn" }
+    set w [expr {([tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]) * 0.005}]
+    set h [expr {([tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]) * 0.005}]
+    if {abs($w - $side_um) > 1e-9 || abs($h - $side_um) > 1e-9} {
+        error "leaf $leaf: sizing uses a $side_um um square MiM, drawn [fmt $w] x [fmt $h] um"
+    }
+}
+
 proc usage {} {
     return "usage: tclsh sizing/sizing.tcl OUTDIR \[--id-ua X\] \[--nf N\] \[--leaf-dir DIR\]"
 }
@@ -243,6 +266,7 @@ proc main {argv} {
     assert_leaf $leaf_dir nfet_l2 nmos 1 $l2_unit_w $l2_unit_l
     assert_leaf $leaf_dir pfet_long pmos 1 $plong_w $plong_l
     if {$bias_core_m % 2} { error "bias_core_m = $bias_core_m: the core rows mirror about their centre, so it must be even" }
+    assert_cmim $leaf_dir cmim_unit $cmim_unit_w
     # the rhigh body runs along y: its y extent is L, its x extent W
     assert_leaf $leaf_dir rhigh_unit xpolyres 1 $rhigh_unit_l $rhigh_unit_w
 

@@ -4,6 +4,9 @@ the netlister writes from the same sizing (benches/passives_op.sp), at tt.
 Tolerances are tight enough to fail a factor of 2 or a segment count off by
 a quarter."""
 import re
+import shutil
+import subprocess
+import tomllib
 
 import pytest
 
@@ -51,3 +54,27 @@ def test_bias_current_is_the_hand_formula(sized_and_simulated):
     ut = 1.380649e-23 * 300.15 / 1.602176634e-19
     i_na = ut * 2.0794415416798357 / (sim["rptat_kohm"] * 1e3) * 1e9
     assert i_na == pytest.approx(pred["bias_i_na"], rel=R_TOL)
+
+
+def test_cmim_leaf_of_another_size_stops_the_sizing(tmp_path):
+    leaves = tmp_path / "leaf"
+    shutil.copytree(ROOT / "layout/leaf", leaves)
+    mag = leaves / "cmim_unit.mag"
+    mag.write_text(mag.read_text().replace("rect 0 920 1000 1000", "rect 0 920 1000 1010"))
+    res = subprocess.run(["tclsh", str(ROOT / "sizing/sizing.tcl"), str(tmp_path / "out"),
+                          "--leaf-dir", str(leaves)], capture_output=True, text=True, timeout=60)
+    assert res.returncode != 0
+    assert "cmim_unit" in res.stderr and "5 x 5.05" in res.stderr
+    assert not (tmp_path / "out" / "params.tcl").exists()
+
+
+def test_sizing_corners_are_the_locked_specifications():
+    # the bias predictions per corner take res and temp from a copy of the
+    # corner list in sizing/sizing.tcl; it must equal the locked limits
+    spec = tomllib.loads((ROOT / "signoff/readout.limits.toml").read_text())
+    locked = {c["name"]: (c["res"], c["temp"]) for c in spec["corner"]}
+    line = next(l for l in (ROOT / "sizing/sizing.tcl").read_text().splitlines()
+                if l.startswith("set corners {"))
+    pairs = re.findall(r"(\w+) \{(\w+) (-?\d+)\}", line)
+    ours = {name: (res, int(temp)) for name, res, temp in pairs}
+    assert ours == locked
