@@ -12,6 +12,11 @@ SIGNOFF ?= signoff
 CELLS  := detector pair_in tail rptat ctime input_stage pcore ncore su_p su_n su_long npn1 qarray bias
 LEAVES := $(wildcard layout/leaf/*.mag)
 
+# the sizing and the netlisters: an entry point, a common part and one file a
+# block (explicit, so that a file left out of a commit fails the build)
+SIZING_SRC  := sizing/sizing.tcl sizing/common.tcl sizing/pair.tcl sizing/passives.tcl sizing/bias.tcl
+NETLIST_SRC := schematic/netlist.tcl schematic/pair.tcl schematic/passives.tcl schematic/bias.tcl
+
 GDS   := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice)
 
@@ -22,10 +27,10 @@ all: signoff
 
 cells: $(GDS) $(SPICE)
 
-build/params.tcl build/sizing.txt &: sizing/sizing.tcl
+build/params.tcl build/sizing.txt &: $(SIZING_SRC)
 	tclsh sizing/sizing.tcl build
 
-build/spice/%.spice: schematic/netlist.tcl build/params.tcl
+build/spice/%.spice: $(NETLIST_SRC) build/params.tcl
 	tclsh schematic/netlist.tcl build $*
 
 # Magic builds build/mag/CELL.mag (and its own CELL__*.mag) and writes its

@@ -70,10 +70,10 @@ def test_cmim_leaf_of_another_size_stops_the_sizing(tmp_path):
 
 def test_sizing_corners_are_the_locked_specifications():
     # the bias predictions per corner take res and temp from a copy of the
-    # corner list in sizing/sizing.tcl; it must equal the locked limits
+    # corner list in the sizing's bias block; it must equal the locked limits
     spec = tomllib.loads((ROOT / "signoff/readout.limits.toml").read_text())
     locked = {c["name"]: (c["res"], c["temp"]) for c in spec["corner"]}
-    line = next(l for l in (ROOT / "sizing/sizing.tcl").read_text().splitlines()
+    line = next(l for l in (ROOT / "sizing/bias.tcl").read_text().splitlines()
                 if l.startswith("set corners {"))
     pairs = re.findall(r"(\w+) \{(\w+) (-?\d+)\}", line)
     ours = {name: (res, int(temp)) for name, res, temp in pairs}

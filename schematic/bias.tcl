@@ -1,0 +1,91 @@
+# bias.tcl: netlisters of the delta-VBE bias cell and its parts. Sourced by
+# schematic/netlist.tcl.
+
+# pcore -- the bias cell's PMOS mirror M3 M4 (diode) M5 and its dummies
+proc netlist::pcore {} {
+    global l2_unit_w l2_unit_l bias_core_m
+    set a [list $l2_unit_w $l2_unit_l]
+    return [join [list ".subckt pcore S X IOUT GP B" \
+        [fet XM3 X GP S B p {*}$a $bias_core_m] \
+        [fet XM4 GP GP S B p {*}$a $bias_core_m] \
+        [fet XM5 IOUT GP S B p {*}$a $bias_core_m] \
+        [fet XMDUM B B B B p {*}$a 2] ".ends pcore"] \n]
+}
+
+# ncore -- the bias cell's NMOS pair M1 (diode) M2 and its dummies
+proc netlist::ncore {} {
+    global l2_unit_w l2_unit_l bias_core_m
+    set a [list $l2_unit_w $l2_unit_l]
+    return [join [list ".subckt ncore Q1 S2 GP X B" \
+        [fet XM1 X X Q1 B n {*}$a $bias_core_m] \
+        [fet XM2 GP X S2 B n {*}$a $bias_core_m] \
+        [fet XMDUM B B B B n {*}$a 2] ".ends ncore"] \n]
+}
+
+# su_p -- start-up PMOS: second inverter pull-up and the switch on X
+proc netlist::su_p {} {
+    global pfet_unit_w pfet_unit_l
+    set a [list $pfet_unit_w $pfet_unit_l]
+    return [join [list ".subckt su_p S X EN1 EN2 B" \
+        [fet XMIP2 EN2 EN1 S B p {*}$a 1] \
+        [fet XMS X EN2 S B p {*}$a 1] \
+        [fet XMDUM B B B B p {*}$a 2] ".ends su_p"] \n]
+}
+
+# su_n -- start-up NMOS: degenerated first pull-down, its diode, second
+# inverter pull-down
+proc netlist::su_n {} {
+    global nfet_unit_w nfet_unit_l
+    set a [list $nfet_unit_w $nfet_unit_l]
+    return [join [list ".subckt su_n VSS EN2 X EN1 B" \
+        [fet XMIN EN1 X M B n {*}$a 1] \
+        [fet XMD M M VSS B n {*}$a 1] \
+        [fet XMIN2 EN2 EN1 VSS B n {*}$a 1] \
+        [fet XMDUM B B B B n {*}$a 2] ".ends su_n"] \n]
+}
+
+# su_long -- start-up sensing PMOS, one long finger
+proc netlist::su_long {} {
+    global plong_w plong_l
+    return [join [list ".subckt su_long S G D B" \
+        [fet XMIP D G S B p $plong_w $plong_l 1] ".ends su_long"] \n]
+}
+
+# npn1 -- one npn13G2, single emitter, in its own p-tap ring (SUB). The
+# emitter is the drawn leaf's (layout/leaf/npn13g2.mag), the kit's one size
+# for npn13G2: le 0.9 um, we 0.07 um, Nx 1.
+proc netlist::npn1 {} {
+    set le 0.9; set we 0.07
+    return [join [list \
+        ".subckt npn1 C B E SUB" \
+        "XQ1 C B E SUB npn13G2 Nx=1 le=[um $le] we=[um $we]" \
+        ".ends npn1"] \n]
+}
+
+# qarray -- the delta-VBE transistors, diode connected: Q1 one npn13G2, Q2
+# bias_n of them, emitters and rings on VSS; the end dummies with every
+# terminal on VSS, as drawn.
+proc netlist::qarray {} {
+    global bias_n qarray_ndummy
+    set npn "npn13G2 Nx=1 le=[um 0.9] we=[um 0.07]"
+    return [join [list ".subckt qarray Q1 Q2 VSS" \
+        "XQ1 Q1 Q1 VSS VSS $npn" \
+        "XQ2 Q2 Q2 VSS VSS $npn m=$bias_n" \
+        "XQDUM VSS VSS VSS VSS $npn m=$qarray_ndummy" \
+        ".ends qarray"] \n]
+}
+
+# bias -- the delta-VBE current cell on VDDD: PMOS mirror, NMOS pair, PTAT
+# resistor, npn pair 1 : N, the DC start-up (an inverter pair sensing X) and
+# the output leg IOUT. Inner nets X GP Q1 Q2 S2 EN1 EN2 are the probes.
+proc netlist::bias {} {
+    return [join [list ".subckt bias IOUT VDDD VSS" \
+        "X1 VDDD X IOUT GP VDDD pcore" \
+        "X2 Q1 S2 GP X VSS ncore" \
+        "X3 VDDD X EN1 EN2 VDDD su_p" \
+        "X4 VSS EN2 X EN1 VSS su_n" \
+        "X5 GP X EN1 VDDD su_long" \
+        "X6 S2 Q2 VSS rptat" \
+        "X7 Q1 Q2 VSS qarray" \
+        ".ends bias"] \n]
+}

@@ -14,9 +14,9 @@ not met or not built yet is listed, a row each, in `signoff/pending`.
 | tiling procedures (FET rows, common-centroid pair, ratioed mirror, rhigh string, MiM array, unit rows, guard ring owned by its cell, channel routing) | `layout/tile.tcl` |
 | cell build scripts, run inside Magic; GDS writer; markers Magic leaves out (rhigh, npn13G2) | `layout/cells/*.tcl`, `layout/build.tcl`, `layout/gds.tcl`, `layout/markers.py` |
 | the project's own layout rule check (`make check-layout`) | `layout/rules.py` |
-| hand sizing: input pair, PTAT string, tail ratio, timing capacitor, bias cell | `sizing/sizing.tcl` |
+| hand sizing: input pair, PTAT string, tail ratio, timing capacitor, bias cell; entry point, common part, one file a block | `sizing/sizing.tcl`, `sizing/common.tcl`, `sizing/{pair,passives,bias}.tcl` |
 | benches and post scripts | `benches/` |
-| netlisters, one proc a cell | `schematic/netlist.tcl` |
+| netlisters, one proc a cell; entry point and common procs, one file a block | `schematic/netlist.tcl`, `schematic/{pair,passives,bias}.tcl` |
 | sign-off configuration | `signoff/readout.toml` |
 | the project's tests, cases and planted faults | `tests/` |
 | review tables | `doc/review.md`, `doc/design_review.rst` |

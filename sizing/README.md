@@ -1,9 +1,19 @@
 # sizing
 
 `sizing.tcl` (tclsh 8.6, no packages) sizes the weak-inversion PMOS input
-pair and states the detector primitive's size. It writes `OUTDIR/params.tcl`
-(`set NAME VALUE`, for netlists and layout) and `OUTDIR/sizing.txt`
-(`name = value`, predicted figures), both or neither.
+pair and states the detector primitive's size, and sizes the tail mirror, the
+passive leaves, the timing capacitor and the bias cell. It writes
+`OUTDIR/params.tcl` (`set NAME VALUE`, for netlists and layout) and
+`OUTDIR/sizing.txt` (`name = value`, predicted figures), both or neither.
+
+`sizing.tcl` is the entry point; the shared part (physics, leaf readers,
+writer, driver) is `common.tcl`, and each block is one file: `pair.tcl`
+(input pair, detector, tail mirror), `passives.tcl` (rhigh segment, cap_cmim
+unit, timing capacitor) and `bias.tcl` (PTAT resistor, corner predictions,
+npn array, core devices, start-up). `sizing.tcl` lists the block files and
+the sizing steps in output order; `common.tcl` says what a block file
+defines. `tests/test_split.py` holds the outputs byte for byte to those from
+before the split (`tests/fixtures/presplit`).
 
     tclsh sizing/sizing.tcl build [--id-ua X] [--nf N] [--leaf-dir DIR]
 
