@@ -34,8 +34,8 @@ build/spice/%.spice: $(NETLIST_SRC) build/params.tcl
 	tclsh schematic/netlist.tcl build $*
 
 # Magic builds build/mag/CELL.mag (and its own CELL__*.mag) and writes its
-# GDS, to which layout/markers.py adds what Magic leaves out of an rhigh and
-# an npn13G2 (F6);
+# GDS, to which layout/markers.py adds what Magic leaves out of an rhigh, an
+# rppd and an npn13G2 (F6);
 # stale cells are removed first, since tile::new_cell refuses to tile over one.
 build/gds/%.gds: layout/cells/%.tcl layout/tile.tcl layout/build.tcl layout/gds.tcl layout/markers.py build/params.tcl $(LEAVES)
 	mkdir -p build/mag build/gds

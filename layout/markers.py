@@ -1,12 +1,19 @@
-"""Adds the marker layers that Magic does not write over rhigh resistors and
-npn13G2 transistors.
+"""Adds the marker layers that Magic does not write over rhigh and rppd
+resistors and npn13G2 transistors.
 
 Magic's GDS of an rhigh carries GatPoly, pSD, SalBlock and PolyRes but no
 nSD (7/0) and no EXTBlock (111/0), which the kit's deck wants over the whole
-resistor, body and heads (the plan, section 3, F6). This script finds every
-instance of the rhigh leaf cells, grows their poly by the same 0.18 um that
-Magic's own pSD rule uses, closes gaps under 0.31 um between neighbours (as
-Magic's EXTBLOCK rule would), and writes both layers into the top cell.
+resistor, body and heads (the plan, section 3, F6). Magic's GDS of an rppd
+carries the same layers (GatPoly heads, PolyRes body, pSD grown 0.18 um,
+SalBlock, HeatRes) and likewise no EXTBlock; the kit's LVS deck extracts an
+rppd from PolyRes and EXTBlock over GatPoly, under pSD and SalBlock, with no
+nSD (7/0) and no nSD block (7/21), so an rppd gets EXTBlock alone (plan, F6
+and F7). This script finds every instance of the rhigh and rppd leaf cells,
+grows their poly by the same 0.18 um that Magic's own pSD rule uses, closes
+gaps under 0.31 um between neighbours (as Magic's EXTBLOCK rule would),
+and writes EXTBlock over both kinds and nSD over the rhigh alone into the
+top cell. An rppd that nSD then touches would not extract as one: that
+fails.
 
 Magic's GDS of the hand-drawn npn13G2 leaf has the device's own layers
 (EmWind, Activ:mask, nSD:block, Activ, Cont) but not what the deck needs to
@@ -19,12 +26,13 @@ has it), a Metal2 pin over the emitter's Metal2 with a TEXT "E", and a TEXT
 "npn13G2"; in the top cell it writes TRANS as the hole of the p-tap ring's
 pSD around each emitter, as the kit's cell has it.
 
-    python3 layout/markers.py IN.gds OUT.gds [--rhigh-cell NAME ...] [--npn-cell NAME ...]
+    python3 layout/markers.py IN.gds OUT.gds [--rhigh-cell NAME ...] [--rppd-cell NAME ...]
+                              [--npn-cell NAME ...]
 
 Exit 0 with a summary line a device kind; exit 2 on a missing, garbled or
-empty GDS, an rhigh cell without a resistor body, an npn cell without one
-emitter window under Metal2, an npn with no pSD ring around it, or nBuLay
-left inside an npn's TRANS.
+empty GDS, an rhigh or rppd cell without a resistor body, nSD over an rppd,
+an npn cell without one emitter window under Metal2, an npn with no pSD
+ring around it, or nBuLay left inside an npn's TRANS.
 """
 import argparse
 import sys
@@ -66,10 +74,10 @@ def read_layout(path):
     return layout, tops[0]
 
 
-def rhigh_poly(layout, top, names):
-    """Poly of every instance of the rhigh cells NAMES, heads (GatPoly) and
-    body (Magic writes the body on PolyRes alone), in top coordinates; and
-    the number of instances."""
+def resistor_poly(layout, top, names, kind):
+    """Poly of every instance of the resistor cells NAMES (of KIND, for the
+    message), heads (GatPoly) and body (Magic writes the body on PolyRes
+    alone), in top coordinates; and the number of instances."""
     poly = layout.layer(*GATPOLY)
     body = layout.layer(*POLYRES)
     region = db.Region()
@@ -79,19 +87,11 @@ def rhigh_poly(layout, top, names):
         if cell is None:
             continue
         if cell.shapes(body).is_empty():
-            raise MarkerError(f"rhigh cell {name} has no resistor body on PolyRes 128/0")
+            raise MarkerError(f"{kind} cell {name} has no resistor body on PolyRes 128/0")
         local = db.Region(cell.shapes(poly)) + db.Region(cell.shapes(body))
-        if cell.cell_index() == top.cell_index():
-            region += local
-            count += 1
-            continue
-        it = top.begin_instances_rec()
-        it.targets = [cell.cell_index()]
-        while not it.at_end():
-            trans = it.trans() * it.inst_trans()
+        for trans in instances(top, cell):
             region += local.transformed(trans)
             count += 1
-            it.next()
     return region.merged(), count
 
 
@@ -108,16 +108,30 @@ def instances(top, cell):
     return found
 
 
-def mark_rhigh(layout, top, names):
-    poly, count = rhigh_poly(layout, top, names)
-    if count == 0:
-        return 0
+def marker(layout, poly):
+    """POLY grown as Magic grows pSD, gaps under 2 x CLOSE_UM closed."""
     grow = int(round(GROW_UM / layout.dbu))
     close = int(round(CLOSE_UM / layout.dbu))
-    marker = poly.sized(grow).sized(close).sized(-close)
-    for layer in (NSD, EXTBLOCK):
-        top.shapes(layout.layer(*layer)).insert(marker)
-    return count
+    return poly.sized(grow).sized(close).sized(-close)
+
+
+def mark_resistors(layout, top, rhigh_names, rppd_names):
+    """nSD over the rhigh, EXTBlock over both kinds (merged across them, as
+    Magic's EXTBLOCK rule merges all resistors); counts (rhigh, rppd)."""
+    rhigh, n_rhigh = resistor_poly(layout, top, rhigh_names, "rhigh")
+    rppd, n_rppd = resistor_poly(layout, top, rppd_names, "rppd")
+    if n_rhigh:
+        top.shapes(layout.layer(*NSD)).insert(marker(layout, rhigh))
+    if n_rhigh or n_rppd:
+        top.shapes(layout.layer(*EXTBLOCK)).insert(marker(layout, rhigh + rppd))
+    if n_rppd:
+        nsd = db.Region(top.begin_shapes_rec(layout.layer(*NSD))).merged()
+        hit = rppd.interacting(nsd)
+        if not hit.is_empty():
+            b = hit.bbox()
+            raise MarkerError(f"nSD 7/0 touches an rppd at ({b.center().x * layout.dbu:.3f}, "
+                              f"{b.center().y * layout.dbu:.3f}) um: the kit would not extract it as rppd")
+    return n_rhigh, n_rppd
 
 
 def npn_window(layout, cell):
@@ -179,9 +193,10 @@ def mark_npn(layout, top, names):
     return len(windows)
 
 
-def add_markers(path_in, path_out, rhigh_names, npn_names):
+def add_markers(path_in, path_out, rhigh_names, npn_names, rppd_names=("rppd_unit",)):
+    """Counts (rhigh, rppd, npn) marked."""
     layout, top = read_layout(path_in)
-    counts = (mark_rhigh(layout, top, rhigh_names), mark_npn(layout, top, npn_names))
+    counts = (*mark_resistors(layout, top, rhigh_names, rppd_names), mark_npn(layout, top, npn_names))
     layout.write(path_out)
     return counts
 
@@ -192,16 +207,19 @@ def main(argv=None):
     parser.add_argument("gds_out")
     parser.add_argument("--rhigh-cell", action="append", dest="cells",
                         help="name of a cell drawing one rhigh (default: rhigh_unit)")
+    parser.add_argument("--rppd-cell", action="append", dest="rppds",
+                        help="name of a cell drawing one rppd (default: rppd_unit)")
     parser.add_argument("--npn-cell", action="append", dest="npns",
                         help="name of a cell drawing one npn13G2 (default: npn13g2)")
     args = parser.parse_args(argv)
     try:
-        rhigh, npn = add_markers(args.gds_in, args.gds_out, args.cells or ["rhigh_unit"],
-                                 args.npns or ["npn13g2"])
+        rhigh, rppd, npn = add_markers(args.gds_in, args.gds_out, args.cells or ["rhigh_unit"],
+                                       args.npns or ["npn13g2"], args.rppds or ["rppd_unit"])
     except MarkerError as exc:
         print(f"markers: {exc}", file=sys.stderr)
         return 2
-    print(f"markers: {rhigh} rhigh resistors marked with nSD 7/0 and EXTBlock 111/0 in {args.gds_out}")
+    print(f"markers: {rhigh} rhigh resistors marked with nSD 7/0 and EXTBlock 111/0, "
+          f"{rppd} rppd resistors with EXTBlock 111/0 alone, in {args.gds_out}")
     print(f"markers: {npn} npn13G2 marked with TRANS 26/0, TEXT 63/0, Metal2 pin 10/2 and HeatTrans 51/0, "
           f"nBuLay 32/0 removed, in {args.gds_out}")
     return 0

@@ -7,9 +7,20 @@ design review, R8), on GDS files written by Magic from layout/tile.tcl cells:
                (owner: nearest placing cell that is not a helper X__*), of
                the tap its kind needs;
   dummy        every matched array of a tiled cell has dummies on all open sides;
+               the members of one unit are split into arrays where a gap
+               between two of them leaves room for another unit (clusters),
+               and an active member standing alone has no dummy;
   detector     the detector cell is one device (one active, one gate poly,
                two gates, D1 | G | S | G | D2 contact columns);
-  device       a device shape no single leaf cell draws cannot be checked.
+  device       a device shape no single leaf cell draws cannot be checked; a
+               poly resistor body partly under nSD is neither rhigh nor rppd.
+Device kinds: a MOS gate is NMOS or PMOS by the NWell around it; a poly
+resistor body (poly under SalBlock, off the active) is an rhigh when nSD
+(7/0) covers it and an rppd when no nSD touches it, as the kit's LVS deck
+tells them apart (rhigh: PolyRes, pSD, nSD and SalBlock; rppd: the same
+without nSD). The nSD is read flattened in the top cell's coordinates, since
+layout/markers.py writes it there, not in the leaf; a GDS that has not been
+through layout/markers.py shows its rhigh as rppd.
 Usage: python3 layout/rules.py GDS [GDS ...] [--detector-cell NAME]
 Exit 0: no findings; 1: findings; 2: a file could not be checked."""
 import argparse
@@ -21,13 +32,16 @@ import traceback
 import numpy as np
 import klayout.db as db
 
-LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal1_text": (8, 25),
+LAYERS = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "nsd": (7, 0), "metal1_text": (8, 25),
           "psd": (14, 0), "salblock": (28, 0), "nwell": (31, 0), "emwind": (33, 0),
           "mim": (36, 0), "polyres": (128, 0)}
+# a poly resistor body that nSD covers in part: neither rhigh nor rppd
+PARTLY_NSD = "poly resistor partly under nSD"
 # the layers a device is recognised from
 DEVICE_LAYERS = ("activ", "gatpoly", "salblock", "mim", "polyres", "emwind")
 # the plan, section 1: p-tap rings for NMOS and resistors, n-tap rings for n-wells
-NEEDS = {"PMOS": "ntap", "NMOS": "ptap", "rhigh": "ptap", "MiM": "ptap", "npn": "ptap"}
+NEEDS = {"PMOS": "ntap", "NMOS": "ptap", "rhigh": "ptap", "rppd": "ptap", "MiM": "ptap",
+         "npn": "ptap", PARTLY_NSD: "ptap"}
 RING = re.compile(r"^(.+)__ring$")
 # closing distance that locates a ring's gap for the message (gaps up to 2x this)
 GAP_PROBE_UM = 0.1
@@ -63,18 +77,19 @@ def occurrences(ly, cell):
 
 def own_devices(ly, cell):
     """Devices drawn in CELL's own shapes, in its coordinates: [(kind, Polygon)].
-    A gate is 'MOS' here; the well in top coordinates makes it PMOS or NMOS."""
+    A gate is 'MOS' here; the well in top coordinates makes it PMOS or NMOS.
+    A poly resistor body is 'res'; nSD in top coordinates makes it rhigh or rppd."""
     own = {n: region(ly, cell.shapes, n) for n in DEVICE_LAYERS}
     found = [("MOS", p) for p in (own["activ"] & own["gatpoly"]).merged().each()]
-    found += [("rhigh", p) for p in rhigh_body(own).each()]
+    found += [("res", p) for p in res_body(own).each()]
     # an npn13G2 by its emitter window
     found += [("npn", p) for p in own["emwind"].merged().each()]
     return found + [("MiM", p) for p in own["mim"].merged().each()]
 
 
-def rhigh_body(reg):
-    """Poly under SalBlock off the active; Magic writes an rhigh body on PolyRes
-    (128/0), not GatPoly, so both count as poly here."""
+def res_body(reg):
+    """Poly under SalBlock off the active: an rhigh or rppd body; Magic writes
+    it on PolyRes (128/0), not GatPoly, so both count as poly here."""
     return (((reg["gatpoly"] + reg["polyres"]) & reg["salblock"]) - reg["activ"]).merged()
 
 
@@ -88,7 +103,15 @@ def owner_of(ly, path):
     return None
 
 
-def devices(ly, occ, nwell, cache):
+def res_kind(body, nsd):
+    """rhigh if nSD covers the resistor body BODY (a Region), rppd if no nSD
+    touches it, PARTLY_NSD otherwise."""
+    if (body - nsd).is_empty():
+        return "rhigh"
+    return "rppd" if body.interacting(nsd).is_empty() else PARTLY_NSD
+
+
+def devices(ly, occ, nwell, nsd, cache):
     """Every device under a top cell, in top coordinates."""
     out = []
     for ci, path, t in occ:
@@ -98,6 +121,8 @@ def devices(ly, occ, nwell, cache):
             pt = p.transformed(t)
             if kind == "MOS":
                 kind = "NMOS" if db.Region(pt).inside(nwell).is_empty() else "PMOS"
+            elif kind == "res":
+                kind = res_kind(db.Region(pt), nsd)
             out.append({"kind": kind, "poly": pt, "box": pt.bbox(), "cell": ly.cell(ci),
                         "owner": owner_of(ly, path)})
     return sorted(out, key=lambda d: (d["box"].left, d["box"].bottom))
@@ -108,7 +133,7 @@ def stray_devices(ly, top, devs):
     [(kind, Polygon)]. They have no leaf to own them, so they are found, not skipped."""
     flat = {n: region(ly, top.begin_shapes_rec, n) for n in DEVICE_LAYERS}
     want = {("PMOS", "NMOS"): flat["activ"] & flat["gatpoly"],
-            ("rhigh",): rhigh_body(flat),
+            ("rhigh", "rppd", PARTLY_NSD): res_body(flat),
             ("MiM",): flat["mim"]}
     out = []
     for kinds, reg in want.items():
@@ -121,6 +146,9 @@ def device_cell_findings(ly, top, devs, strays):
     found = [("device", f"{d['kind']} at {at(ly, d['box'])} is drawn in cell "
               f"{d['cell'].name}, which places other cells; devices belong in leaves")
              for d in devs if not d["cell"].is_leaf()]
+    found += [("device", f"{PARTLY_NSD} at {at(ly, d['box'])} (leaf {d['cell'].name}): nSD (7/0) "
+               "covers part of its body, so it is neither an rhigh (all under nSD) nor an rppd (none)")
+              for d in devs if d["kind"] == PARTLY_NSD]
     return found + [("device", f"{kind} shape at {at(ly, p.bbox())} in {top.name} is formed "
                      "across cells, not by one leaf; its ring and array cannot be checked")
                     for kind, p in strays]
@@ -232,14 +260,18 @@ def device_ring_findings(ly, devs, placed):
 
 
 def array_members(ly, cell, dev_leaves):
-    """CELL's direct children that are array members: rows (unit, x, y, dummy)
-    with the unit leaf's origin in CELL, and findings on malformed dummies. A
-    child cell that holds exactly one device leaf (a unit in its own ring,
-    such as an npn13G2) is an element of that leaf's unit."""
+    """CELL's direct children that are array members: rows (unit, x, y, dummy,
+    left, bottom, right, top) with the unit leaf's origin and the element's box
+    in CELL (the leaf, or the child that holds it, such as an npn in its ring;
+    a dummy cell's box leaves out the straps it draws itself), and findings on
+    malformed dummies. A child cell that holds exactly one device leaf (a
+    unit in its own ring, such as an npn13G2) is an element of that leaf's
+    unit."""
     prefix = cell.name + "__dummy"
     rows, found = [], []
     for inst in cell.each_inst():
         child = ly.cell(inst.cell_index)
+        box = child.bbox()
         if inst.cell_index in dev_leaves:
             unit, inner, dummy = child.name, db.ICplxTrans(), 0
         elif child.name.startswith(prefix):
@@ -249,15 +281,44 @@ def array_members(ly, cell, dev_leaves):
                               f"{len(held)} device leaves, not one"))
                 continue
             unit, inner, dummy = ly.cell(held[0][0]).name, held[0][1], 1
+            box = db.Box()
+            for sub in child.each_inst():
+                box += sub.bbox()
         else:
             held = [(ci, t) for ci, _, t in occurrences(ly, child) if ci in dev_leaves]
             if len(held) != 1:
                 continue
             unit, inner, dummy = ly.cell(held[0][0]).name, held[0][1], 0
         for it in inst.cell_inst.each_cplx_trans():
-            d = (it * inner).disp
-            rows.append((unit, d.x, d.y, dummy))
+            d, b = (it * inner).disp, box.transformed(it)
+            rows.append((unit, d.x, d.y, dummy, b.left, b.bottom, b.right, b.top))
     return rows, found
+
+
+def clusters(boxes):
+    """Splits one unit's members into arrays: int (n, 4) boxes (left, bottom,
+    right, top) in, a list of index arrays out. Two members are neighbours when
+    they share a row (same bottom and top) or a column (same left and right)
+    and the gap between them is narrower than the unit along that axis, so
+    that no unit fits between them; an array is a connected set of neighbours.
+    A gap of one missing position therefore splits a row, and two arrays with
+    a gap of at least one unit between them are judged apart."""
+    n = len(boxes)
+    parent = np.arange(n)
+
+    def root(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+    for lo, hi, k0, k1 in ((0, 2, 1, 3), (1, 3, 0, 2)):
+        order = np.lexsort((boxes[:, lo], boxes[:, k1], boxes[:, k0]))
+        for i, j in zip(order[:-1], order[1:]):
+            same_line = boxes[i, k0] == boxes[j, k0] and boxes[i, k1] == boxes[j, k1]
+            if same_line and boxes[j, lo] - boxes[i, hi] < boxes[i, hi] - boxes[i, lo]:
+                parent[root(i)] = root(j)
+    labels = np.array([root(i) for i in range(n)])
+    return [np.flatnonzero(labels == r) for r in np.unique(labels)]
 
 
 def array_findings(ly, cell, unit, pts):
@@ -291,16 +352,26 @@ def array_findings(ly, cell, unit, pts):
 
 
 def dummy_findings(ly, cell, dev_leaves):
-    """Groups a tiled cell's children by unit; every unit placed twice or more
-    is a matched array. Returns findings and the number of arrays."""
+    """Groups a tiled cell's children by unit and splits each unit's members
+    into arrays (clusters); every array of two or more members is a matched
+    array, and an active member standing alone beside other members of its
+    unit has no dummy. Returns findings and the number of arrays."""
     rows, found = array_members(ly, cell, dev_leaves)
     units = sorted({r[0] for r in rows})
     n = 0
     for unit in units:
         pts = np.array([r[1:] for r in rows if r[0] == unit], dtype=np.int64)
-        if len(pts) >= 2:
-            n += 1
-            found += array_findings(ly, cell.name, unit, pts)
+        if len(pts) < 2:
+            continue
+        for idx in clusters(pts[:, 3:7]):
+            if len(idx) >= 2:
+                n += 1
+                found += array_findings(ly, cell.name, unit, pts[idx, :3])
+            elif not pts[idx[0], 2]:
+                x, y = pts[idx[0], :2] * ly.dbu
+                found.append(("dummy", f"cell {cell.name}, unit {unit}: the element at "
+                              f"({x:.3f}, {y:.3f}) um stands apart from the unit's other "
+                              "members, with no dummy beside it"))
     return found, n
 
 
@@ -384,7 +455,8 @@ def check_file(path, detector_cell):
         cells |= {ci for ci, _, _ in occ}
         nwell = region(ly, top.begin_shapes_rec, "nwell").merged()
         psd = region(ly, top.begin_shapes_rec, "psd").merged()
-        devs = devices(ly, occ, nwell, cache)
+        nsd = region(ly, top.begin_shapes_rec, "nsd").merged()
+        devs = devices(ly, occ, nwell, nsd, cache)
         placed, ring_found = rings(ly, occ, nwell, psd, ring_cells)
         found += ring_found + device_ring_findings(ly, devs, placed)
         strays = stray_devices(ly, top, devs)
@@ -392,7 +464,7 @@ def check_file(path, detector_cell):
         counts[1] += len(placed)
         counts[3] += len(devs) + len(strays)
     if counts[3] == 0:
-        raise InputError("no devices (MOS gate, rhigh body, npn13G2 or MiM) under any top cell: nothing to check")
+        raise InputError("no devices (MOS gate, rhigh or rppd body, npn13G2 or MiM) under any top cell: nothing to check")
     dev_leaves = {ci for ci in cells if ly.cell(ci).is_leaf() and cache.get(ci)}
     for ci in sorted(cells):
         c = ly.cell(ci)

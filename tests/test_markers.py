@@ -1,7 +1,8 @@
 """Tests of layout/markers.py: the nSD and EXTBlock markers land exactly over
 an rhigh's body and heads (grown 0.18 um, the hand figure below), merge
 between close neighbours and not between distant ones, stay away from a
-layout without rhigh, and bad input fails with exit 2."""
+layout without rhigh; an rppd gets EXTBlock alone, never nSD; bad input
+fails with exit 2."""
 import subprocess
 import sys
 
@@ -13,20 +14,24 @@ MARKERS = [sys.executable, str(ROOT / "layout/markers.py")]
 NSD, EXTB = (7, 0), (111, 0)
 
 
-def synthetic(path, xs, body=True):
+def synthetic(path, xs, body=True, rppd=(), length=10.0):
     """An rhigh_unit like the leaf (heads on GatPoly, body on PolyRes, um)
-    placed at each x of XS in a top cell; returns the path."""
+    placed at each x of XS in a top cell, and an rppd_unit of body LENGTH
+    at each x of RPPD; returns the path."""
     ly = db.Layout()
     ly.dbu = 0.001
-    unit = ly.create_cell("rhigh_unit")
-    poly, res = ly.layer(5, 0), ly.layer(128, 0)
-    unit.shapes(poly).insert(db.DBox(0, -0.43, 0.5, 0))
-    unit.shapes(poly).insert(db.DBox(0, 10.0, 0.5, 10.43))
-    if body:
-        unit.shapes(res).insert(db.DBox(0, 0, 0.5, 10.0))
     top = ly.create_cell("top")
-    for x in xs:
-        top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x, 0)))
+    poly, res = ly.layer(5, 0), ly.layer(128, 0)
+    for name, places, top_y in (("rhigh_unit", xs, 10.0), ("rppd_unit", rppd, length)):
+        if not places:
+            continue
+        unit = ly.create_cell(name)
+        unit.shapes(poly).insert(db.DBox(0, -0.43, 0.5, 0))
+        unit.shapes(poly).insert(db.DBox(0, top_y, 0.5, top_y + 0.43))
+        if body:
+            unit.shapes(res).insert(db.DBox(0, 0, 0.5, top_y))
+        for x in places:
+            top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(x, 0)))
     ly.write(str(path))
     return path
 
@@ -119,6 +124,75 @@ def test_rhigh_cell_without_body_fails(tmp_path):
     res = run(src, tmp_path / "out.gds")
     assert res.returncode == 2
     assert "has no resistor body" in res.stderr
+
+
+def test_rppd_gets_extblock_and_no_nsd(tmp_path):
+    out = tmp_path / "out.gds"
+    res = run(synthetic(tmp_path / "rppd.gds", [], rppd=[0.0, 1.0], length=20.0), out)
+    assert res.returncode == 0, res.stderr
+    assert "0 rhigh resistors marked" in res.stdout and "2 rppd resistors with EXTBlock" in res.stdout
+    # hand figure: poly -0.43..20.43 um, two at 1.0 um pitch, grown 0.18 um, the gap closed
+    assert marker_boxes(out, EXTB)[0] == [(-0.18, -0.61, 1.68, 20.61)]
+    assert marker_boxes(out, NSD)[0] == []
+
+
+def test_rhigh_and_rppd_in_one_layout_in_both_orders(tmp_path):
+    out = tmp_path / "out.gds"
+    for rhigh_x, rppd_x in ((0.0, 3.0), (3.0, 0.0)):
+        res = run(synthetic(tmp_path / "both.gds", [rhigh_x], rppd=[rppd_x], length=20.0), out)
+        assert res.returncode == 0, res.stderr
+        assert "1 rhigh resistors marked" in res.stdout and "1 rppd resistors" in res.stdout
+        rh = (round(rhigh_x - 0.18, 3), -0.61, round(rhigh_x + 0.68, 3), 10.61)
+        rp = (round(rppd_x - 0.18, 3), -0.61, round(rppd_x + 0.68, 3), 20.61)
+        assert marker_boxes(out, NSD)[0] == [rh]
+        assert marker_boxes(out, EXTB)[0] == sorted([rh, rp])
+
+
+def test_rppd_named_by_option(tmp_path):
+    src = synthetic(tmp_path / "rppd.gds", [], rppd=[0.0], length=20.0)
+    out = tmp_path / "out.gds"
+    res = run(src, out, "--rppd-cell", "rppd_long")
+    assert res.returncode == 0, res.stderr
+    assert "0 rppd resistors" in res.stdout and marker_boxes(out, EXTB)[0] == []
+    res = run(src, out, "--rppd-cell", "rppd_long", "--rppd-cell", "rppd_unit")
+    assert "1 rppd resistors" in res.stdout
+
+
+def test_rppd_cell_without_body_fails(tmp_path):
+    src = synthetic(tmp_path / "nobody.gds", [], body=False, rppd=[0.0], length=20.0)
+    res = run(src, tmp_path / "out.gds")
+    assert res.returncode == 2
+    assert "rppd cell rppd_unit has no resistor body" in res.stderr
+    assert not (tmp_path / "out.gds").exists()
+
+
+def test_rhigh_nsd_over_a_close_rppd_fails(tmp_path):
+    # 0.6 um pitch: the rhigh's nSD, grown 0.18 um to x 0.68, overlaps the rppd from x 0.6
+    res = run(synthetic(tmp_path / "close.gds", [0.0], rppd=[0.6], length=20.0), tmp_path / "out.gds")
+    assert res.returncode == 2
+    assert "nSD 7/0 touches an rppd" in res.stderr
+    # touching at x 0.68 still fails; one 5 nm step further passes
+    res = run(synthetic(tmp_path / "edge.gds", [0.0], rppd=[0.68], length=20.0), tmp_path / "out.gds")
+    assert res.returncode == 2 and "nSD 7/0 touches an rppd" in res.stderr
+    res = run(synthetic(tmp_path / "step.gds", [0.0], rppd=[0.685], length=20.0), tmp_path / "out.gds")
+    assert res.returncode == 0, res.stderr
+
+
+def test_real_rppd_leaf_from_magic(tmp_path):
+    script = tmp_path / "w.tcl"
+    script.write_text(f"addpath {ROOT}/layout/leaf\nload rppd_unit\ngds write leaf.gds\nquit -noprompt\n")
+    res = run_magic(script, tmp_path)
+    assert (tmp_path / "leaf.gds").is_file(), res.stdout + res.stderr
+    assert marker_boxes(tmp_path / "leaf.gds", EXTB)[0] == [], \
+        "Magic now writes EXTBlock over rppd; markers.py may be obsolete"
+    # what the kit's deck reads an rppd from: the body on PolyRes under pSD and SalBlock
+    assert marker_boxes(tmp_path / "leaf.gds", (128, 0))[0] == [(0.0, 0.0, 0.5, 20.0)]
+    assert marker_boxes(tmp_path / "leaf.gds", (14, 0))[0] == [(-0.18, -0.61, 0.68, 20.61)]
+    assert marker_boxes(tmp_path / "leaf.gds", (28, 0))[0] == [(-0.2, 0.0, 0.7, 20.0)]
+    res = run(tmp_path / "leaf.gds", tmp_path / "out.gds")
+    assert res.returncode == 0, res.stderr
+    assert marker_boxes(tmp_path / "out.gds", EXTB)[0] == [(-0.18, -0.61, 0.68, 20.61)]
+    assert marker_boxes(tmp_path / "out.gds", NSD)[0] == []
 
 
 # --- npn13G2 (layout/leaf/npn13g2.mag): TRANS from the ring, nBuLay out

@@ -6,6 +6,7 @@ import subprocess
 import sys
 
 import klayout.db as db
+import numpy as np
 import pytest
 
 from conftest import ROOT
@@ -37,7 +38,9 @@ def cli(*args):
 
 @pytest.mark.parametrize("name", [
     "single_ok", "nested_ok_outer_first", "nested_ok_inner_first", "grid_ok",
-    "two_arrays_ok", "rhigh_ok", "rhigh_polyres_ok", "mim_ptap_ok", "detector_ok"])
+    "two_arrays_ok", "same_unit_grids_ok", "same_unit_grids_offset_ok", "same_unit_rows_ok",
+    "rhigh_ok", "rhigh_polyres_ok", "rppd_ok", "rhigh_and_rppd_ok",
+    "mim_ptap_ok", "detector_ok"])
 def test_correct_layouts_pass(tmp_path, capsys, name):
     rc, found, summary, err = check(capsys, case(tmp_path, name))
     assert (rc, found) == (0, []), err
@@ -63,6 +66,11 @@ FAILING = [
      ["guard ring", "NMOS", "preamp", "no closed guard ring", " um"], 4),
     ("rhigh_no_ring", "device-ring", ["guard ring", "rhigh", "rstring"], 5),
     ("rhigh_polyres_in_ntap", "device-ring", ["guard ring", "rhigh", "rstring", "needs a ptap"], 5),
+    ("rppd_no_ring", "device-ring", ["guard ring", "rppd", "rstring", "no closed guard ring"], 5),
+    ("rppd_in_ntap", "device-ring", ["guard ring", "rppd", "rstring", "needs a ptap"], 5),
+    ("rppd_no_left_dummy", "dummy", ["dummy", "rstring", "rppd_unit", "left end", "(0.000, 0.000) um"], 1),
+    ("rppd_no_right_dummy", "dummy", ["dummy", "rstring", "rppd_unit", "right end", "(3.600, 0.000) um"], 1),
+    ("rppd_partly_nsd", "device", ["poly resistor partly under nSD", "rppd_unit", "neither an rhigh"], 1),
     ("mim_in_ntap", "device-ring", ["guard ring", "MiM", "cap", "needs a ptap"], 1),
     ("row_no_left_dummy", "dummy", ["dummy", "mirror", "nfet_unit", "left end", "(0.000, 0.000) um"], 1),
     ("row_no_right_dummy", "dummy", ["dummy", "mirror", "nfet_unit", "right end", "(3.600, 0.000) um"], 1),
@@ -73,6 +81,8 @@ FAILING = [
     ("grid_one_dummy_missing", "dummy", ["dummy", "mirror", "(4.800, 6.000) um", "empty"], 1),
     ("two_arrays_bad_first", "dummy", ["dummy", "mirror", "nfet_unit", "right end"], 1),
     ("two_arrays_bad_second", "dummy", ["dummy", "mirror", "nfet_unit", "right end"], 1),
+    ("row_gap_inside", "dummy", ["dummy", "mirror", "nfet_unit", "end of the row", "active element"], 2),
+    ("row_stray_element", "dummy", ["dummy", "mirror", "(8.400, 0.000) um", "stands apart"], 1),
     ("detector_two_actives", "detector", ["detector", "2 active islands"], 1),
     ("detector_split_poly", "detector", ["detector", "2 gate poly pieces"], 1),
     ("detector_no_source", "detector", ["detector", "2 strips, not three"], 1),
@@ -96,6 +106,60 @@ def test_faulty_array_is_the_only_finding_in_either_order(tmp_path, capsys):
         rc, found, summary, _ = check(capsys, case(tmp_path, name))
         assert rc == 1 and len(found) == 1 and "unit nfet_unit" in found[0], found
         assert summary.group(5) == "2"
+
+
+@pytest.mark.parametrize("name,where", [
+    ("same_unit_grids_bad_first", "4 x 3 array position (3.600, 3.000) um is empty"),
+    ("same_unit_grids_bad_second", "4 x 3 array position (10.800, 3.000) um is empty"),
+    ("same_unit_rows_bad_first", "right end of the row at (3.600, 0.000) um"),
+    ("same_unit_rows_bad_second", "right end of the row at (3.600, 9.000) um")])
+def test_two_arrays_of_one_unit_are_judged_apart(tmp_path, capsys, name, where):
+    """One unit placed as two arrays with a gap: the dummy missing at an end of
+    either array is the one finding, and the gap is no finding."""
+    rc, found, summary, _ = check(capsys, case(tmp_path, name))
+    assert rc == 1 and len(found) == 1 and where in found[0], found
+    assert summary.group(5) == "2"
+
+
+def test_clusters_split_at_room_for_one_unit():
+    # unit 1000 wide at pitch 1200: a gap of 999 joins, a gap of 1000 splits
+    for gap, n in ((999, 1), (1000, 2)):
+        xs = [0, 1200, 2200 + gap]
+        boxes = np.array([[x, 0, x + 1000, 2000] for x in xs])
+        assert len(rules.clusters(boxes)) == n
+        assert len(rules.clusters(boxes[::-1].copy())) == n
+    # a column: the same along y; different rows never join
+    boxes = np.array([[0, 0, 800, 2000], [0, 2500, 800, 4500], [0, 6500, 800, 8500],
+                      [1000, 0, 1800, 2000]])
+    assert sorted(map(list, rules.clusters(boxes))) == [[0, 1, 3], [2]]
+
+
+def kinds_of(path):
+    """Device kinds of a case's top cell, counted."""
+    ly = rules.read_layout(path)
+    top = ly.top_cells()[0]
+    occ = list(rules.occurrences(ly, top))
+    flat = lambda n: rules.region(ly, top.begin_shapes_rec, n).merged()
+    devs = rules.devices(ly, occ, flat("nwell"), flat("nsd"), {})
+    return sorted((k, sum(d["kind"] == k for d in devs)) for k in {d["kind"] for d in devs})
+
+
+def test_rhigh_and_rppd_are_told_apart_by_nsd(tmp_path):
+    # the same leaf geometry is an rppd without nSD, an rhigh under it
+    assert kinds_of(case(tmp_path, "rhigh_and_rppd_ok")) == [("rhigh", 5), ("rppd", 5)]
+    assert kinds_of(case(tmp_path, "rhigh_polyres_ok")) == [("rhigh", 5)]
+    assert kinds_of(case(tmp_path, "rhigh_ok")) == [("rhigh", 5)]
+    assert kinds_of(case(tmp_path, "rppd_ok")) == [("rppd", 5)]
+    # nSD over part of one body: that one is neither
+    assert kinds_of(case(tmp_path, "rppd_partly_nsd")) == [(rules.PARTLY_NSD, 1), ("rppd", 4)]
+
+
+@pytest.mark.parametrize("x0,x1,kind", [(-200, 700, "rhigh"), (-200, 495, rules.PARTLY_NSD),
+                                        (500, 900, rules.PARTLY_NSD), (505, 900, "rppd")])
+def test_res_kind_at_the_nsd_edge(x0, x1, kind):
+    body = db.Region(db.Box(0, 0, 500, 4000))
+    # nSD just covering, one 5 nm step short, touching the edge, one step off
+    assert rules.res_kind(body, db.Region(db.Box(x0, -200, x1, 4200))) == kind
 
 
 def ring_at(name, x0, y0, x1, y1, kind="ptap"):

@@ -2,7 +2,9 @@
 drawn with klayout.db in nm (dbu 1 nm, every coordinate on the 5 nm grid) and
 named as layout/tile.tcl names cells: X, X__ring (labelled ring_X), X__dummy_*.
 Devices are minimal: an Activ rectangle crossed by a GatPoly one (NWell around
-a PMOS), an rhigh body (GatPoly under SalBlock), a MIM plate.
+a PMOS), an rhigh body (GatPoly under SalBlock, pSD and nSD), an rppd body (as
+Magic writes it: PolyRes between GatPoly heads, under SalBlock and pSD, no
+nSD), a MIM plate.
 Usage: python3 tests/cases/rules_cases.py OUTDIR [CASE ...] writes OUTDIR/CASE.gds."""
 import pathlib
 import sys
@@ -44,12 +46,15 @@ def fet(ly, name="nfet_unit", pmos=False, w=800):
 
 
 def rhigh(ly, as_magic=False):
-    """An rhigh segment: a GatPoly strip under SalBlock, or as Magic writes it,
-    the body on PolyRes (128/0) between two GatPoly heads."""
+    """An rhigh segment: a GatPoly strip under SalBlock and nSD, or as Magic
+    writes it, the body on PolyRes (128/0) between two GatPoly heads, with no
+    nSD in the leaf (nsd_over then draws it in the owner, as markers.py does)."""
     c = cell(ly, "rhigh_unit")
     if c.bbox().empty():
         rect(ly, c, "salblock", -200, 500, 700, 3500)
         rect(ly, c, "psd", -200, -200, 700, 4200)
+        if not as_magic:
+            rect(ly, c, "nsd", -200, -200, 700, 4200)
         if as_magic:
             rect(ly, c, "polyres", 0, 500, 500, 3500)
             rect(ly, c, "gatpoly", 0, 0, 500, 500)
@@ -57,6 +62,54 @@ def rhigh(ly, as_magic=False):
         else:
             rect(ly, c, "gatpoly", 0, 0, 500, 4000)
     return c
+
+
+def rppd(ly):
+    """An rppd segment as Magic writes it: the body on PolyRes between two
+    GatPoly heads, under SalBlock and pSD; no nSD."""
+    c = cell(ly, "rppd_unit")
+    if c.bbox().empty():
+        rect(ly, c, "salblock", -200, 500, 700, 6500)
+        rect(ly, c, "psd", -200, -200, 700, 7200)
+        rect(ly, c, "polyres", 0, 500, 500, 6500)
+        rect(ly, c, "gatpoly", 0, 0, 500, 500)
+        rect(ly, c, "gatpoly", 0, 6500, 500, 7000)
+    return c
+
+
+def nsd_over(ly, owner, x0=None, x1=None):
+    """nSD drawn in OWNER over the cells placed so far, grown 180 nm, as
+    layout/markers.py writes it over an rhigh string; X0, X1 (nm) narrow it
+    to part of the width."""
+    b = owner.bbox().enlarged(180, 180)
+    rect(ly, owner, "nsd", b.left if x0 is None else x0, b.bottom,
+         b.right if x1 is None else x1, b.top)
+
+
+def rstring(kind, ends="lr", ring_kind="ptap", nsd=None, **ring_args):
+    """A case: cell rstring holding a row of three KIND ('rhigh', 'rhigh_magic'
+    or 'rppd') segments with dummies at ENDS, in a RING_KIND ring; the
+    Magic-written rhigh gets nSD over the row as markers.py writes it; NSD
+    (x0, x1) draws nSD over part of the row instead."""
+    def build(ly, c):
+        unit = {"rhigh": lambda: rhigh(ly), "rhigh_magic": lambda: rhigh(ly, True),
+                "rppd": lambda: rppd(ly)}[kind]()
+        row(ly, c, unit, 3, ends=ends)
+        if nsd is not None:
+            nsd_over(ly, c, *nsd)
+        elif kind == "rhigh_magic":
+            nsd_over(ly, c)
+    return lambda ly: ringed(ly, "rstring", ring_kind, build, **ring_args)
+
+
+def rhigh_and_rppd(ly):
+    """An rhigh row (as Magic writes it, nSD over it) and above it an rppd row
+    in one cell and one p-tap ring."""
+    def build(ly, c):
+        row(ly, c, rhigh(ly, True), 3)
+        nsd_over(ly, c)
+        row(ly, c, rppd(ly), 3, y=6000)
+    ringed(ly, "rstring", "ptap", build)
 
 
 def cmim(ly):
@@ -141,25 +194,28 @@ def ring(ly, owner, kind, margin=600, gap=0, label="own", extra=None):
     return r
 
 
-def row(ly, owner, unit, n, y=0, ends="lr", column=False):
-    """A one-row (or one-column) array: dummies at the ENDS asked for ('l' left
-    or bottom, 'r' right or top), N active elements between."""
+def row(ly, owner, unit, n, y=0, ends="lr", column=False, x=0, skip=()):
+    """A one-row (or one-column) array from (X, Y): dummies at the ENDS asked
+    for ('l' left or bottom, 'r' right or top), N active elements between;
+    slots (counted from 0 at the first placed) in SKIP left empty."""
     slots = (["l"] if "l" in ends else []) + ["a"] * n + (["r"] if "r" in ends else [])
     for k, s in enumerate(slots):
-        x, yk = (0, y + k * ROW_Y) if column else (k * PITCH, y)
-        place(owner, unit if s == "a" else dummy(ly, owner, unit, s), x, yk)
+        if k in skip:
+            continue
+        xk, yk = (x, y + k * ROW_Y) if column else (x + k * PITCH, y)
+        place(owner, unit if s == "a" else dummy(ly, owner, unit, s), xk, yk)
 
 
-def grid(ly, owner, unit, nx, ny, skip=()):
-    """A 2-D array: boundary positions dummies, inside active; positions (i, j)
-    in SKIP left empty."""
+def grid(ly, owner, unit, nx, ny, skip=(), x=0, y=0):
+    """A 2-D array from (X, Y): boundary positions dummies, inside active;
+    positions (i, j) in SKIP left empty."""
     d = dummy(ly, owner, unit, "edge")
     for i in range(nx):
         for j in range(ny):
             if (i, j) in skip:
                 continue
             edge = i in (0, nx - 1) or j in (0, ny - 1)
-            place(owner, d if edge else unit, i * PITCH, j * ROW_Y)
+            place(owner, d if edge else unit, x + i * PITCH, y + j * ROW_Y)
 
 
 def ringed(ly, name, kind, build, **ring_args):
@@ -204,6 +260,27 @@ def two_arrays(ly, bad=None, bad_first=True):
     def build(ly, c):
         for k, u in enumerate(units):
             row(ly, c, u, 2, y=k * ROW_Y, ends="l" if u.name == bad else "lr")
+    ringed(ly, "mirror", "ptap", build)
+
+
+def same_unit_grids(ly, bad=None, dy=0):
+    """Two 4 x 3 grids of one unit in one cell, the second 2 pitches (room for
+    one unit and more) right of the first and DY higher; BAD (0 or 1) loses
+    the right-end dummy of its middle row."""
+    def build(ly, c):
+        for k in (0, 1):
+            skip = {(3, 1)} if k == bad else ()
+            grid(ly, c, fet(ly), 4, 3, skip, x=k * 6 * PITCH, y=k * dy)
+    ringed(ly, "mirror", "ptap", build)
+
+
+def same_unit_rows(ly, bad=None):
+    """Two rows of one unit in one cell, 3 row pitches apart (room for more
+    than one unit between), each with its end dummies; BAD (0 or 1) loses its
+    right dummy."""
+    def build(ly, c):
+        for k in (0, 1):
+            row(ly, c, fet(ly), 3, y=k * 3 * ROW_Y, ends="l" if k == bad else "lr")
     ringed(ly, "mirror", "ptap", build)
 
 
@@ -259,15 +336,30 @@ CASES = {
     "grid_one_dummy_missing": lambda ly: ringed(
         ly, "mirror", "ptap", lambda ly, c: grid(ly, c, fet(ly), 5, 4, {(4, 2)})),
     "two_arrays_ok": lambda ly: two_arrays(ly),
+    "same_unit_grids_ok": lambda ly: same_unit_grids(ly),
+    "same_unit_grids_offset_ok": lambda ly: same_unit_grids(ly, dy=ROW_Y // 2),
+    "same_unit_grids_bad_first": lambda ly: same_unit_grids(ly, bad=0),
+    "same_unit_grids_bad_second": lambda ly: same_unit_grids(ly, bad=1),
+    "same_unit_rows_ok": lambda ly: same_unit_rows(ly),
+    "same_unit_rows_bad_first": lambda ly: same_unit_rows(ly, bad=0),
+    "same_unit_rows_bad_second": lambda ly: same_unit_rows(ly, bad=1),
+    "row_gap_inside": lambda ly: ringed(ly, "mirror", "ptap",
+                                        lambda ly, c: row(ly, c, fet(ly), 4, skip={3})),
+    "row_stray_element": lambda ly: ringed(ly, "mirror", "ptap", lambda ly, c: (
+        row(ly, c, fet(ly), 3), place(c, fet(ly), 7 * PITCH, 0))),
     "two_arrays_bad_first": lambda ly: two_arrays(ly, "nfet_unit", bad_first=True),
     "two_arrays_bad_second": lambda ly: two_arrays(ly, "nfet_unit", bad_first=False),
-    "rhigh_ok": lambda ly: ringed(ly, "rstring", "ptap", lambda ly, c: row(ly, c, rhigh(ly), 3)),
-    "rhigh_no_ring": lambda ly: ringed(ly, "rstring", "ptap", lambda ly, c: row(ly, c, rhigh(ly), 3),
-                                       no_ring=True),
-    "rhigh_polyres_ok": lambda ly: ringed(ly, "rstring", "ptap",
-                                          lambda ly, c: row(ly, c, rhigh(ly, True), 3)),
-    "rhigh_polyres_in_ntap": lambda ly: ringed(ly, "rstring", "ntap",
-                                               lambda ly, c: row(ly, c, rhigh(ly, True), 3)),
+    "rhigh_ok": rstring("rhigh"),
+    "rhigh_no_ring": rstring("rhigh", no_ring=True),
+    "rhigh_polyres_ok": rstring("rhigh_magic"),
+    "rhigh_polyres_in_ntap": rstring("rhigh_magic", ring_kind="ntap"),
+    "rppd_ok": rstring("rppd"),
+    "rppd_no_ring": rstring("rppd", no_ring=True),
+    "rppd_in_ntap": rstring("rppd", ring_kind="ntap"),
+    "rppd_no_left_dummy": rstring("rppd", ends="r"),
+    "rppd_no_right_dummy": rstring("rppd", ends="l"),
+    "rppd_partly_nsd": rstring("rppd", nsd=(1450, 1600)),
+    "rhigh_and_rppd_ok": rhigh_and_rppd,
     "mim_ptap_ok": lambda ly: ringed(ly, "cap", "ptap", lambda ly, c: place(c, cmim(ly), 0, 0)),
     "mim_in_ntap": lambda ly: ringed(ly, "cap", "ntap", lambda ly, c: place(c, cmim(ly), 0, 0)),
     "detector_ok": detector,

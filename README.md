@@ -10,9 +10,9 @@ not met or not built yet is listed, a row each, in `signoff/pending`.
 
 | part | where |
 |---|---|
-| hand-drawn leaves (MOS fingers, detector FET, rhigh segment, cap_cmim unit, npn13G2, via stacks, n-tap and p-tap ring pieces) | `layout/leaf/*.mag` |
-| tiling procedures (FET rows, common-centroid pair, ratioed mirror, rhigh string, MiM array, unit rows, guard ring owned by its cell, channel routing) | `layout/tile.tcl` |
-| cell build scripts, run inside Magic; GDS writer; markers Magic leaves out (rhigh, npn13G2) | `layout/cells/*.tcl`, `layout/build.tcl`, `layout/gds.tcl`, `layout/markers.py` |
+| hand-drawn leaves (MOS fingers, detector FET, rhigh and rppd segments, cap_cmim unit, npn13G2, via stacks, n-tap and p-tap ring pieces) | `layout/leaf/*.mag` |
+| tiling procedures (FET rows, common-centroid pair, ratioed mirror, resistor string, MiM array, unit rows, guard ring owned by its cell, channel routing) | `layout/tile.tcl` |
+| cell build scripts, run inside Magic; GDS writer; markers Magic leaves out (rhigh, rppd, npn13G2) | `layout/cells/*.tcl`, `layout/build.tcl`, `layout/gds.tcl`, `layout/markers.py` |
 | the project's own layout rule check (`make check-layout`) | `layout/rules.py` |
 | hand sizing: input pair, PTAT string, tail ratio, timing capacitor, bias cell; entry point, common part, one file a block | `sizing/sizing.tcl`, `sizing/common.tcl`, `sizing/{pair,passives,bias}.tcl` |
 | benches and post scripts | `benches/` |

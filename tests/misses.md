@@ -6,4 +6,4 @@ fail CI.
 
 | test or case | what fails | since |
 |---|---|---|
-| layout/rules.py, dummy rule | the same leaf placed as two separate arrays in one cell is read as one grid, so the gap between them is reported as empty positions; no test case covers it yet (found by reading the check) | first layout rule check |
+| layout/rules.py, dummy rule | a unit's members are split into arrays wherever a gap leaves room for one more unit, so a 2-D array whose rows (or columns) are spread by a routing channel at least one unit wide is judged as separate rows: the dummy rows (columns) along its far sides are then not required, only each row's end dummies; no test case covers it yet (found by reasoning on the split) | rppd leaf and split of arrays |
