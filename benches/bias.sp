@@ -17,14 +17,15 @@ meas tran iout_a avg i(vout) from=150u to=200u
 meas tran idd_a avg i(vdd) from=150u to=200u
 let iout_pos_na = iout_a*1e9
 let idd_pos_na = -idd_a*1e9
-* emitters sit on VSS: VCE of Q1 and of the Q2 group is the node voltage
 * headroom of the npn-side branch: M3's source-drain voltage, VDDD - X
 meas tran vx_end find v(xdut.x) at=200u
 meas tran vdd_end find v(vddd) at=200u
 let vsd3_v = vdd_end - vx_end
 echo "vsd3_v = $&vsd3_v"
-let vq1 = vecmax(v(xdut.q1))
-let vq2 = vecmax(v(xdut.q2))
+* Q1's emitter sits on VSS, so its VCE is A; Q2's collectors are on GP and
+* its emitters on E2, the top of R_P
+let vq1 = vecmax(v(xdut.a))
+let vq2 = vecmax(v(xdut.gp) - v(xdut.e2))
 let vce_max_v = (vq1 + vq2 + abs(vq1 - vq2))/2
 echo "iout_na = $&iout_pos_na"
 echo "idd_na = $&idd_pos_na"

@@ -17,9 +17,10 @@ meas tran iout_a avg i(vout) from=11.5m to=12m
 meas tran idd_a avg i(vdd) from=11.5m to=12m
 let iout_pos_na = iout_a*1e9
 let idd_pos_na = -idd_a*1e9
-* emitters sit on VSS: VCE of Q1 and of the Q2 group is the node voltage
-let vq1 = vecmax(v(xdut.q1))
-let vq2 = vecmax(v(xdut.q2))
+* Q1's emitter sits on VSS, so its VCE is A; Q2's collectors are on GP and
+* its emitters on E2, the top of R_P
+let vq1 = vecmax(v(xdut.a))
+let vq2 = vecmax(v(xdut.gp) - v(xdut.e2))
 let vce_max_v = (vq1 + vq2 + abs(vq1 - vq2))/2
 echo "iout_na = $&iout_pos_na"
 echo "idd_na = $&idd_pos_na"

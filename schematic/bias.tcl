@@ -12,13 +12,14 @@ proc netlist::pcore {} {
         [fet XMDUM B B B B p {*}$a 2] ".ends pcore"] \n]
 }
 
-# ncore -- the bias cell's NMOS pair M1 (diode) M2 and its dummies
+# ncore -- the bias cell's NMOS diode M1 from X down to Q1's collector A
+# (a level shift that gives the start-up its sensing node X), and its
+# dummies
 proc netlist::ncore {} {
     global l2_unit_w l2_unit_l bias_core_m
     set a [list $l2_unit_w $l2_unit_l]
-    return [join [list ".subckt ncore Q1 S2 GP X B" \
-        [fet XM1 X X Q1 B n {*}$a $bias_core_m] \
-        [fet XM2 GP X S2 B n {*}$a $bias_core_m] \
+    return [join [list ".subckt ncore X A B" \
+        [fet XM1 X X A B n {*}$a $bias_core_m] \
         [fet XMDUM B B B B n {*}$a 2] ".ends ncore"] \n]
 }
 
@@ -44,11 +45,18 @@ proc netlist::su_n {} {
         [fet XMDUM B B B B n {*}$a 2] ".ends su_n"] \n]
 }
 
-# su_long -- start-up sensing PMOS, one long finger
+# su_long -- start-up sensing PMOS MIP: plong_nser long fingers in series
+# from S to D, gates joined
 proc netlist::su_long {} {
-    global plong_w plong_l
-    return [join [list ".subckt su_long S G D B" \
-        [fet XMIP D G S B p $plong_w $plong_l 1] ".ends su_long"] \n]
+    global plong_w plong_l plong_nser
+    set lines [list ".subckt su_long S G D B"]
+    for {set k 1} {$k <= $plong_nser} {incr k} {
+        set s [expr {$k == 1 ? "S" : "m[expr {$k - 1}]"}]
+        set d [expr {$k == $plong_nser ? "D" : "m$k"}]
+        lappend lines [fet XMIP$k $d G $s B p $plong_w $plong_l 1]
+    }
+    lappend lines ".ends su_long"
+    return [join $lines \n]
 }
 
 # npn1 -- one npn13G2, single emitter, in its own p-tap ring (SUB). The
@@ -62,30 +70,34 @@ proc netlist::npn1 {} {
         ".ends npn1"] \n]
 }
 
-# qarray -- the delta-VBE transistors, diode connected: Q1 one npn13G2, Q2
-# bias_n of them, emitters and rings on VSS; the end dummies with every
-# terminal on VSS, as drawn.
+# qarray -- the delta-VBE transistors: Q1 one npn13G2, diode connected on A,
+# emitter on VSS; Q2 bias_n of them, bases on A, collectors C2, emitters E2
+# (the top of R_P); rings on VSS; the end dummies with every terminal on
+# VSS, as drawn.
 proc netlist::qarray {} {
     global bias_n qarray_ndummy
     set npn "npn13G2 Nx=1 le=[um 0.9] we=[um 0.07]"
-    return [join [list ".subckt qarray Q1 Q2 VSS" \
-        "XQ1 Q1 Q1 VSS VSS $npn" \
-        "XQ2 Q2 Q2 VSS VSS $npn m=$bias_n" \
+    return [join [list ".subckt qarray A C2 E2 VSS" \
+        "XQ1 A A VSS VSS $npn" \
+        "XQ2 C2 A E2 VSS $npn m=$bias_n" \
         "XQDUM VSS VSS VSS VSS $npn m=$qarray_ndummy" \
         ".ends qarray"] \n]
 }
 
-# bias -- the delta-VBE current cell on VDDD: PMOS mirror, NMOS pair, PTAT
-# resistor, npn pair 1 : N, the DC start-up (an inverter pair sensing X) and
-# the output leg IOUT. Inner nets X GP Q1 Q2 S2 EN1 EN2 are the probes.
+# bias -- the delta-VBE current cell on VDDD: the PMOS mirror feeds Q1
+# (diode, through the level-shift diode M1) and Q2's collectors (GP, the
+# mirror's diode); Q2's bases sit on Q1's collector A and its emitters on
+# R_P, so that I R_P = UT ln(N I1/I2); the DC start-up (an inverter pair
+# sensing X) and the output leg IOUT. Inner nets X GP A E2 EN1 EN2 are the
+# probes.
 proc netlist::bias {} {
     return [join [list ".subckt bias IOUT VDDD VSS" \
         "X1 VDDD X IOUT GP VDDD pcore" \
-        "X2 Q1 S2 GP X VSS ncore" \
+        "X2 X A VSS ncore" \
         "X3 VDDD X EN1 EN2 VDDD su_p" \
         "X4 VSS EN2 X EN1 VSS su_n" \
         "X5 GP X EN1 VDDD su_long" \
-        "X6 S2 Q2 VSS rptat" \
-        "X7 Q1 Q2 VSS qarray" \
+        "X6 E2 VSS VSS rptat" \
+        "X7 A GP E2 VSS qarray" \
         ".ends bias"] \n]
 }

@@ -1,18 +1,18 @@
 # passives.tcl: netlisters of the passive cells, the PTAT resistor and the
 # timing capacitor. Sourced by schematic/netlist.tcl.
 
-# rptat -- the PTAT resistor: rhigh unit segments in series, one node
+# rptat -- the PTAT resistor: rppd unit segments in series, one node
 # between each pair, and the end dummies with both heads on the ring.
 proc netlist::rptat {} {
-    global rhigh_unit_w rhigh_unit_l rptat_nseg rptat_ndummy
-    set w [um $rhigh_unit_w]; set l [um $rhigh_unit_l]
+    global rppd_unit_w rppd_unit_l rptat_nseg rptat_ndummy
+    set w [um $rppd_unit_w]; set l [um $rppd_unit_l]
     set lines [list ".subckt rptat A B SUB"]
     for {set k 1} {$k <= $rptat_nseg} {incr k} {
         set a [expr {$k == 1 ? "A" : "n[expr {$k - 1}]"}]
         set b [expr {$k == $rptat_nseg ? "B" : "n$k"}]
-        lappend lines "XR$k $a $b SUB rhigh w=$w l=$l m=1 b=0"
+        lappend lines "XR$k $a $b SUB rppd w=$w l=$l m=1 b=0"
     }
-    lappend lines "XRDUM SUB SUB SUB rhigh w=$w l=$l m=[expr {2 * $rptat_ndummy}] b=0"
+    lappend lines "XRDUM SUB SUB SUB rppd w=$w l=$l m=[expr {2 * $rptat_ndummy}] b=0"
     lappend lines ".ends rptat"
     return [join $lines \n]
 }

@@ -1,17 +1,16 @@
 # bias.tcl: sizing block of the delta-VBE bias cell: the PTAT resistor, the
 # bias current predicted at each corner, the npn array, the core devices and
-# the start-up (tt, 27 C). Sourced by sizing/sizing.tcl after passives.tcl,
-# whose rhigh segment the PTAT string is made of.
+# the start-up (tt, 27 C), and the supply and noise budget that follows the
+# bias current over the corners. Sourced by sizing/sizing.tcl after
+# pair.tcl and passives.tcl, whose input pair the budget scales and whose
+# rppd segment the PTAT string is made of.
 
 namespace eval size::bias {}
 
 # --- given
 
-# Corners of the locked specification: sheet resistance of rhigh at its res
-# corner (1020 bcs, 1700 wcs, F1), temperature, and rhigh's tc1 of
-# -2300 ppm/K from 27 C (F1), for the bias current predicted at each corner.
-set rhigh_rsh_corner {typ 1360.0 bcs 1020.0 wcs 1700.0}
-set rhigh_tc1 -2300e-6
+# Corners of the locked specification: res corner and temperature, for the
+# bias current predicted at each corner from R_P's segments there.
 set corners {tt {typ 27} ss_cold {wcs -20} ff_hot {bcs 85} sf_hot {wcs 85} fs_cold {bcs -20}}
 
 # Bias cell: delta-VBE with 1:N emitters, I = UT ln(N) / R_P at 100 nA
@@ -19,26 +18,62 @@ set corners {tt {typ 27} ss_cold {wcs -20} ff_hot {bcs 85} sf_hot {wcs 85} fs_co
 set bias_n 8
 set bias_i_na 100.0
 set rptat_ndummy 1
+# R_P is drawn in rppd, whose +/-10 % and +170 ppm/K spread far less than
+# rhigh's +/-25 % and -2300 ppm/K (the plan, F7).
 # Core devices of the bias cell: L 2 um fingers (pfet_l2, nfet_l2), whose
-# lower drain-induced barrier lowering keeps the two branch currents equal
-# where the two sides sit at different drain voltages (0.5 um fingers gave
-# 38 % more current than UT ln(N)/R_P at ff_hot, 2 um 21 %; sizing/README.md).
-# Two fingers a device, in common-centroid rows.
+# lower drain-induced barrier lowering keeps the mirror's two branch
+# currents equal where its sides sit at different drain voltages. Two
+# fingers a device, in common-centroid rows. The mirror's error enters the
+# current only through UT ln(N I1/I2): Q2's base is on Q1's collector, and
+# no MOS pair sits in the loop (doc/bias.md, attempt 3).
 set l2_unit_w 2.0
 set l2_unit_l 2.0
 set bias_core_m 2
-# Start-up sensing PMOS: one long, weak finger (pfet_long).
+# Start-up sensing PMOS: long, weak fingers (pfet_long) in series; fed from
+# GP, its leakage in operation adds to the output leg, so two in series
+# halve it (doc/bias.md, attempt 3).
 set plong_w 0.5
 set plong_l 10.0
+set plong_nser 2
+
+# Budget (the plan, section 3): what follows the bias current. The VDDA
+# preamplifier (tail, reference leg and CMFB) takes 1.3 uA at tt; the bias
+# cell's VDDD legs M3 M4 M5 carry I each; the oscillator at least 2 I; the
+# clock and switch drivers (C V f) at most 0.1 uA at any corner. The input
+# pair takes 0.5 uA a side at tt, mirrored; the detector is 100 kohm; two
+# conducting input switches add 19 nV/rtHz at worst; folding and
+# demodulation multiply the noise by 1.13 at worst.
+set budget_pre_tt_ua 1.3
+set budget_bias_legs 3
+set budget_osc_legs 2
+set budget_clk_ua 0.1
+set budget_rdet_ohm 100e3
+set budget_vn_sw_nv 19.0
+set budget_fold 1.13
 
 # --- leaves
 
 proc size::bias::leaves {dir} {
-    global l2_unit_w l2_unit_l plong_w plong_l bias_core_m
+    global l2_unit_w l2_unit_l plong_w plong_l bias_core_m plong_nser
     assert_leaf $dir pfet_l2 pmos 1 $l2_unit_w $l2_unit_l
     assert_leaf $dir nfet_l2 nmos 1 $l2_unit_w $l2_unit_l
     assert_leaf $dir pfet_long pmos 1 $plong_w $plong_l
     if {$bias_core_m % 2} { error "bias_core_m = $bias_core_m: the core rows mirror about their centre, so it must be even" }
+    if {$plong_nser < 1} { error "plong_nser = $plong_nser: the start-up's sensing PMOS needs at least one finger" }
+}
+
+# rp_ohm NSEG RES TEMP_C -- the PTAT string of NSEG rppd segments at res
+# corner RES and TEMP_C
+proc size::bias::rp_ohm {nseg res temp_c} {
+    return [expr {$nseg * [size::passives::rppd_seg_ohm $res $temp_c]}]
+}
+
+# ipred_a SIZED CORNER -- the bias current UT ln(N) / R_P at CORNER (A)
+proc size::bias::ipred_a {sized corner} {
+    global corners k_b q_e bias_n
+    lassign [dict get $corners $corner] res temp_c
+    set ut_c [expr {$k_b * ($temp_c + 273.15) / $q_e}]
+    return [expr {$ut_c * log($bias_n) / [rp_ohm [dict get $sized rptat_nseg] $res $temp_c]}]
 }
 
 # --- steps
@@ -48,7 +83,7 @@ proc size::bias::rptat {opt sized} {
     global ut_v bias_n bias_i_na rptat_ndummy
     # PTAT resistor: the least even count of segments (both ends of the
     # string on one side) nearest to R_P = UT ln(N) / I.
-    set rseg [size::passives::rseg_ohm]
+    set rseg [size::passives::rppd_seg_ohm typ 27.0]
     set rp_target [expr {$ut_v * log($bias_n) / ($bias_i_na * 1e-9)}]
     set rptat_nseg [expr {2 * max(1, int(round($rp_target / $rseg / 2.0)))}]
     set rp [expr {$rptat_nseg * $rseg}]
@@ -65,19 +100,15 @@ proc size::bias::rptat {opt sized} {
 # core -- the core devices, the start-up, the npn array, and the bias
 # current predicted at each corner from the PTAT string of step rptat
 proc size::bias::core {opt sized} {
-    global l2_unit_w l2_unit_l bias_core_m plong_w plong_l bias_n \
-        k_b q_e rhigh_rsh rhigh_rsh_corner rhigh_tc1 corners
-    set rp [expr {[dict get $sized rptat_nseg] * [size::passives::rseg_ohm]}]
+    global l2_unit_w l2_unit_l bias_core_m plong_w plong_l plong_nser bias_n corners
 
-    # Bias current at each corner: UT ln(N) / R_P, R_P scaled from its tt
-    # value by the corner's sheet resistance and by tc1 from 27 C (heads too).
+    # Bias current at each corner: UT ln(N) / R_P, R_P of rppd segments at
+    # the corner's sheet resistance and temperature.
     set ipred {}
-    dict for {corner ct} $corners {
-        lassign $ct res temp_c
-        set ut_c [expr {$k_b * ($temp_c + 273.15) / $q_e}]
-        set rp_c [expr {$rp * [dict get $rhigh_rsh_corner $res] / $rhigh_rsh * (1.0 + $rhigh_tc1 * ($temp_c - 27.0))}]
-        lappend ipred "ipred_${corner}_na" [expr {$ut_c * log($bias_n) / $rp_c * 1e9}]
+    foreach corner [dict keys $corners] {
+        lappend ipred "ipred_${corner}_na" [expr {[ipred_a $sized $corner] * 1e9}]
     }
+    set spread [expr {[ipred_a $sized ff_hot] / [ipred_a $sized ss_cold]}]
 
     # npn array: one row, Q1 in the middle with N/2 of Q2 on each side (a
     # common centroid), one dummy at each end; every npn13G2 sits in its own
@@ -90,6 +121,37 @@ proc size::bias::core {opt sized} {
     return [list \
         [list l2_unit_w $l2_unit_w l2_unit_l $l2_unit_l bias_core_m $bias_core_m \
               plong_w $plong_w plong_l $plong_l bias_n $bias_n \
-              qarray_ndummy $qarray_ndummy] \
-        $ipred]
+              qarray_ndummy $qarray_ndummy plong_nser $plong_nser] \
+        [list {*}$ipred ipred_spread $spread]]
+}
+
+# budget -- predictions, from the bias current at each corner: the total
+# supply current at ff_hot and the amplifier's noise at ss_cold, for a
+# preamplifier tail mirrored from the bias cell (the plan, section 3, F7).
+# Every input is a given value above or a figure of an earlier step.
+proc size::bias::budget {opt sized} {
+    global budget_pre_tt_ua budget_bias_legs budget_osc_legs budget_clk_ua \
+        budget_rdet_ohm budget_vn_sw_nv budget_fold corners k_b q_e
+    set i_tt [ipred_a $sized tt]
+    set i_ff [ipred_a $sized ff_hot]
+    set i_ss [ipred_a $sized ss_cold]
+    # Supply at ff_hot: every current but the drivers' scales with I.
+    set idd_ff [expr {$budget_pre_tt_ua * $i_ff / $i_tt \
+        + ($budget_bias_legs + $budget_osc_legs) * $i_ff * 1e6 + $budget_clk_ua}]
+    # Noise at ss_cold: the pair at its tt current scaled by I, at -20 C.
+    set temp_k [expr {[lindex [dict get $corners ss_cold] 1] + 273.15}]
+    set ut_ss [expr {$k_b * $temp_k / $q_e}]
+    set id_ss [expr {[dict get $sized pair_in_id_ua] * 1e-6 * $i_ss / $i_tt}]
+    lassign [size::pair::noise $id_ss $ut_ss [dict get $sized pair_in_nf]] - - - - vn_amp
+    set vn_det [expr {sqrt(4.0 * $k_b * $temp_k * $budget_rdet_ohm)}]
+    set vn_tot [expr {$budget_fold * sqrt($vn_det ** 2 + ($budget_vn_sw_nv * 1e-9) ** 2 + $vn_amp ** 2)}]
+    return [list {} [list \
+        budget_pre_tt_ua $budget_pre_tt_ua budget_bias_legs $budget_bias_legs \
+        budget_osc_legs $budget_osc_legs budget_clk_ua $budget_clk_ua \
+        budget_i_ff_hot_over_tt [expr {$i_ff / $i_tt}] \
+        budget_idd_ff_hot_ua $idd_ff \
+        budget_pair_id_ss_cold_ua [expr {$id_ss * 1e6}] \
+        budget_vn_amp_ss_cold_nv [expr {$vn_amp * 1e9}] \
+        budget_vn_det_ss_cold_nv [expr {$vn_det * 1e9}] budget_vn_sw_nv $budget_vn_sw_nv \
+        budget_fold $budget_fold budget_vn_total_ss_cold_nv [expr {$vn_tot * 1e9}]]]
 }

@@ -72,6 +72,31 @@ proc size::pair::leaves {dir} {
 # --- steps
 
 # input -- the unit leaves, the input pair and the detector primitive
+# noise ID_A UT_V NF -- the pair's inversion coefficient, gm and
+# input-referred white noise (V/rtHz) at ID_A a device and thermal voltage
+# UT_V with NF fingers a side: {ic gm vn_dev vn_pair vn}. The bias block's
+# budget calls it at other corners, with mu Cox held at its tt, 27 C value.
+proc size::pair::noise {id_a ut_v nf} {
+    global n_p mu_cox_p pfet_unit_w pfet_unit_l q_e load_noise_frac
+    # Specific current a square, EKV: I_spec = 2 n mu Cox UT^2; a device's
+    # inversion coefficient is IC = ID / (I_spec W/L).
+    set ispec_sq [expr {2.0 * $n_p * $mu_cox_p * $ut_v ** 2}]
+    set ic [expr {$id_a / ($ispec_sq * $pfet_unit_w / $pfet_unit_l * $nf)}]
+
+    # EKV gm, valid from weak into moderate inversion; weak-inversion limit
+    # ID / (n UT), falling as 2 / (1 + sqrt(1 + 4 IC)).
+    set gm [expr {$id_a / ($n_p * $ut_v) * 2.0 / (1.0 + sqrt(1.0 + 4.0 * $ic))}]
+
+    # Input-referred white noise. In weak inversion the drain current noise
+    # is shot noise 2 q ID, so a device gives sqrt(2 q ID) / gm; with the EKV
+    # gm this reads a little high in moderate inversion, the safe side. The
+    # two devices add in power, then the loads add their share of power.
+    set vn_dev [expr {sqrt(2.0 * $q_e * $id_a) / $gm}]
+    set vn_pair [expr {sqrt(2.0) * $vn_dev}]
+    set vn [expr {sqrt(1.0 + $load_noise_frac) * $vn_pair}]
+    return [list $ic $gm $vn_dev $vn_pair $vn]
+}
+
 proc size::pair::input {opt sized} {
     global pfet_unit_w pfet_unit_l nfet_unit_w nfet_unit_l pair_in_id_ua_plan \
         n_p ic_max load_noise_frac pair_in_pattern pair_in_ndummy det_w det_l \
@@ -96,22 +121,10 @@ proc size::pair::input {opt sized} {
         error "pair_in_nf = $nf is not a multiple of $pair_in_pattern: the ABBA common-centroid rows do not fill"
     }
 
-    set ic [expr {$id_a / ($ispec_sq * $unit_wl * $nf)}]
+    lassign [noise $id_a $ut_v $nf] ic gm vn_dev vn_pair vn
     if {$ic > $ic_max} {
         error "input pair not in weak inversion: IC = [fmt $ic] > [fmt $ic_max] at [fmt $id_ua] uA with $nf fingers a side"
     }
-
-    # EKV gm, valid from weak into moderate inversion; weak-inversion limit
-    # ID / (n UT), falling as 2 / (1 + sqrt(1 + 4 IC)).
-    set gm [expr {$id_a / ($n_p * $ut_v) * 2.0 / (1.0 + sqrt(1.0 + 4.0 * $ic))}]
-
-    # Input-referred white noise. In weak inversion the drain current noise
-    # is shot noise 2 q ID, so a device gives sqrt(2 q ID) / gm; with the EKV
-    # gm this reads a little high in moderate inversion, the safe side. The
-    # two devices add in power, then the loads add their share of power.
-    set vn_dev [expr {sqrt(2.0 * $q_e * $id_a) / $gm}]
-    set vn_pair [expr {sqrt(2.0) * $vn_dev}]
-    set vn [expr {sqrt(1.0 + $load_noise_frac) * $vn_pair}]
 
     set params [list \
         pfet_unit_w $pfet_unit_w pfet_unit_l $pfet_unit_l \

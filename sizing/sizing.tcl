@@ -25,7 +25,7 @@ set blocks {pair passives bias}
 # Sizing steps BLOCK::STEP in output order: each step's params and figures
 # follow the previous step's in params.tcl and sizing.txt. A new block adds
 # its steps at the end.
-set steps {pair::input passives::units bias::rptat pair::tail passives::ctime bias::core}
+set steps {pair::input passives::units bias::rptat pair::tail passives::ctime bias::core bias::budget}
 
 if {[catch {
     source [file join $here common.tcl]

@@ -1,8 +1,8 @@
 """The sizing's predictions for the passive cells, the PTAT string's
 resistance and the timing capacitance, against ngspice on the netlists that
 the netlister writes from the same sizing (benches/passives_op.sp), at tt.
-Tolerances are tight enough to fail a factor of 2 or a segment count off by
-a quarter."""
+Tolerances are tight enough to fail a factor of 2, a segment count off by
+one in 50 or a capacitor count off by a quarter."""
 import re
 import shutil
 import subprocess
@@ -12,7 +12,7 @@ import pytest
 
 from conftest import ROOT, run_ngspice, sized_netlists
 
-R_TOL = 0.10   # the head resistance in the sizing came from one look-up; 10 %
+R_TOL = 0.02   # rppd: the sizing sums the kit model's own terms; 2 %
 C_TOL = 0.10   # area and edge capacitance as the extraction counts them; 10 %
 
 

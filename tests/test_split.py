@@ -18,7 +18,19 @@ FIXTURE = ROOT / "tests/fixtures/presplit"
 # change, for one, would add rptat_nseg, rptat_kohm, ..., bias.spice and
 # rptat.spice). A name that matches nothing on either side fails, so a
 # stale or misspelt entry does not pass unseen.
-DELIBERATE = set()
+DELIBERATE = {
+    # the bias cell redrawn (plan F7, doc/bias.md): R_P in rppd segments, Q2's
+    # bases on Q1's collector with no MOS pair in the loop, the start-up's
+    # sensing PMOS two fingers in series, and the budget that follows I
+    "rppd_unit_w", "rppd_unit_l", "rppd_seg_kohm", "rptat_nseg", "rptat_kohm", "bias_i_na",
+    "plong_nser", "ipred_tt_na", "ipred_ss_cold_na", "ipred_ff_hot_na", "ipred_sf_hot_na",
+    "ipred_fs_cold_na", "ipred_spread",
+    "budget_pre_tt_ua", "budget_bias_legs", "budget_osc_legs", "budget_clk_ua",
+    "budget_i_ff_hot_over_tt", "budget_idd_ff_hot_ua", "budget_pair_id_ss_cold_ua",
+    "budget_vn_amp_ss_cold_nv", "budget_vn_det_ss_cold_nv", "budget_vn_sw_nv", "budget_fold",
+    "budget_vn_total_ss_cold_nv",
+    "rptat.spice", "ncore.spice", "su_long.spice", "qarray.spice", "bias.spice",
+}
 
 # line forms of the two sizing outputs: name and the rest of the line
 LINE_RE = {
