@@ -110,8 +110,27 @@ def run(attempt, corner, folder):
         found = re.findall(rf"^{key}\s*=\s*(\S+)", out, re.M)
         if len(found) != 1:
             raise RuntimeError(f"{attempt} at {corner}: no single '{key}' in the ngspice output")
-        got[key] = float(found[0])
+        try:
+            got[key] = float(found[0])
+        except ValueError:
+            raise RuntimeError(f"{attempt} at {corner}: '{key} = {found[0]}' is not a number") from None
     return got
+
+
+def formula_error(iout_na, rp_kohm, temp_c):
+    """UT ln 8 / R_P (nA) at TEMP_C, and IOUT_NA's error against it (%)."""
+    if rp_kohm <= 0:
+        raise RuntimeError(f"R_P of {rp_kohm} kohm is not positive")
+    ideal = K_B * (temp_c + 273.15) / Q_E * math.log(8) / (rp_kohm * 1e3) * 1e9
+    return ideal, 100.0 * (iout_na / ideal - 1.0)
+
+
+def spread(results, attempt):
+    """The ff_hot over ss_cold ratio of ATTEMPT's output currents."""
+    low = results[(attempt, "ss_cold")]["iout_na"]
+    if low <= 0:
+        raise RuntimeError(f"{attempt}: no current at ss_cold ({low} nA); the cell did not start")
+    return results[(attempt, "ff_hot")]["iout_na"] / low
 
 
 def main(argv):
@@ -128,10 +147,9 @@ def main(argv):
     for a in attempts:
         for c in CORNERS:
             r = results[(a, c)]
-            ut = K_B * (CORNERS[c][3] + 273.15) / Q_E
-            ideal = ut * math.log(8) / (r["rp_kohm"] * 1e3) * 1e9
-            print(f"| {a} | {c} | {r['iout_na']:.1f} | {ideal:.1f} | {100 * (r['iout_na'] / ideal - 1):+.1f} |")
-        print(f"| {a} | ff_hot / ss_cold | {results[(a, 'ff_hot')]['iout_na'] / results[(a, 'ss_cold')]['iout_na']:.2f} | | |")
+            ideal, err = formula_error(r["iout_na"], r["rp_kohm"], CORNERS[c][3])
+            print(f"| {a} | {c} | {r['iout_na']:.1f} | {ideal:.1f} | {err:+.1f} |")
+        print(f"| {a} | ff_hot / ss_cold | {spread(results, a):.2f} | | |")
     return 0
 
 
