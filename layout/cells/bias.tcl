@@ -1,7 +1,7 @@
 # bias: the delta-VBE bias cell on VDDD, from its sub-cells (each in its own
 # ring) in one row, wired below them: each port drops on Metal3 to a Metal2
 # track of its net in a channel under the row. Ports IOUT VDDD VSS; the
-# probed inner nets X GP Q1 Q2 S2 EN1 EN2 are labelled on their tracks.
+# probed inner nets X GP A E2 EN1 EN2 are labelled on their tracks.
 # Run by build.tcl inside Magic; reads the sub-cells' build/mag views.
 
 # sub-cells left to right, and each port: name, net, layer
@@ -9,12 +9,12 @@ set subs {
     su_long {S GP metal1 G X metal1 D EN1 metal1 B VDDD metal1}
     su_p    {S VDDD metal2 X X metal2 EN1 EN1 metal2 EN2 EN2 metal2 B VDDD metal1}
     pcore   {S VDDD metal2 X X metal2 IOUT IOUT metal2 GP GP metal2 B VDDD metal1}
-    ncore   {Q1 Q1 metal2 S2 S2 metal2 GP GP metal2 X X metal2 B VSS metal1}
+    ncore   {X X metal2 A A metal2 B VSS metal1}
     su_n    {VSS VSS metal2 EN2 EN2 metal2 X X metal2 EN1 EN1 metal2 B VSS metal1}
-    rptat   {A S2 metal1 B Q2 metal1 SUB VSS metal1}
-    qarray  {Q1 Q1 metal3 Q2 Q2 metal3 VSS VSS metal2}
+    rptat   {A E2 metal1 B VSS metal1 SUB VSS metal1}
+    qarray  {A A metal3 C2 GP metal3 E2 E2 metal2 VSS VSS metal1}
 }
-set nets {VDDD VSS IOUT GP X Q1 Q2 S2 EN1 EN2}
+set nets {VDDD VSS IOUT GP X A E2 EN1 EN2}
 set gap 1.0          ;# between rings: NWell space 0.62 um, tap to NWell 0.24 um
 set bus_step 0.6     ;# drops from one cell's bus ports, spread along the buses
 
