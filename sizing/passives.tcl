@@ -18,7 +18,8 @@ set rppd_unit_l 20.0
 
 # rhigh, typical: 1360 ohm/sq (the plan, section 3, F1); the kit model takes
 # 0.04 um off the drawn width; each head adds 1568 ohm, the rest of one
-# ngspice look-up of a segment at tt (32.70 kohm; sizing/README.md).
+# ngspice look-up of a segment at tt (32.70 kohm), run by hand when the
+# leaf was sized and not kept.
 set rhigh_rsh 1360.0
 set rhigh_dw 0.04
 set rhigh_rhead 1568.0

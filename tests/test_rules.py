@@ -121,6 +121,20 @@ def test_two_arrays_of_one_unit_are_judged_apart(tmp_path, capsys, name, where):
     assert summary.group(5) == "2"
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): a row wrapped in a child cell is not checked for dummies")
+def test_row_wrapped_in_a_child_cell_needs_dummies(tmp_path, capsys):
+    rc, found, _, _ = check(capsys, case(tmp_path, "wrapped_row_no_dummies"))
+    assert rc == 1 and any("dummy" in f for f in found), found
+
+
+def test_grid_split_by_a_channel_without_its_top_row_is_flagged(tmp_path, capsys):
+    # the part below the channel is judged alone: its top row, next to the
+    # channel, holds active elements where a dummy row should be
+    rc, found, _, _ = check(capsys, case(tmp_path, "channel_grid_no_top_row"))
+    assert rc == 1 and len(found) == 3, found
+    assert all("5 x 2 array boundary position" in f and "holds an active element" in f for f in found)
+
+
 def test_clusters_split_at_room_for_one_unit():
     # unit 1000 wide at pitch 1200: a gap of 999 joins, a gap of 1000 splits
     for gap, n in ((999, 1), (1000, 2)):

@@ -305,8 +305,36 @@ def across_cells(ly):
     ringed(ly, "stray", "ptap", build)
 
 
+def wrapped_row(ly):
+    """A matched row of two NMOS units with no end dummies, wrapped in a child
+    cell mirror__stack of the ringed cell mirror (a listed miss: a child cell
+    that holds two or more device leaves is not checked for dummies)."""
+    def build(ly, c):
+        stack = cell(ly, "mirror__stack")
+        row(ly, stack, fet(ly), 2, ends="")
+        place(c, stack, 0, 0)
+    ringed(ly, "mirror", "ptap", build)
+
+
+def channel_grid(ly):
+    """A 5 x 4 grid of one unit whose upper two rows stand one row pitch
+    higher (a routing channel), with its top dummy row left out: the rows
+    either side of the channel are judged as separate arrays, and the lower
+    one's top row holds active elements."""
+    def build(ly, c):
+        d = dummy(ly, c, fet(ly), "edge")
+        u = fet(ly)
+        for i in range(5):
+            for j in range(3):
+                edge = i in (0, 4) or j == 0
+                place(c, d if edge else u, i * PITCH, (j + (j >= 2)) * ROW_Y)
+    ringed(ly, "mirror", "ptap", build)
+
+
 CASES = {
     "single_ok": single,
+    "channel_grid_no_top_row": channel_grid,
+    "wrapped_row_no_dummies": wrapped_row,
     "ring_gap": lambda ly: single(ly, gap=5),
     "ring_two_holes": lambda ly: single(ly, extra="bar"),
     "ring_extra_piece": lambda ly: single(ly, extra="piece"),

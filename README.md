@@ -19,6 +19,8 @@ not met or not built yet is listed, a row each, in `signoff/pending`.
 | netlisters, one proc a cell; entry point and common procs, one file a block | `schematic/netlist.tcl`, `schematic/{pair,passives,bias}.tcl` |
 | sign-off configuration | `signoff/readout.toml` |
 | the project's tests, cases and planted faults | `tests/` |
+| studies: the bias cell's attempts at less corner spread | `study/bias_attempts.py` |
+| design notes with their figures | `doc/bias.md`, `doc/npn13g2_attempts.md` |
 | review tables | `doc/review.md`, `doc/design_review.rst` |
 
 Cells in the sign-off library so far: `detector`, `pair_in`, `tail`,

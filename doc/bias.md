@@ -1,61 +1,136 @@
 # Bias cell: the delta-VBE current source
 
-The plan (architecture), section 1 item 4 (bias) and section 3 (F5, F6), and
+The plan (architecture), section 1 item 4 (bias), section 3 (F5, F6, F7);
 the design review, R6; the second review of the plan, case 3.
 
 ## Circuit
 
 | part | devices | cell |
 |---|---|---|
-| PMOS mirror: M3 (npn side, to X), M4 (diode, resistor side, GP), M5 (output IOUT) | sg13_lv_pmos, 2 fingers of W 2 um L 2 um each, common centroid 3 4 5 5 4 3 | pcore |
-| NMOS pair: M1 (diode, on Q1), M2 (on R_P, drain GP, gate X) | sg13_lv_nmos, 2 fingers of W 2 um L 2 um each, common centroid 1 2 2 1 | ncore |
-| R_P | 16 rhigh segments W 0.5 um L 10 um in series | rptat |
-| Q1, Q2 (1 : 8), diode connected | npn13G2, one row, Q1 in the middle, one dummy at each end, each in its own p-tap ring | qarray, npn1 |
-| start-up | MIP (weak PMOS W 0.5 L 10, source on GP, gate X) and MIN (gate X, source on the diode MD) sense X; MIN2 and MIP2 invert; MS (PMOS) pulls X up while EN2 is low | su_long, su_n, su_p |
+| PMOS mirror: M3 (npn side, to X), M4 (diode, GP), M5 (output IOUT) | sg13_lv_pmos, 2 fingers of W 2 um L 2 um each, common centroid 3 4 5 5 4 3 | pcore |
+| level shift: M1, NMOS diode from X down to A | sg13_lv_nmos, 2 fingers of W 2 um L 2 um | ncore |
+| Q1 (1, diode connected on A, emitter on VSS); Q2 (8, bases on A, collectors on GP, emitters on E2) | npn13G2, one row, Q1 in the middle, one dummy at each end, each in its own p-tap ring | qarray, npn1 |
+| R_P, from E2 to VSS | 52 rppd segments W 0.5 um L 20 um in series, one dummy segment at each end | rptat |
+| start-up | MIP (two weak PMOS W 0.5 L 10 in series, source on GP, gates on X) and MIN (gate X, source on the diode MD) sense X; MIN2 and MIP2 invert; MS (PMOS) pulls X up while EN2 is low | su_long, su_n, su_p |
 
-The NMOS diode sits on the npn side and the PMOS diode on the resistor side:
-with the diodes the other way round, ngspice's operating point also found a
-state at some 5 uA where M4 runs in triode and X sits at VDDD, a second
-solution of the loop. The start-up works at DC, through no capacitor: in the
-stalled state X sits near 0.55 V even at ss_cold (VBE and VGS at pA), so the
-first inverter trips only above one NMOS VGS plus one diode (MD), and a
-second inverter drives MS fully off (EN2 at VDDD) once the core runs. MIP's
-source on GP keeps its leakage inside the core's own branch in operation.
-These choices were made on prototype decks run by hand, not kept.
+M3 and M4 carry equal currents I1 and I2; Q1's VBE equals Q2's plus
+I2 R_P, so
 
-## Figures
+    I R_P = UT ln(N I1 / I2),   N = 8.
 
-From `signoff run signoff/readout.toml` at commit 492fcad, on the extracted
-netlists (report build/signoff/readout/report.json, run logs
-build/signoff/readout/spec/bias*/CORNER/run.log). Bench bias: supplies ramped
-0 to 1.2 V in 1 us; bias_slow: in 10 ms. ipred is the sizing's UT ln 8 / R_P
-at the corner's sheet resistance and temperature (sizing/sizing.tcl).
+No MOS pair sits in that loop: the mirror's error enters only through the
+logarithm, and so does the start-up's leakage into X. M1 carries Q1's
+current and only lifts X one VGS above A, so that the start-up can tell the
+running cell (X near VBE + VGS) from the stalled one, as it did in the cell
+before. The start-up works at DC, through no capacitor: in the stalled
+state the first inverter's input X sits below one NMOS VGS plus one diode
+(MD), EN2 is low and MS pulls X up; once the core runs, EN2 goes to VDDD and
+MS is off. MIP's source on GP keeps its current out of Q1's branch; what it
+takes from GP adds to M4 and so to the output, which is why it is two long
+fingers in series.
 
-| corner | iout_na | ipred_na | error | idd_na | iout_na after a 10 ms ramp | vce_max_v | VSD of M3 (headroom), V |
+R_P is rppd: 260 ohm/sq at +/-10 % and +170 ppm/K, against rhigh's
+1360 ohm/sq at +/-25 % and -2300 ppm/K (the plan, F7). With UT ln 8 / R_P
+the spread over the corners is then that of UT / R_P alone, 1.70 from
+ss_cold to ff_hot by the sizing's formula (`ipred_spread` in
+build/sizing.txt).
+
+## Attempts
+
+The cell at 52cbae2 had R_P in rhigh and an NMOS pair M1 (diode, on Q1) and
+M2 (gate X, on R_P) in the loop; its current spread 4.1 times from ss_cold
+to ff_hot. Each attempt below is rerun by `python3 study/bias_attempts.py`
+(flat ngspice decks of the schematic, the bench's 1 us ramp, five corners;
+the table is that script's output at commit 6db96fa). UT ln 8 / R_P uses
+R_P read off a copy of the string in the same deck.
+
+| attempt | circuit | tt | ss_cold | ff_hot | sf_hot | fs_cold | ff_hot / ss_cold |
 |---|---|---|---|---|---|---|---|
-| tt | 108.66 | 102.80 | +5.7 % | 324.9 | 108.66 | 0.606 | 0.356 |
-| ss_cold | 55.78 | 62.59 | -10.9 % | 166.2 | 55.78 | 0.678 | 0.220 |
-| ff_hot | 229.05 | 188.72 | +21.4 % | 715.9 | 229.05 | 0.540 | 0.505 |
-| sf_hot | 134.24 | 113.23 | +18.6 % | 406.2 | 134.24 | 0.536 | 0.476 |
-| fs_cold | 96.65 | 104.32 | -7.4 % | 288.0 | 96.65 | 0.678 | 0.262 |
+| 0 | the cell at 52cbae2, R_P in rhigh | 108.7 nA, +5.7 % | 55.8, -10.7 % | 229.0, +22.8 % | 134.2, +19.3 % | 96.6, -6.7 % | 4.11 |
+| 1 | the same cell, R_P in rppd | 106.3, +5.8 % | 68.2, -12.1 % | 170.5, +29.5 % | 129.2, +19.7 % | 88.8, -6.1 % | 2.50 |
+| 2 | rppd, NMOS cascodes (8 fingers W 2 L 0.5) on M1 and M2 | 104.5, +4.0 % | 71.7, -7.6 % | 156.1, +18.6 % | 119.8, +10.9 % | 92.3, -2.4 % | 2.18 |
+| 3 | rppd, Q2's bases on A, no MOS pair in the loop, MIP one finger | 103.6, +3.1 % | 78.6, +1.2 % | 149.1, +13.3 % | 114.3, +5.9 % | 96.3, +1.8 % | 1.90 |
+| 3b | attempt 3, MIP two fingers in series (drawn) | 103.6, +3.1 % | 78.6, +1.2 % | 144.4, +9.7 % | 113.7, +5.3 % | 96.3, +1.8 % | 1.84 |
 
-At ss_cold M3 keeps 0.22 V across it, about 0.12 V more than the 4 UT a
-weak-inversion PMOS needs to saturate: the headroom F5 warns of. The error
-against the hand formula grows at the hot corners, where the two mirror
-sides sit at different drain voltages; with 0.5 um fingers it was 38 % at
-ff_hot on the prototype, with 2 um fingers 21 %.
+Where the error of attempt 1 came from, read off its operating point at
+ff_hot on a probe deck of the same circuit (run by hand, not kept): M2's
+drain sat 0.42 V above its source and M1's (a diode) 0.16 V; at that
+current an sg13_lv_nmos of L 2 um needs 11 mV less VGS at the larger VDS
+(a DC sweep of one device, about 42 mV/V; the same probe deck with the
+pair's fingers at L 10 um still left 8.6 mV, so longer fingers do not
+remove it). Those 11.8 mV add to the 64.2 mV of UT ln 8: +18 %.
+The mirror's two sides, at 0.53 V and 0.25 V across M3 and M4, gave I1 4.6 %
+above I2, which enters twice (once through the npns' logarithm, once as the
+NMOS pair's VGS at unequal currents): +5 %. MIP leaked 4.9 nA from GP at
+ff_hot. At ss_cold the signs turn: M2's drain sits lower than M1's, -6 mV,
+-14 %. Attempt 2 equalises the pair's drain voltages but leaves the pair's
+VGS at unequal currents; attempt 3 removes the pair from the loop. The
+residue of attempt 3 at ff_hot is MIP (7 nA, 5 %; 3.8 nA with two fingers
+in series), the npns' own departure from UT ln 8 at 85 C (about 3 %) and the
+mirror, now through the logarithm alone.
 
-tests/test_bias_prediction.py holds the tt figure to the prediction within
-25 % (ngspice on the netlisted schematic); tests/test_bias_post.py tests the
-post script that prints ipred_na and ierr_pct.
+Without its start-up, the cell of attempt 3b stays off at all five corners
+on the 1 us ramp (about 0.01 to 0.4 nA; probe deck, not kept).
+
+## Figures after extraction
+
+From `make test` (its `signoff run signoff/readout.toml`) on the tree of
+commit bbaab85, on the extracted netlists (report
+build/signoff/readout/report.json; run logs
+build/signoff/readout/spec/bias*/CORNER/). Bench bias: supplies ramped 0 to
+1.2 V in 1 us; bias_slow: in 10 ms. ipred is the sizing's UT ln 8 / R_P at
+the corner's sheet resistance and temperature; the error is the post
+script's ierr_pct, held within +/-20 % by the own row bias_error. The
+cell of 52cbae2 (rhigh R_P, NMOS pair in the loop) is beside it, from its
+signoff run at 1c63bdc.
+
+| corner | iout_na | ipred_na | error | idd_na | iout_na, 10 ms ramp | vce_max_v (1 us / 10 ms) | VSD of M3, V | at 52cbae2: iout_na, error |
+|---|---|---|---|---|---|---|---|---|
+| tt | 103.61 | 100.46 | +3.1 % | 309.9 | 103.61 | 0.884 / 0.823 | 0.359 | 108.66, +5.7 % |
+| ss_cold | 78.59 | 77.62 | +1.2 % | 233.6 | 78.59 | 0.920 / 0.762 | 0.203 | 55.78, -10.9 % |
+| ff_hot | 144.44 | 131.64 | +9.7 % | 468.1 | 144.44 | 0.894 / 0.894 | 0.539 | 229.05, +21.4 % |
+| sf_hot | 113.76 | 107.98 | +5.3 % | 345.0 | 113.76 | 0.880 / 0.880 | 0.488 | 134.24, +18.6 % |
+| fs_cold | 96.32 | 94.60 | +1.8 % | 287.0 | 96.32 | 0.930 / 0.779 | 0.262 | 96.65, -7.4 % |
+
+The spread from ss_cold to ff_hot is 144.44 / 78.59 = 1.84 (4.11 before),
+against the 2.2 aimed at; the worst error against the hand formula is
++9.7 % at ff_hot (+21.4 % before). The extracted figures agree with the
+schematic's of attempt 3b to 0.1 nA. The largest VCE is now Q2's, GP less
+E2, at 0.93 V, within the kit's 1.6 V. At ss_cold M3 keeps 0.20 V across
+it, about 0.11 V more than the 4 UT a weak-inversion PMOS needs: the
+headroom F5 warns of, as before (0.22 V).
+
+The cell's area grew from 3836 to 6827 um2 (signoff's figure bias.area_um2
+in the same report): the rppd string alone is 1333 um2 (rhigh's was 275),
+and the sub-cells still stand in one row.
+
+## Budget that follows the bias current
+
+The sizing prints, from its predicted current per corner (build/sizing.txt,
+step budget of sizing/bias.tcl), the plan's section 3 budget for a
+preamplifier tail mirrored from this cell. Inputs, each a given value in
+sizing/bias.tcl: the VDDA preamplifier at 1.3 uA at tt; the bias cell's
+three VDDD legs and the oscillator's two, each carrying I; the clock and
+switch drivers at 0.1 uA at worst; the input pair at 0.5 uA a side at tt;
+the detector's 100 kohm; two conducting switches 19 nV/rtHz; folding and
+demodulation x1.13.
+
+| prediction (build/sizing.txt at commit 6db96fa) | value | with R_P in rhigh (the plan, section 3) |
+|---|---|---|
+| I at ff_hot over I at tt (`budget_i_ff_hot_over_tt`) | 1.31 | 2.11 |
+| total supply current at ff_hot (`budget_idd_ff_hot_ua`) | 2.46 uA of 4 | 4.2 uA, fails |
+| input pair's current a side at ss_cold (`budget_pair_id_ss_cold_ua`) | 0.386 uA | 0.32 uA |
+| amplifier noise at ss_cold, pair and loads (`budget_vn_amp_ss_cold_nv`) | 44.6 nV/rtHz | 53 |
+| total noise at ss_cold with detector (37.4 at -20 C), switches and folding (`budget_vn_total_ss_cold_nv`) | 69.2 of 80 nV/rtHz | 73 to 78 |
+
+Both are predictions from the formula UT ln 8 / R_P; the drawn cell runs
+above it at the hot corners (+9.7 % at ff_hot on the schematic, attempt 3b),
+which would put the supply at about 2.6 uA. The amplifier noise at ss_cold
+holds the mobility at its tt, 27 C value, so it errs high.
 
 ## Not done yet
 
-- The fault startup_removed is not added: removing the start-up leaves the
-  cell off at ss_cold and fs_cold on both ramps, but running at tt, ff_hot
-  and sf_hot (leakage starts it), so on the bias benches alone it would fail
-  only the stretch current rows, which gate nothing. It waits for the clock
-  bench, whose chop_frequency row it must fail (the plan, section 7); the
-  pending row unbuilt:fault:startup_removed stands. The observation comes
-  from the prototype decks above, run by hand.
+- The fault startup_removed is not added; it waits for the clock bench,
+  whose chop_frequency row it must fail (the plan, section 7). The pending
+  row unbuilt:fault:startup_removed stands.
 - No mismatch run of the cell.

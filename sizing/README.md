@@ -8,9 +8,10 @@ passive leaves, the timing capacitor and the bias cell. It writes
 
 `sizing.tcl` is the entry point; the shared part (physics, leaf readers,
 writer, driver) is `common.tcl`, and each block is one file: `pair.tcl`
-(input pair, detector, tail mirror), `passives.tcl` (rhigh segment, cap_cmim
-unit, timing capacitor) and `bias.tcl` (PTAT resistor, corner predictions,
-npn array, core devices, start-up). `sizing.tcl` lists the block files and
+(input pair, detector, tail mirror), `passives.tcl` (rhigh and rppd
+segments, cap_cmim unit, timing capacitor) and `bias.tcl` (PTAT resistor in
+rppd, corner predictions, npn array, core devices, start-up, and the budget
+that follows the bias current: supply at ff_hot, noise at ss_cold). `sizing.tcl` lists the block files and
 the sizing steps in output order; `common.tcl` says what a block file
 defines. `tests/test_split.py` holds the outputs byte for byte to those from
 before the split (`tests/fixtures/presplit`).
@@ -51,6 +52,16 @@ mu*Cox = I_spec / (2 n UT^2) with n = 1.3. Run with:
     cp ../../benches/pair_op.sp .
     sed -e '1s/^#/*/' -e 's/^set \([a-z0-9_]*\) \(.*\)$/.param \1 = \2/' ../params.tcl > sizing_params.sp
     PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b pair_op.sp
+
+## Resistor segments
+
+The rppd segment (W 0.5 um, L 20 um) is summed from the kit model's own
+terms (sizing/passives.tcl says which). One ngspice look-up of it, a deck of
+one `XR a 0 0 rppd w=0.5u l=20u m=1 b=0` across 10 mV under
+`.lib cornerRES.lib res_typ`, `op` at 27 C and again after
+`set temp=85`, run by hand while sizing it (not kept), read 10.296 kohm and
+10.402 kohm; the sum gives 10.296 and 10.402. `tests/test_sizing_passives.py`
+holds the whole PTAT string's resistance to ngspice within 2 % at tt.
 
 ## Figures
 

@@ -6,4 +6,5 @@ fail CI.
 
 | test or case | what fails | since |
 |---|---|---|
-| layout/rules.py, dummy rule | a unit's members are split into arrays wherever a gap leaves room for one more unit, so a 2-D array whose rows (or columns) are spread by a routing channel at least one unit wide is judged as separate rows: the dummy rows (columns) along its far sides are then not required, only each row's end dummies; no test case covers it yet (found by reasoning on the split) | rppd leaf and split of arrays |
+| layout/rules.py, dummy rule | a unit's members are split into arrays wherever a gap leaves room for one more unit. A 2-D array whose every row (or column) is spread from the next by a routing channel at least one unit wide, each row with its end dummies, is judged as separate rows and passes without dummy rows along its long sides. The check cannot tell it from separate arrays, which must pass (case same_unit_rows_ok), so no failing case is written; a channel-split grid whose part below the channel has its own dummy row is flagged (case channel_grid_no_top_row) | rppd leaf and split of arrays |
+| tests/test_rules.py::test_row_wrapped_in_a_child_cell_needs_dummies (case wrapped_row_no_dummies) | layout/rules.py checks dummies only for device leaves placed straight in a cell: a matched row wrapped in a child cell (two or more device leaves in one child) passes without end dummies. su_long relies on this on purpose for MIP's two series fingers (one device split in length, not a matched pair; layout/cells/su_long.tcl says so), so the check cannot tell that from a wrapped matched pair | bias cell with less spread |
