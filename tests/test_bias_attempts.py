@@ -52,17 +52,12 @@ def test_unknown_attempt_fails():
         ba.main(["nokit"])
 
 
-def test_missing_figure_in_the_output_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("stdout,says", [
+    ("iout_na = 100\n", "rp_kohm"),                      # a figure missing
+    ("iout_na = 1x0\nrp_kohm = 500\n", "not a number")])  # a figure garbled
+def test_missing_or_garbled_figure_fails(tmp_path, monkeypatch, stdout, says):
     def fake_run(*args, **kwargs):
-        return subprocess.CompletedProcess(args, 0, stdout="iout_na = 100\n", stderr="")
+        return subprocess.CompletedProcess(args, 0, stdout=stdout, stderr="")
     monkeypatch.setattr(ba.subprocess, "run", fake_run)
-    with pytest.raises(RuntimeError, match="rp_kohm"):
-        ba.run("bipolar2", "tt", tmp_path)
-
-
-def test_garbled_figure_fails(tmp_path, monkeypatch):
-    def fake_run(*args, **kwargs):
-        return subprocess.CompletedProcess(args, 0, stdout="iout_na = 1x0\nrp_kohm = 500\n", stderr="")
-    monkeypatch.setattr(ba.subprocess, "run", fake_run)
-    with pytest.raises(RuntimeError, match="not a number"):
+    with pytest.raises(RuntimeError, match=says):
         ba.run("bipolar2", "tt", tmp_path)
