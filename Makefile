@@ -14,11 +14,14 @@ LEAVES := $(wildcard layout/leaf/*.mag)
 
 # the sizing and the netlisters: an entry point, a common part and one file a
 # block (explicit, so that a file left out of a commit fails the build)
-SIZING_SRC  := sizing/sizing.tcl sizing/common.tcl sizing/pair.tcl sizing/passives.tcl sizing/bias.tcl
-NETLIST_SRC := schematic/netlist.tcl schematic/pair.tcl schematic/passives.tcl schematic/bias.tcl
+SIZING_SRC  := sizing/sizing.tcl sizing/common.tcl sizing/pair.tcl sizing/passives.tcl sizing/bias.tcl sizing/oscillator.tcl
+NETLIST_SRC := schematic/netlist.tcl schematic/pair.tcl schematic/passives.tcl schematic/bias.tcl schematic/oscillator.tcl schematic/readout.tcl
+
+# listed with its schematic alone until its layout exists (layout = "")
+SCHEMATIC_CELLS := readout
 
 GDS   := $(CELLS:%=build/gds/%.gds)
-SPICE := $(CELLS:%=build/spice/%.spice)
+SPICE := $(CELLS:%=build/spice/%.spice) $(SCHEMATIC_CELLS:%=build/spice/%.spice)
 
 .PHONY: all cells check-layout signoff test pytest clean
 .DELETE_ON_ERROR:

@@ -88,10 +88,11 @@ proc netlist::qarray {} {
 # (diode, through the level-shift diode M1) and Q2's collectors (GP, the
 # mirror's diode); Q2's bases sit on Q1's collector A and its emitters on
 # R_P, so that I R_P = UT ln(N I1/I2); the DC start-up (an inverter pair
-# sensing X) and the output leg IOUT. Inner nets X GP A E2 EN1 EN2 are the
+# sensing X) and the output leg IOUT. GP, the mirror's gate, is a port: the
+# oscillator's current sources mirror it. Inner nets X A E2 EN1 EN2 are the
 # probes.
 proc netlist::bias {} {
-    return [join [list ".subckt bias IOUT VDDD VSS" \
+    return [join [list ".subckt bias IOUT VDDD VSS GP" \
         "X1 VDDD X IOUT GP VDDD pcore" \
         "X2 X A VSS ncore" \
         "X3 VDDD X EN1 EN2 VDDD su_p" \

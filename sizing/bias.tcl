@@ -38,14 +38,14 @@ set plong_nser 2
 
 # Budget (the plan, section 3): what follows the bias current. The VDDA
 # preamplifier (tail, reference leg and CMFB) takes 1.3 uA at tt; the bias
-# cell's VDDD legs M3 M4 M5 carry I each; the oscillator at least 2 I; the
+# cell's VDDD legs M3 M4 M5 carry I each; the oscillator's legs are its
+# sizing's (osc_legs); the
 # clock and switch drivers (C V f) at most 0.1 uA at any corner. The input
 # pair takes 0.5 uA a side at tt, mirrored; the detector is 100 kohm; two
 # conducting input switches add 19 nV/rtHz at worst; folding and
 # demodulation multiply the noise by 1.13 at worst.
 set budget_pre_tt_ua 1.3
 set budget_bias_legs 3
-set budget_osc_legs 2
 set budget_clk_ua 0.1
 set budget_rdet_ohm 100e3
 set budget_vn_sw_nv 19.0
@@ -68,12 +68,19 @@ proc size::bias::rp_ohm {nseg res temp_c} {
     return [expr {$nseg * [size::passives::rppd_seg_ohm $res $temp_c]}]
 }
 
-# ipred_a SIZED CORNER -- the bias current UT ln(N) / R_P at CORNER (A)
-proc size::bias::ipred_a {sized corner} {
-    global corners k_b q_e bias_n
-    lassign [dict get $corners $corner] res temp_c
+# ipred_at SIZED RES TEMP_C -- the bias current UT ln(N) / R_P (A) at res
+# corner RES and TEMP_C
+proc size::bias::ipred_at {sized res temp_c} {
+    global k_b q_e bias_n
     set ut_c [expr {$k_b * ($temp_c + 273.15) / $q_e}]
     return [expr {$ut_c * log($bias_n) / [rp_ohm [dict get $sized rptat_nseg] $res $temp_c]}]
+}
+
+# ipred_a SIZED CORNER -- the bias current at CORNER, at its own temperature (A)
+proc size::bias::ipred_a {sized corner} {
+    global corners
+    lassign [dict get $corners $corner] res temp_c
+    return [ipred_at $sized $res $temp_c]
 }
 
 # --- steps
@@ -130,10 +137,11 @@ proc size::bias::core {opt sized} {
 # preamplifier tail mirrored from the bias cell (the plan, section 3, F7).
 # Every input is a given value above or a figure of an earlier step.
 proc size::bias::budget {opt sized} {
-    global budget_pre_tt_ua budget_bias_legs budget_osc_legs budget_clk_ua \
+    global budget_pre_tt_ua budget_bias_legs budget_clk_ua \
         budget_rdet_ohm budget_vn_sw_nv budget_fold corners k_b q_e
     set i_tt [ipred_a $sized tt]
     set i_ff [ipred_a $sized ff_hot]
+    set budget_osc_legs [dict get $sized osc_legs]
     set i_ss [ipred_a $sized ss_cold]
     # Supply at ff_hot: every current but the drivers' scales with I.
     set idd_ff [expr {$budget_pre_tt_ua * $i_ff / $i_tt \

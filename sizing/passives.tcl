@@ -1,5 +1,6 @@
-# passives.tcl: sizing block of the passive leaves (an rhigh segment, a
-# cap_cmim unit) and the timing capacitor ctime (tt, 27 C). Sourced by
+# passives.tcl: sizing block of the passive leaves (an rhigh segment, an
+# rppd segment, a cap_cmim unit) (tt, 27 C); the timing capacitors are the
+# oscillator block's. Sourced by
 # sizing/sizing.tcl.
 
 namespace eval size::passives {}
@@ -38,15 +39,6 @@ set rppd_tc1_end -950e-6
 # cap_cmim: 1.5 fF/um2 (F1) and the extraction's 40 aF/um of edge.
 set cmim_ca 1.5e-15
 set cmim_cp 40e-18
-
-# Timing capacitor (F1): one capacitor charged by I to I R_TH and reset, a
-# toggle halving the rate, so fchop = 1 / (2 R_TH C) with the reset time
-# left out. The trim search aims at 94.1 kHz. R_TH = 3 Mohm puts the
-# threshold I R_TH at 0.3 V at tt and, against the capacitor's area, near
-# the least total area (resistor area grows with R_TH, capacitor area falls).
-set osc_f_khz 94.1
-set osc_rth_ohm 3.0e6
-set ctime_cols 8
 
 # --- leaves
 
@@ -89,21 +81,4 @@ proc size::passives::units {opt sized} {
               rppd_unit_w $rppd_unit_w rppd_unit_l $rppd_unit_l] \
         [list rhigh_seg_kohm [expr {[rseg_ohm] * 1e-3}] \
               rppd_seg_kohm [expr {[rppd_seg_ohm typ 27.0] * 1e-3}]]]
-}
-
-# ctime -- the timing capacitor
-proc size::passives::ctime {opt sized} {
-    global osc_f_khz osc_rth_ohm ctime_cols cmim_ca cmim_cp cmim_unit_w
-    # Units for C = 1 / (2 f R_TH), in rows of ctime_cols.
-    set c_target [expr {1.0 / (2.0 * $osc_f_khz * 1e3 * $osc_rth_ohm)}]
-    set c_unit [expr {$cmim_ca * $cmim_unit_w ** 2 + $cmim_cp * 4.0 * $cmim_unit_w}]
-    set ctime_rows [expr {int(ceil($c_target / $c_unit / $ctime_cols))}]
-    set c_time [expr {$ctime_cols * $ctime_rows * $c_unit}]
-    set f_untrimmed [expr {1.0 / (2.0 * $osc_rth_ohm * $c_time)}]
-    return [list \
-        [list ctime_cols $ctime_cols ctime_rows $ctime_rows] \
-        [list ctime_target_pf [expr {$c_target * 1e12}] \
-              ctime_units [expr {$ctime_cols * $ctime_rows}] \
-              ctime_pf [expr {$c_time * 1e12}] \
-              fchop_untrimmed_khz [expr {$f_untrimmed * 1e-3}]]]
 }

@@ -1,0 +1,29 @@
+# readout.tcl: netlister of the central block readout, listed with its
+# schematic until its layout exists (the plan, section 5; design review R9).
+# Sourced by schematic/netlist.tcl. Every port of the plan is here; blocks
+# join it as they land: the bias cell and the oscillator now.
+
+# readout -- the readout cell: VDDA feeds only the preamplifier (not built
+# yet, so VDDA, INP, INN, OUTP and OUTN have nothing on them); VDDD the bias
+# cell and the oscillator. The inner nets PH1 (phase 1) and IB (the bias
+# cell's output leg, for the preamplifier's reference) are probed by the
+# benches.
+proc netlist::readout {} {
+    return [join [list {*}[trim_table] \
+        ".subckt readout VDDA VDDD VSS INP INN OUTP OUTN HOLD TRIM0 TRIM1 TRIM2 TRIMEN CLKOUT" \
+        "X1 IB VDDD VSS GP bias" \
+        "X2 VDDD VSS GP HOLD TRIM0 TRIM1 TRIM2 TRIMEN CLKOUT PH1 oscillator" \
+        ".ends readout"] \n]
+}
+
+# trim_table -- the trim search's inputs from the sizing, as .csparam lines
+# that the clock bench's control script reads: R_TH of each code in
+# segments, the two codes the search measures and the frequency it aims at
+proc netlist::trim_table {} {
+    set lines {}
+    foreach name {osc_seg_c0 osc_seg_c1 osc_seg_c2 osc_seg_c3 osc_seg_c4 osc_seg_c5 osc_seg_c6
+                  osc_seg_c7 osc_search_a osc_search_b osc_f_aim_khz} {
+        lappend lines ".csparam $name = [set ::$name]"
+    }
+    return $lines
+}
