@@ -30,6 +30,18 @@ DELIBERATE = {
     "budget_vn_amp_ss_cold_nv", "budget_vn_det_ss_cold_nv", "budget_vn_sw_nv", "budget_fold",
     "budget_vn_total_ss_cold_nv",
     "rptat.spice", "ncore.spice", "su_long.spice", "qarray.spice", "bias.spice",
+    # the oscillator block (sizing/oscillator.tcl) sizes the timing
+    # capacitors, now two of them with the dead time counted, and adds its own
+    "ctime_cols", "ctime_rows", "ctime_pf", "ctime_target_pf", "ctime_units", "fchop_untrimmed_khz", "ctime.spice",
+    "osc_rth_r0", "osc_rth_w0", "osc_rth_w1", "osc_rth_w2", "osc_charge_m", "osc_thresh_m",
+    "osc_tail_m", "osc_load_m", "osc_pair_m", "nlong_w", "nlong_l", "osc_search_a", "osc_search_b",
+    "osc_f_aim_khz", *(f"osc_seg_c{c}" for c in range(8)),
+    "osc_rth_nominal_seg", "osc_rth_nominal_kohm", "osc_trim_bottom", "osc_trim_top",
+    "osc_trim_step_max", "osc_dead_tt_us", "osc_cpar_ff", "fchop_pred_min_khz", "fchop_pred_max_khz",
+    "osc_legs", "osc_idd_ff_hot_ua",
+    *(f"osc_code_{c}" for c in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")),
+    *(f"fchop_{c}_{t}c_khz" for c in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")
+      for t in ("m20", "27", "85")),
 }
 
 # line forms of the two sizing outputs: name and the rest of the line
