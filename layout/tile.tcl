@@ -13,6 +13,12 @@ namespace eval tile {
     variable fet_x {
         pfet_unit {0.15 1.03 0.59}  nfet_unit {0.15 1.03 0.59}
         pfet_l2   {0.15 2.53 1.34}  nfet_l2   {0.15 2.53 1.34}
+        pfet_long {0.15 10.53 5.34} nfet_long {0.15 10.53 5.34}
+    }
+    # tops of the source and drain strips and of the gate strip (y) of the
+    # leaves that are not W 2 um fingers (those take fet_sd_top, fet_gate_top)
+    variable fet_tops {
+        pfet_long {0.48 1.25}  nfet_long {0.48 1.25}
     }
     variable fet_strip_w 0.16    ;# Metal1 strip width of a finger
     variable fet_strip_bot -0.5  ;# where the leaf's source and drain strips end
@@ -144,6 +150,31 @@ proc tile::port_xy {cell name} {
     return [list [expr {[lindex $found 1] * $unit}] [expr {[lindex $found 2] * $unit}]]
 }
 
+# tile::bus_span -- x ends {x0 x1} um of the Metal2 wire under label NAME
+# of cell CELL (a bus that tile::fet_row drew), read from CELL.mag in the
+# current folder as tile::port_xy reads the label, so that a parent can
+# take the net anywhere along it. Draws nothing.
+proc tile::bus_span {cell name} {
+    lassign [tile::port_xy $cell $name] px py
+    set fh [open $cell.mag r]
+    set text [read $fh]
+    close $fh
+    set unit [expr {[regexp -line {^magscale 1 2$} $text] ? 0.005 : 0.01}]
+    set best {}
+    set in 0
+    foreach line [split $text \n] {
+        if {[string match "<< *" $line]} { set in [expr {$line eq "<< metal2 >>"}]; continue }
+        if {!$in || ![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line - a b c d]} continue
+        lassign [lmap v [list $a $b $c $d] { expr {$v * $unit} }] x0 y0 x1 y1
+        if {$px >= $x0 && $px <= $x1 && $py >= $y0 && $py <= $y1 &&
+            ($best eq "" || $x1 - $x0 > [lindex $best 1] - [lindex $best 0])} {
+            set best [list $x0 $x1]
+        }
+    }
+    if {$best eq ""} { error "tile: label $name of cell $cell lies on no Metal2 wire of its own" }
+    return $best
+}
+
 # tile::drop -- a vertical Metal3 wire from a port at (x, y) um on LAYER
 # (metal1, metal2 or metal3) down to a Metal2 track at y TRACK: Via2 on the port (for
 # Metal1, a Via1 and a 0.5 um Metal2 jog first, since Magic stacks no vias)
@@ -162,6 +193,50 @@ proc tile::drop {name layer x y track} {
     tile::rect metal3 [expr {$x - 0.1}] [expr {$track - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
 }
 
+# tile::rise -- a vertical Metal3 wire from a port at (x, y) um on LAYER
+# (metal1, metal2 or metal3) up to a Metal2 track at y TRACK, as tile::drop
+# but upwards (for a cell below its channel). Draws wiring and vias; ports: none.
+proc tile::rise {name layer x y track} {
+    if {$layer eq "metal1"} {
+        tile::via12 "${name}_v1" $x $y
+        tile::rect metal2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.645}]
+        set y [expr {$y + 0.5}]
+    } elseif {$layer ni {metal2 metal3}} {
+        error "tile::rise: a port on $layer is not handled"
+    }
+    if {$track <= $y} { error "tile::rise: track at $track um is not above the port at $y um" }
+    if {$layer ne "metal3"} { tile::place via_m2m3 "${name}_v2" $x $y }
+    tile::place via_m2m3 "${name}_v2t" $x $track
+    tile::rect metal3 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$track + 0.145}]
+}
+
+# tile::via_stack -- vias from metal layer FROM down to TO (metal1 ..
+# metal7, FROM above TO) stacked at (x, y) um, with a 0.4 um square pad on
+# each Metal2 to Metal4 between two cuts (their least area, 0.144 um2, is
+# more than one via's end caps). Draws pads and vias; ports: none.
+proc tile::via_stack {name x y from to} {
+    set hi [string range $from 5 end]; set lo [string range $to 5 end]
+    if {![string is integer -strict $hi] || ![string is integer -strict $lo] || $lo < 1 || $hi > 7 || $lo >= $hi} {
+        error "tile::via_stack: cannot stack from $from down to $to"
+    }
+    for {set k $lo} {$k < $hi} {incr k} {
+        tile::place "via_m${k}m[expr {$k + 1}]" "${name}_$k" $x $y
+        if {$k > $lo && $k >= 2 && $k <= 4} {
+            tile::rect metal$k [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        }
+    }
+}
+
+# tile::ring_tie -- ties a Metal2 bus at y Y, whose left end is at X0 um, to
+# the left Metal1 band of a guard ring (RING, as tile::guard_ring returns):
+# the bus runs on to a Via1 on the band. Draws wiring and the via; ports: none.
+proc tile::ring_tie {name ring x0 y} {
+    variable bus_w
+    set xv [expr {[lindex $ring 0] - 0.13}]
+    tile::rect metal2 [expr {$xv - 0.1}] [expr {$y - $bus_w / 2.0}] [expr {$x0 + 0.2}] [expr {$y + $bus_w / 2.0}]
+    tile::via12 $name $xv $y
+}
+
 # tile::via12 -- places the via_m1m2 stack centred at (x, y) um.
 # Draws no shape of its own; ports: none.
 proc tile::via12 {name x y} {
@@ -171,8 +246,17 @@ proc tile::via12 {name x y} {
 # tile::fet_x -- source, drain and gate x centres of finger LEAF, in um
 proc tile::fet_x {leaf} {
     variable fet_x
-    if {![dict exists $fet_x $leaf]} { error "tile: $leaf is not a W 2 um finger leaf" }
+    if {![dict exists $fet_x $leaf]} { error "tile: $leaf is not a finger leaf that tile.tcl knows" }
     return [dict get $fet_x $leaf]
+}
+
+# tile::fet_tops -- tops of the source and drain strips and of the gate
+# strip of finger LEAF, {sd_top gate_top} in um
+proc tile::fet_tops {leaf} {
+    variable fet_tops; variable fet_sd_top; variable fet_gate_top
+    tile::fet_x $leaf
+    if {[dict exists $fet_tops $leaf]} { return [dict get $fet_tops $leaf] }
+    return [list $fet_sd_top $fet_gate_top]
 }
 
 # tile::dummy_fet -- the dummy of unit finger LEAF as a cell of its own,
@@ -181,8 +265,9 @@ proc tile::fet_x {leaf} {
 # knows a dummy by its cell. Draws wiring only; ports: none. Returns its name.
 proc tile::dummy_fet {leaf side} {
     variable current
-    variable fet_strip_w; variable fet_strip_bot; variable fet_gate_top; variable fet_sd_top
+    variable fet_strip_w; variable fet_strip_bot
     lassign [tile::fet_x $leaf] fet_s_x fet_d_x fet_g_x
+    lassign [tile::fet_tops $leaf] fet_sd_top fet_gate_top
     set owner $current
     set name "${owner}__dummy_${leaf}_$side"
     if {[lsearch -exact [cellname list allcells] $name] >= 0} { return $name }
@@ -209,11 +294,12 @@ proc tile::dummy_fet {leaf side} {
 # x0 x1 (bus ends), strip_bot, strip_w.
 proc tile::fet_row {leaf slots pitch buses conn} {
     variable fet_strip_w
-    variable fet_strip_bot; variable fet_gate_top; variable fet_sd_top; variable bus_w
+    variable fet_strip_bot; variable bus_w
     if {[lsearch -exact $slots DL] < 0 || [lsearch -exact $slots DR] < 0} {
         error "tile::fet_row: a matched row needs at least one dummy at each end"
     }
     lassign [tile::fet_x $leaf] fet_s_x fet_d_x fet_g_x
+    lassign [tile::fet_tops $leaf] fet_sd_top fet_gate_top
     set hw [expr {$fet_strip_w / 2.0}]
     set hb [expr {$bus_w / 2.0}]
     set n 0
@@ -279,10 +365,12 @@ proc tile::ring_row {kind owner row gap} {
     return $ring
 }
 
-# tile::bus_levels -- centres of NBELOW Metal2 buses under a FET row and
-# NABOVE over it, nearest first, as {below {y..} above {y..}} in um.
-proc tile::bus_levels {nbelow nabove} {
-    variable fet_strip_bot; variable fet_gate_top; variable bus_pitch
+# tile::bus_levels -- centres of NBELOW Metal2 buses under a FET row of
+# LEAF (by default a W 2 um finger) and NABOVE over it, nearest first, as
+# {below {y..} above {y..}} in um.
+proc tile::bus_levels {nbelow nabove {leaf pfet_unit}} {
+    variable fet_strip_bot; variable bus_pitch
+    lassign [tile::fet_tops $leaf] - fet_gate_top
     set below {}; set above {}
     for {set k 0} {$k < $nbelow} {incr k} { lappend below [expr {$fet_strip_bot - 0.4 - $k * $bus_pitch}] }
     for {set k 0} {$k < $nabove} {incr k} { lappend above [expr {$fet_gate_top + 0.35 + $k * $bus_pitch}] }

@@ -41,6 +41,27 @@ puts "EMPTY [catch {tile::guard_ring ptap t1 0.6} e] $e"
     assert "EMPTY 1 tile::guard_ring: cell t1 is empty" in out
 
 
+def test_new_wiring_procs_refuse_bad_arguments(tmp_path):
+    (tmp_path / "c.mag").write_text("magic\ntech ihp-sg13g2\nmagscale 1 2\n<< metal1 >>\n"
+                                    "rect 0 0 100 100\n<< labels >>\n"
+                                    "rlabel metal1 50 50 50 50 0 A\n<< end >>\n")
+    out = magic_tcl(tmp_path, """
+tile::new_cell t4
+puts "UP [catch {tile::via_stack s 0 0 metal1 metal3} e] $e"
+puts "M8 [catch {tile::via_stack s 0 0 metal8 metal3} e] $e"
+puts "BELOW [catch {tile::rise r metal2 0 5 4} e] $e"
+puts "LAYER [catch {tile::rise r metal5 0 5 9} e] $e"
+puts "NOBUS [catch {tile::bus_span c A} e] $e"
+puts "LONG [catch {tile::fet_x pfet_long} e] $e [tile::fet_tops pfet_long] [tile::fet_tops pfet_unit]"
+""")
+    assert "UP 1 tile::via_stack: cannot stack from metal1 down to metal3" in out
+    assert "M8 1 tile::via_stack: cannot stack from metal8 down to metal3" in out
+    assert "BELOW 1 tile::rise: track at 4 um is not above the port at 5 um" in out
+    assert "LAYER 1 tile::rise: a port on metal5 is not handled" in out
+    assert "NOBUS 1 tile: label A of cell c lies on no Metal2 wire of its own" in out
+    assert "LONG 0 0.15 10.53 5.34 0.48 1.25 1.98 2.75" in out
+
+
 def test_stale_cell_is_refused(tmp_path):
     (tmp_path / "old.mag").write_text("magic\ntech ihp-sg13g2\n<< end >>\n")
     out = magic_tcl(tmp_path, 'puts "STALE [catch {tile::new_cell old} e] $e"')

@@ -1,7 +1,8 @@
 # bias: the delta-VBE bias cell on VDDD, from its sub-cells (each in its own
 # ring) in one row, wired below them: each port drops on Metal3 to a Metal2
-# track of its net in a channel under the row. Ports IOUT VDDD VSS; the
-# probed inner nets X GP A E2 EN1 EN2 are labelled on their tracks.
+# track of its net in a channel under the row. Ports IOUT VDDD VSS GP (the
+# PMOS gate that the oscillator mirrors); the probed inner nets X A E2 EN1
+# EN2 are labelled on their tracks.
 # Run by build.tcl inside Magic; reads the sub-cells' build/mag views.
 
 # sub-cells left to right, and each port: name, net, layer
@@ -56,6 +57,7 @@ foreach net $nets {
         IOUT { tile::port IOUT 1 metal2 $lx $y }
         VDDD { tile::port VDDD 2 metal2 $lx $y }
         VSS  { tile::port VSS 3 metal2 $lx $y }
+        GP   { tile::port GP 4 metal2 $lx $y }
         default { tile::netlabel $net metal2 $lx $y }
     }
 }

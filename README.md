@@ -25,8 +25,9 @@ not met or not built yet is listed, a row each, in `signoff/pending`.
 
 Cells in the sign-off library so far: `detector`, `pair_in`, `tail`,
 `input_stage`, `rptat`, `ctime`, `npn1`, `qarray`, `pcore`, `ncore`,
-`su_p`, `su_n`, `su_long` and the bias cell `bias`. The central block
-`readout` is not built yet.
+`su_p`, `su_n`, `su_long`, the bias cell `bias`, the oscillator's parts
+`osc_p2`, `osc_n2`, `osc_pu`, `osc_nu`, `osc_pl`, `osc_nl`, `rth` and the
+oscillator `oscillator`. The central block `readout` is not built yet.
 
 ## Needed tools
 
