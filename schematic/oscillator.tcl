@@ -105,18 +105,21 @@ proc netlist::osc_nu {} {
 }
 
 # osc_pl, osc_nl -- the long, weak inverters after the comparators (their
-# inputs N31 N32 move slowly, so their crowbar current stays small)
+# inputs N31 N32 move slowly, so their crowbar current stays small), and
+# their row-end dummies on the supply, as drawn
 proc netlist::osc_pl {} {
     global plong_w plong_l
     return [join [list ".subckt osc_pl VDDD N31 N32 N41 N42" \
         [fet XPL1 N41 N31 VDDD VDDD p $plong_w $plong_l 1] \
-        [fet XPL2 N42 N32 VDDD VDDD p $plong_w $plong_l 1] ".ends osc_pl"] \n]
+        [fet XPL2 N42 N32 VDDD VDDD p $plong_w $plong_l 1] \
+        [fet XMDUM VDDD VDDD VDDD VDDD p $plong_w $plong_l 2] ".ends osc_pl"] \n]
 }
 proc netlist::osc_nl {} {
     global nlong_w nlong_l
     return [join [list ".subckt osc_nl VSS N31 N32 N41 N42" \
         [fet XNL1 N41 N31 VSS VSS n $nlong_w $nlong_l 1] \
-        [fet XNL2 N42 N32 VSS VSS n $nlong_w $nlong_l 1] ".ends osc_nl"] \n]
+        [fet XNL2 N42 N32 VSS VSS n $nlong_w $nlong_l 1] \
+        [fet XMDUM VSS VSS VSS VSS n $nlong_w $nlong_l 2] ".ends osc_nl"] \n]
 }
 
 # rth -- the threshold resistor: rhigh segments from VTH down to VSS in four

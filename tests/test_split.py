@@ -39,6 +39,8 @@ DELIBERATE = {
     "osc_rth_nominal_seg", "osc_rth_nominal_kohm", "osc_trim_bottom", "osc_trim_top",
     "osc_trim_step_max", "osc_dead_tt_us", "osc_cpar_ff", "fchop_pred_min_khz", "fchop_pred_max_khz",
     "osc_legs", "osc_idd_ff_hot_ua",
+    *(f"{c}.spice" for c in ("osc_p2", "osc_n2", "osc_pu", "osc_nu", "osc_pl", "osc_nl", "rth",
+                             "oscillator")),
     *(f"osc_code_{c}" for c in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")),
     *(f"fchop_{c}_{t}c_khz" for c in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")
       for t in ("m20", "27", "85")),
