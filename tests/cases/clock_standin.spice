@@ -1,0 +1,57 @@
+* clock_standin: a behavioural stand-in for readout, written for
+* tests/test_clock_bench.py (not a design). Phase 1 and CLKOUT run at
+* f = 1 / (2 (k R(code) (1 + tc (T - 27)) + t_d)), R(code) from the trim
+* table below, T the simulated temperature; so the test knows the code the
+* search must choose and the frequency at any temperature. The test edits the
+* .param lines for its variants.
+.param sa_k = 50e-9
+.param sa_td = 0.8e-6
+.param sa_tc = -2.3e-3
+* sa_run = 0: a dead clock; sa_clk = 0: CLKOUT stuck low whatever TRIMEN is
+.param sa_run = 1
+.param sa_clk = 1
+* the npn probe nodes at full supply: A (Q1's VCE), GP and E2 (Q2's VCE = GP - E2)
+.param sa_a = 0.6
+.param sa_gp = 1.0
+.param sa_e2 = 0.1
+.param sa_seg0 = 138
+.param sa_seg1 = 128
+.param sa_seg2 = 115
+.param sa_seg3 = 105
+.param sa_seg4 = 88
+.param sa_seg5 = 78
+.param sa_seg6 = 65
+.param sa_seg7 = 55
+.csparam osc_seg_c0 = {sa_seg0}
+.csparam osc_seg_c1 = {sa_seg1}
+.csparam osc_seg_c2 = {sa_seg2}
+.csparam osc_seg_c3 = {sa_seg3}
+.csparam osc_seg_c4 = {sa_seg4}
+.csparam osc_seg_c5 = {sa_seg5}
+.csparam osc_seg_c6 = {sa_seg6}
+.csparam osc_seg_c7 = {sa_seg7}
+.csparam osc_search_a = 2
+.csparam osc_search_b = 5
+.csparam osc_f_aim_khz = 94.1
+
+.subckt readout VDDA VDDD VSS INP INN OUTP OUTN HOLD TRIM0 TRIM1 TRIM2 TRIMEN CLKOUT
+* the code from the trim pins, each against half the supply
+Bcode code VSS V = (V(TRIM0,VSS) > V(VDDD,VSS)/2) + 2*(V(TRIM1,VSS) > V(VDDD,VSS)/2) + 4*(V(TRIM2,VSS) > V(VDDD,VSS)/2)
+Bseg seg VSS V = V(code) < 0.5 ? {sa_seg0} : V(code) < 1.5 ? {sa_seg1} : V(code) < 2.5 ? {sa_seg2} : V(code) < 3.5 ? {sa_seg3} : V(code) < 4.5 ? {sa_seg4} : V(code) < 5.5 ? {sa_seg5} : V(code) < 6.5 ? {sa_seg6} : {sa_seg7}
+* frequency in MHz, running once the supply is past half
+Bf fmhz VSS V = {sa_run} * (V(VDDD,VSS) > 0.6) * 0.5e-6/({sa_k}*V(seg)*(1 + {sa_tc}*(temper - 27)) + {sa_td})
+* the phase in cycles: 1 mA per MHz into 1 nF rises 1 V a cycle
+Bph VSS phase I = 1e-3*V(fmhz)
+Cph phase VSS 1n
+Rph phase VSS 1e15
+* phase 1 high over the first half of each cycle, rising at phase 0.75 + n
+BPH1 PH1 VSS V = V(VDDD,VSS)*0.5*(1 + tanh(200*cos(6.283185307179586*V(phase))))
+BCLK CLKOUT VSS V = {sa_clk} * V(PH1,VSS) * (V(TRIMEN,VSS) > V(VDDD,VSS)/2)
+X1 VDDD VSS GP standin_bias
+.ends readout
+
+.subckt standin_bias VDDD VSS GP
+BA A VSS V = {sa_a}*V(VDDD,VSS)/1.2
+BGP GP VSS V = {sa_gp}*V(VDDD,VSS)/1.2
+BE2 E2 VSS V = {sa_e2}*V(VDDD,VSS)/1.2
+.ends standin_bias
