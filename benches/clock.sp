@@ -97,7 +97,10 @@ foreach run 1 2 3 4
   end
   if $run eq 4
     set tag = meas
-    set tstop = 170u
+    * at ss_cold, -20 C, phase 1 first rises near 80 us (the bias cell starts
+    * on its start-up branch's leakage in about 40 us there, doc/bias.md);
+    * 10 periods at 80 kHz more end near 205 us
+    set tstop = 230u
   end
   if $run lt 4
     option temp=27

@@ -76,7 +76,10 @@ proc netlist::npn1 {} {
 # VSS, as drawn.
 proc netlist::qarray {} {
     global bias_n qarray_ndummy
-    set npn "npn13G2 Nx=1 le=[um 0.9] we=[um 0.07]"
+    # selft=0: no self-heating. At some 10 nA a device it heats by about
+    # 1 mK, and with it on ngspice stopped clock-bench runs ("timestep too
+    # small", a NaN in the temperature limiting function) on these devices
+    set npn "npn13G2 Nx=1 le=[um 0.9] we=[um 0.07] selft=0"
     return [join [list ".subckt qarray A C2 E2 VSS" \
         "XQ1 A A VSS VSS $npn" \
         "XQ2 C2 A E2 VSS $npn m=$bias_n" \

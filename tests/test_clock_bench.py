@@ -260,10 +260,10 @@ def test_frequency_just_outside_the_window_is_printed_as_it_is(tmp_path, temp_c,
     assert close(fig["fchop_khz"], f_khz, 0.005)
 
 
-@pytest.mark.parametrize("f_khz,edges", [(64.0, 11), (62.9, 10)])
+@pytest.mark.parametrize("f_khz,edges", [(47.0, 11), (46.7, 10)])
 def test_ten_periods_just_inside_and_past_the_measurement_run(tmp_path, f_khz, edges):
     # the stand-in's rising edges fall at 0.5 us + (0.75 + n) / f: the 11th
-    # is at 168.5 us at 64 kHz and at 171.4 us, past the run's 170, at 62.9
+    # is at 229.2 us at 47 kHz and at 230.7 us, past the run's 230, at 46.7
     k, td = standin_param("sa_k"), standin_param("sa_td")
     tc = ((0.5e-3 / f_khz - td) / (k * SEG[4]) - 1) / (-20 - 27)
     fig = run_deck(tmp_path, -20, [("sa_tc", f"{tc:.6e}")])
