@@ -8,7 +8,7 @@ bias: the delta-VBE bias cell alone, supplies ramped from 0 in 1 us, output curr
 * into a source at mid supply, where a user's mirror would hold it
 Vdd vddd 0 pwl(0 0 1u {vdd})
 Vout iout 0 dc {vout}
-Xdut iout vddd 0 bias
+Xdut iout vddd 0 gp bias
 
 .control
 tran 20n 200u
@@ -25,7 +25,7 @@ echo "vsd3_v = $&vsd3_v"
 * Q1's emitter sits on VSS, so its VCE is A; Q2's collectors are on GP and
 * its emitters on E2, the top of R_P
 let vq1 = vecmax(v(xdut.a))
-let vq2 = vecmax(v(xdut.gp) - v(xdut.e2))
+let vq2 = vecmax(v(gp) - v(xdut.e2))
 let vce_max_v = (vq1 + vq2 + abs(vq1 - vq2))/2
 echo "iout_na = $&iout_pos_na"
 echo "idd_na = $&idd_pos_na"

@@ -8,7 +8,7 @@ bias_slow: the delta-VBE bias cell alone on a 10 ms supply ramp: it must start w
 * for a 100 nA cell; only a start-up that works at DC starts it
 Vdd vddd 0 pwl(0 0 10m {vdd})
 Vout iout 0 dc {vout}
-Xdut iout vddd 0 bias
+Xdut iout vddd 0 gp bias
 
 .control
 tran 2u 12m
@@ -20,7 +20,7 @@ let idd_pos_na = -idd_a*1e9
 * Q1's emitter sits on VSS, so its VCE is A; Q2's collectors are on GP and
 * its emitters on E2, the top of R_P
 let vq1 = vecmax(v(xdut.a))
-let vq2 = vecmax(v(xdut.gp) - v(xdut.e2))
+let vq2 = vecmax(v(gp) - v(xdut.e2))
 let vce_max_v = (vq1 + vq2 + abs(vq1 - vq2))/2
 echo "iout_na = $&iout_pos_na"
 echo "idd_na = $&idd_pos_na"

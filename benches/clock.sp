@@ -39,10 +39,12 @@ Xdut vdda vddd 0 inp inn outp outn hold trim0 trim1 trim2 trimen clkout readout
 * Trapezoidal integration rang numerically on the oscillator (a prototype
 * run), hence gear. chgtol: ngspice's default of 1e-14 C is more charge than
 * the logic's few-fF nodes hold, so their edges escaped the truncation-error
-* check. ngspice still stops some runs with "timestep too small" on Q1 or Q2
-* of the bias cell at a comparator edge: 5 of the 15 rows' runs on the
-* schematic, 1 of 15 with the npn13G2s' self-heating off (selft = 0).
-.options method=gear chgtol=1e-16
+* check. ngspice still stopped some runs with "timestep too small" on Q1 or
+* Q2 of the bias cell: 5 of the 15 rows' runs on the schematic, 4 of 15 with
+* the npn13G2s' self-heating off (selft = 0, kept). rshunt puts 1 Tohm from
+* every node to ground (1 pA at 1 V, under a thousandth of the bias current)
+* and let the failing fs_cold, 27 C run through.
+.options method=gear chgtol=1e-16 rshunt=1e12
 
 .control
 * Kept while the current plot is const, so that they outlive every run's plot:

@@ -22,12 +22,18 @@ No MOS pair sits in that loop: the mirror's error enters only through the
 logarithm, and so does the start-up's leakage into X. M1 carries Q1's
 current and only lifts X one VGS above A, so that the start-up can tell the
 running cell (X near VBE + VGS) from the stalled one, as it did in the cell
-before. The start-up works at DC, through no capacitor: in the stalled
-state the first inverter's input X sits below one NMOS VGS plus one diode
-(MD), EN2 is low and MS pulls X up; once the core runs, EN2 goes to VDDD and
-MS is off. MIP's source on GP keeps its current out of Q1's branch; what it
-takes from GP adds to M4 and so to the output, which is why it is two long
-fingers in series.
+before. The start-up works at DC, through no capacitor, in two ways. Where the
+stalled X sits below one NMOS VGS plus one diode (MD), the first inverter
+sees it, EN2 goes low and MS pulls X up; once the core runs, EN2 goes to
+VDDD and MS is off. At the cold corners the stalled X sits higher (0.62 to
+0.69 V at ss_cold, -20 C) and MIN holds EN1 low, so the inverter pair does
+not fire; there the current MIP draws from GP through the diode M4, which M3
+mirrors into X, starts the core alone, in about 40 us at ss_cold, -20 C and
+19 us at fs_cold, -20 C, against 2 us at tt (a probe deck of the schematic,
+1 us supply ramp, run by hand and not kept). tests/misses.md lists it: the
+inverter pair should fire at every corner. MIP's source on GP keeps its
+current out of Q1's branch; what it takes from GP adds to M4 and so to the
+output, which is why it is two long fingers in series.
 
 R_P is rppd: 260 ohm/sq at +/-10 % and +170 ppm/K, against rhigh's
 1360 ohm/sq at +/-25 % and -2300 ppm/K (the plan, F7). With UT ln 8 / R_P
