@@ -81,21 +81,24 @@ set code = $code_a
 * run 1 and 2: the two search codes at 27 C with TRIMEN = 1; run 3: the
 * chosen code at 27 C (the check); run 4: TRIMEN = 0, the row's temperature,
 * the code held (the measurement). Codes go in by alter, the temperature by
-* option after any reset; no reset is used (review R12).
+* option after any reset; no reset is used (review R12). Search and check
+* runs are 70 us: at ss_cold, 27 C, code a (55 kHz) first rises near 25 us
+* and gives 2 whole periods by 62 us. A step of 100 ns keeps a run near 40 s
+* of CPU; at tt, 27 C it read fchop 0.8 % above a 50 ns step (72 s).
 foreach run 1 2 3 4
   if $run eq 1
     set code = $code_a
     set tag = a
-    set tstop = 90u
+    set tstop = 70u
   end
   if $run eq 2
     set code = $code_b
     set tag = b
-    set tstop = 90u
+    set tstop = 70u
   end
   if $run eq 3
     set tag = check
-    set tstop = 90u
+    set tstop = 70u
   end
   if $run eq 4
     set tag = meas
@@ -122,7 +125,7 @@ foreach run 1 2 3 4
   alter @vt2[pwl] = [ 0 0 1e-6 $&v2 ]
   alter @vt1[pwl] = [ 0 0 1e-6 $&v1 ]
   alter @vt0[pwl] = [ 0 0 1e-6 $&v0 ]
-  tran 50n $tstop
+  tran 100n $tstop
 
   * this run's temperature, read back from the probe
   let t_run = 27 + (mean(v(tp)) - 1)/1e-3

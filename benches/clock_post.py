@@ -11,7 +11,13 @@ T_half = k R(code) + t_d through the two codes' half periods, every code's
 frequency predicted, the code nearest the aim in log ratio chosen; a missing
 frequency or k <= 0 holds the first search code (search_ok = 0).
 
-Prints search_check = 1 when all holds. Exits non-zero with a message, and
+Prints search_check = 1 when all holds, and beside the bench's figures the
+sizing's (build/sizing.txt): fchop_pred_khz, the frequency sizing/
+oscillator.tcl predicts at the run's corner and temperature with the code
+it expects the search to pick (code_pred), fpred_err_pct (the bench against
+it; -100 when the clock is dead) and code_step (the code chosen less
+code_pred). At tt and 27 C it fails the run when fpred_err_pct is past
++/-10 % or code_step past +/-1: the sizing's cross-check at one point. Exits non-zero with a message, and
 prints nothing, when a temperature is off by more than 0.5 C, a figure or the
 table is missing, garbled or printed twice, or the code disagrees. The
 frequencies are only read: signoff judges them as the deck printed them.
@@ -33,6 +39,11 @@ TEMP_TOL_C = 0.5
 # the printed frequencies carry 6 digits: codes whose log-ratio errors differ
 # by less than this are equally near the aim
 TIE_TOL = 1e-4
+# the cross-check of the sizing at tt, 27 C: frequency within 10 %, the code
+# the sizing expects or its neighbour
+CROSS_CHECK = ("tt", 27.0)
+PRED_TOL_PCT = 10.0
+CODE_STEP_MAX = 1
 
 
 def values(text, names, pattern, source):
@@ -101,6 +112,24 @@ def check_code(fig, table):
                          f"the deck gave code {code:g}, search_ok = {fig['search_ok']:g}")
 
 
+def prediction(text, corner, temp_c, source):
+    """The sizing's predicted fchop (kHz) and code at CORNER and TEMP_C."""
+    tags = {-20.0: "m20", 27.0: "27", 85.0: "85"}
+    if temp_c not in tags:
+        raise ValueError(f"{source}: no prediction at {temp_c} C (only -20, 27 and 85)")
+    f_name, c_name = f"fchop_{corner}_{tags[temp_c]}c_khz", f"osc_code_{corner}"
+    got = values(text, (f_name, c_name), r"^(\w+)\s*=\s*(.*?)\s*$", source)
+    if got[f_name] <= 0:
+        raise ValueError(f"{source}: {f_name} = {got[f_name]} is not a frequency")
+    return got[f_name], got[c_name]
+
+
+def against_prediction(fig, f_pred, code_pred):
+    """fpred_err_pct and code_step of the run against the sizing's figures."""
+    err = 100.0 * (fig["fchop_khz"] / f_pred - 1.0) if fig["fchop_khz"] > 0 else -100.0
+    return err, fig["code_chosen"] - code_pred
+
+
 def read_table(run_dir, root):
     for path in (run_dir / "run.sp", root / "build" / "spice" / "readout.spice"):
         if path.is_file() and ".csparam" in path.read_text():
@@ -118,7 +147,21 @@ def main(environ=os.environ, root=pathlib.Path(".")):
     fig = run_figures(log.read_text(), str(log))
     check_temperatures(fig, float(row))
     check_code(fig, read_table(run_dir, pathlib.Path(root)))
+    corner = environ.get("SIGNOFF_CORNER", "")
+    if not corner:
+        raise ValueError("SIGNOFF_CORNER must be set")
+    sizing = pathlib.Path(root) / "build" / "sizing.txt"
+    f_pred, code_pred = prediction(sizing.read_text(), corner, float(row), str(sizing))
+    err, step = against_prediction(fig, f_pred, code_pred)
+    if (corner, float(row)) == CROSS_CHECK and (abs(err) > PRED_TOL_PCT or abs(step) > CODE_STEP_MAX):
+        raise ValueError(f"at tt, 27 C the bench reads {fig['fchop_khz']} kHz with code {fig['code_chosen']:g}, "
+                         f"the sizing {f_pred} kHz with code {code_pred:g}: more than {PRED_TOL_PCT} % "
+                         f"or {CODE_STEP_MAX} code apart")
     print("search_check = 1")
+    print(f"fchop_pred_khz = {f_pred:.6g}")
+    print(f"code_pred = {code_pred:g}")
+    print(f"fpred_err_pct = {err:.6g}")
+    print(f"code_step = {step:g}")
 
 
 if __name__ == "__main__":

@@ -40,9 +40,17 @@ def log_text(fig, extra=""):
     return "".join(f"{k} = {v}\n" for k, v in fig.items()) + extra
 
 
-def post(tmp_path, fig=GOOD, row="85", log=None, run_sp=None, readout_spice=None):
+# the sizing's predictions the post script sets the run beside
+SIZING = "fchop_ff_hot_m20c_khz = 83.7\nfchop_ff_hot_27c_khz = 93.3\nfchop_ff_hot_85c_khz = 106.6\nosc_code_ff_hot = 4\n"
+
+
+def post(tmp_path, fig=GOOD, row="85", log=None, run_sp=None, readout_spice=None,
+         corner="ff_hot", sizing=SIZING):
     run_dir = tmp_path / "run"
     run_dir.mkdir(exist_ok=True)
+    if sizing is not None:
+        (tmp_path / "build").mkdir(exist_ok=True)
+        (tmp_path / "build" / "sizing.txt").write_text(sizing)
     text = log_text(fig) if log is None else log
     if text is not False:
         (run_dir / "run.log").write_text(text)
@@ -53,6 +61,8 @@ def post(tmp_path, fig=GOOD, row="85", log=None, run_sp=None, readout_spice=None
         (tmp_path / "build" / "spice").mkdir(parents=True, exist_ok=True)
         (tmp_path / "build" / "spice" / "readout.spice").write_text(readout_spice)
     env = {"SIGNOFF_DIR": str(run_dir), "PATH": "/usr/bin:/bin"}
+    if corner is not None:
+        env["SIGNOFF_CORNER"] = corner
     if row is not None:
         env["SIGNOFF_TEMP"] = row
     return subprocess.run([sys.executable, str(POST)], cwd=tmp_path, env=env,
@@ -60,7 +70,11 @@ def post(tmp_path, fig=GOOD, row="85", log=None, run_sp=None, readout_spice=None
 
 
 def passes(res):
-    return res.returncode == 0 and res.stdout == "search_check = 1\n"
+    return res.returncode == 0 and res.stdout.startswith("search_check = 1\n")
+
+
+def printed(res):
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", res.stdout, re.M)}
 
 
 def fails(res):
@@ -71,6 +85,69 @@ def fails(res):
 
 def test_good_log_passes(tmp_path):
     assert passes(post(tmp_path))
+
+
+def test_prediction_beside_the_run_by_hand(tmp_path):
+    # 104.2 kHz against the sizing's 106.6 at ff_hot, 85 C: -2.2514 %; code 4 against 4
+    fig = printed(post(tmp_path))
+    assert fig["fchop_pred_khz"] == 106.6 and fig["code_pred"] == 4 and fig["code_step"] == 0
+    assert abs(fig["fpred_err_pct"] - 100 * (104.2 / 106.6 - 1)) < 1e-4
+    # the row's temperature picks the prediction: -20 C reads 83.7
+    cold = dict(GOOD, temp_row_c=-20, temp_meas_c=-20, fchop_khz=92.07)
+    fig = printed(post(tmp_path, fig=cold, row="-20"))
+    assert fig["fchop_pred_khz"] == 83.7 and abs(fig["fpred_err_pct"] - 10.0) < 1e-3
+
+
+@pytest.mark.parametrize("step", [-1, 1])
+def test_code_step_in_both_senses(tmp_path, step):
+    # the deck's 4 against a sizing's code below and above it
+    fig = printed(post(tmp_path, sizing=SIZING.replace("osc_code_ff_hot = 4", f"osc_code_ff_hot = {4 - step}")))
+    assert fig["code_step"] == step
+
+
+TT = "fchop_tt_27c_khz = 92.5\nosc_code_tt = 4\n"
+
+
+def search_for(code, td_ms=0.7e-3):
+    """Search frequencies (kHz) at codes 2 and 5 of a clock whose CODE lands
+    on the aim: T_half = k R + t_d with T_half(CODE) = 0.5 / 94.1 kHz."""
+    k = (0.5 / AIM_KHZ - td_ms) / SEG[code]
+    fa, fb = 0.5 / (k * SEG[2] + td_ms), 0.5 / (k * SEG[5] + td_ms)
+    return {"fclk_a_khz": round(fa, 4), "fph_a_khz": round(fa, 4),
+            "fclk_b_khz": round(fb, 4), "fph_b_khz": round(fb, 4)}
+TT_LOG = dict(GOOD, temp_row_c=27, temp_meas_c=27)
+
+
+@pytest.mark.parametrize("fchop,code,ok", [
+    (92.5 * 1.095, 4, True), (92.5 * 1.105, 4, False),    # just inside and past +10 %
+    (92.5 * 0.905, 4, True), (92.5 * 0.895, 4, False),    # and -10 %
+    (92.5, 5, True), (92.5, 3, True), (92.5, 6, False), (92.5, 2, False)])   # one code, two
+def test_cross_check_at_tt_27c(tmp_path, fchop, code, ok):
+    log = dict(TT_LOG, fchop_khz=fchop, code_chosen=code, **search_for(code))
+    res = post(tmp_path, fig=log, row="27", corner="tt", sizing=TT)
+    assert passes(res) if ok else fails(res)
+
+
+def test_cross_check_binds_only_at_tt_27c(tmp_path):
+    # 20 % off at ff_hot, 85 C: printed, not failed
+    far = dict(GOOD, fchop_khz=106.6 * 1.2)
+    fig = printed(post(tmp_path, fig=far))
+    assert abs(fig["fpred_err_pct"] - 20.0) < 1e-3
+
+
+def test_dead_clock_reads_minus_100_against_the_prediction(tmp_path):
+    dead = dict(GOOD, fchop_khz=0)
+    assert printed(post(tmp_path, fig=dead))["fpred_err_pct"] == -100
+
+
+@pytest.mark.parametrize("sizing,corner", [
+    (None, "ff_hot"),                                               # no build/sizing.txt
+    (SIZING.replace("fchop_ff_hot_85c_khz = 106.6\n", ""), "ff_hot"),  # its figure missing
+    (SIZING.replace("106.6", "1O6.6"), "ff_hot"),                    # garbled
+    (SIZING, "nokit_corner"),                                       # no prediction for the corner
+    (SIZING, None)])                                                # SIGNOFF_CORNER unset
+def test_missing_or_garbled_prediction_fails(tmp_path, sizing, corner):
+    assert fails(post(tmp_path, sizing=sizing, corner=corner))
 
 
 def test_search_at_row_temperature_fails(tmp_path):
