@@ -83,8 +83,9 @@ set code = $code_a
 * the code held (the measurement). Codes go in by alter, the temperature by
 * option after any reset; no reset is used (review R12). Search and check
 * runs are 70 us: at ss_cold, 27 C, code a (55 kHz) first rises near 25 us
-* and gives 2 whole periods by 62 us. A step of 100 ns keeps a run near 40 s
-* of CPU; at tt, 27 C it read fchop 0.8 % above a 50 ns step (72 s).
+* and gives 2 whole periods by 62 us. The step stays at 50 ns: at 100 ns
+* (about 40 s of CPU a run against 70 to 150 s) ngspice stopped 9 of the 15
+* rows' runs with "timestep too small" on the bias cell's Q1.
 foreach run 1 2 3 4
   if $run eq 1
     set code = $code_a
@@ -125,7 +126,7 @@ foreach run 1 2 3 4
   alter @vt2[pwl] = [ 0 0 1e-6 $&v2 ]
   alter @vt1[pwl] = [ 0 0 1e-6 $&v1 ]
   alter @vt0[pwl] = [ 0 0 1e-6 $&v0 ]
-  tran 100n $tstop
+  tran 50n $tstop
 
   * this run's temperature, read back from the probe
   let t_run = 27 + (mean(v(tp)) - 1)/1e-3

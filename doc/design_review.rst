@@ -20,7 +20,7 @@ case until the part is built.
 ==== ========================================= =============================================
 case outcome                                   pending rows that stand for it
 ==== ========================================= =============================================
-1    holds; not built yet                      ``unbuilt:block:oscillator``, ``readout:spec:chop_frequency*``
+1    holds; built (oscillator, clock bench)    ``readout:spec:chop_frequency`` (readout's layout), ``unbuilt:view:datasheet``
 2    holds, and is larger than stated;         ``unbuilt:study:noise_from_dotnoise``, ``readout:spec:input_noise*``
      not built yet
 3    holds; not built yet                      ``unbuilt:block:bias``, ``unbuilt:fault:startup_removed``
@@ -55,6 +55,14 @@ datasheet states, and never at an inner net. The supply, gain, noise, offset
 and PSRR benches run with TRIMEN = 0. The clock bench checks that CLKOUT and
 phase 1 have the same frequency, and the datasheet gives the trim procedure.
 Pending: ``unbuilt:block:oscillator`` and ``readout:spec:chop_frequency*``.
+
+**Now built.** The oscillator has CLKOUT and TRIMEN (doc/oscillator.md):
+CLKOUT = phase 1 AND TRIMEN through a 4 + 2 finger driver, held at VSS while
+TRIMEN = 0. The clock bench (benches/clock.sp) searches the code at
+CLKOUT under 10 pF at 27 C, prints CLKOUT's frequency beside phase 1's for
+both search codes, and measures with TRIMEN = 0 (clkout_max_v stays near
+0 V). doc/oscillator.md gives the trim procedure for a user; the datasheet
+(``unbuilt:view:datasheet``) is still to carry it.
 
 Case 2: the noise figure cancels folding and gain loss
 --------------------------------------------------------
@@ -169,6 +177,28 @@ buffer or a filter, is sized to leave 30 dB under this load at every corner.
 The eight-pixel column (``unbuilt:later:column8``) replaces the load with its
 own. Pending: ``unbuilt:block:demodulator`` and
 ``readout:spec:chopped_gain*``.
+
+What now covers the review's clock findings
+-------------------------------------------
+
+The findings R5, R9, R11, R12 and R14 of the design review and case 1 above
+are answered by built parts (doc/review.md gives the same per row):
+
+- R5 and R14: sizing/oscillator.tcl asserts adjacent codes at most 1.2 apart
+  and the span 0.6 to 1.5 of the nominal R_TH; C is sized with a hand dead
+  time and the timing node's capacitance; the search aims at 94.1 kHz.
+  tests/test_sizing_oscillator.py holds the bounds.
+- R9: readout is listed with ``layout = ""`` and its schematic netlister;
+  chop_frequency and npn_vce_clock run on it; the fault rhigh_halved patches
+  a source that both the netlister and the layout read.
+- R11: tests/faults/rhigh_halved.patch halves the ladder after C is sized;
+  it fails chop_frequency (signoff faults check).
+- R12: the clock bench applies codes with ``alter``, never resets, sets the
+  temperature with ``option temp`` from a probe read first, and prints each
+  run's temperature; benches/clock_post.py fails a run searched off 27 C or
+  measured off the row's temperature, and tests/test_clock_bench.py holds
+  both.
+- Case 1: above.
 
 Appendix: commands and scripts
 ------------------------------

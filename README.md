@@ -14,20 +14,23 @@ not met or not built yet is listed, a row each, in `signoff/pending`.
 | tiling procedures (FET rows, common-centroid pair, ratioed mirror, resistor string, MiM array, unit rows, guard ring owned by its cell, channel routing) | `layout/tile.tcl` |
 | cell build scripts, run inside Magic; GDS writer; markers Magic leaves out (rhigh, rppd, npn13G2) | `layout/cells/*.tcl`, `layout/build.tcl`, `layout/gds.tcl`, `layout/markers.py` |
 | the project's own layout rule check (`make check-layout`) | `layout/rules.py` |
-| hand sizing: input pair, PTAT string, tail ratio, timing capacitor, bias cell; entry point, common part, one file a block | `sizing/sizing.tcl`, `sizing/common.tcl`, `sizing/{pair,passives,bias}.tcl` |
+| hand sizing: input pair, tail ratio, passive leaves, bias cell, oscillator (R_TH and trim, timing capacitors, predicted fchop); entry point, common part, one file a block | `sizing/sizing.tcl`, `sizing/common.tcl`, `sizing/{pair,passives,bias,oscillator}.tcl` |
 | benches and post scripts | `benches/` |
-| netlisters, one proc a cell; entry point and common procs, one file a block | `schematic/netlist.tcl`, `schematic/{pair,passives,bias}.tcl` |
+| netlisters, one proc a cell; entry point and common procs, one file a block | `schematic/netlist.tcl`, `schematic/{pair,passives,bias,oscillator,readout}.tcl` |
 | sign-off configuration | `signoff/readout.toml` |
 | the project's tests, cases and planted faults | `tests/` |
 | studies: the bias cell's attempts at less corner spread | `study/bias_attempts.py` |
-| design notes with their figures | `doc/bias.md`, `doc/npn13g2_attempts.md` |
+| design notes with their figures | `doc/bias.md`, `doc/oscillator.md`, `doc/npn13g2_attempts.md` |
 | review tables | `doc/review.md`, `doc/design_review.rst` |
 
 Cells in the sign-off library so far: `detector`, `pair_in`, `tail`,
 `input_stage`, `rptat`, `ctime`, `npn1`, `qarray`, `pcore`, `ncore`,
 `su_p`, `su_n`, `su_long`, the bias cell `bias`, the oscillator's parts
 `osc_p2`, `osc_n2`, `osc_pu`, `osc_nu`, `osc_pl`, `osc_nl`, `rth` and the
-oscillator `oscillator`. The central block `readout` is not built yet.
+oscillator `oscillator`. The central block `readout` is listed with its
+schematic alone (`layout = ""`): the bias cell and the oscillator so far,
+its other blocks still to come; the clock bench (`benches/clock.sp`) runs
+on it.
 
 ## Needed tools
 

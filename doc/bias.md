@@ -116,22 +116,26 @@ The sizing prints, from its predicted current per corner (build/sizing.txt,
 step budget of sizing/bias.tcl), the plan's section 3 budget for a
 preamplifier tail mirrored from this cell. Inputs, each a given value in
 sizing/bias.tcl: the VDDA preamplifier at 1.3 uA at tt; the bias cell's
-three VDDD legs and the oscillator's two, each carrying I; the clock and
+three VDDD legs and the oscillator's legs (two, the plan's least, until the
+oscillator's sizing gave its own six), each carrying I; the clock and
 switch drivers at 0.1 uA at worst; the input pair at 0.5 uA a side at tt;
 the detector's 100 kohm; two conducting switches 19 nV/rtHz; folding and
 demodulation x1.13.
 
-| prediction (build/sizing.txt at commit 6db96fa) | value | with R_P in rhigh (the plan, section 3) |
-|---|---|---|
-| I at ff_hot over I at tt (`budget_i_ff_hot_over_tt`) | 1.31 | 2.11 |
-| total supply current at ff_hot (`budget_idd_ff_hot_ua`) | 2.46 uA of 4 | 4.2 uA, fails |
-| input pair's current a side at ss_cold (`budget_pair_id_ss_cold_ua`) | 0.386 uA | 0.32 uA |
-| amplifier noise at ss_cold, pair and loads (`budget_vn_amp_ss_cold_nv`) | 44.6 nV/rtHz | 53 |
-| total noise at ss_cold with detector (37.4 at -20 C), switches and folding (`budget_vn_total_ss_cold_nv`) | 69.2 of 80 nV/rtHz | 73 to 78 |
+| prediction (build/sizing.txt) | at 6db96fa | at a42d13d, with the oscillator's six legs | with R_P in rhigh (the plan, section 3) |
+|---|---|---|---|
+| I at ff_hot over I at tt (`budget_i_ff_hot_over_tt`) | 1.31 | 1.31 | 2.11 |
+| oscillator legs of I (`budget_osc_legs`) | 2 (the plan's least) | 6 (sizing/oscillator.tcl, `osc_legs`) | 2 |
+| total supply current at ff_hot (`budget_idd_ff_hot_ua`) | 2.46 uA of 4 | 2.99 uA of 4 | 4.2 uA, fails |
+| input pair's current a side at ss_cold (`budget_pair_id_ss_cold_ua`) | 0.386 uA | 0.386 uA | 0.32 uA |
+| amplifier noise at ss_cold, pair and loads (`budget_vn_amp_ss_cold_nv`) | 44.6 nV/rtHz | 44.6 | 53 |
+| total noise at ss_cold with detector (37.4 at -20 C), switches and folding (`budget_vn_total_ss_cold_nv`) | 69.2 of 80 nV/rtHz | 69.2 | 73 to 78 |
 
 Both are predictions from the formula UT ln 8 / R_P; the drawn cell runs
 above it at the hot corners (+9.7 % at ff_hot on the schematic, attempt 3b),
-which would put the supply at about 2.6 uA. The amplifier noise at ss_cold
+which would put the supply at about 3.3 uA with six oscillator legs; the
+oscillator's logic adds its crowbar and switching current, which no
+prediction counts yet (about 0.5 uA at ff_hot on a prototype deck). The amplifier noise at ss_cold
 holds the mobility at its tt, 27 C value, so it errs high.
 
 ## Not done yet

@@ -9,9 +9,12 @@ passive leaves, the timing capacitor and the bias cell. It writes
 `sizing.tcl` is the entry point; the shared part (physics, leaf readers,
 writer, driver) is `common.tcl`, and each block is one file: `pair.tcl`
 (input pair, detector, tail mirror), `passives.tcl` (rhigh and rppd
-segments, cap_cmim unit, timing capacitor) and `bias.tcl` (PTAT resistor in
-rppd, corner predictions, npn array, core devices, start-up, and the budget
-that follows the bias current: supply at ff_hot, noise at ss_cold). `sizing.tcl` lists the block files and
+segments, cap_cmim unit), `bias.tcl` (PTAT resistor in rppd, corner
+predictions, npn array, core devices, start-up, and the budget that follows
+the bias current: supply at ff_hot, noise at ss_cold) and `oscillator.tcl`
+(R_TH and its trim ladder, the two timing capacitors with the dead time and
+the node's capacitance, the predicted frequency at every corner and
+temperature with the code the search picks; doc/oscillator.md). `sizing.tcl` lists the block files and
 the sizing steps in output order; `common.tcl` says what a block file
 defines. `tests/test_split.py` holds the outputs byte for byte to those from
 before the split (`tests/fixtures/presplit`).
