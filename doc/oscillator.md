@@ -118,9 +118,10 @@ in bold:
 | sf_hot | 0 | **0.0** | 102.1 | 116.4 |
 | fs_cold | 0 | 122.6 | **138.2** | **154.1** |
 
-In that run two of the fifteen runs stopped on "timestep too small" (sf_hot,
--20 C reads 0 because its measurement run stopped; ss_cold, 27 C printed
-nothing), so signoff judged the item an error rather than a catch; the
+In that run two of the fifteen runs stopped on "timestep too small" in
+their measurement runs (sf_hot, -20 C after one edge, so it reads 0; ss_cold,
+27 C after 14 edges, so its 93.7 kHz came from a stopped run), and signoff
+judged the item an error rather than a catch; the
 bench's tolerances were tightened after it (abstol, vntol; benches/clock.sp
 says why). The clock bench's figures above were taken before that change.
 
