@@ -43,11 +43,11 @@ Xdut vdda vddd 0 inp inn outp outn hold trim0 trim1 trim2 trimen clkout readout
 * Q2 of the bias cell: 5 of the 15 rows' runs on the schematic, 4 of 15 with
 * the npn13G2s' self-heating off (selft = 0, kept). rshunt puts 1 Tohm from
 * every node to ground (1 pA at 1 V, under a thousandth of the bias current)
-* and let the failing fs_cold, 27 C run through. Under the fault
-* rhigh_halved two runs still stopped (Q1, and the node CLKOUT); abstol
-* 1e-13 A and vntol 1e-7 V (ngspice's defaults 1e-12 and 1e-6) let both
-* through, at some 2 to 3 times the CPU (a probe of those two runs).
-.options method=gear chgtol=1e-16 rshunt=1e12 abstol=1e-13 vntol=1e-7
+* and let those runs through; yet a full run still stops 0 to 2 of its 15
+* runs, at corners that move with any change of options (abstol 1e-13 and
+* vntol 1e-7, or cshunt 1e-15, moved the failures rather than ending them),
+* so the pending row readout:spec:chop_frequency* stands (tests/misses.md).
+.options method=gear chgtol=1e-16 rshunt=1e12
 
 .control
 * Kept while the current plot is const, so that they outlive every run's plot:

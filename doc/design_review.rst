@@ -189,10 +189,12 @@ are answered by built parts (doc/review.md gives the same per row):
   time and the timing node's capacitance; the search aims at 94.1 kHz.
   tests/test_sizing_oscillator.py holds the bounds.
 - R9: readout is listed with ``layout = ""`` and its schematic netlister;
-  chop_frequency and npn_vce_clock run on it; the fault rhigh_halved patches
-  a source that both the netlister and the layout read.
+  chop_frequency and npn_vce_clock run on it; the patch of the fault
+  rhigh_halved changes a source that both the netlister and the layout read.
 - R11: tests/faults/rhigh_halved.patch halves the ladder after C is sized;
-  it fails chop_frequency (signoff faults check).
+  under it the clock reads 138 to 176 kHz at ff_hot and fs_cold, but it is
+  not a [[fault]] yet, because ngspice stops some runs of the clock bench
+  and signoff then judges an error, not a catch (``unbuilt:fault:rhigh_halved``).
 - R12: the clock bench applies codes with ``alter``, never resets, sets the
   temperature with ``option temp`` from a probe read first, and prints each
   run's temperature; benches/clock_post.py fails a run searched off 27 C or

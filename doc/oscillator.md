@@ -121,9 +121,13 @@ in bold:
 In that run two of the fifteen runs stopped on "timestep too small" in
 their measurement runs (sf_hot, -20 C after one edge, so it reads 0; ss_cold,
 27 C after 14 edges, so its 93.7 kHz came from a stopped run), and signoff
-judged the item an error rather than a catch; the
-bench's tolerances were tightened after it (abstol, vntol; benches/clock.sp
-says why). The clock bench's figures above were taken before that change.
+judged the item an error rather than a catch. Tighter tolerances (abstol
+1e-13, vntol 1e-7) or a 1 fF shunt capacitance on every node moved which runs
+stopped rather than ending it (probes of the stopped runs, and a CI run on a
+clean clone at 2d713c0 that stopped 2 of its 15 spec runs), so the bench
+keeps the options of f789ec2 and the fault is not listed as a [[fault]] yet:
+the pending rows readout:spec:chop_frequency* and unbuilt:fault:rhigh_halved
+stand, and tests/misses.md lists it.
 
 ## Trim procedure at CLKOUT
 
