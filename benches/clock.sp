@@ -43,10 +43,11 @@ Xdut vdda vddd 0 inp inn outp outn hold trim0 trim1 trim2 trimen clkout readout
 * Q2 of the bias cell: 5 of the 15 rows' runs on the schematic, 4 of 15 with
 * the npn13G2s' self-heating off (selft = 0, kept). rshunt puts 1 Tohm from
 * every node to ground (1 pA at 1 V, under a thousandth of the bias current)
-* and let those runs through; yet a full run still stops 0 to 2 of its 15
-* runs, at corners that move with any change of options (abstol 1e-13 and
-* vntol 1e-7, or cshunt 1e-15, moved the failures rather than ending them),
-* so the pending row readout:spec:chop_frequency* stands (tests/misses.md).
+* and let those runs through. With these options all 15 runs complete; under
+* the fault rhigh_halved's netlists 2 of 15 stopped, and other options
+* (abstol 1e-13 and vntol 1e-7, or cshunt 1e-15) moved the stopped runs rather
+* than ending them, so the pending row readout:spec:chop_frequency* stands
+* (tests/misses.md).
 .options method=gear chgtol=1e-16 rshunt=1e12
 
 .control
