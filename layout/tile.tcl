@@ -380,6 +380,33 @@ proc tile::bus_levels {nbelow nabove {leaf pfet_unit}} {
 # tile::dummies -- N copies of KIND, for the ends of a row
 proc tile::dummies {kind n} { return [lrepeat $n $kind] }
 
+# tile::table_row -- a row of LEAF fingers from a device table DEVS (name,
+# source, drain, gate, fingers), one dummy a row end, PITCH um apart, nets
+# BELOW on Metal2 buses under the row and ABOVE over it, in the current
+# cell's own TAP ring tied to the bus of SUPPLY. Labels PORTS on their
+# buses at the row's left end, in that order. Returns as tile::fet_row.
+proc tile::table_row {leaf tap supply pitch devs below above ports} {
+    variable current
+    set lv [tile::bus_levels [llength $below] [llength $above] $leaf]
+    set buses [dict create]
+    foreach net $below y [dict get $lv below] { dict set buses $net $y }
+    foreach net $above y [dict get $lv above] { dict set buses $net $y }
+    set conn [dict create]
+    set slots [tile::dummies DL 1]
+    foreach {dev s d g m} $devs {
+        dict set conn $dev [list s $s d $d g $g]
+        lappend slots {*}[lrepeat $m $dev]
+    }
+    lappend slots {*}[tile::dummies DR 1]
+    set row [tile::fet_row $leaf $slots $pitch $buses $conn]
+    set ring [tile::ring_row $tap $current $row 0.6]
+    tile::ring_tie ring_[string tolower $supply] $ring [dict get $row x0] [dict get $buses $supply]
+    set xl [expr {[dict get $row x0] + 0.1}]
+    set k 0
+    foreach net $ports { tile::port $net [incr k] metal2 $xl [dict get $buses $net] }
+    return $row
+}
+
 # tile::cc_pair -- a differential pair of unit fingers LEAF in common-centroid
 # order (A B B A repeated, NF a side), NDUMMY dummies at each end, PITCH um
 # apart; buses S, D1, D2 below and G1, G2 above. Ports: none. Returns as

@@ -5,18 +5,6 @@
 
 set pitch 11.0   ;# 0.32 um of field between the fingers' actives (Act.b 0.21)
 tile::new_cell osc_nl
-set lv [tile::bus_levels 3 2 nfet_long]
-lassign [dict get $lv below] yv y41 y42
-lassign [dict get $lv above] y31 y32
-set buses [dict create VSS $yv N41 $y41 N42 $y42 N31 $y31 N32 $y32]
-set conn [dict create NL1 {s VSS d N41 g N31} NL2 {s VSS d N42 g N32}]
-set row [tile::fet_row nfet_long {DL NL1 NL2 DR} $pitch $buses $conn]
-set ring [tile::ring_row ptap osc_nl $row 0.6]
-tile::ring_tie ring_vss $ring [dict get $row x0] $yv
-set xl [expr {[dict get $row x0] + 0.1}]
-tile::port VSS 1 metal2 $xl $yv
-tile::port N31  2 metal2 $xl $y31
-tile::port N32  3 metal2 $xl $y32
-tile::port N41  4 metal2 $xl $y41
-tile::port N42  5 metal2 $xl $y42
+tile::table_row nfet_long ptap VSS $pitch {NL1 VSS N41 N31 1  NL2 VSS N42 N32 1} \
+    {VSS N41 N42} {N31 N32} {VSS N31 N32 N41 N42}
 save osc_nl

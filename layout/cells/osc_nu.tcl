@@ -26,21 +26,5 @@ set above {N21 N22 RST1 Q QB TRIM2 TRIM1 TRIM0 N41 N42 R S HOLD RST1B PH1B PH1 T
 set ports {VSS N21 N22 N31 N32 VC1 VC2 RST1 Q QB VTH T2 T1 T0 TRIM0 TRIM1 TRIM2 N41 N42 R S
            HOLD RST1B PH1B PH1 TRIMEN CLKB CLKOUT}
 tile::new_cell osc_nu
-set lv [tile::bus_levels [llength $below] [llength $above]]
-set buses [dict create]
-foreach net $below y [dict get $lv below] { dict set buses $net $y }
-foreach net $above y [dict get $lv above] { dict set buses $net $y }
-set conn [dict create]
-set slots [tile::dummies DL 1]
-foreach {dev s d g m} $devs {
-    dict set conn $dev [list s $s d $d g $g]
-    lappend slots {*}[lrepeat $m $dev]
-}
-lappend slots {*}[tile::dummies DR 1]
-set row [tile::fet_row nfet_unit $slots $pitch $buses $conn]
-set ring [tile::ring_row ptap osc_nu $row 0.6]
-tile::ring_tie ring_vss $ring [dict get $row x0] [dict get $buses VSS]
-set xl [expr {[dict get $row x0] + 0.1}]
-set k 0
-foreach net $ports { tile::port $net [incr k] metal2 $xl [dict get $buses $net] }
+tile::table_row nfet_unit ptap VSS $pitch $devs $below $above $ports
 save osc_nu

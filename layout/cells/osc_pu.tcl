@@ -22,21 +22,5 @@ set below {VDDD CS VC1 VC2 mq mb1 mb2 mh RST1 CLKOUT}
 set above {QB Q N41 N42 R S HOLD RST1B PH1B PH1 TRIMEN CLKB}
 set ports {VDDD CS VC1 VC2 Q QB N41 N42 R S HOLD RST1B RST1 PH1B PH1 TRIMEN CLKB CLKOUT}
 tile::new_cell osc_pu
-set lv [tile::bus_levels [llength $below] [llength $above]]
-set buses [dict create]
-foreach net $below y [dict get $lv below] { dict set buses $net $y }
-foreach net $above y [dict get $lv above] { dict set buses $net $y }
-set conn [dict create]
-set slots [tile::dummies DL 1]
-foreach {dev s d g m} $devs {
-    dict set conn $dev [list s $s d $d g $g]
-    lappend slots {*}[lrepeat $m $dev]
-}
-lappend slots {*}[tile::dummies DR 1]
-set row [tile::fet_row pfet_unit $slots $pitch $buses $conn]
-set ring [tile::ring_row ntap osc_pu $row 0.6]
-tile::ring_tie ring_vddd $ring [dict get $row x0] [dict get $buses VDDD]
-set xl [expr {[dict get $row x0] + 0.1}]
-set k 0
-foreach net $ports { tile::port $net [incr k] metal2 $xl [dict get $buses $net] }
+tile::table_row pfet_unit ntap VDDD $pitch $devs $below $above $ports
 save osc_pu
