@@ -49,7 +49,8 @@ and held at VSS while TRIMEN = 0.
 ## Sizing
 
 sizing/oscillator.tcl derives everything from the specification and the
-plan:
+plan; the figures below are its output (build/sizing.txt and
+build/params.tcl of `make test` at f789ec2):
 
 - R_TH nominal 3 Mohm, 92 rhigh segments: V_TH = I R_TH is 0.3 V at tt.
 - The trim ladder: 3 bits, code = 4 TRIM2 + 2 TRIM1 + TRIM0, a bit at 1
