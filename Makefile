@@ -14,8 +14,8 @@ LEAVES := $(wildcard layout/leaf/*.mag)
 
 # the sizing and the netlisters: an entry point, a common part and one file a
 # block (explicit, so that a file left out of a commit fails the build)
-SIZING_SRC  := sizing/sizing.tcl sizing/common.tcl sizing/pair.tcl sizing/passives.tcl sizing/bias.tcl sizing/oscillator.tcl
-NETLIST_SRC := schematic/netlist.tcl schematic/pair.tcl schematic/passives.tcl schematic/bias.tcl schematic/oscillator.tcl schematic/readout.tcl
+SIZING_SRC  := sizing/sizing.tcl sizing/common.tcl sizing/pair.tcl sizing/passives.tcl sizing/bias.tcl sizing/oscillator.tcl sizing/clock.tcl
+NETLIST_SRC := schematic/netlist.tcl schematic/pair.tcl schematic/passives.tcl schematic/bias.tcl schematic/oscillator.tcl schematic/clock_devices.tcl schematic/clock.tcl schematic/readout.tcl
 
 # listed with its schematic alone until its layout exists (layout = "")
 SCHEMATIC_CELLS := readout

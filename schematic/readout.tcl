@@ -5,14 +5,26 @@
 
 # readout -- the readout cell: VDDA feeds only the preamplifier (not built
 # yet, so VDDA, INP, INN, OUTP and OUTN have nothing on them); VDDD the bias
-# cell and the oscillator. The inner nets PH1 (phase 1) and IB (the bias
-# cell's output leg, for the preamplifier's reference) are probed by the
-# benches.
+# cell, the oscillator and the clock generator. The inner nets PH1 (phase 1),
+# P1 P1B P2 P2B (the chopper drives) and IB (the bias cell's output leg, for
+# the preamplifier's reference) are probed by the benches.
+#
+# Until the input chopper and the demodulator are built, their gates are
+# stood in on each drive by clk_load_m unit fingers (the load the sizing
+# states, clk_load_ff): NMOS on P1 and P2, PMOS on P1B and P2B, sources and
+# drains on the rail; the benches cannot reach an inner net to load it. They
+# go when the choppers join.
 proc netlist::readout {} {
+    global clk_load_m nfet_unit_w nfet_unit_l pfet_unit_w pfet_unit_l
+    set n [list n $nfet_unit_w $nfet_unit_l $clk_load_m]
+    set p [list p $pfet_unit_w $pfet_unit_l $clk_load_m]
     return [join [list {*}[trim_table] \
         ".subckt readout VDDA VDDD VSS INP INN OUTP OUTN HOLD TRIM0 TRIM1 TRIM2 TRIMEN CLKOUT" \
         "X1 IB VDDD VSS GP bias" \
         "X2 VDDD VSS GP HOLD TRIM0 TRIM1 TRIM2 TRIMEN CLKOUT PH1 oscillator" \
+        "X3 VDDD VSS GP PH1 P1 P1B P2 P2B clkgen" \
+        [fet XLP1 VSS P1 VSS VSS {*}$n] [fet XLP2 VSS P2 VSS VSS {*}$n] \
+        [fet XLP1B VDDD P1B VDDD VDDD {*}$p] [fet XLP2B VDDD P2B VDDD VDDD {*}$p] \
         ".ends readout"] \n]
 }
 
