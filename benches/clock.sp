@@ -1,5 +1,7 @@
-clock: trim search at CLKOUT at 27 C, then the chopping frequency at the row's temperature with the code held
-* The plan, section 2 (chop_frequency, npn_vce_*) and F1; design review R12.
+clock: trim search at CLKOUT at 27 C, then the chopping frequency and the phases' non-overlap at the row's temperature with the code held
+* The plan, section 2 (chop_frequency, nonoverlap, npn_vce_*) and F1; design review R12.
+* The measurement run writes the four chopper drives (phases.txt); the post
+* script measures nonoverlap_ns, the duty cycles and the gaps from them.
 * signoff supplies models, .temp (the row's temperature), params and cells.
 * The trim table comes with the readout netlist as .csparam lines (osc_seg_c0
 * to osc_seg_c7: R_TH of each code in rhigh segments; osc_search_a and
@@ -51,6 +53,8 @@ Xdut vdda vddd 0 inp inn outp outn hold trim0 trim1 trim2 trimen clkout readout
 .options method=gear chgtol=1e-16 rshunt=1e12
 
 .control
+* only what the script reads is kept: the runs are long
+save v(xdut.ph1) v(clkout) v(tp) v(xdut.x1.a) v(xdut.gp) v(xdut.x1.e2) v(xdut.p1) v(xdut.p1b) v(xdut.p2) v(xdut.p2b)
 * Kept while the current plot is const, so that they outlive every run's plot:
 * the trim table, the crossing level (half the supply) and the start-up time
 * (edges before it are not counted: the supply ramp).
@@ -202,6 +206,13 @@ foreach run 1 2 3 4
     echo "temp_check_c = $t_run_s"
   end
   if $run eq 4
+    * the four chopper drives, for the post script's non-overlap, duty
+    * cycles and gaps (benches/clock_gaps.py); written in the run's folder
+    set wr_singlescale
+    set wr_vecnames
+    wrdata phases.txt v(xdut.p1) v(xdut.p1b) v(xdut.p2) v(xdut.p2b)
+    echo "phases_t_start_s = $t_start_s"
+    echo "vdd_v = $vdd_s"
     let clk_max = vecmax(v(clkout))
     echo "fchop_khz = $f1_s"
     * phase 1's rising edges after t_start: fewer than 11 is why fchop_khz is 0

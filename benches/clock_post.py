@@ -17,7 +17,14 @@ oscillator.tcl predicts at the run's corner and temperature with the code
 it expects the search to pick (code_pred), fpred_err_pct (the bench against
 it; -100 when the clock is dead) and code_step (the code chosen less
 code_pred). At tt and 27 C it fails the run when fpred_err_pct is past
-+/-10 % or code_step past +/-1: the sizing's cross-check at one point. Exits non-zero with a message, and
++/-10 % or code_step past +/-1: the sizing's cross-check at one point.
+
+From the measurement run's four chopper drives ($SIGNOFF_DIR/phases.txt) it
+prints nonoverlap_ns (the specification's figure), gap12_ns, gap21_ns,
+gapdiff_ns, duty1_pct, duty2_pct and cycles_n (benches/clock_gaps.py), and
+beside them nonoverlap_pred_ns (sizing/clock.tcl) and nonoverlap_err_pct;
+at tt and 27 C it fails the run when the non-overlap is more than 30 % from
+the prediction. Exits non-zero with a message, and
 prints nothing, when a temperature is off by more than 0.5 C, a figure or the
 table is missing, garbled or printed twice, or the code disagrees. The
 frequencies are only read: signoff judges them as the deck printed them.
@@ -29,10 +36,13 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import clock_gaps  # noqa: E402
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURES = ("temp_row_c", "temp_search_a_c", "temp_search_b_c", "temp_check_c", "temp_meas_c",
            "fclk_a_khz", "fph_a_khz", "fclk_b_khz", "fph_b_khz", "search_ok", "code_chosen",
-           "fclk_check_khz", "fchop_khz", "clkout_max_v", "vce_max_v")
+           "fclk_check_khz", "fchop_khz", "clkout_max_v", "vce_max_v", "phases_t_start_s", "vdd_v")
 TABLE = tuple(f"osc_seg_c{c}" for c in range(8)) + ("osc_search_a", "osc_search_b", "osc_f_aim_khz")
 SEARCH_TEMP_C = 27.0
 TEMP_TOL_C = 0.5
@@ -44,6 +54,9 @@ TIE_TOL = 1e-4
 CROSS_CHECK = ("tt", 27.0)
 PRED_TOL_PCT = 10.0
 CODE_STEP_MAX = 1
+# the cross-check of the clock generator's sizing at tt, 27 C: the
+# non-overlap within 30 % of its prediction (sizing/clock.tcl)
+GAP_TOL_PCT = 30.0
 
 
 def values(text, names, pattern, source):
@@ -63,8 +76,8 @@ def values(text, names, pattern, source):
     return out
 
 
-def run_figures(text, source):
-    return values(text, FIGURES, r"^(\w+)\s*=\s*(.*?)\s*$", source)
+def run_figures(text, source, names=FIGURES):
+    return values(text, names, r"^(\w+)\s*=\s*(.*?)\s*$", source)
 
 
 def trim_table(text, source):
@@ -84,11 +97,11 @@ def code_errors(seg, a, b, aim_khz, fa_khz, fb_khz):
     return np.where(th > 0, np.abs(np.log(0.5 / np.where(th > 0, th, 1.0) / aim_khz)), np.inf)
 
 
-def check_temperatures(fig, row_c):
+def check_temperatures(fig, row_c, at_row=("temp_row_c", "temp_meas_c")):
     for name in ("temp_search_a_c", "temp_search_b_c", "temp_check_c"):
         if abs(fig[name] - SEARCH_TEMP_C) > TEMP_TOL_C:
             raise ValueError(f"{name} = {fig[name]}: the search ran off 27 C")
-    for name in ("temp_row_c", "temp_meas_c"):
+    for name in at_row:
         if abs(fig[name] - row_c) > TEMP_TOL_C:
             raise ValueError(f"{name} = {fig[name]}: not the row's temperature {row_c}")
 
@@ -130,6 +143,25 @@ def against_prediction(fig, f_pred, code_pred):
     return err, fig["code_chosen"] - code_pred
 
 
+def gap_prediction(text, corner, temp_c, source):
+    """The sizing's predicted non-overlap (ns) at CORNER and TEMP_C."""
+    tags = {-20.0: "m20", 27.0: "27", 85.0: "85"}
+    if temp_c not in tags:
+        raise ValueError(f"{source}: no prediction at {temp_c} C (only -20, 27 and 85)")
+    name = f"nonoverlap_{corner}_{tags[temp_c]}c_ns"
+    got = values(text, (name,), r"^(\w+)\s*=\s*(.*?)\s*$", source)[name]
+    if got <= 0:
+        raise ValueError(f"{source}: {name} = {got} is not a time")
+    return got
+
+
+def phase_figures(run_dir, fig):
+    """clock_gaps' figures from the measurement run's phases.txt"""
+    path = run_dir / "phases.txt"
+    t, p1, p1b, p2, p2b = clock_gaps.read_phases(path.read_text(), str(path))
+    return clock_gaps.measure(t, p1, p1b, p2, p2b, fig["vdd_v"], fig["phases_t_start_s"])
+
+
 def read_table(run_dir, root):
     for path in (run_dir / "run.sp", root / "build" / "spice" / "readout.spice"):
         if path.is_file() and ".csparam" in path.read_text():
@@ -157,7 +189,17 @@ def main(environ=os.environ, root=pathlib.Path(".")):
         raise ValueError(f"at tt, 27 C the bench reads {fig['fchop_khz']} kHz with code {fig['code_chosen']:g}, "
                          f"the sizing {f_pred} kHz with code {code_pred:g}: more than {PRED_TOL_PCT} % "
                          f"or {CODE_STEP_MAX} code apart")
+    gap = phase_figures(run_dir, fig)
+    gap_pred = gap_prediction(sizing.read_text(), corner, float(row), str(sizing))
+    gap_err = 100.0 * (gap["nonoverlap_ns"] / gap_pred - 1.0)
+    if (corner, float(row)) == CROSS_CHECK and abs(gap_err) > GAP_TOL_PCT:
+        raise ValueError(f"at tt, 27 C the bench reads nonoverlap_ns = {gap['nonoverlap_ns']:.4g}, the sizing "
+                         f"{gap_pred:.4g}: more than {GAP_TOL_PCT} % apart")
     print("search_check = 1")
+    for name in ("nonoverlap_ns", "gap12_ns", "gap21_ns", "gapdiff_ns", "duty1_pct", "duty2_pct", "cycles_n"):
+        print(f"{name} = {gap[name]:.6g}")
+    print(f"nonoverlap_pred_ns = {gap_pred:.6g}")
+    print(f"nonoverlap_err_pct = {gap_err:.6g}")
     print(f"fchop_pred_khz = {f_pred:.6g}")
     print(f"code_pred = {code_pred:g}")
     print(f"fpred_err_pct = {err:.6g}")
