@@ -128,3 +128,75 @@ def test_failing_cell_script_makes_build_exit_nonzero(tmp_path):
     assert res.returncode != 0
     assert "leaf no_such_leaf could not be placed" in res.stderr + res.stdout
     assert not (root / "build/gds/broken.gds").exists()
+
+
+def test_table_nets_buses_and_refusals(tmp_path):
+    out = magic_tcl(tmp_path, """
+puts "NETS [tile::table_nets {P1 VDDD n1 A 1  P2 n1 Y B 1  P3 VDDD A Y 2} VDDD {VDDD A B Y Z}]"
+puts "FING [catch {tile::table_nets {P1 VDDD Y A 0} VDDD {VDDD Y A}} e] $e"
+puts "GATE [catch {tile::table_nets {P1 Y A VDDD 1} VDDD {VDDD Y A}} e] $e"
+puts "NOSD [catch {tile::table_nets {P1 Y A B 1} VDDD {VDDD Y A B}} e] $e"
+puts "NOPORT [catch {tile::table_nets {P1 VDDD Y A 1} VDDD {Y A}} e] $e"
+puts "SUB [tile::subckt_ports "* title\\n.subckt row VDDD A  Y\\nX1 a b c d\\n.ends row"]"
+puts "NOSUB [catch {tile::subckt_ports "X1 a b c d"} e] $e"
+""")
+    # gates above in the table's order; sources and drains alone below, the
+    # supply nearest; a port no device touches (Z) gets a bus below them all
+    assert "NETS {VDDD n1 Z} {A B Y}" in out
+    assert "FING 1 tile::table_nets: P1 has '0' fingers" in out
+    assert "GATE 1 tile::table_nets: the supply VDDD is a gate" in out
+    assert "NOSD 1 tile::table_nets: no source or drain on the supply VDDD" in out
+    assert "NOPORT 1 tile::table_nets: the supply VDDD is not a port" in out
+    assert "SUB VDDD A  Y" in out
+    assert "NOSUB 1 tile::subckt_ports: no .subckt line with ports" in out
+
+
+def test_cell_ports_and_channel_items(tmp_path):
+    (tmp_path / "c.mag").write_text("magic\ntech ihp-sg13g2\nmagscale 1 2\n<< metal2 >>\n"
+                                    "rect 0 0 100 100\n<< labels >>\n"
+                                    "rlabel metal2 50 50 50 50 0 B\nport 2 nsew\n"
+                                    "rlabel metal2 60 60 60 60 0 A\nport 1 nsew\n"
+                                    "rlabel metal2 70 70 70 70 0 note\n<< end >>\n")
+    (tmp_path / "n.mag").write_text("magic\ntech ihp-sg13g2\nmagscale 1 2\n<< end >>\n")
+    out = magic_tcl(tmp_path, """
+puts "PORTS [tile::cell_ports c]"
+puts "NONE [catch {tile::cell_ports n} e] $e"
+puts "ITEMS [tile::channel_item A] | [tile::channel_item {N31 M1}] | [tile::channel_item {CT VC1 metal3 1.0 2.0}]"
+puts "BAD [catch {tile::channel_item {A B C}} e] $e"
+tile::new_cell t5
+puts "OPT [catch {tile::channel_rows {} {} {} {} {straigth 1}} e] $e"
+puts "COL [catch {tile::channel_rows {{c X1}} {} {} {}} e] $e"
+""")
+    assert "PORTS A B" in out
+    assert "NONE 1 tile: cell n has no ports" in out
+    assert "ITEMS bus A A metal2 {} {} | bus N31 M1 metal2 {} {} | fixed CT VC1 metal3 1.0 2.0" in out
+    assert "BAD 1 tile::channel_rows: port item 'A B C' is neither" in out
+    assert "OPT 1 tile::channel_rows: unknown option in 'straigth 1'" in out
+    assert "COL 1 tile::channel_rows: column 'c X1' is not a list of CELL INST ITEMS" in out
+
+
+ROWS = """
+proc row {name leaf tap supply devs ports} {
+    lassign [tile::table_nets $devs $supply $ports] below above
+    tile::new_cell $name
+    tile::table_row $leaf $tap $supply 1.6 $devs $below $above $ports
+    save $name
+}
+row ta pfet_unit ntap VDDD {P1 VDDD A B 3  P2 VDDD A B 3} {VDDD A B}
+row tb nfet_unit ptap VSS {N1 VSS A B 3  N2 VSS A B 3} {VSS A B}
+tile::new_cell top
+"""
+
+
+def test_channel_rows_straight_and_tracks(tmp_path):
+    # straight: each net of both rows one vertical through its buses, no
+    # track; the default: a track each, as the oscillator routes
+    out = magic_tcl(tmp_path, ROWS + """
+set r [tile::channel_rows {{ta X1 {VDDD A B}}} {{tb X2 {VSS A B}}} {VDDD VSS A} {B} {straight 1}]
+puts "STRAIGHT [lsort [dict keys [dict get $r straight]]] TRACKS [dict keys [dict get $r track]] YBOT [dict get $r ybot]"
+tile::new_cell top2
+set r [tile::channel_rows {{ta X1 {VDDD A B}}} {{tb X2 {VSS A B}}} {VDDD VSS A} {B}]
+puts "PLAIN [lsort [dict keys [dict get $r track]]] [dict size [dict get $r straight]]"
+""")
+    assert "STRAIGHT A B VDDD VSS TRACKS  YBOT -1.0" in out, out
+    assert "PLAIN A B VDDD VSS 0" in out, out
