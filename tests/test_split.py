@@ -44,6 +44,14 @@ DELIBERATE = {
     *(f"osc_code_{c}" for c in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")),
     *(f"fchop_{c}_{t}c_khz" for c in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")
       for t in ("m20", "27", "85")),
+    # the clock generator: its sizing block (sizing/clock.tcl) adds its own
+    # params and figures, and its cells join the library (Makefile CELLS)
+    "clk_starve_m", "clk_load_ff", "clk_load_m", "clk_drv_pm", "clk_drv_nm",
+    "clk_cm_ff", "clk_aim_ns", "clk_istarve_max_na", "clk_nonoverlap_pred_min_ns",
+    "clk_nonoverlap_pred_max_ns", "clk_phase_left_min_pct", "clk_idd_ua",
+    *(f"nonoverlap_{c}_{t}c_ns" for c in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")
+      for t in ("m20", "27", "85")),
+    *(f"{c}.spice" for c in ("clk_p2", "clk_pu", "clk_nu", "clkgen")),
 }
 
 # line forms of the two sizing outputs: name and the rest of the line

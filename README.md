@@ -11,7 +11,7 @@ not met or not built yet is listed, a row each, in `signoff/pending`.
 | part | where |
 |---|---|
 | hand-drawn leaves (MOS fingers, detector FET, rhigh and rppd segments, cap_cmim unit, npn13G2, via stacks, n-tap and p-tap ring pieces) | `layout/leaf/*.mag` |
-| tiling procedures (FET rows, common-centroid pair, ratioed mirror, resistor string, MiM array, unit rows, guard ring owned by its cell, channel routing) | `layout/tile.tcl` |
+| tiling procedures (FET rows, common-centroid pair, ratioed mirror, resistor string, MiM array, unit rows, guard ring owned by its cell, FET rows from a device table, channel routing of two rows or straight verticals through a column, Metal4 jumpers) | `layout/tile.tcl` |
 | cell build scripts, run inside Magic; GDS writer; markers Magic leaves out (rhigh, rppd, npn13G2) | `layout/cells/*.tcl`, `layout/build.tcl`, `layout/gds.tcl`, `layout/markers.py` |
 | the project's own layout rule check (`make check-layout`) | `layout/rules.py` |
 | hand sizing: input pair, tail ratio, passive leaves, bias cell, oscillator (R_TH and trim, timing capacitors, predicted fchop); entry point, common part, one file a block | `sizing/sizing.tcl`, `sizing/common.tcl`, `sizing/{pair,passives,bias,oscillator}.tcl` |
@@ -27,7 +27,10 @@ Cells in the sign-off library so far: `detector`, `pair_in`, `tail`,
 `input_stage`, `rptat`, `ctime`, `npn1`, `qarray`, `pcore`, `ncore`,
 `su_p`, `su_n`, `su_long`, the bias cell `bias`, the oscillator's parts
 `osc_p2`, `osc_n2`, `osc_pu`, `osc_nu`, `osc_pl`, `osc_nl`, `rth` and the
-oscillator `oscillator`. The central block `readout` is listed with its
+oscillator `oscillator`, and the clock generator's rows `clk_p2`, `clk_pu`,
+`clk_nu` (their devices from the tables that the netlister reads,
+`schematic/clock_devices.tcl`) and the clock generator `clkgen`. The
+central block `readout` is listed with its
 schematic alone (`layout = ""`): the bias cell and the oscillator so far,
 its other blocks still to come; the clock bench (`benches/clock.sp`) runs
 on it.
