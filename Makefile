@@ -15,7 +15,7 @@ LEAVES := $(wildcard layout/leaf/*.mag)
 # the sizing and the netlisters: an entry point, a common part and one file a
 # block (explicit, so that a file left out of a commit fails the build)
 SIZING_SRC  := sizing/sizing.tcl sizing/common.tcl sizing/pair.tcl sizing/passives.tcl sizing/bias.tcl sizing/oscillator.tcl sizing/clock.tcl
-NETLIST_SRC := schematic/netlist.tcl schematic/pair.tcl schematic/passives.tcl schematic/bias.tcl schematic/oscillator.tcl schematic/clock_devices.tcl schematic/clock.tcl schematic/readout.tcl
+NETLIST_SRC := schematic/netlist.tcl schematic/pair.tcl schematic/passives.tcl schematic/bias_parts.tcl schematic/bias.tcl schematic/oscillator.tcl schematic/clock_devices.tcl schematic/clock.tcl schematic/readout.tcl
 
 # listed with its schematic alone until its layout exists (layout = "")
 SCHEMATIC_CELLS := readout
@@ -57,6 +57,8 @@ build/gds/clkgen.gds: $(foreach c,clk_p2 clk_pu clk_nu osc_pl osc_nl,build/gds/$
 # the clock generator's rows read their devices from the tables the
 # netlister reads, and their ports from the netlister
 build/gds/clk_p2.gds build/gds/clk_pu.gds build/gds/clk_nu.gds: $(NETLIST_SRC)
+# the bias top places the sub-cells of the table the netlister reads
+build/gds/bias.gds: schematic/bias_parts.tcl
 
 signoff: cells
 	$(SIGNOFF) run signoff/readout.toml

@@ -1,5 +1,8 @@
 # bias.tcl: netlisters of the delta-VBE bias cell and its parts. Sourced by
-# schematic/netlist.tcl.
+# schematic/netlist.tcl. The top's instances come from the table of
+# schematic/bias_parts.tcl, which the layout reads too.
+
+source [file join $netlist::here bias_parts.tcl]
 
 # pcore -- the bias cell's PMOS mirror M3 M4 (diode) M5 and its dummies
 proc netlist::pcore {} {
@@ -93,15 +96,24 @@ proc netlist::qarray {} {
 # R_P, so that I R_P = UT ln(N I1/I2); the DC start-up (an inverter pair
 # sensing X) and the output leg IOUT. GP, the mirror's gate, is a port: the
 # oscillator's current sources mirror it. Inner nets X A E2 EN1 EN2 are the
-# probes.
+# probes. The instances are the rows of biasdev::parts, which the layout
+# places too, in the order of their names; a row whose ports are not its
+# sub-cell's, in its order, is an error.
 proc netlist::bias {} {
-    return [join [list ".subckt bias IOUT VDDD VSS GP" \
-        "X1 VDDD X IOUT GP VDDD pcore" \
-        "X2 X A VSS ncore" \
-        "X3 VDDD X EN1 EN2 VDDD su_p" \
-        "X4 VSS EN2 X EN1 VSS su_n" \
-        "X5 GP X EN1 VDDD su_long" \
-        "X6 E2 VSS VSS rptat" \
-        "X7 A GP E2 VSS qarray" \
-        ".ends bias"] \n]
+    set rows {}
+    foreach {inst cell ports} [biasdev::parts] {
+        if {[llength $ports] % 3} { error "netlist::bias: $inst ($cell): ports are not PORT NET LAYER triples" }
+        if {[info commands ::netlist::$cell] eq ""} { error "netlist::bias: $inst: no netlister for cell '$cell'" }
+        if {![regexp -line {^\.subckt\s+\S+\s+(.*\S)\s*$} [::netlist::$cell] - want]} {
+            error "netlist::bias: $inst: no .subckt line with ports from netlist::$cell"
+        }
+        set have [lmap {port net layer} $ports { set port }]
+        if {$have ne $want} { error "netlist::bias: $inst ($cell): ports '$have', the subckt's are '$want'" }
+        if {[dict exists $rows $inst]} { error "netlist::bias: instance $inst given twice" }
+        dict set rows $inst "$inst [lmap {port net layer} $ports { set net }] $cell"
+    }
+    set lines [list ".subckt bias IOUT VDDD VSS GP"]
+    foreach inst [lsort -dictionary [dict keys $rows]] { lappend lines [dict get $rows $inst] }
+    lappend lines ".ends bias"
+    return [join $lines \n]
 }

@@ -1,21 +1,28 @@
 # bias: the delta-VBE bias cell on VDDD, from its sub-cells (each in its own
 # ring) in one row, wired below them: each port drops on Metal3 to a Metal2
-# track of its net in a channel under the row. Ports IOUT VDDD VSS GP (the
-# PMOS gate that the oscillator mirrors); the probed inner nets X A E2 EN1
-# EN2 are labelled on their tracks.
+# track of its net in a channel under the row. The sub-cells, their order
+# and their ports' nets and layers are the rows of biasdev::parts
+# (schematic/bias_parts.tcl, which the netlister reads too); a net gets a
+# track only if a sub-cell touches it. Ports IOUT VDDD VSS GP (the PMOS gate
+# that the oscillator mirrors); the probed inner nets X A E2 EN1 EN2 are
+# labelled on their tracks.
 # Run by build.tcl inside Magic; reads the sub-cells' build/mag views.
 
-# sub-cells left to right, and each port: name, net, layer
-set subs {
-    su_long {S GP metal1 G X metal1 D EN1 metal1 B VDDD metal1}
-    su_p    {S VDDD metal2 X X metal2 EN1 EN1 metal2 EN2 EN2 metal2 B VDDD metal1}
-    pcore   {S VDDD metal2 X X metal2 IOUT IOUT metal2 GP GP metal2 B VDDD metal1}
-    ncore   {X X metal2 A A metal2 B VSS metal1}
-    su_n    {VSS VSS metal2 EN2 EN2 metal2 X X metal2 EN1 EN1 metal2 B VSS metal1}
-    rptat   {A E2 metal1 B VSS metal1 SUB VSS metal1}
-    qarray  {A A metal3 C2 GP metal3 E2 E2 metal2 VSS VSS metal1}
+source $root/schematic/bias_parts.tcl
+# the tracks top down, supplies nearest the row; a net of the table that is
+# not here is an error, so that no port is left unwired
+set track_order {VDDD VSS IOUT GP X A E2 EN1 EN2}
+set subs {}
+set used {}
+foreach {inst cell ports} [biasdev::parts] {
+    if {[llength $ports] % 3} { error "bias: $inst ($cell): ports are not PORT NET LAYER triples" }
+    lappend subs $cell $ports
+    foreach {port net layer} $ports {
+        if {$net ni $track_order} { error "bias: $inst ($cell) port $port: net $net has no place in track_order" }
+        if {$net ni $used} { lappend used $net }
+    }
 }
-set nets {VDDD VSS IOUT GP X A E2 EN1 EN2}
+set nets [lmap net $track_order { if {$net ni $used} continue; set net }]
 set gap 1.0          ;# between rings: NWell space 0.62 um, tap to NWell 0.24 um
 set bus_step 0.6     ;# drops from one cell's bus ports, spread along the buses
 
