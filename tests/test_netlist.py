@@ -1,6 +1,7 @@
 """Tests of schematic/netlist.tcl: sizes come from build/params.tcl and
 nowhere else, and bad input (no params, unknown cell, no arguments) fails
-with a message and leaves no netlist behind."""
+with a message and leaves no netlist behind; the bias top's instances come
+from its table in name order, and a garbled table fails."""
 import subprocess
 
 from conftest import ROOT
@@ -72,3 +73,57 @@ def test_no_arguments_is_a_usage_error():
                          capture_output=True, text=True, timeout=60)
     assert res.returncode != 0
     assert "usage:" in res.stderr
+
+
+# --- netlist::bias from the table biasdev::parts (schematic/bias_parts.tcl)
+
+BIAS_ROWS = {
+    "X1": "X1 pcore {S VDDD metal2 X X metal2 IOUT IOUT metal2 GP GP metal2 B VDDD metal1}",
+    "X2": "X2 ncore {X X metal2 A A metal2 B VSS metal1}",
+    "X6": "X6 rptat {A E2 metal1 B VSS metal1 SUB VSS metal1}",
+    "X7": "X7 qarray {A A metal3 C2 GP metal3 E2 E2 metal2 VSS VSS metal1}",
+}
+
+
+def bias_with_table(build, rows):
+    """netlist::bias with biasdev::parts replaced by ROWS (a list of row
+    strings), on the sizing in BUILD; the CompletedProcess."""
+    script = build / "t.tcl"
+    script.write_text(f"source {build / 'params.tcl'}\n"
+                      f"source {ROOT / 'schematic/netlist.tcl'}\n"
+                      "proc biasdev::parts {} { return {\n" + "\n".join(rows) + "\n} }\n"
+                      "puts [netlist::bias]\n")
+    return subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60)
+
+
+def sized(tmp_path):
+    res = subprocess.run(["tclsh", str(ROOT / "sizing/sizing.tcl"), str(tmp_path)],
+                         capture_output=True, text=True, timeout=60)
+    assert res.returncode == 0, res.stderr
+    return tmp_path
+
+
+def test_bias_instances_in_name_order_whatever_the_table_order(tmp_path):
+    build = sized(tmp_path)
+    for order in (["X7", "X6", "X2", "X1"], ["X1", "X2", "X6", "X7"], ["X2", "X7", "X1", "X6"]):
+        res = bias_with_table(build, [BIAS_ROWS[k] for k in order])
+        assert res.returncode == 0, res.stderr
+        assert res.stdout.splitlines() == [
+            ".subckt bias IOUT VDDD VSS GP", "X1 VDDD X IOUT GP VDDD pcore", "X2 X A VSS ncore",
+            "X6 E2 VSS VSS rptat", "X7 A GP E2 VSS qarray", ".ends bias"]
+
+
+def test_bias_table_errors_fail(tmp_path):
+    build = sized(tmp_path)
+    good = list(BIAS_ROWS.values())
+    cases = {
+        # ncore's ports in another order than its subckt's X A B
+        "ports 'A X B', the subckt's are 'X A B'":
+            good[:1] + ["X2 ncore {A A metal2 X X metal2 B VSS metal1}"] + good[2:],
+        "instance X2 given twice": good + ["X2 rptat {A E2 metal1 B VSS metal1 SUB VSS metal1}"],
+        "ports are not PORT NET LAYER triples": good[:1] + ["X2 ncore {X X metal2 A A B VSS metal1}"],
+        "no netlister for cell 'nokit_cell'": good + ["X8 nokit_cell {A A metal1}"],
+    }
+    for message, rows in cases.items():
+        res = bias_with_table(build, rows)
+        assert res.returncode != 0 and message in res.stderr, (message, res.stderr)
