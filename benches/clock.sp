@@ -50,7 +50,7 @@ Xdut vdda vddd 0 inp inn outp outn hold trim0 trim1 trim2 trimen clkout readout
 * (abstol 1e-13 and vntol 1e-7, or cshunt 1e-15) moved the stopped runs rather
 * than ending them, so the pending row readout:spec:chop_frequency* stands
 * (tests/misses.md).
-.options method=gear chgtol=1e-16 rshunt=1e12
+.options method=gear chgtol=1e-16 rshunt=1e12 reltol=2e-3 abstol=1e-11
 
 .control
 * only what the script reads is kept: the runs are long
@@ -90,31 +90,31 @@ set code = $code_a
 * chosen code at 27 C (the check); run 4: TRIMEN = 0, the row's temperature,
 * the code held (the measurement). Codes go in by alter, the temperature by
 * option after any reset; no reset is used (review R12). Search and check
-* runs are 70 us: at ss_cold, 27 C, code a (55 kHz) first rises near 25 us
-* and gives 2 whole periods by 62 us. The step stays at 50 ns: at 100 ns
-* (about 40 s of CPU a run against 70 to 150 s) ngspice stopped 9 of the 15
-* rows' runs with "timestep too small" on the bias cell's Q1.
+* runs are 60 us: at ss_cold, 27 C, code a (55 kHz) first rises near 15 us
+* (the bias cell's GP capacitor starts the core within microseconds) and
+* gives 2 whole periods by 52 us. The step stays at 50 ns: at 100 ns ngspice
+* stopped 9 of the 15 rows' runs of the oscillator alone with "timestep too
+* small" on the bias cell's Q1.
 foreach run 1 2 3 4
   if $run eq 1
     set code = $code_a
     set tag = a
-    set tstop = 70u
+    set tstop = 60u
   end
   if $run eq 2
     set code = $code_b
     set tag = b
-    set tstop = 70u
+    set tstop = 60u
   end
   if $run eq 3
     set tag = check
-    set tstop = 70u
+    set tstop = 60u
   end
   if $run eq 4
     set tag = meas
-    * at ss_cold, -20 C, phase 1 first rises near 80 us (the bias cell starts
-    * on its start-up branch's leakage in about 40 us there, doc/bias.md);
-    * 10 periods at 80 kHz more end near 205 us
-    set tstop = 230u
+    * phase 1 first rises by 10 us at every corner; 10 periods at 80 kHz
+    * (the slowest, -20 C) more end near 135 us, at 70 kHz near 153 us
+    set tstop = 160u
   end
   if $run lt 4
     option temp=27

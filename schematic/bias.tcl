@@ -26,6 +26,16 @@ proc netlist::ncore {} {
         [fet XMDUM B B B B n {*}$a 2] ".ends ncore"] \n]
 }
 
+# cgp -- the capacitor from GP to VSS: bias_cgp_m fingers of nfet_l2, gate
+# on G (GP), source, drain and body on B (VSS), and its dummies
+proc netlist::cgp {} {
+    global l2_unit_w l2_unit_l bias_cgp_m
+    set a [list $l2_unit_w $l2_unit_l]
+    return [join [list ".subckt cgp G B" \
+        [fet XC B G B B n {*}$a $bias_cgp_m] \
+        [fet XMDUM B B B B n {*}$a 2] ".ends cgp"] \n]
+}
+
 # su_p -- start-up PMOS: second inverter pull-up and the switch on X
 proc netlist::su_p {} {
     global pfet_unit_w pfet_unit_l

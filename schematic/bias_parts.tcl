@@ -11,7 +11,7 @@ namespace eval biasdev {}
 # parts -- the bias top's rows: the start-up's sensing PMOS MIP (su_long)
 # and its inverter pair (su_p, su_n) around the mirror (pcore) and the
 # level-shift diode (ncore), then R_P (rptat) and the delta-VBE array
-# (qarray)
+# (qarray), and the capacitor on GP (cgp)
 proc biasdev::parts {} {
     return {
         X5 su_long {S GP metal1 G X metal1 D EN1 metal1 B VDDD metal1}
@@ -21,5 +21,6 @@ proc biasdev::parts {} {
         X4 su_n    {VSS VSS metal2 EN2 EN2 metal2 X X metal2 EN1 EN1 metal2 B VSS metal1}
         X6 rptat   {A E2 metal1 B VSS metal1 SUB VSS metal1}
         X7 qarray  {A A metal3 C2 GP metal3 E2 E2 metal2 VSS VSS metal1}
+        X8 cgp     {G GP metal2 B VSS metal2}
     }
 }
