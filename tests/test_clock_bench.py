@@ -1,21 +1,29 @@
 """Tests of the clock bench: its post script (benches/clock_post.py) on logs
-written here, and the deck's own search (benches/clock.sp) run in ngspice
-against a behavioural stand-in for readout (tests/cases/clock_standin.spice),
-whose frequency at every code and temperature is known here."""
+and chopper drives written here, and the deck's own search and non-overlap
+(benches/clock.sp) run in ngspice against a behavioural stand-in for readout
+(tests/cases/clock_standin.spice), whose frequency at every code and
+temperature and whose gaps are known here; likewise the slow-ramp bench's
+post script (benches/clock_slow_post.py) and its deck (benches/clock_slow.sp)."""
 import importlib.util
 import math
+import os
+import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-from conftest import ROOT, run_ngspice
+from conftest import PDK_ROOT, ROOT
+from test_clock_gaps import wrdata_text, waves
 
 CASES = ROOT / "tests" / "cases"
 POST = ROOT / "benches" / "clock_post.py"
+SLOW_POST = ROOT / "benches" / "clock_slow_post.py"
 DECK = ROOT / "benches" / "clock.sp"
+SLOW_DECK = ROOT / "benches" / "clock_slow.sp"
 INCLUDE = ".include $ROOT/build/spice/readout.spice"
 SEG = (138, 128, 115, 105, 88, 78, 65, 55)
 AIM_KHZ = 94.1
@@ -33,7 +41,11 @@ def table(a=2, b=5, seg=SEG):
 GOOD = {"temp_row_c": 85, "temp_search_a_c": 27, "temp_search_b_c": 27, "temp_check_c": 27,
         "temp_meas_c": 85, "fclk_a_khz": 72.702, "fph_a_khz": 72.701, "fclk_b_khz": 102.3,
         "fph_b_khz": 102.3, "search_ok": 1, "code_chosen": 4, "fclk_check_khz": 92.066,
-        "fchop_khz": 104.2, "clkout_max_v": 0.00024344, "vce_max_v": 1.0215}
+        "fchop_khz": 104.2, "clkout_max_v": 0.00024344, "vce_max_v": 1.0215,
+        "phases_t_start_s": 3e-06, "vdd_v": 1.2}
+# its chopper drives (phases.txt): 12 cycles of 10 us from 4 us, gap 12 of
+# 60 ns and gap 21 of 80 ns (tests/test_clock_gaps.py builds them)
+PHASES = wrdata_text(*waves(60, 80, t0=4e-6))
 
 
 def log_text(fig, extra=""):
@@ -41,13 +53,19 @@ def log_text(fig, extra=""):
 
 
 # the sizing's predictions the post script sets the run beside
-SIZING = "fchop_ff_hot_m20c_khz = 83.7\nfchop_ff_hot_27c_khz = 93.3\nfchop_ff_hot_85c_khz = 106.6\nosc_code_ff_hot = 4\n"
+SIZING = ("fchop_ff_hot_m20c_khz = 83.7\nfchop_ff_hot_27c_khz = 93.3\nfchop_ff_hot_85c_khz = 106.6\nosc_code_ff_hot = 4\n"
+          "nonoverlap_ff_hot_m20c_ns = 104\nnonoverlap_ff_hot_27c_ns = 88.3\nnonoverlap_ff_hot_85c_ns = 75\n")
 
 
 def post(tmp_path, fig=GOOD, row="85", log=None, run_sp=None, readout_spice=None,
-         corner="ff_hot", sizing=SIZING):
+         corner="ff_hot", sizing=SIZING, phases=PHASES, script=POST):
+    """runs SCRIPT on a run folder of the log of FIG (or the text LOG; False:
+    none), the trim table RUN_SP (False: no run.sp), the chopper drives PHASES
+    (False: no phases.txt) and build/sizing.txt SIZING (None: none)"""
     run_dir = tmp_path / "run"
     run_dir.mkdir(exist_ok=True)
+    if phases is not False:
+        (run_dir / "phases.txt").write_text(phases)
     if sizing is not None:
         (tmp_path / "build").mkdir(exist_ok=True)
         (tmp_path / "build" / "sizing.txt").write_text(sizing)
@@ -65,7 +83,7 @@ def post(tmp_path, fig=GOOD, row="85", log=None, run_sp=None, readout_spice=None
         env["SIGNOFF_CORNER"] = corner
     if row is not None:
         env["SIGNOFF_TEMP"] = row
-    return subprocess.run([sys.executable, str(POST)], cwd=tmp_path, env=env,
+    return subprocess.run([sys.executable, str(script)], cwd=tmp_path, env=env,
                           capture_output=True, text=True, timeout=60)
 
 
@@ -77,8 +95,8 @@ def printed(res):
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", res.stdout, re.M)}
 
 
-def fails(res):
-    return res.returncode != 0 and res.stdout == "" and "clock_post:" in res.stderr
+def fails(res, tag="clock_post:"):
+    return res.returncode != 0 and res.stdout == "" and tag in res.stderr
 
 
 # ---- the post script
@@ -105,7 +123,7 @@ def test_code_step_in_both_senses(tmp_path, step):
     assert fig["code_step"] == step
 
 
-TT = "fchop_tt_27c_khz = 92.5\nosc_code_tt = 4\n"
+TT = "fchop_tt_27c_khz = 92.5\nosc_code_tt = 4\nnonoverlap_tt_27c_ns = 62.5\n"
 
 
 def search_for(code, td_ms=0.7e-3):
@@ -254,6 +272,133 @@ def test_fit_against_a_hand_calculation():
     assert int(np.argmin(err)) == 4
 
 
+# ---- the post script's non-overlap, from phases.txt
+
+def test_phase_figures_by_hand(tmp_path):
+    # PHASES: gap 12 of 60 ns, gap 21 of 80 ns; each 200 ns ramp passes VDD / 2
+    # 80 ns from its 10 % point, so P1 is above VDD / 2 for 5000 - 80 - 160 ns
+    # of each 10 us cycle (47.6 %), P2 for 5000 - 60 - 160 ns (47.8 %); 12
+    # rises of P1 after 3 us, 11 whole cycles; 60 ns against ff_hot's 75 ns at
+    # 85 C is -20 %
+    fig = printed(post(tmp_path))
+    assert fig["nonoverlap_ns"] == 60 and fig["gap12_ns"] == 60 and fig["gap21_ns"] == 80
+    assert fig["gapdiff_ns"] == -20 and fig["cycles_n"] == 11
+    assert fig["duty1_pct"] == 47.6 and fig["duty2_pct"] == 47.8
+    assert fig["nonoverlap_pred_ns"] == 75 and fig["nonoverlap_err_pct"] == -20
+
+
+def test_gaps_in_both_orders(tmp_path):
+    fig = printed(post(tmp_path, phases=wrdata_text(*waves(80, 60, t0=4e-6))))
+    assert fig["nonoverlap_ns"] == 60 and fig["gap12_ns"] == 80 and fig["gap21_ns"] == 60
+    assert fig["gapdiff_ns"] == 20
+
+
+TT_GAP = "fchop_tt_27c_khz = 92.5\nosc_code_tt = 4\nnonoverlap_tt_27c_ns = 100\n"
+# a tt, 27 C run on the sizing's frequency, so that only the non-overlap is judged
+TT_OK = dict(TT_LOG, fchop_khz=92.5)
+
+
+@pytest.mark.parametrize("least,ok", [(129.5, True), (130.5, False),    # just inside and past +30 %
+                                      (70.5, True), (69.5, False)])     # and -30 %
+@pytest.mark.parametrize("kind", ["12", "21"])
+def test_nonoverlap_cross_check_at_tt_27c(tmp_path, least, ok, kind):
+    # the least gap against the sizing's 100 ns, the other gap 20 ns longer
+    gaps = (least, least + 20) if kind == "12" else (least + 20, least)
+    res = post(tmp_path, fig=TT_OK, row="27", corner="tt", sizing=TT_GAP,
+               phases=wrdata_text(*waves(*gaps, t0=4e-6)))
+    if ok:
+        assert passes(res)
+        assert abs(printed(res)["nonoverlap_err_pct"] - (least - 100)) < 1e-3
+    else:
+        assert fails(res) and "nonoverlap_ns" in res.stderr
+
+
+ALL_PRED = "".join(f"fchop_{c}_{t}c_khz = {f}\nnonoverlap_{c}_{t}c_ns = 100\n"
+                   for c in ("tt", "ff_hot") for t, f in (("m20", 83.7), ("27", 92.5), ("85", 106.6))) \
+    + "osc_code_tt = 4\nosc_code_ff_hot = 4\n"
+
+
+@pytest.mark.parametrize("corner,row,fchop", [("tt", "85", 106.6), ("tt", "-20", 83.7),
+                                              ("ff_hot", "27", 92.5), ("ff_hot", "85", 106.6)])
+def test_nonoverlap_cross_check_binds_only_at_tt_27c(tmp_path, corner, row, fchop):
+    # 69.5 ns, 30.5 % under the prediction: printed, not failed, off tt 27 C
+    log = dict(GOOD, temp_row_c=float(row), temp_meas_c=float(row), fchop_khz=fchop)
+    res = post(tmp_path, fig=log, row=row, corner=corner, sizing=ALL_PRED,
+               phases=wrdata_text(*waves(69.5, 89.5, t0=4e-6)))
+    assert passes(res) and abs(printed(res)["nonoverlap_err_pct"] + 30.5) < 1e-3
+    # and the same drives fail at tt 27 C
+    res = post(tmp_path, fig=TT_OK, row="27", corner="tt", sizing=ALL_PRED,
+               phases=wrdata_text(*waves(69.5, 89.5, t0=4e-6)))
+    assert fails(res) and "nonoverlap_ns" in res.stderr
+
+
+@pytest.mark.parametrize("g12", [-30, 60])
+def test_overlap_or_dead_clock_reads_zero_and_fails_only_at_tt_27c(tmp_path, g12):
+    # an overlap (gap 12 of -30 ns) or 9 whole cycles: nonoverlap_ns = 0, -100 %
+    phases = wrdata_text(*waves(g12, 80, t0=4e-6, n=12 if g12 < 0 else 10))
+    fig = printed(post(tmp_path, phases=phases))
+    assert fig["nonoverlap_ns"] == 0 and fig["nonoverlap_err_pct"] == -100
+    res = post(tmp_path, fig=TT_OK, row="27", corner="tt", sizing=TT_GAP, phases=phases)
+    assert fails(res) and "nonoverlap_ns" in res.stderr
+
+
+def test_log_supply_and_start_reach_the_measurement(tmp_path):
+    # drives of 1.0 V read with vdd_v = 1.0: 60 ns; with 1.2 V no PMOS drive
+    # passes 90 %, so the phases never turn off: overlap, 0
+    phases = wrdata_text(*waves(60, 80, t0=4e-6, vdd=1.0))
+    assert printed(post(tmp_path, fig=dict(GOOD, vdd_v=1.0), phases=phases))["nonoverlap_ns"] == 60
+    assert printed(post(tmp_path, fig=dict(GOOD, vdd_v=1.2), phases=phases))["nonoverlap_ns"] == 0
+    # the first cycle overlaps: counted from 0 s, not from 13 us
+    g12 = np.full(13, 60.0)
+    g12[0] = -40
+    phases = wrdata_text(*waves(g12, 80, t0=4e-6, n=13))
+    assert printed(post(tmp_path, fig=dict(GOOD, phases_t_start_s=13e-6), phases=phases))["nonoverlap_ns"] == 60
+    assert printed(post(tmp_path, fig=dict(GOOD, phases_t_start_s=0), phases=phases))["nonoverlap_ns"] == 0
+
+
+def _phase_line(k, new):
+    lines = PHASES.splitlines()
+    lines[k] = new
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("phases", [
+    False,                                                    # no phases.txt
+    "",                                                       # empty
+    PHASES.replace("v(xdut.p1b)", "v(xdut.p1x)"),              # another header
+    PHASES.replace("v(xdut.p1b) v(xdut.p2)", "v(xdut.p2) v(xdut.p1b)"),   # columns swapped
+    _phase_line(6, " ".join(PHASES.splitlines()[6].split()[:3]) + " x 0.0"),  # garbled
+    _phase_line(6, " ".join(PHASES.splitlines()[6].split()[:3]) + " nan 0.0"),  # NaN
+    _phase_line(6, PHASES.splitlines()[5]),                   # time repeated
+    PHASES + "Error: wrdata stopped\n",                       # a message after the data
+])
+def test_missing_or_garbled_phases_fail(tmp_path, phases):
+    assert fails(post(tmp_path, phases=phases))
+
+
+@pytest.mark.parametrize("name", ["phases_t_start_s", "vdd_v"])
+@pytest.mark.parametrize("value", ["3e-6s", "nan", ""])
+def test_garbled_phase_figure_fails(tmp_path, name, value):
+    log = log_text(GOOD).replace(f"{name} = {GOOD[name]}", f"{name} = {value}")
+    assert log != log_text(GOOD)
+    res = post(tmp_path, log=log)
+    assert fails(res) and name in res.stderr
+
+
+@pytest.mark.parametrize("sizing,corner,row", [
+    (SIZING.replace("nonoverlap_ff_hot_85c_ns = 75\n", ""), "ff_hot", "85"),   # missing off tt 27 C
+    (TT_GAP.replace("nonoverlap_tt_27c_ns = 100\n", ""), "tt", "27"),          # missing at tt 27 C
+    (SIZING.replace("nonoverlap_ff_hot_85c_ns = 75", "nonoverlap_ff_hot_85c_ns = 7S"), "ff_hot", "85"),
+    (SIZING.replace("nonoverlap_ff_hot_85c_ns = 75", "nonoverlap_ff_hot_85c_ns = 0"), "ff_hot", "85"),
+    (SIZING.replace("nonoverlap_ff_hot_85c_ns = 75", "nonoverlap_ff_hot_85c_ns = -75"), "ff_hot", "85"),
+    (SIZING + "nonoverlap_ff_hot_85c_ns = 75\n", "ff_hot", "85"),                # given twice
+])
+def test_missing_or_garbled_nonoverlap_prediction_fails(tmp_path, sizing, corner, row):
+    log = GOOD if corner == "ff_hot" else TT_OK
+    res = post(tmp_path, fig=log, row=row, corner=corner, sizing=sizing)
+    assert fails(res) and "nonoverlap" in res.stderr
+
+
 # ---- the deck's search, against the stand-in
 
 STANDIN = (CASES / "clock_standin.spice").read_text()
@@ -273,7 +418,25 @@ def expected_code(k, td):
     return int(np.argmin(err))
 
 
-def run_deck(tmp_path, temp_c, params=(), search=None):
+def ngspice(run_dir, deck, timeout):
+    """DECK (a file in RUN_DIR) in ngspice, one thread, beside the kit's
+    .spiceinit; its standard output. A non-zero exit, a time-out or a line
+    saying error, failed or aborted on either stream fails the calling test
+    (ngspice puts a wrdata of a missing vector on standard error only)."""
+    shutil.copy(pathlib.Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run_dir)
+    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    res = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, env=env,
+                         capture_output=True, text=True, timeout=timeout)
+    assert res.returncode == 0, res.stdout[-2000:] + res.stderr[-2000:]
+    bad = [l for l in (res.stdout + res.stderr).splitlines() if re.search(r"error|failed|aborted", l, re.I)]
+    assert not bad, bad
+    return res.stdout
+
+
+def run_deck(tmp_path, temp_c, params=(), search=None, deck_file=DECK, timeout=120):
+    """the figures of DECK_FILE run at TEMP_C on the stand-in with PARAMS
+    (and search codes SEARCH); the run's folder is tmp_path / "deck", with
+    its standard output in run.log"""
     standin = STANDIN
     for name, value in params:
         standin, n = re.subn(rf"^\.param {name} = \S+$", f".param {name} = {value}", standin, flags=re.M)
@@ -281,7 +444,7 @@ def run_deck(tmp_path, temp_c, params=(), search=None):
     if search is not None:
         standin = re.sub(r"^\.csparam osc_search_a = \d$", f".csparam osc_search_a = {search[0]}", standin, flags=re.M)
         standin = re.sub(r"^\.csparam osc_search_b = \d$", f".csparam osc_search_b = {search[1]}", standin, flags=re.M)
-    deck = DECK.read_text()
+    deck = deck_file.read_text()
     assert deck.count(INCLUDE) == 1
     title, body = deck.replace(INCLUDE, ".include clock_standin.spice").split("\n", 1)
     run_dir = tmp_path / "deck"
@@ -289,9 +452,8 @@ def run_deck(tmp_path, temp_c, params=(), search=None):
     (run_dir / "clock_standin.spice").write_text(standin)
     # as signoff does: the row's temperature as the deck's own
     (run_dir / "clock.sp").write_text(f"{title}\n.temp {temp_c}\n{body}")
-    out = run_ngspice(run_dir, "clock.sp", timeout=120)
-    bad = [l for l in out.splitlines() if re.search(r"error|failed|aborted", l, re.I)]
-    assert not bad, bad
+    out = ngspice(run_dir, "clock.sp", timeout)
+    (run_dir / "run.log").write_text(out)
     fig = {}
     for name, value in FIGURE.findall(out):
         assert name not in fig, f"{name} printed twice"
@@ -373,3 +535,167 @@ def test_frequency_rising_with_r_fails_the_search(tmp_path):
 def test_vce_is_the_greater_of_both_transistors(tmp_path, a, gp, e2, vce):
     fig = run_deck(tmp_path, 27, [("sa_a", a), ("sa_gp", gp), ("sa_e2", e2)])
     assert abs(fig["vce_max_v"] - vce) < 1e-3
+
+
+# ---- the non-overlap end to end: the deck on the stand-in, then the post script
+
+STANDIN_F27_KHZ = f_standin_khz(4, 27, 50e-9, 0.8e-6, 0)
+
+
+def standin_duty_pct(gap_s, f_khz):
+    # the stand-in's drive is above VDD / 2 from 0.4 of its rise past its 10 %
+    # point to 0.4 of its fall before it: half a cycle less the gap and 0.8 ramps
+    return 100 * (0.5 - (gap_s + 0.8 * standin_param("sa_ramp")) * f_khz * 1e3)
+
+
+def post_on_deck(tmp_path, corner, row, sizing):
+    """the clock bench's post script on the run in tmp_path / "deck" (its
+    log and phases.txt), with the stand-in's trim table"""
+    run_dir = tmp_path / "deck"
+    assert (run_dir / "phases.txt").is_file(), "the deck wrote no phases.txt"
+    return post(tmp_path, log=(run_dir / "run.log").read_text(), row=row, corner=corner,
+                sizing=sizing, phases=(run_dir / "phases.txt").read_text())
+
+
+@pytest.mark.parametrize("g12,g21", [(80e-9, 110e-9), (110e-9, 80e-9)])
+def test_nonoverlap_end_to_end_on_the_standin(tmp_path, g12, g21):
+    fig = run_deck(tmp_path, 27, [("sa_gap12", g12), ("sa_gap21", g21)])
+    assert fig["code_chosen"] == 4 and close(fig["fchop_khz"], STANDIN_F27_KHZ, 0.001)
+    sizing = f"fchop_tt_27c_khz = {STANDIN_F27_KHZ:.6g}\nosc_code_tt = 4\nnonoverlap_tt_27c_ns = 85\n"
+    res = post_on_deck(tmp_path, "tt", "27", sizing)
+    assert passes(res)
+    got = printed(res)
+    # wrdata's 9 digits put the points within 1 ps at 230 us
+    assert abs(got["nonoverlap_ns"] - 80) < 0.01
+    assert abs(got["gap12_ns"] - g12 * 1e9) < 0.01 and abs(got["gap21_ns"] - g21 * 1e9) < 0.01
+    assert abs(got["gapdiff_ns"] - (g12 - g21) * 1e9) < 0.01
+    assert abs(got["duty1_pct"] - standin_duty_pct(g21, fig["fchop_khz"])) < 0.01
+    assert abs(got["duty2_pct"] - standin_duty_pct(g12, fig["fchop_khz"])) < 0.01
+    assert got["cycles_n"] >= 20 and abs(got["nonoverlap_err_pct"] - 100 * (80 / 85 - 1)) < 0.02
+    # the same run against a prediction of 120 ns, 33 % off: fails at tt, 27 C
+    res = post_on_deck(tmp_path, "tt", "27", sizing.replace("= 85", "= 120"))
+    assert fails(res) and "nonoverlap_ns" in res.stderr
+
+
+FF85 = "fchop_ff_hot_85c_khz = 106.6\nosc_code_ff_hot = 4\nnonoverlap_ff_hot_85c_ns = 75\n"
+
+
+def test_lagging_pmos_drives_set_the_gaps_end_to_end(tmp_path):
+    # P1B 30 ns late: phase 1 off 30 ns later, gap 12 80 - 30; P2B 45 ns late:
+    # gap 21 110 - 45; at 85 C, where the stand-in runs near 108 kHz
+    fig = run_deck(tmp_path, 85, [("sa_lag1b", 30e-9), ("sa_lag2b", 45e-9)])
+    assert close(fig["fchop_khz"], f_standin_khz(4, 85, 50e-9, 0.8e-6, standin_param("sa_tc")), 0.01)
+    got = printed(post_on_deck(tmp_path, "ff_hot", "85", FF85))
+    assert abs(got["gap12_ns"] - 50) < 0.01 and abs(got["gap21_ns"] - 65) < 0.01
+    assert abs(got["nonoverlap_ns"] - 50) < 0.01
+
+
+def test_overlap_end_to_end_reads_zero(tmp_path):
+    # P1B 100 ns late against a gap 12 of 80 ns: phase 1 still on 20 ns into phase 2
+    run_deck(tmp_path, 85, [("sa_lag1b", 100e-9)])
+    res = post_on_deck(tmp_path, "ff_hot", "85", FF85)
+    assert passes(res)
+    got = printed(res)
+    assert got["nonoverlap_ns"] == 0 and got["nonoverlap_err_pct"] == -100 and got["cycles_n"] >= 20
+
+
+def test_dead_clock_end_to_end_reads_zero(tmp_path):
+    fig = run_deck(tmp_path, 85, [("sa_run", 0)])
+    assert fig["fchop_khz"] == 0
+    got = printed(post_on_deck(tmp_path, "ff_hot", "85", FF85))
+    assert got["nonoverlap_ns"] == 0 and got["cycles_n"] == 0 and got["fpred_err_pct"] == -100
+
+
+# ---- the slow-ramp bench's post script
+
+# the figures of the slow bench at ff_hot's row temperature, its search that
+# of GOOD (code 4)
+SLOW_GOOD = {"temp_row_c": 85, "temp_search_a_c": 27, "temp_search_b_c": 27, "temp_check_c": 27,
+             "temp_slow_c": 85, "fclk_a_khz": 72.702, "fph_a_khz": 72.701, "fclk_b_khz": 102.3,
+             "fph_b_khz": 102.3, "search_ok": 1, "code_chosen": 4, "fclk_check_khz": 92.066,
+             "fchop_slow_khz": 104.1, "edges_slow_n": 21, "vce_max_v": 1.0215}
+
+
+def slow_post(tmp_path, fig=SLOW_GOOD, **kw):
+    # the slow bench reads neither a sizing nor phases.txt: none are given
+    kw.setdefault("sizing", None)
+    kw.setdefault("phases", False)
+    return post(tmp_path, fig=fig, script=SLOW_POST, **kw)
+
+
+def slow_passes(res):
+    return res.returncode == 0 and res.stdout == "slow_check = 1\n"
+
+
+def slow_fails(res):
+    return fails(res, "clock_slow_post:")
+
+
+def test_slow_good_log_passes(tmp_path):
+    assert slow_passes(slow_post(tmp_path))
+
+
+def test_slow_search_off_27c_fails(tmp_path):
+    for name in ("temp_search_a_c", "temp_search_b_c", "temp_check_c"):
+        res = slow_post(tmp_path, dict(SLOW_GOOD, **{name: 85}))
+        assert slow_fails(res) and name in res.stderr
+
+
+def test_slow_ramp_run_off_the_row_temperature_fails(tmp_path):
+    res = slow_post(tmp_path, dict(SLOW_GOOD, temp_slow_c=27))
+    assert slow_fails(res) and "temp_slow_c" in res.stderr
+    assert slow_fails(slow_post(tmp_path, dict(SLOW_GOOD, temp_row_c=27)))
+
+
+@pytest.mark.parametrize("name,base", [("temp_search_b_c", 27), ("temp_slow_c", 85), ("temp_row_c", 85)])
+def test_slow_temperature_just_inside_and_past_half_a_degree(tmp_path, name, base):
+    for sign in (1, -1):
+        assert slow_passes(slow_post(tmp_path, dict(SLOW_GOOD, **{name: base + sign * 0.45})))
+        assert slow_fails(slow_post(tmp_path, dict(SLOW_GOOD, **{name: base + sign * 0.55})))
+
+
+@pytest.mark.parametrize("name", sorted(SLOW_GOOD))
+def test_slow_missing_figure_fails(tmp_path, name):
+    fig = dict(SLOW_GOOD)
+    del fig[name]
+    res = slow_post(tmp_path, fig)
+    assert slow_fails(res) and name in res.stderr
+
+
+@pytest.mark.parametrize("name", ["fchop_slow_khz", "temp_slow_c", "code_chosen"])
+@pytest.mark.parametrize("value", ["9x2.1", "nan", "", "1.2.3"])
+def test_slow_garbled_figure_fails(tmp_path, name, value):
+    log = log_text(SLOW_GOOD).replace(f"{name} = {SLOW_GOOD[name]}\n", f"{name} = {value}\n")
+    assert log != log_text(SLOW_GOOD)
+    assert slow_fails(slow_post(tmp_path, log=log))
+
+
+@pytest.mark.parametrize("extra", ["code_chosen = 4\n", "fchop_slow_khz = 104.1\n", "temp_slow_c = 85\n"])
+def test_slow_twice_printed_figure_fails(tmp_path, extra):
+    assert slow_fails(slow_post(tmp_path, log=log_text(SLOW_GOOD, extra=extra)))
+
+
+def test_slow_wrong_code_fails(tmp_path):
+    for code in (3, 5):
+        res = slow_post(tmp_path, dict(SLOW_GOOD, code_chosen=code))
+        assert slow_fails(res) and "code 4" in res.stderr
+    assert slow_fails(slow_post(tmp_path, dict(SLOW_GOOD, search_ok=0)))
+
+
+@pytest.mark.parametrize("case", [dict(log=False), dict(run_sp=False), dict(row=None), dict(row="hot"),
+                                  dict(run_sp=table().replace("osc_seg_c4 = 88", "osc_seg_c4 = 8x8"))])
+def test_slow_missing_log_table_or_row_fails(tmp_path, case):
+    assert slow_fails(slow_post(tmp_path, **case))
+
+
+def test_slow_deck_end_to_end_on_the_standin(tmp_path):
+    # the deck as it is (10 ms ramp, about 15 s of CPU): the search's code 4
+    # at 27 C, the ramp run at 85 C measuring the stand-in's 85 C frequency;
+    # its post script passes on its log
+    fig = run_deck(tmp_path, 85, deck_file=SLOW_DECK, timeout=300)
+    assert fig["code_chosen"] == 4 and fig["search_ok"] == 1
+    assert abs(fig["temp_slow_c"] - 85) < 0.01 and abs(fig["temp_check_c"] - 27) < 0.01
+    assert close(fig["fchop_slow_khz"], f_standin_khz(4, 85, 50e-9, 0.8e-6, standin_param("sa_tc")), 0.01)
+    assert fig["edges_slow_n"] >= 11 and fig["t1_ph1_slow_s"] > 10e-3
+    res = slow_post(tmp_path, log=(tmp_path / "deck" / "run.log").read_text())
+    assert slow_passes(res), res.stderr
