@@ -130,6 +130,48 @@ def test_overlap_before_t_start_is_not_counted():
     assert measure(waves(g12, 80, n=13))["nonoverlap_ns"] == 0
 
 
+def test_gaps_after_t_start_outside_the_whole_cycles_count_too():
+    # t_start at 0.7 of cycle 0: the whole cycles run from cycle 1's rise of
+    # P1 to cycle 11's. The 21 gap just before cycle 1's rise and the 12 gap
+    # after cycle 11's lie outside them but after t_start, and each sets the
+    # least when short: every gap after t_start is a gap between the phases
+    # (stricter than whole cycles only; the module's docstring says "every
+    # whole cycle", its code counts every whole gap)
+    t_start = 2e-6 + 0.7 * PERIOD
+    g21 = np.full(12, 80.0)
+    g21[1] = 55.0
+    fig = measure(waves(60, g21), t_start=t_start)
+    assert fig["cycles_n"] == 10 and fig["gap21_ns"] == ns(55)
+    g12 = np.full(12, 70.0)
+    g12[11] = 58.0
+    fig = measure(waves(g12, 80), t_start=t_start)
+    assert fig["cycles_n"] == 10 and fig["gap12_ns"] == ns(58)
+
+
+def test_overlap_after_t_start_before_the_clock_runs_gives_zero():
+    # both phases on (P1 half way, phase 2 on) from 0 until 1 us before the
+    # first cycle, points every 100 ns there: an overlap after t_start, though
+    # outside the cycles, gives 0 ("anywhere after t_start")
+    t, *d = waves(60, 80, t0=5e-6)
+    t2 = np.union1d(t, np.linspace(0, 5e-6, 51))
+    p1, p1b, p2, p2b = (np.interp(t2, t, v) for v in d)
+    p1 = np.where(t2 <= 4e-6, VDD / 2, p1)
+    assert measure((t2, p1, p1b, p2, p2b), t_start=3e-6)["nonoverlap_ns"] == 0
+    assert measure((t2, p1, p1b, p2, p2b), t_start=4.5e-6)["nonoverlap_ns"] == ns(60)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): the segment that straddles t_start is "
+                   "left out, so an overlap from t_start to the next point or crossing is missed")
+def test_overlap_right_after_t_start_between_two_points_gives_zero():
+    # P1 falls linearly from VDD / 2 at 0 s to 0 at 4.82 us (no point between):
+    # above 10 % until 3.86 us, while phase 2 is on, so the phases overlap
+    # from t_start (3 us) to 3.86 us
+    t, p1, p1b, p2, p2b = waves(60, 80, t0=5e-6)
+    p1 = np.where(t == 0, VDD / 2, p1)
+    assert t[1] > 4.8e-6 and p1[1] == 0
+    assert measure((t, p1, p1b, p2, p2b), t_start=3e-6)["nonoverlap_ns"] == 0
+
+
 @pytest.mark.parametrize("n,cycles,alive", [(11, 10, True), (10, 9, False)])
 def test_ten_whole_cycles_just_enough_and_one_short(n, cycles, alive):
     fig = measure(waves(60, 80, n=n))
