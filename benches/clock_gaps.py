@@ -62,10 +62,11 @@ def crossings(t, v, level, rising=None):
     return t[k] - d[k] * (t[k + 1] - t[k]) / (d[k + 1] - d[k])
 
 
-def states(t, p1, p1b, p2, p2b, vdd):
-    """segment bounds (every crossing of the off levels and every point) and,
-    per segment, whether phase 1 and phase 2 are off at its middle"""
-    cuts = [t]
+def states(t, p1, p1b, p2, p2b, vdd, t_start):
+    """segment bounds (every crossing of the off levels, every point and
+    T_START) and, per segment, whether phase 1 and phase 2 are off at its
+    middle"""
+    cuts = [t, np.array([t_start] if t[0] < t_start < t[-1] else [])]
     for v, level in ((p1, LOW), (p2, LOW), (p1b, HIGH), (p2b, HIGH)):
         cuts.append(crossings(t, v, level * vdd))
     edges = np.unique(np.concatenate(cuts))
@@ -78,7 +79,7 @@ def states(t, p1, p1b, p2, p2b, vdd):
 def gaps(t, p1, p1b, p2, p2b, vdd, t_start):
     """(gaps, overlap): every whole gap after T_START as (begin, end, kind),
     and whether both phases are on together anywhere after T_START"""
-    edges, off1, off2 = states(t, p1, p1b, p2, p2b, vdd)
+    edges, off1, off2 = states(t, p1, p1b, p2, p2b, vdd, t_start)
     late = edges[:-1] >= t_start
     overlap = bool(np.any(~off1 & ~off2 & late))
     both = off1 & off2

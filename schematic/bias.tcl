@@ -26,14 +26,16 @@ proc netlist::ncore {} {
         [fet XMDUM B B B B n {*}$a 2] ".ends ncore"] \n]
 }
 
-# cgp -- the capacitor from GP to VSS: bias_cgp_m fingers of nfet_l2, gate
-# on G (GP), source, drain and body on B (VSS), and its dummies
+# cgp -- the capacitor from GP to VSS: cgp_cols x cgp_rows cap_cmim units,
+# top plates on G (GP), bottom plates on B (VSS), and the ring of shorted
+# dummies around them
 proc netlist::cgp {} {
-    global l2_unit_w l2_unit_l bias_cgp_m
-    set a [list $l2_unit_w $l2_unit_l]
+    global cmim_unit_w cgp_cols cgp_rows
+    set w [um $cmim_unit_w]
+    set ndum [expr {2 * ($cgp_cols + $cgp_rows) + 4}]
     return [join [list ".subckt cgp G B" \
-        [fet XC B G B B n {*}$a $bias_cgp_m] \
-        [fet XMDUM B B B B n {*}$a 2] ".ends cgp"] \n]
+        "XC G B cap_cmim w=$w l=$w m=[expr {$cgp_cols * $cgp_rows}]" \
+        "XCDUM B B cap_cmim w=$w l=$w m=$ndum" ".ends cgp"] \n]
 }
 
 # su_p -- start-up PMOS: second inverter pull-up and the switch on X

@@ -21,6 +21,6 @@ proc biasdev::parts {} {
         X4 su_n    {VSS VSS metal2 EN2 EN2 metal2 X X metal2 EN1 EN1 metal2 B VSS metal1}
         X6 rptat   {A E2 metal1 B VSS metal1 SUB VSS metal1}
         X7 qarray  {A A metal3 C2 GP metal3 E2 E2 metal2 VSS VSS metal1}
-        X8 cgp     {G GP metal2 B VSS metal2}
+        X8 cgp     {G GP metal3 B VSS metal1}
     }
 }

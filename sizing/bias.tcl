@@ -35,14 +35,18 @@ set bias_core_m 2
 set plong_w 0.5
 set plong_l 10.0
 set plong_nser 2
-# GP to VSS: a MOS capacitor (nfet_l2 fingers, gate on GP) of about 1 pF. On
-# a fast supply ramp it holds GP low while the supply rises, so the mirror
-# conducts and the core starts within microseconds at every corner (without
-# it the cold corners waited some 40 us on MIP's current, doc/bias.md); in
-# operation it holds GP against the kicks of the oscillator's and the clock
-# generator's switched mirror legs. It draws no current, and on a slow ramp
-# GP follows the supply through M4, so the DC start-up still does the work.
+# GP to VSS: a MiM capacitor of about 1 pF (cap_cmim units, cgp_cols a
+# row, a ring of dummies). On a fast supply ramp it holds GP low while the
+# supply rises, so the mirror conducts and the core starts within
+# microseconds at every corner (without it the cold corners waited some 40
+# us on MIP's current, doc/bias.md); in operation it holds GP against the
+# kicks of the oscillator's and the clock generator's switched mirror legs.
+# MiM, not a MOS gate: 16 fingers of nfet_l2 on GP leaked enough gate
+# current to raise the bias current 7 % at tt and 53 % at ff_hot (signoff
+# run of 7a35b29, bench bias, extracted). On a slow ramp GP follows the
+# supply through M4, so the DC start-up still does the work there.
 set bias_cgp_pf 1.0
+set cgp_cols 6
 
 # Budget (the plan, section 3): what follows the bias current. The VDDA
 # preamplifier (tail, reference leg and CMFB) takes 1.3 uA at tt; the bias
@@ -132,16 +136,17 @@ proc size::bias::core {opt sized} {
         error "bias_n = $bias_n: Q1 in the middle of a row needs an even N"
     }
     set qarray_ndummy 2
-    # the GP capacitor's fingers: Cox W L each, in strong inversion at GP
-    global bias_cgp_pf cox_f_per_um2
-    set bias_cgp_m [expr {max(2, 2 * int(round($bias_cgp_pf * 1e-12 / ($cox_f_per_um2 * $l2_unit_w * $l2_unit_l) / 2.0)))}]
+    # the GP capacitor: whole rows of cgp_cols cap_cmim units nearest 1 pF
+    global bias_cgp_pf cgp_cols cmim_ca cmim_cp cmim_unit_w
+    set c_unit [expr {$cmim_ca * $cmim_unit_w ** 2 + $cmim_cp * 4.0 * $cmim_unit_w}]
+    set cgp_rows [expr {max(1, int(round($bias_cgp_pf * 1e-12 / $c_unit / $cgp_cols)))}]
 
     return [list \
         [list l2_unit_w $l2_unit_w l2_unit_l $l2_unit_l bias_core_m $bias_core_m \
               plong_w $plong_w plong_l $plong_l bias_n $bias_n \
-              qarray_ndummy $qarray_ndummy plong_nser $plong_nser bias_cgp_m $bias_cgp_m] \
+              qarray_ndummy $qarray_ndummy plong_nser $plong_nser cgp_cols $cgp_cols cgp_rows $cgp_rows] \
         [list {*}$ipred ipred_spread $spread \
-              bias_cgp_drawn_pf [expr {$bias_cgp_m * $cox_f_per_um2 * $l2_unit_w * $l2_unit_l * 1e12}]]]
+              bias_cgp_drawn_pf [expr {$cgp_cols * $cgp_rows * $c_unit * 1e12}]]]
 }
 
 # budget -- predictions, from the bias current at each corner: the total

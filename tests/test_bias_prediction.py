@@ -12,7 +12,7 @@ from conftest import ROOT, run_ngspice, sized_netlists
 
 TOL = 0.20
 SPREAD_MAX = 2.2
-CELLS = ["pcore", "ncore", "su_p", "su_n", "su_long", "rptat", "qarray", "bias"]
+CELLS = ["pcore", "ncore", "su_p", "su_n", "su_long", "rptat", "qarray", "cgp", "bias"]
 # the locked specification's corners: model sections and temperature
 CORNERS = {"tt": ("tt", "typ", "typ", 27), "ss_cold": ("ss", "wcs", "wcs", -20),
            "ff_hot": ("ff", "bcs", "bcs", 85)}
@@ -27,7 +27,7 @@ def simulate(tmp_path, corner):
     mos, res, hbt, temp = CORNERS[corner]
     title, body = (ROOT / "benches/bias.sp").read_text().split("\n", 1)
     head = [title, f".lib cornerMOSlv.lib mos_{mos}", f".lib cornerRES.lib res_{res}",
-            f".lib cornerHBT.lib hbt_{hbt}", f".temp {temp}"]
+            f".lib cornerHBT.lib hbt_{hbt}", f".lib cornerCAP.lib cap_{res}", f".temp {temp}"]
     head += [f".include {build / 'spice' / (c + '.spice')}" for c in CELLS]
     run = tmp_path / f"run_{corner}"
     run.mkdir()

@@ -499,10 +499,10 @@ def test_frequency_just_outside_the_window_is_printed_as_it_is(tmp_path, temp_c,
     assert close(fig["fchop_khz"], f_khz, 0.005)
 
 
-@pytest.mark.parametrize("f_khz,edges", [(47.0, 11), (46.7, 10)])
+@pytest.mark.parametrize("f_khz,edges", [(67.6, 11), (67.1, 10)])
 def test_ten_periods_just_inside_and_past_the_measurement_run(tmp_path, f_khz, edges):
     # the stand-in's rising edges fall at 0.5 us + (0.75 + n) / f: the 11th
-    # is at 229.2 us at 47 kHz and at 230.7 us, past the run's 230, at 46.7
+    # is at 159.5 us at 67.6 kHz and at 160.7 us, past the run's 160, at 67.1
     k, td = standin_param("sa_k"), standin_param("sa_td")
     tc = ((0.5e-3 / f_khz - td) / (k * SEG[4]) - 1) / (-20 - 27)
     fig = run_deck(tmp_path, -20, [("sa_tc", f"{tc:.6e}")])
@@ -565,13 +565,13 @@ def test_nonoverlap_end_to_end_on_the_standin(tmp_path, g12, g21):
     res = post_on_deck(tmp_path, "tt", "27", sizing)
     assert passes(res)
     got = printed(res)
-    # wrdata's 9 digits put the points within 1 ps at 230 us
+    # wrdata's 9 digits put the points within 1 ps at 160 us
     assert abs(got["nonoverlap_ns"] - 80) < 0.01
     assert abs(got["gap12_ns"] - g12 * 1e9) < 0.01 and abs(got["gap21_ns"] - g21 * 1e9) < 0.01
     assert abs(got["gapdiff_ns"] - (g12 - g21) * 1e9) < 0.01
     assert abs(got["duty1_pct"] - standin_duty_pct(g21, fig["fchop_khz"])) < 0.01
     assert abs(got["duty2_pct"] - standin_duty_pct(g12, fig["fchop_khz"])) < 0.01
-    assert got["cycles_n"] >= 20 and abs(got["nonoverlap_err_pct"] - 100 * (80 / 85 - 1)) < 0.02
+    assert got["cycles_n"] >= 12 and abs(got["nonoverlap_err_pct"] - 100 * (80 / 85 - 1)) < 0.02
     # the same run against a prediction of 120 ns, 33 % off: fails at tt, 27 C
     res = post_on_deck(tmp_path, "tt", "27", sizing.replace("= 85", "= 120"))
     assert fails(res) and "nonoverlap_ns" in res.stderr
@@ -596,7 +596,7 @@ def test_overlap_end_to_end_reads_zero(tmp_path):
     res = post_on_deck(tmp_path, "ff_hot", "85", FF85)
     assert passes(res)
     got = printed(res)
-    assert got["nonoverlap_ns"] == 0 and got["nonoverlap_err_pct"] == -100 and got["cycles_n"] >= 20
+    assert got["nonoverlap_ns"] == 0 and got["nonoverlap_err_pct"] == -100 and got["cycles_n"] >= 12
 
 
 def test_dead_clock_end_to_end_reads_zero(tmp_path):

@@ -160,8 +160,6 @@ def test_overlap_after_t_start_before_the_clock_runs_gives_zero():
     assert measure((t2, p1, p1b, p2, p2b), t_start=4.5e-6)["nonoverlap_ns"] == ns(60)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): the segment that straddles t_start is "
-                   "left out, so an overlap from t_start to the next point or crossing is missed")
 def test_overlap_right_after_t_start_between_two_points_gives_zero():
     # P1 falls linearly from VDD / 2 at 0 s to 0 at 4.82 us (no point between):
     # above 10 % until 3.86 us, while phase 2 is on, so the phases overlap

@@ -52,6 +52,8 @@ DELIBERATE = {
     *(f"nonoverlap_{c}_{t}c_ns" for c in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")
       for t in ("m20", "27", "85")),
     *(f"{c}.spice" for c in ("clk_p2", "clk_pu", "clk_nu", "clkgen")),
+    # the bias cell's MiM capacitor on GP (cell cgp, a row of its table)
+    "cgp_cols", "cgp_rows", "bias_cgp_drawn_pf", "cgp.spice",
 }
 
 # line forms of the two sizing outputs: name and the rest of the line
