@@ -49,8 +49,8 @@ proc netlist::osc_pu {} {
     set a [list $pfet_unit_w $pfet_unit_l]
     return [join [list \
         ".subckt osc_pu VDDD CS VC1 VC2 Q QB N41 N42 R S HOLD RST1B RST1 PH1B PH1 TRIMEN CLKB CLKOUT" \
-        [fet XSW1 VC1 QB CS VDDD p {*}$a 1] \
-        [fet XSW2 VC2 Q CS VDDD p {*}$a 1] \
+        [fet XSW1 VC1 PH1B CS VDDD p {*}$a 1] \
+        [fet XSW2 VC2 PH1 CS VDDD p {*}$a 1] \
         [fet XPR R N41 VDDD VDDD p {*}$a 1] \
         [fet XPS S N42 VDDD VDDD p {*}$a 1] \
         [fet XPQa mq R VDDD VDDD p {*}$a 1] \
@@ -58,7 +58,7 @@ proc netlist::osc_pu {} {
         [fet XPBa mb1 S VDDD VDDD p {*}$a 1] \
         [fet XPBb mb2 HOLD mb1 VDDD p {*}$a 1] \
         [fet XPBc QB Q mb2 VDDD p {*}$a 1] \
-        [fet XPHa mh QB VDDD VDDD p {*}$a 1] \
+        [fet XPHa mh PH1B VDDD VDDD p {*}$a 1] \
         [fet XPHb RST1B HOLD mh VDDD p {*}$a 1] \
         [fet XPH2 RST1 RST1B VDDD VDDD p {*}$a 1] \
         [fet XPP1 PH1B Q VDDD VDDD p {*}$a 1] \
@@ -81,7 +81,7 @@ proc netlist::osc_nu {} {
         [fet XS1 N31 N21 VSS VSS n {*}$a 1] \
         [fet XS2 N32 N22 VSS VSS n {*}$a 1] \
         [fet XR1 VC1 RST1 VSS VSS n {*}$a 1] \
-        [fet XR2 VC2 Q VSS VSS n {*}$a 1] \
+        [fet XR2 VC2 PH1 VSS VSS n {*}$a 1] \
         [fet XT2 VTH TRIM2 T2 VSS n {*}$a 1] \
         [fet XT1 T2 TRIM1 T1 VSS n {*}$a 1] \
         [fet XT0 T1 TRIM0 T0 VSS n {*}$a 1] \
@@ -92,7 +92,7 @@ proc netlist::osc_nu {} {
         [fet XNBa QB S VSS VSS n {*}$a 1] \
         [fet XNBb QB HOLD VSS VSS n {*}$a 1] \
         [fet XNBc QB Q VSS VSS n {*}$a 1] \
-        [fet XNHa RST1B QB VSS VSS n {*}$a 1] \
+        [fet XNHa RST1B PH1B VSS VSS n {*}$a 1] \
         [fet XNHb RST1B HOLD VSS VSS n {*}$a 1] \
         [fet XNH2 RST1 RST1B VSS VSS n {*}$a 1] \
         [fet XNP1 PH1B Q VSS VSS n {*}$a 1] \
@@ -146,7 +146,14 @@ proc netlist::rth {} {
 # oscillator -- the relaxation oscillator on VDDD, biased by the bias cell's
 # PMOS gate GP: two timing capacitors (ctime) charged in turn to V_TH, two
 # comparators and an SR latch Q (phase 1); HOLD = 1 holds Q at 1 and both
-# capacitors at VSS; CLKOUT = PH1 while TRIMEN = 1, VSS otherwise.
+# capacitors at VSS; CLKOUT = PH1 while TRIMEN = 1, VSS otherwise. The
+# steering and reset switches take the buffered phases PH1 and PH1B, not the
+# latch's Q and QB: on a 1 ms supply ramp (run by hand, tt) both capacitors
+# charged past V_TH before the latch resolved, both comparators held R and
+# S, Q = QB = 0 turned both steering switches on and neither reset, and the
+# clock never started; and a latch left halfway (Q and QB near 0.43 V) half
+# opened every switch, held both capacitors at VSS and so got no input. From
+# the buffers, one capacitor always charges while the other is reset.
 proc netlist::oscillator {} {
     return [join [list \
         ".subckt oscillator VDDD VSS GP HOLD TRIM0 TRIM1 TRIM2 TRIMEN CLKOUT PH1" \

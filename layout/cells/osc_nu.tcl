@@ -11,12 +11,12 @@ set pitch 1.6   ;# 0.42 um of field between actives, room for via pads
 # device: source, drain, gate, fingers, as in the netlist
 set devs {
     S1 VSS N31 N21 1    S2 VSS N32 N22 1
-    R1 VSS VC1 RST1 1   R2 VSS VC2 Q 1
+    R1 VSS VC1 RST1 1   R2 VSS VC2 PH1 1
     T2 T2 VTH TRIM2 1   T1 T1 T2 TRIM1 1    T0 T0 T1 TRIM0 1
     NR VSS R N41 1      NS VSS S N42 1
     NQa VSS Q R 1       NQb VSS Q QB 1
     NBa VSS QB S 1      NBb VSS QB HOLD 1   NBc VSS QB Q 1
-    NHa VSS RST1B QB 1  NHb VSS RST1B HOLD 1  NH2 VSS RST1 RST1B 1
+    NHa VSS RST1B PH1B 1 NHb VSS RST1B HOLD 1  NH2 VSS RST1 RST1B 1
     NP1 VSS PH1B Q 1    NP2 VSS PH1 PH1B 1
     NCa mc CLKB PH1 1   NCb VSS mc TRIMEN 1  NCO VSS CLKOUT CLKB 2
 }

@@ -9,11 +9,11 @@
 set pitch 1.6   ;# 0.42 um of field between actives, room for via pads
 # device: source, drain, gate, fingers, as in the netlist
 set devs {
-    SW1 CS VC1 QB 1     SW2 CS VC2 Q 1
+    SW1 CS VC1 PH1B 1   SW2 CS VC2 PH1 1
     PR VDDD R N41 1     PS VDDD S N42 1
     PQa VDDD mq R 1     PQb mq Q QB 1
     PBa VDDD mb1 S 1    PBb mb1 mb2 HOLD 1   PBc mb2 QB Q 1
-    PHa VDDD mh QB 1    PHb mh RST1B HOLD 1  PH2 VDDD RST1 RST1B 1
+    PHa VDDD mh PH1B 1  PHb mh RST1B HOLD 1  PH2 VDDD RST1 RST1B 1
     PP1 VDDD PH1B Q 1   PP2 VDDD PH1 PH1B 1
     PCa VDDD CLKB PH1 1 PCb VDDD CLKB TRIMEN 1  PCO VDDD CLKOUT CLKB 4
 }

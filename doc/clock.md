@@ -66,3 +66,51 @@ reach an inner net to load it; they go when the choppers join.
 The supply the block adds, C V f of its two starved nodes and four loaded
 drives at 94.1 kHz, is 0.06 uA, inside the budget's 0.1 uA for the clock
 and switch drivers (sizing/bias.tcl).
+
+## Figures
+
+From the signoff run of a clean clone of 16a89f1 (`signoff run
+signoff/readout.toml`, report build/signoff/readout/report.json, logs
+build/signoff/readout/spec/clock/CORNER_temp_T/), bench clock on readout's
+schematic: the trim code from the search at CLKOUT at 27 C, then the
+measurement run at the row's temperature with TRIMEN = 0, 160 us, each
+phase loaded by the stand-in gate load. nonoverlap_ns is the least gap over
+every cycle after 3 us, both edges, at 10 % and 90 % of VDD on the four
+drives (benches/clock_gaps.py); gap12 and gap21 the least of each edge;
+gapdiff the mean 12 gap less the mean 21 gap; duty the time each NMOS drive
+is above VDD / 2. The prediction is sizing/clock.tcl's (build/sizing.txt).
+CPU is ngspice's analysis time of the whole run (search, check and
+measurement), eight runs at a time on the machine's 8 cores.
+
+| corner | T, C | code | fchop, kHz | nonoverlap, ns | predicted, ns | gap12 / gap21, ns | gapdiff, ns | duty 1 / 2, % | CPU, s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -20 | 4 | 82.22 | 108.7 | 115.4 | 110.8 / 108.7 | +3.62 | 49.01 / 48.87 | 137 |
+| tt | 27 | 4 | 92.06 | 95.1 | 98.0 | 95.1 / 95.9 | -1.82 | 49.01 / 48.90 | 141 |
+| tt | 85 | 4 | 103.88 | 85.3 | 82.9 | 85.4 / 85.3 | -1.67 | 48.93 / 48.92 | 135 |
+| ss_cold | -20 | 6 | 81.27 | 117.3 | 126.8 | 118.6 / 117.3 | -2.21 | 48.89 / 48.89 | 125 |
+| ss_cold | 27 | 6 | 91.11 | 103.6 | 107.6 | 105.0 / 103.6 | +3.62 | 48.97 / 48.81 | 132 |
+| ss_cold | 85 | 6 | 104.27 | 89.7 | 91.1 | 90.0 / 89.7 | +6.30 | 48.92 / 48.78 | 128 |
+| ff_hot | -20 | 1 | 83.11 | 99.3 | 104.0 | 99.3 / 102.2 | +1.77 | 49.02 / 48.99 | 135 |
+| ff_hot | 27 | 1 | 92.43 | 87.4 | 88.3 | 87.4 / 87.4 | +6.17 | 48.97 / 49.04 | 137 |
+| ff_hot | 85 | 1 | 100.06 | 77.7 | 74.7 | 77.7 / 79.5 | -0.47 | 49.08 / 48.99 | 151 |
+| sf_hot | -20, 27, 85 | (2) | stopped | | | | | | 99 to 105 |
+| fs_cold | -20 | 3 | 84.49 | 96.1 | 104.0 | 96.1 / 96.1 | +1.00 | 49.00 / 49.07 | 155 |
+| fs_cold | 27 | 3 | 94.21 | 82.9 | 88.3 | 83.7 / 82.9 | -4.96 | 49.19 / 48.88 | 171 |
+| fs_cold | 85 | 3 | 104.98 | 75.8 | 74.7 | 76.7 / 75.8 | +1.42 | 49.08 / 48.95 | 170 |
+
+- The least non-overlap is 75.8 ns (fs_cold, 85 C), against the
+  specification's 50 ns and the sizing's 74.7 ns at the fastest point; the
+  most is 117.3 ns (ss_cold, -20 C), 1.2 % of the half period.
+- At tt, 27 C the bench reads 95.1 ns against the predicted 98.0 (-2.9 %);
+  the post script fails the run past 30 % (the sizing's cross-check).
+- At sf_hot the three runs share one search at 27 C, and ngspice stopped
+  its second search run ("timestep too small" on the bias cell's Q1 at
+  24.7 us), so the search held code 2 and signoff voided all three runs
+  (tests/misses.md, clock bench numerics).
+- The gaps are read from points the simulator chose: at the edge that starts
+  a gap a drive swings rail to rail inside one step of 5 to 19 ns, and a
+  probe of the tt, 27 C run with a 1 ns step read 100.3 ns where the deck
+  reads 95.1, and gapdiff 0.03 ns where it reads 1.14 (tests/misses.md).
+  So nonoverlap_ns errs low by some 5 %, on the safe side of its row, and
+  gapdiff_ns, a stretch row for the offset budget, is not resolved below
+  about 6 ns.
