@@ -16,15 +16,17 @@ sizing's (build/sizing.txt): fchop_pred_khz, the frequency sizing/
 oscillator.tcl predicts at the run's corner and temperature with the code
 it expects the search to pick (code_pred), fpred_err_pct (the bench against
 it; -100 when the clock is dead) and code_step (the code chosen less
-code_pred). At tt and 27 C it fails the run when fpred_err_pct is past
-+/-10 % or code_step past +/-1: the sizing's cross-check at one point.
+code_pred). The sizing's cross-check at one point, tt and 27 C, is held by
+the own rows chop_frequency_vs_sizing (fpred_err_pct within +/-10 %) and
+chop_frequency_code (code_step within +/-1) of signoff/readout.toml, not by
+failing the run, so that a fault that moves the clock fails a row and does
+not void its runs.
 
 From the measurement run's four chopper drives ($SIGNOFF_DIR/phases.txt) it
 prints nonoverlap_ns (the specification's figure), gap12_ns, gap21_ns,
 gapdiff_ns, duty1_pct, duty2_pct and cycles_n (benches/clock_gaps.py), and
-beside them nonoverlap_pred_ns (sizing/clock.tcl) and nonoverlap_err_pct;
-at tt and 27 C it fails the run when the non-overlap is more than 30 % from
-the prediction. Exits non-zero with a message, and
+beside them nonoverlap_pred_ns (sizing/clock.tcl) and nonoverlap_err_pct,
+which the own row nonoverlap_vs_sizing holds within +/-30 % at tt and 27 C. Exits non-zero with a message, and
 prints nothing, when a temperature is off by more than 0.5 C, a figure or the
 table is missing, garbled or printed twice, or the code disagrees. The
 frequencies are only read: signoff judges them as the deck printed them.
@@ -49,14 +51,6 @@ TEMP_TOL_C = 0.5
 # the printed frequencies carry 6 digits: codes whose log-ratio errors differ
 # by less than this are equally near the aim
 TIE_TOL = 1e-4
-# the cross-check of the sizing at tt, 27 C: frequency within 10 %, the code
-# the sizing expects or its neighbour
-CROSS_CHECK = ("tt", 27.0)
-PRED_TOL_PCT = 10.0
-CODE_STEP_MAX = 1
-# the cross-check of the clock generator's sizing at tt, 27 C: the
-# non-overlap within 30 % of its prediction (sizing/clock.tcl)
-GAP_TOL_PCT = 30.0
 
 
 def values(text, names, pattern, source):
@@ -185,16 +179,9 @@ def main(environ=os.environ, root=pathlib.Path(".")):
     sizing = pathlib.Path(root) / "build" / "sizing.txt"
     f_pred, code_pred = prediction(sizing.read_text(), corner, float(row), str(sizing))
     err, step = against_prediction(fig, f_pred, code_pred)
-    if (corner, float(row)) == CROSS_CHECK and (abs(err) > PRED_TOL_PCT or abs(step) > CODE_STEP_MAX):
-        raise ValueError(f"at tt, 27 C the bench reads {fig['fchop_khz']} kHz with code {fig['code_chosen']:g}, "
-                         f"the sizing {f_pred} kHz with code {code_pred:g}: more than {PRED_TOL_PCT} % "
-                         f"or {CODE_STEP_MAX} code apart")
     gap = phase_figures(run_dir, fig)
     gap_pred = gap_prediction(sizing.read_text(), corner, float(row), str(sizing))
     gap_err = 100.0 * (gap["nonoverlap_ns"] / gap_pred - 1.0)
-    if (corner, float(row)) == CROSS_CHECK and abs(gap_err) > GAP_TOL_PCT:
-        raise ValueError(f"at tt, 27 C the bench reads nonoverlap_ns = {gap['nonoverlap_ns']:.4g}, the sizing "
-                         f"{gap_pred:.4g}: more than {GAP_TOL_PCT} % apart")
     print("search_check = 1")
     for name in ("nonoverlap_ns", "gap12_ns", "gap21_ns", "gapdiff_ns", "duty1_pct", "duty2_pct", "cycles_n"):
         print(f"{name} = {gap[name]:.6g}")

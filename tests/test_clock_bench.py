@@ -136,14 +136,33 @@ def search_for(code, td_ms=0.7e-3):
 TT_LOG = dict(GOOD, temp_row_c=27, temp_meas_c=27)
 
 
-@pytest.mark.parametrize("fchop,code,ok", [
-    (92.5 * 1.095, 4, True), (92.5 * 1.105, 4, False),    # just inside and past +10 %
-    (92.5 * 0.905, 4, True), (92.5 * 0.895, 4, False),    # and -10 %
-    (92.5, 5, True), (92.5, 3, True), (92.5, 6, False), (92.5, 2, False)])   # one code, two
-def test_cross_check_at_tt_27c(tmp_path, fchop, code, ok):
+@pytest.mark.parametrize("fchop,code,err,step", [
+    (92.5 * 1.095, 4, 9.5, 0), (92.5 * 1.105, 4, 10.5, 0),      # just inside and past +10 %
+    (92.5 * 0.905, 4, -9.5, 0), (92.5 * 0.895, 4, -10.5, 0),    # and -10 %
+    (92.5, 5, 0, 1), (92.5, 3, 0, -1), (92.5, 6, 0, 2), (92.5, 2, 0, -2)])   # one code, two
+def test_cross_check_at_tt_27c_is_printed_for_its_rows(tmp_path, fchop, code, err, step):
+    # the post script prints the figures; the own rows chop_frequency_vs_sizing
+    # and chop_frequency_code judge them (test_cross_check_rows_bind_at_tt_27c)
     log = dict(TT_LOG, fchop_khz=fchop, code_chosen=code, **search_for(code))
-    res = post(tmp_path, fig=log, row="27", corner="tt", sizing=TT)
-    assert passes(res) if ok else fails(res)
+    fig = printed(post(tmp_path, fig=log, row="27", corner="tt", sizing=TT))
+    assert abs(fig["fpred_err_pct"] - err) < 1e-3 and fig["code_step"] == step
+
+
+def signoff_rows():
+    import tomllib
+    with open(ROOT / "signoff/readout.toml", "rb") as fh:
+        return {r["name"]: r for r in tomllib.load(fh)["spec"]}
+
+
+@pytest.mark.parametrize("name,figure,bound", [
+    ("chop_frequency_vs_sizing", "clock.fpred_err_pct", 10),
+    ("chop_frequency_code", "clock.code_step", 1),
+    ("nonoverlap_vs_sizing", "clock.nonoverlap_err_pct", 30)])
+def test_cross_check_rows_bind_at_tt_27c(name, figure, bound):
+    row = signoff_rows()[name]
+    assert row["figure"] == figure and not row.get("stretch", False)
+    assert (row["min"], row["max"]) == (-bound, bound)
+    assert row["corners"] == ["tt"] and row["at"] == {"temp": [27]} and row["cell"] == "readout"
 
 
 def test_cross_check_binds_only_at_tt_27c(tmp_path):
@@ -306,11 +325,10 @@ def test_nonoverlap_cross_check_at_tt_27c(tmp_path, least, ok, kind):
     gaps = (least, least + 20) if kind == "12" else (least + 20, least)
     res = post(tmp_path, fig=TT_OK, row="27", corner="tt", sizing=TT_GAP,
                phases=wrdata_text(*waves(*gaps, t0=4e-6)))
-    if ok:
-        assert passes(res)
-        assert abs(printed(res)["nonoverlap_err_pct"] - (least - 100)) < 1e-3
-    else:
-        assert fails(res) and "nonoverlap_ns" in res.stderr
+    # printed either way; the own row nonoverlap_vs_sizing judges it
+    assert passes(res)
+    assert abs(printed(res)["nonoverlap_err_pct"] - (least - 100)) < 1e-3
+    assert (abs(least - 100) <= 30) == ok
 
 
 ALL_PRED = "".join(f"fchop_{c}_{t}c_khz = {f}\nnonoverlap_{c}_{t}c_ns = 100\n"
@@ -326,20 +344,18 @@ def test_nonoverlap_cross_check_binds_only_at_tt_27c(tmp_path, corner, row, fcho
     res = post(tmp_path, fig=log, row=row, corner=corner, sizing=ALL_PRED,
                phases=wrdata_text(*waves(69.5, 89.5, t0=4e-6)))
     assert passes(res) and abs(printed(res)["nonoverlap_err_pct"] + 30.5) < 1e-3
-    # and the same drives fail at tt 27 C
-    res = post(tmp_path, fig=TT_OK, row="27", corner="tt", sizing=ALL_PRED,
-               phases=wrdata_text(*waves(69.5, 89.5, t0=4e-6)))
-    assert fails(res) and "nonoverlap_ns" in res.stderr
 
 
 @pytest.mark.parametrize("g12", [-30, 60])
-def test_overlap_or_dead_clock_reads_zero_and_fails_only_at_tt_27c(tmp_path, g12):
-    # an overlap (gap 12 of -30 ns) or 9 whole cycles: nonoverlap_ns = 0, -100 %
+def test_overlap_or_dead_clock_reads_zero_at_every_corner(tmp_path, g12):
+    # an overlap (gap 12 of -30 ns) or 9 whole cycles: nonoverlap_ns = 0,
+    # -100 %, printed (not a failed run) at tt 27 C too, so that the rows
+    # nonoverlap and nonoverlap_vs_sizing fail and a fault is caught
     phases = wrdata_text(*waves(g12, 80, t0=4e-6, n=12 if g12 < 0 else 10))
     fig = printed(post(tmp_path, phases=phases))
     assert fig["nonoverlap_ns"] == 0 and fig["nonoverlap_err_pct"] == -100
-    res = post(tmp_path, fig=TT_OK, row="27", corner="tt", sizing=TT_GAP, phases=phases)
-    assert fails(res) and "nonoverlap_ns" in res.stderr
+    fig = printed(post(tmp_path, fig=TT_OK, row="27", corner="tt", sizing=TT_GAP, phases=phases))
+    assert fig["nonoverlap_ns"] == 0 and fig["nonoverlap_err_pct"] == -100
 
 
 def test_log_supply_and_start_reach_the_measurement(tmp_path):
@@ -572,9 +588,10 @@ def test_nonoverlap_end_to_end_on_the_standin(tmp_path, g12, g21):
     assert abs(got["duty1_pct"] - standin_duty_pct(g21, fig["fchop_khz"])) < 0.01
     assert abs(got["duty2_pct"] - standin_duty_pct(g12, fig["fchop_khz"])) < 0.01
     assert got["cycles_n"] >= 12 and abs(got["nonoverlap_err_pct"] - 100 * (80 / 85 - 1)) < 0.02
-    # the same run against a prediction of 120 ns, 33 % off: fails at tt, 27 C
+    # the same run against a prediction of 120 ns: 33 % off, printed for the
+    # own row nonoverlap_vs_sizing to judge
     res = post_on_deck(tmp_path, "tt", "27", sizing.replace("= 85", "= 120"))
-    assert fails(res) and "nonoverlap_ns" in res.stderr
+    assert passes(res) and abs(printed(res)["nonoverlap_err_pct"] - 100 * (80 / 120 - 1)) < 0.02
 
 
 FF85 = "fchop_ff_hot_85c_khz = 106.6\nosc_code_ff_hot = 4\nnonoverlap_ff_hot_85c_ns = 75\n"

@@ -14,27 +14,29 @@ not met or not built yet is listed, a row each, in `signoff/pending`.
 | tiling procedures (FET rows, common-centroid pair, ratioed mirror, resistor string, MiM array, unit rows, guard ring owned by its cell, FET rows from a device table, channel routing of two rows or straight verticals through a column, Metal4 jumpers) | `layout/tile.tcl` |
 | cell build scripts, run inside Magic; GDS writer; markers Magic leaves out (rhigh, rppd, npn13G2) | `layout/cells/*.tcl`, `layout/build.tcl`, `layout/gds.tcl`, `layout/markers.py` |
 | the project's own layout rule check (`make check-layout`) | `layout/rules.py` |
-| hand sizing: input pair, tail ratio, passive leaves, bias cell, oscillator (R_TH and trim, timing capacitors, predicted fchop); entry point, common part, one file a block | `sizing/sizing.tcl`, `sizing/common.tcl`, `sizing/{pair,passives,bias,oscillator}.tcl` |
+| hand sizing: input pair, tail ratio, passive leaves, bias cell (and its GP capacitor), oscillator (R_TH and trim, timing capacitors, predicted fchop), clock generator (starving current, predicted non-overlap); entry point, common part, one file a block | `sizing/sizing.tcl`, `sizing/common.tcl`, `sizing/{pair,passives,bias,oscillator,clock}.tcl` |
 | benches and post scripts | `benches/` |
-| netlisters, one proc a cell; entry point and common procs, one file a block | `schematic/netlist.tcl`, `schematic/{pair,passives,bias,oscillator,readout}.tcl` |
+| netlisters, one proc a cell; entry point and common procs, one file a block; the tables the netlister and the layout both read | `schematic/netlist.tcl`, `schematic/{pair,passives,bias,oscillator,clock,readout}.tcl`, `schematic/{bias_parts,clock_devices}.tcl` |
 | sign-off configuration | `signoff/readout.toml` |
 | the project's tests, cases and planted faults | `tests/` |
 | studies: the bias cell's attempts at less corner spread | `study/bias_attempts.py` |
-| design notes with their figures | `doc/bias.md`, `doc/oscillator.md`, `doc/npn13g2_attempts.md` |
+| design notes with their figures | `doc/bias.md`, `doc/oscillator.md`, `doc/clock.md`, `doc/npn13g2_attempts.md` |
 | review tables | `doc/review.md`, `doc/design_review.rst` |
 
 Cells in the sign-off library so far: `detector`, `pair_in`, `tail`,
 `input_stage`, `rptat`, `ctime`, `npn1`, `qarray`, `pcore`, `ncore`,
-`su_p`, `su_n`, `su_long`, the bias cell `bias` (its sub-cells from the
+`su_p`, `su_n`, `su_long`, `cgp`, the bias cell `bias` (its sub-cells from the
 table that the netlister reads, `schematic/bias_parts.tcl`), the oscillator's parts
 `osc_p2`, `osc_n2`, `osc_pu`, `osc_nu`, `osc_pl`, `osc_nl`, `rth` and the
 oscillator `oscillator`, and the clock generator's rows `clk_p2`, `clk_pu`,
 `clk_nu` (their devices from the tables that the netlister reads,
 `schematic/clock_devices.tcl`) and the clock generator `clkgen`. The
 central block `readout` is listed with its
-schematic alone (`layout = ""`): the bias cell and the oscillator so far,
-its other blocks still to come; the clock bench (`benches/clock.sp`) runs
-on it.
+schematic alone (`layout = ""`): the bias cell, the oscillator and the
+clock generator so far, its other blocks still to come; the clock bench
+(`benches/clock.sp`) runs on it. The slow-ramp bench
+(`benches/clock_slow.sp`, a 10 ms supply ramp) is built but not in the
+sign-off run yet: one run takes some 20 minutes of CPU (doc/clock.md).
 
 ## Needed tools
 

@@ -12,6 +12,22 @@ the design review, R6; the second review of the plan, case 3.
 | Q1 (1, diode connected on A, emitter on VSS); Q2 (8, bases on A, collectors on GP, emitters on E2) | npn13G2, one row, Q1 in the middle, one dummy at each end, each in its own p-tap ring | qarray, npn1 |
 | R_P, from E2 to VSS | 52 rppd segments W 0.5 um L 20 um in series, one dummy segment at each end | rptat |
 | start-up | MIP (two weak PMOS W 0.5 L 10 in series, source on GP, gates on X) and MIN (gate X, source on the diode MD) sense X; MIN2 and MIP2 invert; MS (PMOS) pulls X up while EN2 is low | su_long, su_n, su_p |
+| GP capacitor, GP to VSS | cap_cmim, 6 x 4 units of 5 x 5 um (0.92 pF), a ring of shorted dummies | cgp |
+
+The bias cell's rows are written once, in schematic/bias_parts.tcl, which
+the netlister and the layout both read.
+
+The GP capacitor came with the clock generator. On a 1 us supply ramp it
+holds GP low while the supply rises, so the mirror conducts at once and the
+core starts within 10 us at every corner (the clock bench's first edges,
+doc/clock.md), where the cold corners had waited some 40 us on MIP's
+current; in operation it holds GP against the kicks of the oscillator's and
+the clock generator's switched mirror legs. It is MiM: a first version of 16
+nfet_l2 fingers (1 pF of gate) leaked enough gate current at GP's 0.9 V to
+raise the output current by 7 % at tt and 53 % at ff_hot (the signoff run
+of a clean clone of 7a35b29, bench bias, extracted), against the +/-20 % row.
+On a slow ramp GP follows the supply through M4, so the capacitor gives no
+kick there and the DC start-up does the work.
 
 M3 and M4 carry equal currents I1 and I2; Q1's VBE equals Q2's plus
 I2 R_P, so
@@ -105,6 +121,14 @@ schematic's of attempt 3b to 0.1 nA. The largest VCE is now Q2's, GP less
 E2, at 0.93 V, within the kit's 1.6 V. At ss_cold M3 keeps 0.20 V across
 it, about 0.11 V more than the 4 UT a weak-inversion PMOS needs: the
 headroom F5 warns of, as before (0.22 V).
+
+With the GP capacitor (cell cgp), the signoff run of a clean clone of
+788f2d5 (same report path) gives the same currents to 0.01 nA at all five
+corners on both ramps, and the same idd and VSD of M3; the largest VCE on the
+1 us ramp is now the 10 ms ramp's (0.823, 0.762, 0.894, 0.880 and 0.779 V at
+tt, ss_cold, ff_hot, sf_hot, fs_cold), since the capacitor takes away the
+overshoot of the start. The cell grew to 15653 um2 (bias.area_um2 there), of
+which cgp is 2822 um2; the sub-cells still stand in one row.
 
 The cell's area grew from 3836 to 6827 um2 (signoff's figure bias.area_um2
 in the same report): the rppd string alone is 1333 um2 (rhigh's was 275),

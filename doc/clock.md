@@ -69,48 +69,53 @@ and switch drivers (sizing/bias.tcl).
 
 ## Figures
 
-From the signoff run of a clean clone of 16a89f1 (`signoff run
+From the signoff run of a clean clone of 788f2d5 (`signoff run
 signoff/readout.toml`, report build/signoff/readout/report.json, logs
 build/signoff/readout/spec/clock/CORNER_temp_T/), bench clock on readout's
 schematic: the trim code from the search at CLKOUT at 27 C, then the
 measurement run at the row's temperature with TRIMEN = 0, 160 us, each
-phase loaded by the stand-in gate load. nonoverlap_ns is the least gap over
-every cycle after 3 us, both edges, at 10 % and 90 % of VDD on the four
+drive loaded by the stand-in gate load. nonoverlap_ns is the least gap over
+every gap after 3 us, both edges, at 10 % and 90 % of VDD on the four
 drives (benches/clock_gaps.py); gap12 and gap21 the least of each edge;
 gapdiff the mean 12 gap less the mean 21 gap; duty the time each NMOS drive
 is above VDD / 2. The prediction is sizing/clock.tcl's (build/sizing.txt).
-CPU is ngspice's analysis time of the whole run (search, check and
-measurement), eight runs at a time on the machine's 8 cores.
+CPU is ngspice's analysis time of the whole run (three search and check
+runs of 60 us and the measurement), eight runs at a time on the machine's
+8 cores. All 15 runs completed; the codes are the sizing's.
 
-| corner | T, C | code | fchop, kHz | nonoverlap, ns | predicted, ns | gap12 / gap21, ns | gapdiff, ns | duty 1 / 2, % | CPU, s |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | -20 | 4 | 82.22 | 108.7 | 115.4 | 110.8 / 108.7 | +3.62 | 49.01 / 48.87 | 137 |
-| tt | 27 | 4 | 92.06 | 95.1 | 98.0 | 95.1 / 95.9 | -1.82 | 49.01 / 48.90 | 141 |
-| tt | 85 | 4 | 103.88 | 85.3 | 82.9 | 85.4 / 85.3 | -1.67 | 48.93 / 48.92 | 135 |
-| ss_cold | -20 | 6 | 81.27 | 117.3 | 126.8 | 118.6 / 117.3 | -2.21 | 48.89 / 48.89 | 125 |
-| ss_cold | 27 | 6 | 91.11 | 103.6 | 107.6 | 105.0 / 103.6 | +3.62 | 48.97 / 48.81 | 132 |
-| ss_cold | 85 | 6 | 104.27 | 89.7 | 91.1 | 90.0 / 89.7 | +6.30 | 48.92 / 48.78 | 128 |
-| ff_hot | -20 | 1 | 83.11 | 99.3 | 104.0 | 99.3 / 102.2 | +1.77 | 49.02 / 48.99 | 135 |
-| ff_hot | 27 | 1 | 92.43 | 87.4 | 88.3 | 87.4 / 87.4 | +6.17 | 48.97 / 49.04 | 137 |
-| ff_hot | 85 | 1 | 100.06 | 77.7 | 74.7 | 77.7 / 79.5 | -0.47 | 49.08 / 48.99 | 151 |
-| sf_hot | -20, 27, 85 | (2) | stopped | | | | | | 99 to 105 |
-| fs_cold | -20 | 3 | 84.49 | 96.1 | 104.0 | 96.1 / 96.1 | +1.00 | 49.00 / 49.07 | 155 |
-| fs_cold | 27 | 3 | 94.21 | 82.9 | 88.3 | 83.7 / 82.9 | -4.96 | 49.19 / 48.88 | 171 |
-| fs_cold | 85 | 3 | 104.98 | 75.8 | 74.7 | 76.7 / 75.8 | +1.42 | 49.08 / 48.95 | 170 |
+| corner | T, C | code | fchop, kHz | nonoverlap, ns | predicted, ns | gap12 / gap21, ns | gapdiff, ns | duty 1 / 2, % | vce_max, V | CPU, s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -20 | 4 | 82.25 | 108.3 | 115.4 | 109.7 / 108.3 | -0.26 | 48.96 / 48.92 | 0.824 | 122 |
+| tt | 27 | 4 | 92.06 | 92.6 | 98.0 | 92.6 / 94.5 | +4.38 | 48.92 / 48.99 | 0.824 | 123 |
+| tt | 85 | 4 | 103.96 | 83.9 | 82.9 | 83.9 / 84.4 | -2.05 | 48.95 / 48.88 | 0.852 | 119 |
+| ss_cold | -20 | 6 | 81.26 | 102.2 | 126.8 | 102.2 / 118.5 | -3.70 | 48.93 / 48.86 | 0.780 | 109 |
+| ss_cold | 27 | 6 | 91.22 | 101.6 | 107.6 | 101.6 / 103.5 | +1.14 | 48.90 / 48.90 | 0.780 | 116 |
+| ss_cold | 85 | 6 | 104.37 | 89.7 | 91.1 | 94.5 / 89.7 | +1.74 | 48.85 / 48.84 | 0.808 | 105 |
+| ff_hot | -20 | 1 | 83.11 | 99.7 | 104.0 | 101.2 / 99.7 | +1.32 | 49.01 / 49.01 | 0.870 | 124 |
+| ff_hot | 27 | 1 | 92.38 | 87.9 | 88.3 | 87.9 / 89.0 | -5.06 | 49.04 / 48.98 | 0.870 | 125 |
+| ff_hot | 85 | 1 | 100.51 | 77.6 | 74.7 | 77.7 / 77.6 | +2.13 | 49.02 / 49.04 | 0.895 | 144 |
+| sf_hot | -20 | 5 | 81.10 | 111.2 | 126.8 | 123.1 / 111.2 | -2.65 | 48.83 / 48.82 | 0.853 | 129 |
+| sf_hot | 27 | 5 | 90.77 | 109.9 | 107.6 | 109.9 / 110.6 | -11.15 | 48.86 / 48.80 | 0.853 | 138 |
+| sf_hot | 85 | 5 | 103.34 | 95.6 | 91.1 | 95.6 / 96.3 | -0.42 | 48.81 / 48.80 | 0.881 | 135 |
+| fs_cold | -20 | 3 | 84.50 | 96.2 | 104.0 | 96.7 / 96.2 | +0.96 | 49.00 / 49.05 | 0.797 | 148 |
+| fs_cold | 27 | 3 | 94.34 | 82.3 | 88.3 | 82.3 / 82.8 | -4.57 | 49.06 / 49.02 | 0.797 | 132 |
+| fs_cold | 85 | 3 | 105.11 | 75.1 | 74.7 | 75.1 / 75.7 | -3.65 | 49.06 / 48.97 | 0.823 | 143 |
 
-- The least non-overlap is 75.8 ns (fs_cold, 85 C), against the
+- The least non-overlap is 75.1 ns (fs_cold, 85 C), against the
   specification's 50 ns and the sizing's 74.7 ns at the fastest point; the
-  most is 117.3 ns (ss_cold, -20 C), 1.2 % of the half period.
-- At tt, 27 C the bench reads 95.1 ns against the predicted 98.0 (-2.9 %);
-  the post script fails the run past 30 % (the sizing's cross-check).
-- At sf_hot the three runs share one search at 27 C, and ngspice stopped
-  its second search run ("timestep too small" on the bias cell's Q1 at
-  24.7 us), so the search held code 2 and signoff voided all three runs
-  (tests/misses.md, clock bench numerics).
+  most is 111.2 ns (sf_hot, -20 C), 0.9 % of that half period.
+- At tt, 27 C the bench reads 92.6 ns against the predicted 98.0 (-5.5 %);
+  the post script fails the run past 30 % (the sizing's cross-check at one
+  point).
+- The duty cycles sit at 48.8 to 49.1 % each: a period less the two gaps,
+  split evenly; the two phases differ by 0.1 % at most.
+- The 15 runs took 1915 s of CPU in all, 105 to 148 s each, against the 15
+  CPU-minutes the oscillator's issue asked of the clock bench: the clock
+  generator's edges more than double the points a period.
 - The gaps are read from points the simulator chose: at the edge that starts
   a gap a drive swings rail to rail inside one step of 5 to 19 ns, and a
-  probe of the tt, 27 C run with a 1 ns step read 100.3 ns where the deck
-  reads 95.1, and gapdiff 0.03 ns where it reads 1.14 (tests/misses.md).
-  So nonoverlap_ns errs low by some 5 %, on the safe side of its row, and
+  probe of a tt, 27 C run with a 1 ns step read 100.3 ns where the deck
+  read 95.1, and gapdiff 0.03 ns where it read 1.14 (tests/misses.md). So
+  nonoverlap_ns errs low by some 5 %, on the safe side of its row, and
   gapdiff_ns, a stretch row for the offset budget, is not resolved below
-  about 6 ns.
+  about 10 ns.

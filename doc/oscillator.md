@@ -14,6 +14,15 @@ charging is held at VSS by its reset switch. Comparator 1 (C1 against V_TH)
 clears Q, comparator 2 (C2 against V_TH) sets it. So each half period is the
 time to charge C to I R_TH, which is R_TH C whatever I is, plus the
 comparator's and the latch's dead time; Q is phase 1, 50 % by symmetry.
+The steering and reset switches take the latch's state through its buffers,
+PH1 and PH1B, not from Q and QB: on a supply ramp of 1 ms (a run of the
+readout schematic by hand, tt, 27 C) the clock stayed dead, first with
+both capacitors charged past V_TH and Q = QB = 0 (both steering switches on,
+neither reset), and then, once changed to reset C1 from PH1B, with the latch
+left halfway (Q and QB near 0.43 V) half opening every switch and holding
+both capacitors at VSS. From the buffers one capacitor always charges while
+the other is held, and the same ramp ran from 0.49 ms on (56 rising edges
+to 1.09 ms).
 
 | part | devices | cell |
 |---|---|---|
