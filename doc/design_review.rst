@@ -189,18 +189,40 @@ are answered by built parts (doc/review.md gives the same per row):
   time and the timing node's capacitance; the search aims at 94.1 kHz.
   tests/test_sizing_oscillator.py holds the bounds.
 - R9: readout is listed with ``layout = ""`` and its schematic netlister;
-  chop_frequency and npn_vce_clock run on it; the patch of the fault
-  rhigh_halved changes a source that both the netlister and the layout read.
+  chop_frequency, nonoverlap and npn_vce_clock run on it; the patches of the
+  faults rhigh_halved and nonoverlap_shorted change sources that both the
+  netlister and the layout read.
 - R11: tests/faults/rhigh_halved.patch halves the ladder after C is sized;
-  under it the clock reads 138 to 176 kHz at ff_hot and fs_cold, but it is
-  not a [[fault]] yet, because ngspice stops some runs of the clock bench
-  and signoff then judges an error, not a catch (``unbuilt:fault:rhigh_halved``).
+  it is a [[fault]], and under it the clock reads 130.2 to 158.5 kHz at
+  five runs, but ngspice stops two of the fifteen, so signoff judges an
+  error, not a catch (``readout:faults:rhigh_halved``, a row of the tool;
+  tests/test_fault_catch.py stands in).
 - R12: the clock bench applies codes with ``alter``, never resets, sets the
   temperature with ``option temp`` from a probe read first, and prints each
   run's temperature; benches/clock_post.py fails a run searched off 27 C or
   measured off the row's temperature, and tests/test_clock_bench.py holds
   both.
 - Case 1: above.
+
+What now covers R6 and case 3
+-----------------------------
+
+- R6: every clock run ramps both supplies from 0 in 1 us without uic, and
+  the readout schematic with the clock generator meets chop_frequency and
+  nonoverlap at every corner and temperature (doc/clock.md, the signoff run
+  of 788f2d5). The bias cell's GP capacitor, added with the clock
+  generator, starts the core through its coupling on that ramp; without the
+  start-up branch the clock still ran at ss_cold and ff_hot (runs by hand),
+  so the fault startup_removed cannot fail chop_frequency, and it stays
+  ``unbuilt:fault:startup_removed``.
+- Case 3: the bias cell's own 10 ms ramp (bench bias_slow) starts it at all
+  five corners. For the whole clock, bench clock_slow (a 10 ms ramp after
+  the clock bench's search) and its row chop_frequency_slow are built but not
+  in the sign-off run: a 1 ms ramp run by hand first showed the oscillator
+  dead (both capacitors charged, Q = QB = 0), which the buffered steering
+  switches mended, and the 10 ms runs by hand took 16 to 22 CPU-minutes and
+  were stopped by ngspice before the end (doc/clock.md). Pending:
+  ``readout:spec:chop_frequency*``.
 
 Appendix: commands and scripts
 ------------------------------

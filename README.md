@@ -36,7 +36,7 @@ schematic alone (`layout = ""`): the bias cell, the oscillator and the
 clock generator so far, its other blocks still to come; the clock bench
 (`benches/clock.sp`) runs on it. The slow-ramp bench
 (`benches/clock_slow.sp`, a 10 ms supply ramp) is built but not in the
-sign-off run yet: one run takes some 20 minutes of CPU (doc/clock.md).
+sign-off run yet: a run takes 16 to 22 minutes of CPU, and none has completed on the current design (doc/clock.md).
 
 ## Needed tools
 

@@ -119,3 +119,50 @@ runs of 60 us and the measurement), eight runs at a time on the machine's
   nonoverlap_ns errs low by some 5 %, on the safe side of its row, and
   gapdiff_ns, a stretch row for the offset budget, is not resolved below
   about 10 ns.
+
+## The slow supply (second review, case 3)
+
+Bench clock_slow (benches/clock_slow.sp, post script
+benches/clock_slow_post.py) is the clock bench's search at 27 C followed by
+one run in which both supplies and the trim bits ramp from 0 to 1.2 V in
+10 ms, HOLD and TRIMEN at 0, at the corner's temperature; it prints
+fchop_slow_khz after the ramp, 0 when fewer than 10 whole periods follow.
+Its own row chop_frequency_slow (70 to 130 kHz at every corner) is written
+but neither the bench nor the row is in the sign-off run, for their cost
+and because no run of it has completed yet. Runs by hand with signoff sim on
+readout's schematic (tt unless said):
+
+| tree | what the run showed | CPU |
+|---|---|---|
+| 16a89f1 (before the oscillator's switches took the buffered phases) | completed; fchop_slow_khz = 0, no edge after 10 ms. A 1 ms ramp of the same netlist showed why: both capacitors charged with Q = QB = 0, the clock dead (doc/oscillator.md) | 1330 s |
+| 788f2d5 | ngspice stopped the ramp run at 6.66 ms ("timestep too small", node CLKOUT) | 1010 s to the stop |
+| 788f2d5 with startup_removed, ss_cold | no edge of phase 1 by 8.99 ms, when ngspice stopped the ramp run (the bias cell's Q1); its search runs also stopped | 984 s |
+| 788f2d5 with startup_removed, tt | ngspice stopped the first search run at 16.8 us | |
+
+A 1 ms ramp of the readout schematic at tt (run by hand, 788f2d5's
+netlists) ran the clock from 0.49 ms on, 56 rising edges to 1.09 ms.
+So the case is still open: `readout:spec:chop_frequency*` in
+signoff/pending says so, and the fault startup_removed, which the 1 us ramp
+cannot catch since the GP capacitor starts the core through its coupling
+there (runs by hand at ss_cold, -20 C and ff_hot, 85 C: the clock ran
+within 60 us without the start-up branch), stays `unbuilt:fault:startup_removed`.
+
+## Faults
+
+nonoverlap_shorted (tests/faults/nonoverlap_shorted.patch) feeds each
+phase's buffers F1 and F2 from its own drive instead of the long inverter,
+in the device tables that both the netlister and the layout read, so each
+NOR is released a few gate delays after the other phase falls. In the
+signoff run of a clean clone of 788f2d5 (faults check, logs
+build/signoff/readout/faults/nonoverlap_shorted/run/spec/clock/), every run
+that completed read nonoverlap_ns = 0 (the phases overlap): 12 of 15. Two
+runs were stopped by ngspice (fs_cold 27 C and ss_cold -20 C, "timestep too
+small"), and the tt, 27 C run failed in the post script's cross-check,
+which was then a run failure; it is now the own row nonoverlap_vs_sizing.
+With stopped runs signoff judges the item an error, not a catch: pending
+`readout:faults:nonoverlap_shorted` (a row of the tool), and
+tests/test_fault_catch.py stands in: the fault's netlist at tt, 27 C, code
+4, reads under 50 ns where the design reads over it (4 passed, `python3 -m
+pytest tests/test_fault_catch.py`, 144 s).
+
+startup_removed is written but not listed: see the slow supply above.

@@ -114,30 +114,33 @@ all: more than the 15 core-minutes aimed at. A 100 ns step halves it, but
 then ngspice stopped 9 of 15 runs ("timestep too small" on the bias cell's
 Q1), so the step stays at 50 ns.
 
+Since then the clock generator joined readout, the bias cell gained its GP
+capacitor and the oscillator's switches took the buffered phases; the
+current figures are in doc/clock.md (the signoff run of a clean clone of
+788f2d5): all fifteen runs complete, 81.1 to 105.1 kHz, the codes the
+sizing's.
+
 Under the fault rhigh_halved (every section of R_TH halved after C is
-sized; signoff's faults check of the same `make test` at f789ec2, logs
-build/signoff/readout/faults/rhigh_halved/run/spec/clock/), the search runs
-to the top code and the clock still runs fast; figures outside 70 to 130 kHz
-in bold:
+sized), listed as a [[fault]] and run by signoff's faults check of that same
+run (logs build/signoff/readout/faults/rhigh_halved/run/spec/clock/), the
+search runs to the top code and the clock runs fast; figures outside 70 to
+130 kHz in bold:
 
 | corner | code chosen | fchop -20 C, kHz | fchop 27 C | fchop 85 C |
 |---|---|---|---|---|
-| tt | 0 | 102.7 | 115.1 | 130.0 |
-| ss_cold | 1 | 83.4 | 93.7 | 107.0 |
-| ff_hot | 0 | **141.8** | **157.9** | **175.5** |
-| sf_hot | 0 | **0.0** | 102.1 | 116.4 |
-| fs_cold | 0 | 122.6 | **138.2** | **154.1** |
+| tt | 0 | 108.4 | 115.1 | **130.2** |
+| ss_cold | 1 | 83.5 | 93.7 | 106.9 |
+| ff_hot | 0 | **141.8** | **158.5** | stopped |
+| sf_hot | 0 | 91.3 | 102.4 | stopped |
+| fs_cold | 0 | 122.9 | **137.4** | **154.5** |
 
-In that run two of the fifteen runs stopped on "timestep too small" in
-their measurement runs (sf_hot, -20 C after one edge, so it reads 0; ss_cold,
-27 C after 14 edges, so its 93.7 kHz came from a stopped run), and signoff
-judged the item an error rather than a catch. Tighter tolerances (abstol
-1e-13, vntol 1e-7) or a 1 fF shunt capacitance on every node moved which runs
-stopped rather than ending it (probes of the stopped runs, and a CI run on a
-clean clone at 2d713c0 that stopped 2 of its 15 spec runs), so the bench
-keeps the options of f789ec2 and the fault is not listed as a [[fault]] yet:
-the pending rows readout:spec:chop_frequency* and unbuilt:fault:rhigh_halved
-stand, and tests/misses.md lists it.
+ngspice stopped two of the fifteen runs ("timestep too small" on the bias
+cell's Q1, in the measurement runs at ff_hot and sf_hot, 85 C), so signoff
+judged the item an error rather than a catch. That is a pending row of the
+tool, `readout:faults:rhigh_halved`, and tests/test_fault_catch.py stands in
+for it: the fault's netlist at ff_hot, 27 C and the top code reads over
+130 kHz, the design's at its code inside the window. Which runs stop moves
+with every change of netlist or options (tests/misses.md).
 
 ## Trim procedure at CLKOUT
 
