@@ -26,8 +26,9 @@ From the measurement run's four chopper drives ($SIGNOFF_DIR/phases.txt) it
 prints nonoverlap_ns (the specification's figure), gap12_ns, gap21_ns,
 gapdiff_ns, duty1_pct, duty2_pct and cycles_n (benches/clock_gaps.py), and
 beside them nonoverlap_pred_ns (sizing/clock.tcl) and nonoverlap_err_pct,
-which the own row nonoverlap_vs_sizing holds within +/-30 % at tt and 27 C. Exits non-zero with a message, and
-prints nothing, when a temperature is off by more than 0.5 C, a figure or the
+which the own row nonoverlap_vs_sizing holds within +/-30 % at tt and 27 C.
+
+Exits non-zero with a message, and prints nothing, when a temperature is off by more than 0.5 C, a figure or the
 table is missing, garbled or printed twice, or the code disagrees. The
 frequencies are only read: signoff judges them as the deck printed them.
 """
@@ -119,12 +120,17 @@ def check_code(fig, table):
                          f"the deck gave code {code:g}, search_ok = {fig['search_ok']:g}")
 
 
-def prediction(text, corner, temp_c, source):
-    """The sizing's predicted fchop (kHz) and code at CORNER and TEMP_C."""
+def temp_tag(temp_c, source):
+    """The sizing's name part for TEMP_C (m20, 27, 85)."""
     tags = {-20.0: "m20", 27.0: "27", 85.0: "85"}
     if temp_c not in tags:
         raise ValueError(f"{source}: no prediction at {temp_c} C (only -20, 27 and 85)")
-    f_name, c_name = f"fchop_{corner}_{tags[temp_c]}c_khz", f"osc_code_{corner}"
+    return tags[temp_c]
+
+
+def prediction(text, corner, temp_c, source):
+    """The sizing's predicted fchop (kHz) and code at CORNER and TEMP_C."""
+    f_name, c_name = f"fchop_{corner}_{temp_tag(temp_c, source)}c_khz", f"osc_code_{corner}"
     got = values(text, (f_name, c_name), r"^(\w+)\s*=\s*(.*?)\s*$", source)
     if got[f_name] <= 0:
         raise ValueError(f"{source}: {f_name} = {got[f_name]} is not a frequency")
@@ -139,10 +145,7 @@ def against_prediction(fig, f_pred, code_pred):
 
 def gap_prediction(text, corner, temp_c, source):
     """The sizing's predicted non-overlap (ns) at CORNER and TEMP_C."""
-    tags = {-20.0: "m20", 27.0: "27", 85.0: "85"}
-    if temp_c not in tags:
-        raise ValueError(f"{source}: no prediction at {temp_c} C (only -20, 27 and 85)")
-    name = f"nonoverlap_{corner}_{tags[temp_c]}c_ns"
+    name = f"nonoverlap_{corner}_{temp_tag(temp_c, source)}c_ns"
     got = values(text, (name,), r"^(\w+)\s*=\s*(.*?)\s*$", source)[name]
     if got <= 0:
         raise ValueError(f"{source}: {name} = {got} is not a time")

@@ -67,7 +67,7 @@ proc size::clock::gap_s {sized m res temp_c} {
 # size -- the starving fingers, the predictions, the drivers' supply
 proc size::clock::size {opt sized} {
     global clk_nonoverlap_min_ns clk_margin clk_load_ff clk_drv_pm clk_drv_nm \
-        osc_corners osc_temps vdd_v budget_clk_ua
+        osc_corners osc_temps vdd_v budget_clk_ua cox_f_per_um2 nfet_unit_w nfet_unit_l
 
     # the fastest corner and temperature: the highest bias current
     set i_max 0.0
@@ -90,7 +90,7 @@ proc size::clock::size {opt sized} {
         lassign $spec res - -
         foreach t $osc_temps {
             set g [gap_s $sized $m $res $t]
-            set tag [expr {$t < 0 ? "m[expr {-$t}]" : $t}]
+            set tag [temp_tag $t]
             lappend figs "nonoverlap_${corner}_${tag}c_ns" [expr {$g * 1e9}]
             set lo [expr {min($lo, $g)}]; set hi [expr {max($hi, $g)}]
         }
@@ -113,7 +113,6 @@ proc size::clock::size {opt sized} {
 
     # the readout schematic's stand-in for that load: unit fingers' gates,
     # at least the load in strong inversion
-    global cox_f_per_um2 nfet_unit_w nfet_unit_l
     set load_m [expr {int(ceil($clk_load_ff * 1e-15 / ($cox_f_per_um2 * $nfet_unit_w * $nfet_unit_l) - 1e-9))}]
 
     return [list \

@@ -27,6 +27,9 @@ set ut_v [expr {$k_b * $temp_k / $q_e}]
 
 proc fmt {x} { return [format %.6g $x] }
 
+# temp_tag TEMP_C -- a temperature as it appears in a figure's name: m20, 27, 85
+proc temp_tag {t} { return [expr {$t < 0 ? "m[expr {-$t}]" : $t}] }
+
 # Gate rectangles of LAYER in a leaf, each as {w l} in 5 nm units. The leaves
 # use magscale 1 2 on the kit's 10 nm lambda, and draw gates with the length
 # along x, so a rect's x extent is L and its y extent W.

@@ -226,7 +226,7 @@ proc size::oscillator::size {opt sized} {
         lappend figs "osc_code_${corner}" $best
         foreach t $osc_temps {
             set f [f_at $sized $ladder $best $res $c_c $t]
-            set tag [expr {$t < 0 ? "m[expr {-$t}]" : $t}]
+            set tag [temp_tag $t]
             lappend figs "fchop_${corner}_${tag}c_khz" [expr {$f * 1e-3}]
             set worst_lo [expr {min($worst_lo, $f)}]; set worst_hi [expr {max($worst_hi, $f)}]
         }
