@@ -10,9 +10,10 @@ other way. Crossings are interpolated linearly between the simulator's
 points.
 
 Figures (see measure):
-  nonoverlap_ns  the least gap over every whole cycle after t_start, both
-                 edges; 0 when the phases overlap anywhere after t_start or
-                 fewer than MIN_CYCLES whole cycles ran (a dead clock)
+  nonoverlap_ns  the least gap over every whole gap after t_start (one with
+                 a phase on before it and the other after), both edges; 0
+                 when the phases overlap anywhere after t_start or fewer
+                 than MIN_CYCLES whole cycles ran (a dead clock)
   gap12_ns, gap21_ns  the least gap of each kind
   gapdiff_ns     mean 12 gap less mean 21 gap (the offset budget, F2)
   duty1_pct, duty2_pct  the time each NMOS drive is above VDD / 2, over the

@@ -8,11 +8,11 @@ import re
 
 import pytest
 
-from conftest import ROOT, run_ngspice, sized_netlists
+from conftest import BIAS_CELLS, ROOT, run_ngspice, sized_netlists
 
 TOL = 0.20
 SPREAD_MAX = 2.2
-CELLS = ["pcore", "ncore", "su_p", "su_n", "su_long", "rptat", "qarray", "cgp", "bias"]
+CELLS = BIAS_CELLS
 # the locked specification's corners: model sections and temperature
 CORNERS = {"tt": ("tt", "typ", "typ", 27), "ss_cold": ("ss", "wcs", "wcs", -20),
            "ff_hot": ("ff", "bcs", "bcs", 85)}

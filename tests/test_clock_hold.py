@@ -8,11 +8,9 @@ import re
 
 import pytest
 
-from conftest import run_ngspice, sized_netlists
+from conftest import READOUT_CELLS, run_ngspice, sized_netlists
 
-CELLS = ["pcore", "ncore", "su_p", "su_n", "su_long", "rptat", "qarray", "cgp", "bias",
-         "osc_p2", "osc_n2", "osc_pu", "osc_nu", "osc_pl", "osc_nl", "rth", "ctime", "oscillator",
-         "clk_p2", "clk_pu", "clk_nu", "clkgen", "readout"]
+CELLS = READOUT_CELLS
 VDD = 1.2
 
 

@@ -20,14 +20,12 @@ import sys
 
 import pytest
 
-from conftest import ROOT, run_ngspice
+from conftest import READOUT_CELLS, ROOT, run_ngspice
 
 sys.path.insert(0, str(ROOT / "benches"))
 import clock_gaps  # noqa: E402
 
-CELLS = ["pcore", "ncore", "su_p", "su_n", "su_long", "rptat", "qarray", "cgp", "bias",
-         "osc_p2", "osc_n2", "osc_pu", "osc_nu", "osc_pl", "osc_nl", "rth", "ctime", "oscillator",
-         "clk_p2", "clk_pu", "clk_nu", "clkgen", "readout"]
+CELLS = READOUT_CELLS
 VDD = 1.2
 CORNERS = {"tt": ("tt", "typ", 27), "ff_hot": ("ff", "bcs", 27)}
 
