@@ -756,6 +756,20 @@ proc tile::channel_item {item} {
     }
 }
 
+# tile::nearest_free LO HI STEP WANT TAKEN -- the point of the grid LO,
+# LO + STEP, ... up to HI nearest to WANT that lies at least STEP from every
+# x in TAKEN, or "" when there is none. Draws nothing.
+proc tile::nearest_free {lo hi step want taken} {
+    set best ""
+    for {set j 0} {$lo + $j * $step <= $hi} {incr j} {
+        set xv [expr {$lo + $j * $step}]
+        set free 1
+        foreach t $taken { if {abs($t - $xv) < $step - 1e-6} { set free 0; break } }
+        if {$free && ($best eq "" || abs($xv - $want) < abs($best - $want))} { set best $xv }
+    }
+    return $best
+}
+
 # tile::channel_rows -- places sub-cells (each in its own ring) in two rows
 # with a channel of Metal2 tracks between them and routes every net there:
 # each port of an upper cell drops on Metal3 to a track of its net
@@ -840,13 +854,7 @@ proc tile::channel_rows {upper lower ports probes {opts {}}} {
         }
         foreach item [lsort -real -index 4 $order] {
             lassign $item net lo hi want
-            set best ""
-            for {set j 0} {$lo + $j * $step <= $hi} {incr j} {
-                set xv [expr {$lo + $j * $step}]
-                set free 1
-                foreach t $taken { if {abs($t - $xv) < $step - 1e-6} { set free 0; break } }
-                if {$free && ($best eq "" || abs($xv - $want) < abs($best - $want))} { set best $xv }
-            }
+            set best [nearest_free $lo $hi $step $want $taken]
             if {$best ne ""} { lappend taken $best; dict set through $net $best }
         }
     }
@@ -880,13 +888,7 @@ proc tile::channel_rows {upper lower ports probes {opts {}}} {
             }
             set want [expr {[llength $xs] ? [tcl::mathop::+ {*}$xs] / [llength $xs] : $x0}]
             set lo [expr {$x0 + 0.4}]; set hi [expr {$x1 - 0.4}]
-            set best ""
-            for {set j 0} {$lo + $j * $step <= $hi} {incr j} {
-                set xv [expr {$lo + $j * $step}]
-                set free 1
-                foreach t $taken { if {abs($t - $xv) < $step - 1e-6} { set free 0; break } }
-                if {$free && ($best eq "" || abs($xv - $want) < abs($best - $want))} { set best $xv }
-            }
+            set best [nearest_free $lo $hi $step $want $taken]
             if {$best eq ""} { error "tile::channel_rows: no room on bus $name of $inst for its vertical" }
             lappend taken $best
             # the lower row's point, once chosen, stands for its cell
