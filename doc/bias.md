@@ -12,7 +12,7 @@ the design review, R6; the second review of the plan, case 3.
 | Q1 (1, diode connected on A, emitter on VSS); Q2 (8, bases on A, collectors on GP, emitters on E2) | npn13G2, one row, Q1 in the middle, one dummy at each end, each in its own p-tap ring | qarray, npn1 |
 | R_P, from E2 to VSS | 52 rppd segments W 0.5 um L 20 um in series, one dummy segment at each end | rptat |
 | start-up | MIP (two weak PMOS W 0.5 L 10 in series, source on GP, gates on X) and MIN (gate X, source on the diode MD) sense X; MIN2 and MIP2 invert; MS (PMOS) pulls X up while EN2 is low | su_long, su_n, su_p |
-| GP capacitor, GP to VSS | cap_cmim, 6 x 4 units of 5 x 5 um (0.92 pF), a ring of shorted dummies | cgp |
+| GP capacitor, GP to VSS | cap_cmim, 6 x 4 units of 5 x 5 um (0.92 pF, `bias_cgp_drawn_pf` of build/sizing.txt at 2146f57), a ring of shorted dummies | cgp |
 
 The bias cell's rows are written once, in schematic/bias_parts.tcl, which
 the netlister and the layout both read.

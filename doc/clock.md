@@ -47,7 +47,9 @@ also most of C_M, so no capacitor is drawn for the delay.
 
 ## Sizing
 
-sizing/clock.tcl: the gap is t_d = C_M (VDD / 2) / I_s, with C_M = 0.4 Cox W L
+sizing/clock.tcl (its figures below are build/sizing.txt and
+build/params.tcl of `make` at 2146f57, the same since 788f2d5): the gap is
+t_d = C_M (VDD / 2) / I_s, with C_M = 0.4 Cox W L
 of the long inverter's two gates (the oscillator's hand constant for gates
 below threshold) plus 4 fF of drains, 65.6 fF, and I_s = I m / 2 for m
 fingers of the starving leg (two fingers carry the bias current I). The
