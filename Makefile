@@ -9,7 +9,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 
 # cells in signoff/readout.toml's [library]
-CELLS  := detector pair_in tail rptat ctime input_stage pcore ncore su_p su_n su_long npn1 qarray cgp bias osc_p2 osc_n2 osc_pu osc_nu osc_pl osc_nl rth oscillator clk_p2 clk_pu clk_nu clkgen
+CELLS  := detector pair_in tail rptat ctime input_stage pcore ncore su_p su_n su_long npn1 qarray bias osc_p2 osc_n2 osc_pu osc_nu osc_pl osc_nl rth oscillator clk_p2 clk_pu clk_nu clkgen
 LEAVES := $(wildcard layout/leaf/*.mag)
 
 # the sizing and the netlisters: an entry point, a common part and one file a
@@ -51,7 +51,7 @@ build/gds/%.gds: layout/cells/%.tcl layout/tile.tcl layout/build.tcl layout/gds.
 # a cell that places other cells reads their build/mag views
 build/gds/input_stage.gds: build/gds/pair_in.gds build/gds/tail.gds
 build/gds/qarray.gds: build/gds/npn1.gds
-build/gds/bias.gds: $(foreach c,su_long su_p pcore ncore su_n rptat qarray cgp,build/gds/$(c).gds)
+build/gds/bias.gds: $(foreach c,su_long su_p pcore ncore su_n npn1 rptat qarray,build/gds/$(c).gds)
 build/gds/oscillator.gds: $(foreach c,osc_p2 osc_n2 osc_pu osc_nu osc_pl osc_nl rth ctime,build/gds/$(c).gds)
 build/gds/clkgen.gds: $(foreach c,clk_p2 clk_pu clk_nu osc_pl osc_nl,build/gds/$(c).gds)
 # the clock generator's rows read their devices from the tables the

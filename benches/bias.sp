@@ -23,10 +23,13 @@ meas tran vdd_end find v(vddd) at=200u
 let vsd3_v = vdd_end - vx_end
 echo "vsd3_v = $&vsd3_v"
 * Q1's emitter sits on VSS, so its VCE is A; Q2's collectors are on GP and
-* its emitters on E2, the top of R_P
+* its emitters on E2, the top of R_P; the start-up's sense QS has its
+* collector on EN1 and its emitter on VSS
 let vq1 = vecmax(v(xdut.a))
 let vq2 = vecmax(v(gp) - v(xdut.e2))
-let vce_max_v = (vq1 + vq2 + abs(vq1 - vq2))/2
+let vq3 = vecmax(v(xdut.en1))
+let vq12 = (vq1 + vq2 + abs(vq1 - vq2))/2
+let vce_max_v = (vq12 + vq3 + abs(vq12 - vq3))/2
 echo "iout_na = $&iout_pos_na"
 echo "idd_na = $&idd_pos_na"
 echo "vce_max_v = $&vce_max_v"

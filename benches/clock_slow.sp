@@ -57,7 +57,7 @@ Xdut vdda vddd 0 inp inn outp outn hold trim0 trim1 trim2 trimen clkout readout
 
 .control
 * only what the script reads is kept: the runs are long
-save v(xdut.ph1) v(clkout) v(tp) v(xdut.x1.a) v(xdut.gp) v(xdut.x1.e2)
+save v(xdut.ph1) v(clkout) v(tp) v(xdut.x1.a) v(xdut.gp) v(xdut.x1.e2) v(xdut.x1.en1)
 * Kept while the current plot is const, so that they outlive every run's plot:
 * the trim table, the crossing level (half the supply) and the start-up time
 * (edges before it are not counted: the supply ramp).
@@ -148,10 +148,13 @@ foreach run 1 2 3 4
   * this run's temperature, read back from the probe
   let t_run = 27 + (mean(v(tp)) - 1)/1e-3
   set t_run_s = "$&t_run"
-  * the greatest npn13G2 VCE so far: Q1's is A (emitter on VSS), Q2's GP - E2
+  * the greatest npn13G2 VCE so far: Q1's is A (emitter on VSS), Q2's GP - E2,
+  * the start-up's sense QS's EN1 (emitter on VSS)
   let vq1 = vecmax(v(xdut.x1.a))
   let vq2 = vecmax(v(xdut.gp) - v(xdut.x1.e2))
+  let vq3 = vecmax(v(xdut.x1.en1))
   let vq = (vq1 + vq2 + abs(vq1 - vq2))/2
+  let vq = (vq + vq3 + abs(vq - vq3))/2
   let vce = ($vce_s + vq + abs($vce_s - vq))/2
   set vce_s = "$&vce"
 

@@ -26,18 +26,6 @@ proc netlist::ncore {} {
         [fet XMDUM B B B B n {*}$a 2] ".ends ncore"] \n]
 }
 
-# cgp -- the capacitor from GP to VSS: cgp_cols x cgp_rows cap_cmim units,
-# top plates on G (GP), bottom plates on B (VSS), and the ring of shorted
-# dummies around them
-proc netlist::cgp {} {
-    global cmim_unit_w cgp_cols cgp_rows
-    set w [um $cmim_unit_w]
-    set ndum [expr {2 * ($cgp_cols + $cgp_rows) + 4}]
-    return [join [list ".subckt cgp G B" \
-        "XC G B cap_cmim w=$w l=$w m=[expr {$cgp_cols * $cgp_rows}]" \
-        "XCDUM B B cap_cmim w=$w l=$w m=$ndum" ".ends cgp"] \n]
-}
-
 # su_p -- start-up PMOS: second inverter pull-up and the switch on X
 proc netlist::su_p {} {
     global pfet_unit_w pfet_unit_l
@@ -48,20 +36,17 @@ proc netlist::su_p {} {
         [fet XMDUM B B B B p {*}$a 2] ".ends su_p"] \n]
 }
 
-# su_n -- start-up NMOS: degenerated first pull-down, its diode, second
-# inverter pull-down
+# su_n -- start-up NMOS: the inverter's pull-down MIN2 (EN1 to EN2)
 proc netlist::su_n {} {
     global nfet_unit_w nfet_unit_l
     set a [list $nfet_unit_w $nfet_unit_l]
-    return [join [list ".subckt su_n VSS EN2 X EN1 B" \
-        [fet XMIN EN1 X M B n {*}$a 1] \
-        [fet XMD M M VSS B n {*}$a 1] \
+    return [join [list ".subckt su_n VSS EN2 EN1 B" \
         [fet XMIN2 EN2 EN1 VSS B n {*}$a 1] \
         [fet XMDUM B B B B n {*}$a 2] ".ends su_n"] \n]
 }
 
-# su_long -- start-up sensing PMOS MIP: plong_nser long fingers in series
-# from S to D, gates joined
+# su_long -- the start-up's weak pull-up MIP: plong_nser long fingers in
+# series from S to D, gates joined
 proc netlist::su_long {} {
     global plong_w plong_l plong_nser
     set lines [list ".subckt su_long S G D B"]
@@ -76,12 +61,13 @@ proc netlist::su_long {} {
 
 # npn1 -- one npn13G2, single emitter, in its own p-tap ring (SUB). The
 # emitter is the drawn leaf's (layout/leaf/npn13g2.mag), the kit's one size
-# for npn13G2: le 0.9 um, we 0.07 um, Nx 1.
+# for npn13G2: le 0.9 um, we 0.07 um, Nx 1. Self-heating off, as in qarray
+# (the bias cell's start-up sense QS is one).
 proc netlist::npn1 {} {
     set le 0.9; set we 0.07
     return [join [list \
         ".subckt npn1 C B E SUB" \
-        "XQ1 C B E SUB npn13G2 Nx=1 le=[um $le] we=[um $we]" \
+        "XQ1 C B E SUB npn13G2 Nx=1 le=[um $le] we=[um $we] selft=0" \
         ".ends npn1"] \n]
 }
 
@@ -105,8 +91,9 @@ proc netlist::qarray {} {
 # bias -- the delta-VBE current cell on VDDD: the PMOS mirror feeds Q1
 # (diode, through the level-shift diode M1) and Q2's collectors (GP, the
 # mirror's diode); Q2's bases sit on Q1's collector A and its emitters on
-# R_P, so that I R_P = UT ln(N I1/I2); the DC start-up (an inverter pair
-# sensing X) and the output leg IOUT. GP, the mirror's gate, is a port: the
+# R_P, so that I R_P = UT ln(N I1/I2); the DC start-up (MIP's few nA
+# against the sense npn QS's copy of Q1's current on EN1, an inverter, and
+# MS, which pulls X up while the core is off) and the output leg IOUT. GP, the mirror's gate, is a port: the
 # oscillator's current sources mirror it. Inner nets X A E2 EN1 EN2 are the
 # probes. The instances are the rows of biasdev::parts, which the layout
 # places too, in the order of their names; a row whose ports are not its

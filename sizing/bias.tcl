@@ -29,24 +29,17 @@ set rptat_ndummy 1
 set l2_unit_w 2.0
 set l2_unit_l 2.0
 set bias_core_m 2
-# Start-up sensing PMOS: long, weak fingers (pfet_long) in series; fed from
-# GP, its leakage in operation adds to the output leg, so two in series
-# halve it (doc/bias.md, attempt 3).
+# Start-up pull-up MIP: long, weak fingers (pfet_long) in series from VDDD
+# to EN1, gates on X. Its current must stay well under the sense npn QS's
+# copy of the bias current while the core runs (at ff_hot, 85 C X sits
+# lowest, 0.66 V, and MIP is strongest), and over QS's while the core is
+# off. With one finger EN2 stopped at 1.06 V at ff_hot, 85 C, MS half on;
+# with four, EN1 sat at 17 mV or less at every corner and temperature and
+# the cell started within 1.5 us of a 1 us ramp (probe decks of the bias
+# cell's schematic, doc/bias.md, start-up).
 set plong_w 0.5
 set plong_l 10.0
-set plong_nser 2
-# GP to VSS: a MiM capacitor of about 1 pF (cap_cmim units, cgp_cols a
-# row, a ring of dummies). On a fast supply ramp it holds GP low while the
-# supply rises, so the mirror conducts and the core starts within
-# microseconds at every corner (without it the cold corners waited some 40
-# us on MIP's current, doc/bias.md); in operation it holds GP against the
-# kicks of the oscillator's and the clock generator's switched mirror legs.
-# MiM, not a MOS gate: 16 fingers of nfet_l2 on GP leaked enough gate
-# current to raise the bias current 7 % at tt and 53 % at ff_hot (signoff
-# run of 7a35b29, bench bias, extracted). On a slow ramp GP follows the
-# supply through M4, so the DC start-up still does the work there.
-set bias_cgp_pf 1.0
-set cgp_cols 6
+set plong_nser 4
 
 # Budget (the plan, section 3): what follows the bias current. The VDDA
 # preamplifier (tail, reference leg and CMFB) takes 1.3 uA at tt; the bias
@@ -136,17 +129,12 @@ proc size::bias::core {opt sized} {
         error "bias_n = $bias_n: Q1 in the middle of a row needs an even N"
     }
     set qarray_ndummy 2
-    # the GP capacitor: whole rows of cgp_cols cap_cmim units nearest 1 pF
-    global bias_cgp_pf cgp_cols cmim_ca cmim_cp cmim_unit_w
-    set c_unit [expr {$cmim_ca * $cmim_unit_w ** 2 + $cmim_cp * 4.0 * $cmim_unit_w}]
-    set cgp_rows [expr {max(1, int(round($bias_cgp_pf * 1e-12 / $c_unit / $cgp_cols)))}]
 
     return [list \
         [list l2_unit_w $l2_unit_w l2_unit_l $l2_unit_l bias_core_m $bias_core_m \
               plong_w $plong_w plong_l $plong_l bias_n $bias_n \
-              qarray_ndummy $qarray_ndummy plong_nser $plong_nser cgp_cols $cgp_cols cgp_rows $cgp_rows] \
-        [list {*}$ipred ipred_spread $spread \
-              bias_cgp_drawn_pf [expr {$cgp_cols * $cgp_rows * $c_unit * 1e12}]]]
+              qarray_ndummy $qarray_ndummy plong_nser $plong_nser] \
+        [list {*}$ipred ipred_spread $spread]]
 }
 
 # budget -- predictions, from the bias current at each corner: the total

@@ -9,7 +9,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MAGICRC = pathlib.Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 # the bias cell's sub-cells and the bias cell, then the readout schematic's
 # other cells, in an order in which each is defined before it is used
-BIAS_CELLS = ["pcore", "ncore", "su_p", "su_n", "su_long", "rptat", "qarray", "cgp", "bias"]
+BIAS_CELLS = ["pcore", "ncore", "su_p", "su_n", "su_long", "npn1", "rptat", "qarray", "bias"]
 READOUT_CELLS = BIAS_CELLS + ["osc_p2", "osc_n2", "osc_pu", "osc_nu", "osc_pl", "osc_nl", "rth", "ctime",
                               "oscillator", "clk_p2", "clk_pu", "clk_nu", "clkgen", "readout"]
 

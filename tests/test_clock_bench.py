@@ -547,9 +547,12 @@ def test_frequency_rising_with_r_fails_the_search(tmp_path):
     assert fig["search_ok"] == 0 and fig["code_chosen"] == 2
 
 
-@pytest.mark.parametrize("a,gp,e2,vce", [(0.6, 1.0, 0.1, 0.9), (0.95, 1.0, 0.1, 0.95)])
-def test_vce_is_the_greater_of_both_transistors(tmp_path, a, gp, e2, vce):
-    fig = run_deck(tmp_path, 27, [("sa_a", a), ("sa_gp", gp), ("sa_e2", e2)])
+@pytest.mark.parametrize("a,gp,e2,en1,vce", [(0.6, 1.0, 0.1, 0.02, 0.9), (0.95, 1.0, 0.1, 0.02, 0.95),
+                                             (0.6, 1.0, 0.1, 1.1, 1.1)])
+def test_vce_is_the_greatest_of_the_transistors(tmp_path, a, gp, e2, en1, vce):
+    # Q1 (A), Q2 (GP - E2) and the start-up's sense QS (EN1), each the
+    # greatest in one case
+    fig = run_deck(tmp_path, 27, [("sa_a", a), ("sa_gp", gp), ("sa_e2", e2), ("sa_en1", en1)])
     assert abs(fig["vce_max_v"] - vce) < 1e-3
 
 

@@ -52,8 +52,9 @@ DELIBERATE = {
     *(f"nonoverlap_{c}_{t}c_ns" for c in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")
       for t in ("m20", "27", "85")),
     *(f"{c}.spice" for c in ("clk_p2", "clk_pu", "clk_nu", "clkgen")),
-    # the bias cell's MiM capacitor on GP (cell cgp, a row of its table)
-    "cgp_cols", "cgp_rows", "bias_cgp_drawn_pf", "cgp.spice",
+    # the bias cell's start-up compares currents (doc/bias.md): the sense npn
+    # QS (cell npn1, self-heating off as in qarray), MIN2 alone in su_n
+    "npn1.spice", "su_n.spice",
 }
 
 # line forms of the two sizing outputs: name and the rest of the line

@@ -1,5 +1,5 @@
-# su_long: the start-up's weak sensing PMOS MIP, plong_nser long fingers in
-# series from S (fed from GP) to D (EN1), gates joined on X, in its own
+# su_long: the start-up's weak pull-up PMOS MIP, plong_nser long fingers in
+# series from S (on VDDD) to D (EN1), gates joined on X, in its own
 # n-tap ring. Ports S G D B (B: the n-well).
 # Run by build.tcl inside Magic after tile.tcl and build/params.tcl.
 

@@ -12,10 +12,12 @@
 * sa_run = 0: a dead clock; sa_clk = 0: CLKOUT stuck low whatever TRIMEN is
 .param sa_run = 1
 .param sa_clk = 1
-* the npn probe nodes at full supply: A (Q1's VCE), GP and E2 (Q2's VCE = GP - E2)
+* the npn probe nodes at full supply: A (Q1's VCE), GP and E2 (Q2's VCE = GP - E2),
+* EN1 (the start-up sense QS's VCE)
 .param sa_a = 0.6
 .param sa_gp = 1.0
 .param sa_e2 = 0.1
+.param sa_en1 = 0.02
 * the chopper drives: the gap from phase 1 off to phase 2 on (sa_gap12) and
 * back (sa_gap21), each between the two NMOS drives' 10 % points; every edge
 * a linear ramp over sa_ramp (0 to VDDD), so that its 10 % point lies 50 ns
@@ -85,4 +87,5 @@ X1 VDDD VSS GP standin_bias
 BA A VSS V = {sa_a}*V(VDDD,VSS)/1.2
 BGP GP VSS V = {sa_gp}*V(VDDD,VSS)/1.2
 BE2 E2 VSS V = {sa_e2}*V(VDDD,VSS)/1.2
+BEN1 EN1 VSS V = {sa_en1}*V(VDDD,VSS)/1.2
 .ends standin_bias

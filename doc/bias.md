@@ -11,23 +11,10 @@ the design review, R6; the second review of the plan, case 3.
 | level shift: M1, NMOS diode from X down to A | sg13_lv_nmos, 2 fingers of W 2 um L 2 um | ncore |
 | Q1 (1, diode connected on A, emitter on VSS); Q2 (8, bases on A, collectors on GP, emitters on E2) | npn13G2, one row, Q1 in the middle, one dummy at each end, each in its own p-tap ring | qarray, npn1 |
 | R_P, from E2 to VSS | 52 rppd segments W 0.5 um L 20 um in series, one dummy segment at each end | rptat |
-| start-up | MIP (two weak PMOS W 0.5 L 10 in series, source on GP, gates on X) and MIN (gate X, source on the diode MD) sense X; MIN2 and MIP2 invert; MS (PMOS) pulls X up while EN2 is low | su_long, su_n, su_p |
-| GP capacitor, GP to VSS | cap_cmim, 6 x 4 units of 5 x 5 um (0.92 pF, `bias_cgp_drawn_pf` of build/sizing.txt at 2146f57), a ring of shorted dummies | cgp |
+| start-up | MIP (four weak PMOS W 0.5 L 10 in series, from VDDD to EN1, gates on X) pulls EN1 up; QS (one npn13G2, base on A, emitter on VSS, collector on EN1) copies Q1's current and pulls EN1 down; MIN2 and MIP2 invert EN1 to EN2; MS (PMOS) pulls X up while EN2 is low | su_long, npn1, su_n, su_p |
 
 The bias cell's rows are written once, in schematic/bias_parts.tcl, which
 the netlister and the layout both read.
-
-The GP capacitor came with the clock generator. On a 1 us supply ramp it
-holds GP low while the supply rises, so the mirror conducts at once and the
-core starts within 10 us at every corner (the clock bench's first edges,
-doc/clock.md), where the cold corners had waited some 40 us on MIP's
-current; in operation it holds GP against the kicks of the oscillator's and
-the clock generator's switched mirror legs. It is MiM: a first version of 16
-nfet_l2 fingers (1 pF of gate) leaked enough gate current at GP's 0.9 V to
-raise the output current by 7 % at tt and 53 % at ff_hot (the signoff run
-of a clean clone of 7a35b29, bench bias, extracted), against the +/-20 % row.
-On a slow ramp GP follows the supply through M4, so the capacitor gives no
-kick there and the DC start-up does the work.
 
 M3 and M4 carry equal currents I1 and I2; Q1's VBE equals Q2's plus
 I2 R_P, so
@@ -35,21 +22,49 @@ I2 R_P, so
     I R_P = UT ln(N I1 / I2),   N = 8.
 
 No MOS pair sits in that loop: the mirror's error enters only through the
-logarithm, and so does the start-up's leakage into X. M1 carries Q1's
-current and only lifts X one VGS above A, so that the start-up can tell the
-running cell (X near VBE + VGS) from the stalled one, as it did in the cell
-before. The start-up works at DC, through no capacitor, in two ways. Where the
-stalled X sits below one NMOS VGS plus one diode (MD), the first inverter
-sees it, EN2 goes low and MS pulls X up; once the core runs, EN2 goes to
-VDDD and MS is off. At the cold corners the stalled X sits higher (0.62 to
-0.69 V at ss_cold, -20 C) and MIN holds EN1 low, so the inverter pair does
-not fire; there the current MIP draws from GP through the diode M4, which M3
-mirrors into X, starts the core alone, in about 40 us at ss_cold, -20 C and
-19 us at fs_cold, -20 C, against 2 us at tt (a probe deck of the schematic,
-1 us supply ramp, run by hand and not kept). tests/misses.md lists it: the
-inverter pair should fire at every corner. MIP's source on GP keeps its
-current out of Q1's branch; what it takes from GP adds to M4 and so to the
-output, which is why it is two long fingers in series.
+logarithm. M1 carries Q1's current and lifts X one VGS above A.
+
+### Start-up
+
+The plan (section 2) asks for a start-up that works at DC, through no
+capacitor, and the second review's case 3 gives the reason: a tile's
+regulator may rise in 10 ms. The start-up compares two currents on EN1.
+MIP, from VDDD with its gates on X, gives a few nA while the core is off (X
+sits some 0.7 to 1.0 V up, leakage holding it) and less once it runs; QS,
+whose base sits on A as Q1's does, sinks a copy of Q1's current, some 80
+to 140 nA while the core runs and picoamperes while it is off. So EN1 is
+high exactly while the core is off; then EN2 is low and MS pulls X up,
+which turns Q1, QS and Q2 on. Once the core runs QS pulls EN1 to 17 mV or
+less, EN2 sits within 0.2 mV of VDDD and MS is off. No voltage is compared
+with a threshold: the stalled and the running X overlap across the
+temperature range (0.62 to 0.82 V stalled, 0.66 to 1.0 V running, in the
+probe runs below), which is what defeated the cell before.
+
+Four MIP fingers in series: with one, EN2 stopped at 1.06 V at ff_hot,
+85 C (MS half on); with four, the margins above. MIP no longer draws from
+GP, so its current no longer adds to the output (it did by 3.8 nA at
+ff_hot before, attempt 3b below).
+
+Probe decks of the bias cell's schematic alone (supplies ramped in 1 us,
+run by hand, not kept; the time until the output current reaches half its
+final value, five corners at -20, 27 and 85 C):
+
+| start-up | slowest start | corner | output current at ff_hot, 85 C |
+|---|---|---|---|
+| before (MIP from GP, MIN and MD sensing X, no capacitor on GP) | 52 us | ss_cold, -20 C | 144.4 nA |
+| before, with the 0.92 pF MiM capacitor on GP (the cell at 788f2d5) | 10 us at every corner in the clock bench | | 144.4 nA |
+| now (MIP from VDDD, QS sensing Q1's current) | 1.44 us | ss_cold, -20 C | 138.3 nA |
+| now, on a 10 ms ramp | half the final current at 5.3 to 7.7 ms (the supply at 0.64 to 0.92 V) | | 138.3 nA |
+| without the start-up (the fault startup_removed) | does not start (0.01 to 0.04 nA) at tt, ss_cold, sf_hot and fs_cold, -20 C; starts through leakage at 27 and 85 C | | |
+
+In the readout the capacitance that the oscillator's and the clock
+generator's mirrors hang on GP made the old start-up slower still: with the
+capacitor removed and the old start-up, the clock bench's first edge of
+phase 1 came at 145 us at ss_cold, -20 C (signoff sim of the readout
+schematic, run by hand). The GP capacitor of 788f2d5 to df3f61e had hidden
+that: on the 1 us ramp it started the core through its coupling, with or
+without the start-up branch, so the fault startup_removed could not fail
+chop_frequency (doc/clock.md). It is gone, and with it 2822 um2.
 
 R_P is rppd: 260 ohm/sq at +/-10 % and +170 ppm/K, against rhigh's
 1360 ohm/sq at +/-25 % and -2300 ppm/K (the plan, F7). With UT ln 8 / R_P
@@ -164,7 +179,7 @@ holds the mobility at its tt, 27 C value, so it errs high.
 
 ## Not done yet
 
-- The fault startup_removed is not added; it waits for the clock bench,
-  whose chop_frequency row it must fail (the plan, section 7). The pending
-  row unbuilt:fault:startup_removed stands.
+- The start time is measured by probe decks only; no bench of the
+  sign-off run prints it (the startup bench and its stretch row are not
+  built).
 - No mismatch run of the cell.
