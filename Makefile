@@ -7,6 +7,11 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+# signoff gives each [[fault]] its cores divided by the faults' count: with
+# the machine's 8 and five faults, each clock fault would run its row's 15
+# clock runs one at a time. 15 gives them three at once (nine runs on the 8
+# cores while the clock faults run); the results do not depend on it.
+SIGNOFF_JOBS ?= 15
 
 # cells in signoff/readout.toml's [library]
 CELLS  := detector pair_in tail rptat ctime input_stage pcore ncore su_p su_n su_long npn1 qarray bias osc_p2 osc_n2 osc_pu osc_nu osc_pl osc_nl rth oscillator clk_p2 clk_pu clk_nu clkgen
@@ -61,7 +66,7 @@ build/gds/clk_p2.gds build/gds/clk_pu.gds build/gds/clk_nu.gds: $(NETLIST_SRC)
 build/gds/bias.gds: schematic/bias_parts.tcl
 
 signoff: cells
-	$(SIGNOFF) run signoff/readout.toml
+	$(SIGNOFF) run -j $(SIGNOFF_JOBS) signoff/readout.toml
 
 # the project's own layout rule check: owned guard rings, dummies, the
 # detector as one device (layout/rules.py)
@@ -73,7 +78,7 @@ pytest: cells
 	$(PYTHON) -m pytest -q tests
 
 test: check-layout pytest
-	$(SIGNOFF) run signoff/readout.toml
+	$(SIGNOFF) run -j $(SIGNOFF_JOBS) signoff/readout.toml
 
 clean:
 	rm -rf build

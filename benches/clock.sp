@@ -39,18 +39,20 @@ Rtp tp 0 1k tprobe
 Xdut vdda vddd 0 inp inn outp outn hold trim0 trim1 trim2 trimen clkout readout
 .include $ROOT/build/spice/readout.spice
 * Trapezoidal integration rang numerically on the oscillator (a prototype
-* run), hence gear. chgtol: ngspice's default of 1e-14 C is more charge than
-* the logic's few-fF nodes hold, so their edges escaped the truncation-error
-* check. ngspice still stopped some runs with "timestep too small" on Q1 or
-* Q2 of the bias cell: 5 of the 15 rows' runs on the schematic, 4 of 15 with
-* the npn13G2s' self-heating off (selft = 0, kept). rshunt puts 1 Tohm from
-* every node to ground (1 pA at 1 V, under a thousandth of the bias current)
-* and let those runs through. With these options all 15 runs complete; under
-* the fault rhigh_halved's netlists 2 of 15 stopped, and other options
-* (abstol 1e-13 and vntol 1e-7, or cshunt 1e-15) moved the stopped runs rather
-* than ending them, so the pending row readout:spec:chop_frequency* stands
-* (tests/misses.md).
-.options method=gear chgtol=1e-16 rshunt=1e12 reltol=2e-3 abstol=1e-11
+* run), hence gear. trtol = 1 (ngspice's default is 7, a factor on the
+* truncation-error tolerance): with 7, ngspice took steps of 1.6 to 3 ns
+* across the logic's edges, and the middle node of a PMOS stack (the clock
+* generator's NOR pull-ups, the oscillator's HOLD gating) came out at -2.5
+* to -2.9 V, where no device drives it; about one run in ten of the clock
+* bench then stopped at a later, quiet time with "timestep too small",
+* reporting whichever device or node was last to converge (the bias cell's
+* Q1 or Q2, GP, X or CLKOUT). With trtol = 1 those nodes stay within 0.1 V
+* of the rails and the six runs that had stopped completed, at 1.6 to 2.2
+* times the CPU (tests/misses.md, clock bench numerics). chgtol: ngspice's default of 1e-14 C is more charge than the
+* logic's few-fF nodes hold, so their edges escaped the truncation-error
+* check. rshunt puts 1 Tohm from every node to ground (1 pA at 1 V, under a
+* thousandth of the bias current).
+.options method=gear chgtol=1e-15 trtol=1 rshunt=1e12 reltol=2e-3 abstol=1e-11
 
 .control
 * only what the script reads is kept: the runs are long
@@ -90,11 +92,12 @@ set code = $code_a
 * chosen code at 27 C (the check); run 4: TRIMEN = 0, the row's temperature,
 * the code held (the measurement). Codes go in by alter, the temperature by
 * option after any reset; no reset is used (review R12). Search and check
-* runs are 60 us: at ss_cold, 27 C, code a (55 kHz) first rises near 15 us
-* (the bias cell's GP capacitor starts the core within microseconds) and
-* gives 2 whole periods by 52 us. The step stays at 50 ns: at 100 ns ngspice
-* stopped 9 of the 15 rows' runs of the oscillator alone with "timestep too
-* small" on the bias cell's Q1.
+* runs are 60 us: at ss_cold, 27 C, code a (55 kHz) first rises near 21 us
+* (the bias cell's start-up, then the oscillator's first cycle from empty
+* capacitors) and gives 2 whole periods by 58 us (signoff sim of the readout
+* schematic of dbf0fe0 with trtol 7). The step stays at 50 ns: at 100 ns
+* ngspice stopped 9 of the 15 rows' runs of the oscillator alone with
+* "timestep too small" on the bias cell's Q1 (trtol 7).
 foreach run 1 2 3 4
   if $run eq 1
     set code = $code_a
@@ -112,9 +115,9 @@ foreach run 1 2 3 4
   end
   if $run eq 4
     set tag = meas
-    * phase 1 first rises by 10 us at every corner; 10 periods at 80 kHz
-    * (the slowest, -20 C) more end near 135 us, at 70 kHz near 153 us
-    set tstop = 160u
+    * phase 1 first rises by 20 us at every corner (dbf0fe0's schematic);
+    * 10 periods at 70 kHz, the row's least, more end near 163 us
+    set tstop = 170u
   end
   if $run lt 4
     option temp=27

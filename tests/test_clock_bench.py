@@ -515,10 +515,10 @@ def test_frequency_just_outside_the_window_is_printed_as_it_is(tmp_path, temp_c,
     assert close(fig["fchop_khz"], f_khz, 0.005)
 
 
-@pytest.mark.parametrize("f_khz,edges", [(67.6, 11), (67.1, 10)])
+@pytest.mark.parametrize("f_khz,edges", [(63.6, 11), (63.1, 10)])
 def test_ten_periods_just_inside_and_past_the_measurement_run(tmp_path, f_khz, edges):
     # the stand-in's rising edges fall at 0.5 us + (0.75 + n) / f: the 11th
-    # is at 159.5 us at 67.6 kHz and at 160.7 us, past the run's 160, at 67.1
+    # is at 169.5 us at 63.6 kHz and at 170.9 us, past the run's 170, at 63.1
     k, td = standin_param("sa_k"), standin_param("sa_td")
     tc = ((0.5e-3 / f_khz - td) / (k * SEG[4]) - 1) / (-20 - 27)
     fig = run_deck(tmp_path, -20, [("sa_tc", f"{tc:.6e}")])

@@ -25,7 +25,7 @@ not met or not built yet is listed, a row each, in `signoff/pending`.
 
 Cells in the sign-off library so far: `detector`, `pair_in`, `tail`,
 `input_stage`, `rptat`, `ctime`, `npn1`, `qarray`, `pcore`, `ncore`,
-`su_p`, `su_n`, `su_long`, `cgp`, the bias cell `bias` (its sub-cells from the
+`su_p`, `su_n`, `su_long`, the bias cell `bias` (its sub-cells from the
 table that the netlister reads, `schematic/bias_parts.tcl`), the oscillator's parts
 `osc_p2`, `osc_n2`, `osc_pu`, `osc_nu`, `osc_pl`, `osc_nl`, `rth` and the
 oscillator `oscillator`, and the clock generator's rows `clk_p2`, `clk_pu`,
