@@ -76,6 +76,7 @@ set code_a = "$&osc_search_a"
 set code_b = "$&osc_search_b"
 set aim_khz = "$&osc_f_aim_khz"
 set vdd_s = "$&vdd_v"
+set qs_n = "$&bias_qs_n"
 set vmid_s = "$&vmid"
 
 * the row's temperature: an op at the deck's own, read from the probe; kept
@@ -143,10 +144,14 @@ foreach run 1 2 3 4
   let t_run = 27 + (mean(v(tp)) - 1)/1e-3
   set t_run_s = "$&t_run"
   * the greatest npn13G2 VCE so far: Q1's is A (emitter on VSS), Q2's GP - E2,
-  * the start-up's sense QS's EN1 (emitter on VSS)
+  * the start-up's sense QS's EN1 (emitter on VSS), where the netlist has QS
+  * (bias_qs_n, from the readout netlist; without it there is no EN1)
   let vq1 = vecmax(v(xdut.x1.a))
   let vq2 = vecmax(v(xdut.gp) - v(xdut.x1.e2))
-  let vq3 = vecmax(v(xdut.x1.en1))
+  let vq3 = 0
+  if $qs_n gt 0
+    let vq3 = vecmax(v(xdut.x1.en1))
+  end
   let vq = (vq1 + vq2 + abs(vq1 - vq2))/2
   let vq = (vq + vq3 + abs(vq - vq3))/2
   let vce = ($vce_s + vq + abs($vce_s - vq))/2

@@ -193,10 +193,9 @@ are answered by built parts (doc/review.md gives the same per row):
   faults rhigh_halved and nonoverlap_shorted change sources that both the
   netlister and the layout read.
 - R11: tests/faults/rhigh_halved.patch halves the ladder after C is sized;
-  it is a [[fault]], and under it the clock reads 130.2 to 158.5 kHz at
-  five runs, but ngspice stops two of the fifteen, so signoff judges an
-  error, not a catch (``readout:faults:rhigh_halved``, a row of the tool;
-  tests/test_fault_catch.py stands in).
+  it is a [[fault]], and in the signoff run at dd457bd the clock reads
+  136.5 to 172.6 kHz at ff_hot and at fs_cold, 27 and 85 C, every run
+  completes, and signoff judges it caught (doc/oscillator.md).
 - R12: the clock bench applies codes with ``alter``, never resets, sets the
   temperature with ``option temp`` from a probe read first, and prints each
   run's temperature; benches/clock_post.py fails a run searched off 27 C or
@@ -210,19 +209,20 @@ What now covers R6 and case 3
 - R6: every clock run ramps both supplies from 0 in 1 us without uic, and
   the readout schematic with the clock generator meets chop_frequency and
   nonoverlap at every corner and temperature (doc/clock.md, the signoff run
-  of 788f2d5). The bias cell's GP capacitor, added with the clock
-  generator, starts the core through its coupling on that ramp; without the
-  start-up branch the clock still ran at ss_cold and ff_hot (runs by hand),
-  so the fault startup_removed cannot fail chop_frequency, and it stays
-  ``unbuilt:fault:startup_removed``.
+  at dd457bd). The bias cell's start-up compares currents and works at DC,
+  through no capacitor; the GP capacitor that had started the core through
+  its coupling is removed (doc/bias.md). The fault startup_removed is a
+  [[fault]] of chop_frequency: without the start-up branch the clock stays
+  dead at ten of the fifteen points.
 - Case 3: the bias cell's own 10 ms ramp (bench bias_slow) starts it at all
   five corners. For the whole clock, bench clock_slow (a 10 ms ramp after
-  the clock bench's search) and its row chop_frequency_slow are built but not
-  in the sign-off run: a 1 ms ramp run by hand first showed the oscillator
-  dead (both capacitors charged, Q = QB = 0), which the buffered steering
-  switches mended, and the 10 ms runs by hand took 16 to 22 CPU-minutes and
-  were stopped by ngspice before the end (doc/clock.md). Pending:
-  ``readout:spec:chop_frequency*``.
+  the clock bench's search) is built but not in the sign-off run: runs by
+  hand at the five corners were stopped by ngspice ("timestep too small")
+  at 4.9 to 6.6 ms, where the supply passes 0.6 to 0.8 V, after 13 to 28
+  CPU-minutes each (doc/clock.md). Pending: ``readout:spec:chop_frequency*``.
+  Probe decks of the bias cell without its start-up start on the 10 ms ramp
+  through leakage, so the slow ramp would not catch startup_removed; the
+  1 us ramp does.
 
 Appendix: commands and scripts
 ------------------------------

@@ -18,7 +18,7 @@ proc netlist::readout {} {
     global clk_load_m nfet_unit_w nfet_unit_l pfet_unit_w pfet_unit_l
     set n [list n $nfet_unit_w $nfet_unit_l $clk_load_m]
     set p [list p $pfet_unit_w $pfet_unit_l $clk_load_m]
-    return [join [list {*}[trim_table] \
+    return [join [list {*}[trim_table] {*}[npn_table] \
         ".subckt readout VDDA VDDD VSS INP INN OUTP OUTN HOLD TRIM0 TRIM1 TRIM2 TRIMEN CLKOUT" \
         "X1 IB VDDD VSS GP bias" \
         "X2 VDDD VSS GP HOLD TRIM0 TRIM1 TRIM2 TRIMEN CLKOUT PH1 oscillator" \
@@ -26,6 +26,16 @@ proc netlist::readout {} {
         [fet XLP1 VSS P1 VSS VSS {*}$n] [fet XLP2 VSS P2 VSS VSS {*}$n] \
         [fet XLP1B VDDD P1B VDDD VDDD {*}$p] [fet XLP2B VDDD P2B VDDD VDDD {*}$p] \
         ".ends readout"] \n]
+}
+
+# npn_table -- how many start-up sense npns (the npn1 rows of the bias
+# cell's table, biasdev::parts) the bias cell holds, as a .csparam line:
+# the clock benches read the sense npn's VCE (its collector EN1) only when
+# there is one, since a netlist without it has no EN1
+proc netlist::npn_table {} {
+    set n 0
+    foreach {inst cell ports} [biasdev::parts] { if {$cell eq "npn1"} { incr n } }
+    return [list ".csparam bias_qs_n = $n"]
 }
 
 # trim_table -- the trim search's inputs from the sizing, as .csparam lines

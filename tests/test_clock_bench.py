@@ -449,11 +449,11 @@ def ngspice(run_dir, deck, timeout):
     return res.stdout
 
 
-def run_deck(tmp_path, temp_c, params=(), search=None, deck_file=DECK, timeout=120):
-    """the figures of DECK_FILE run at TEMP_C on the stand-in with PARAMS
-    (and search codes SEARCH); the run's folder is tmp_path / "deck", with
-    its standard output in run.log"""
-    standin = STANDIN
+def run_deck(tmp_path, temp_c, params=(), search=None, deck_file=DECK, timeout=120, base=None):
+    """the figures of DECK_FILE run at TEMP_C on the stand-in (or BASE, a
+    changed copy of its text) with PARAMS (and search codes SEARCH); the
+    run's folder is tmp_path / "deck", with its standard output in run.log"""
+    standin = STANDIN if base is None else base
     for name, value in params:
         standin, n = re.subn(rf"^\.param {name} = \S+$", f".param {name} = {value}", standin, flags=re.M)
         assert n == 1, name
@@ -554,6 +554,18 @@ def test_vce_is_the_greatest_of_the_transistors(tmp_path, a, gp, e2, en1, vce):
     # greatest in one case
     fig = run_deck(tmp_path, 27, [("sa_a", a), ("sa_gp", gp), ("sa_e2", e2), ("sa_en1", en1)])
     assert abs(fig["vce_max_v"] - vce) < 1e-3
+
+
+@pytest.mark.parametrize("deck_file", [DECK, SLOW_DECK])
+def test_vce_without_the_sense_npn_reads_q1_and_q2_only(tmp_path, deck_file):
+    # the fault startup_removed's netlist: no QS, so no EN1, and bias_qs_n = 0;
+    # the deck must not read EN1 (an error voids the run) and still finds Q1's
+    # 0.95 V over Q2's 0.9 V
+    base = STANDIN.replace(".csparam bias_qs_n = 1", ".csparam bias_qs_n = 0")
+    base = "\n".join(l for l in base.split("\n") if not l.startswith("BEN1 "))
+    assert "bias_qs_n = 0" in base and "EN1" not in base.split(".subckt standin_bias")[1]
+    fig = run_deck(tmp_path, 27, [("sa_a", 0.95)], deck_file=deck_file, base=base)
+    assert abs(fig["vce_max_v"] - 0.95) < 1e-3
 
 
 # ---- the non-overlap end to end: the deck on the stand-in, then the post script

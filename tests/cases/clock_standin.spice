@@ -48,6 +48,7 @@
 .csparam osc_search_a = 2
 .csparam osc_search_b = 5
 .csparam osc_f_aim_khz = 94.1
+.csparam bias_qs_n = 1
 
 .subckt readout VDDA VDDD VSS INP INN OUTP OUTN HOLD TRIM0 TRIM1 TRIM2 TRIMEN CLKOUT
 * the code from the trim pins, each against half the supply

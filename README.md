@@ -14,12 +14,12 @@ not met or not built yet is listed, a row each, in `signoff/pending`.
 | tiling procedures (FET rows, common-centroid pair, ratioed mirror, resistor string, MiM array, unit rows, guard ring owned by its cell, FET rows from a device table, channel routing of two rows or straight verticals through a column, Metal4 jumpers) | `layout/tile.tcl` |
 | cell build scripts, run inside Magic; GDS writer; markers Magic leaves out (rhigh, rppd, npn13G2) | `layout/cells/*.tcl`, `layout/build.tcl`, `layout/gds.tcl`, `layout/markers.py` |
 | the project's own layout rule check (`make check-layout`) | `layout/rules.py` |
-| hand sizing: input pair, tail ratio, passive leaves, bias cell (and its GP capacitor), oscillator (R_TH and trim, timing capacitors, predicted fchop), clock generator (starving current, predicted non-overlap); entry point, common part, one file a block | `sizing/sizing.tcl`, `sizing/common.tcl`, `sizing/{pair,passives,bias,oscillator,clock}.tcl` |
+| hand sizing: input pair, tail ratio, passive leaves, bias cell, oscillator (R_TH and trim, timing capacitors, predicted fchop), clock generator (starving current, predicted non-overlap); entry point, common part, one file a block | `sizing/sizing.tcl`, `sizing/common.tcl`, `sizing/{pair,passives,bias,oscillator,clock}.tcl` |
 | benches and post scripts | `benches/` |
 | netlisters, one proc a cell; entry point and common procs, one file a block; the tables the netlister and the layout both read | `schematic/netlist.tcl`, `schematic/{pair,passives,bias,oscillator,clock,readout}.tcl`, `schematic/{bias_parts,clock_devices}.tcl` |
 | sign-off configuration | `signoff/readout.toml` |
 | the project's tests, cases and planted faults | `tests/` |
-| studies: the bias cell's attempts at less corner spread | `study/bias_attempts.py` |
+| studies: the bias cell's attempts at less corner spread; the clock bench's figures as doc/clock.md's table | `study/bias_attempts.py`, `study/clock_table.py` |
 | design notes with their figures | `doc/bias.md`, `doc/oscillator.md`, `doc/clock.md`, `doc/npn13g2_attempts.md` |
 | review tables | `doc/review.md`, `doc/design_review.rst` |
 
@@ -36,7 +36,8 @@ schematic alone (`layout = ""`): the bias cell, the oscillator and the
 clock generator so far, its other blocks still to come; the clock bench
 (`benches/clock.sp`) runs on it. The slow-ramp bench
 (`benches/clock_slow.sp`, a 10 ms supply ramp) is built but not in the
-sign-off run yet: a run takes 16 to 22 minutes of CPU, and none has completed on the current design (doc/clock.md).
+sign-off run: ngspice stopped its runs by hand at every corner before the
+ramp's end, after 13 to 28 minutes of CPU each (doc/clock.md).
 
 ## Needed tools
 

@@ -29,8 +29,8 @@ logarithm. M1 carries Q1's current and lifts X one VGS above A.
 The plan (section 2) asks for a start-up that works at DC, through no
 capacitor, and the second review's case 3 gives the reason: a tile's
 regulator may rise in 10 ms. The start-up compares two currents on EN1.
-MIP, from VDDD with its gates on X, gives a few nA while the core is off (X
-sits some 0.7 to 1.0 V up, leakage holding it) and less once it runs; QS,
+MIP, from VDDD with its gates on X, gives some nA while the core is off (X
+sits some 0.7 to 1.0 V up, leakage holding it); QS,
 whose base sits on A as Q1's does, sinks a copy of Q1's current, some 80
 to 140 nA while the core runs and picoamperes while it is off. So EN1 is
 high exactly while the core is off; then EN2 is low and MS pulls X up,
@@ -41,7 +41,10 @@ temperature range (0.62 to 0.82 V stalled, 0.66 to 1.0 V running, in the
 probe runs below), which is what defeated the cell before.
 
 Four MIP fingers in series: with one, EN2 stopped at 1.06 V at ff_hot,
-85 C (MS half on); with four, the margins above. MIP no longer draws from
+85 C (MS half on); with four, the margins above. While the core runs MIP's
+current flows through QS to VSS: about 1 nA at tt and 26 and 53 nA at
+sf_hot and ff_hot, 85 C, where X sits lowest (bench bias's idd_na less three
+times iout_na, the signoff run below), 0.05 uA of the 4 uA supply. MIP no longer draws from
 GP, so its current no longer adds to the output (it did by 3.8 nA at
 ff_hot before, attempt 3b below).
 
@@ -148,6 +151,23 @@ which cgp is 2822 um2; the sub-cells still stand in one row.
 The cell's area grew from 3836 to 6827 um2 (signoff's figure bias.area_um2
 in the same report): the rppd string alone is 1333 um2 (rhigh's was 275),
 and the sub-cells still stand in one row.
+
+With the start-up that compares currents and without the GP capacitor,
+`signoff run -j 15 signoff/readout.toml` in the working tree at dd457bd
+(same report path and logs), extracted:
+
+| corner | iout_na | ipred_na | error | idd_na | iout_na, 10 ms ramp | vce_max_v (1 us / 10 ms) | VSD of M3, V |
+|---|---|---|---|---|---|---|---|
+| tt | 103.12 | 100.46 | +2.7 % | 310.3 | 103.12 | 0.823 / 0.823 | 0.359 |
+| ss_cold | 78.24 | 77.62 | +0.8 % | 232.5 | 78.24 | 0.856 / 0.762 | 0.204 |
+| ff_hot | 138.28 | 131.64 | +5.0 % | 502.4 | 138.28 | 0.897 / 0.897 | 0.542 |
+| sf_hot | 112.45 | 107.98 | +4.1 % | 367.0 | 112.45 | 0.881 / 0.881 | 0.489 |
+| fs_cold | 96.07 | 94.60 | +1.6 % | 285.8 | 96.07 | 0.779 / 0.779 | 0.263 |
+
+The worst error against the hand formula fell from +9.7 to +5.0 % (ff_hot),
+since MIP no longer draws from GP; the spread from ss_cold to ff_hot is
+138.28 / 78.24 = 1.77. The cell is 7610 um2 (bias.area_um2), with the sense
+npn QS in its own ring (npn1) beside su_n.
 
 ## Budget that follows the bias current
 

@@ -114,33 +114,28 @@ all: more than the 15 core-minutes aimed at. A 100 ns step halves it, but
 then ngspice stopped 9 of 15 runs ("timestep too small" on the bias cell's
 Q1), so the step stays at 50 ns.
 
-Since then the clock generator joined readout, the bias cell gained its GP
-capacitor and the oscillator's switches took the buffered phases; the
-current figures are in doc/clock.md (the signoff run of a clean clone of
-788f2d5): all fifteen runs complete, 81.1 to 105.1 kHz, the codes the
-sizing's.
+Since then the clock generator joined readout, the oscillator's switches
+took the buffered phases, the bias cell's start-up came to compare currents
+and the clock benches to run with trtol 1; the current figures are in
+doc/clock.md (`signoff run -j 15` at dd457bd): all fifteen runs complete,
+80.7 to 104.4 kHz, the codes the sizing's.
 
 Under the fault rhigh_halved (every section of R_TH halved after C is
-sized), listed as a [[fault]] and run by signoff's faults check of that same
-run (logs build/signoff/readout/faults/rhigh_halved/run/spec/clock/), the
-search runs to the top code and the clock runs fast; figures outside 70 to
-130 kHz in bold:
+sized), listed as a [[fault]] and run by signoff's faults check (logs
+build/signoff/readout/faults/rhigh_halved/run/spec/clock/), the search runs
+to the top code and the clock runs fast. In the signoff run of a clean
+clone of 788f2d5 (trtol 7) ngspice stopped two of the fifteen runs and
+signoff judged the item an error; in the run at dd457bd (trtol 1) all
+fifteen completed, figures outside 70 to 130 kHz in bold, and the fault is
+caught:
 
 | corner | code chosen | fchop -20 C, kHz | fchop 27 C | fchop 85 C |
 |---|---|---|---|---|
-| tt | 0 | 108.4 | 115.1 | **130.2** |
-| ss_cold | 1 | 83.5 | 93.7 | 106.9 |
-| ff_hot | 0 | **141.8** | **158.5** | stopped |
-| sf_hot | 0 | 91.3 | 102.4 | stopped |
-| fs_cold | 0 | 122.9 | **137.4** | **154.5** |
-
-ngspice stopped two of the fifteen runs ("timestep too small" on the bias
-cell's Q1, in the measurement runs at ff_hot and sf_hot, 85 C), so signoff
-judged the item an error rather than a catch. That is a pending row of the
-tool, `readout:faults:rhigh_halved`, and tests/test_fault_catch.py stands in
-for it: the fault's netlist at ff_hot, 27 C and the top code reads over
-130 kHz, the design's at its code inside the window. Which runs stop moves
-with every change of netlist or options (tests/misses.md).
+| tt | 0 | 102.2 | 114.3 | 129.3 |
+| ss_cold | 1 | 83.2 | 93.2 | 106.5 |
+| ff_hot | 0 | **140.7** | **157.0** | **172.6** |
+| sf_hot | 0 | 90.8 | 101.7 | 115.7 |
+| fs_cold | 0 | 122.0 | **136.5** | **153.2** |
 
 ## Trim procedure at CLKOUT
 
