@@ -15,16 +15,11 @@ import pathlib
 import re
 import sys
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+from clock_post import NUMBER, run_figures  # noqa: E402
+
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")
 TEMPS = ("-20", "27", "85")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-def figure(text, name, where):
-    found = re.findall(rf"(?m)^{name}\s*=\s*({NUMBER})\s*$", text)
-    if len(found) != 1:
-        raise ValueError(f"{where}: expected one '{name} = number', found {len(found)}")
-    return float(found[0])
 
 
 def row(folder):
@@ -40,9 +35,9 @@ def row(folder):
     cpu = re.findall(r"Total analysis time \(seconds\) = (" + NUMBER + ")", log)
     if not cpu:
         raise ValueError(f"{where}: no analysis time")
-    f = {n: figure(log, n, where) for n in ("code_chosen", "fchop_khz", "vce_max_v")}
-    f.update({n: figure(post, n, pwhere) for n in ("nonoverlap_ns", "nonoverlap_pred_ns", "gap12_ns",
-                                                    "gap21_ns", "gapdiff_ns", "duty1_pct", "duty2_pct")})
+    f = run_figures(log, where, ("code_chosen", "fchop_khz", "vce_max_v"))
+    f.update(run_figures(post, pwhere, ("nonoverlap_ns", "nonoverlap_pred_ns", "gap12_ns", "gap21_ns",
+                                        "gapdiff_ns", "duty1_pct", "duty2_pct")))
     return (f"| {corner} | {temp} | {f['code_chosen']:.0f} | {f['fchop_khz']:.2f} | {f['nonoverlap_ns']:.1f} | "
             f"{f['nonoverlap_pred_ns']:.1f} | {f['gap12_ns']:.1f} / {f['gap21_ns']:.1f} | {f['gapdiff_ns']:+.2f} | "
             f"{f['duty1_pct']:.2f} / {f['duty2_pct']:.2f} | {f['vce_max_v']:.3f} | {float(cpu[-1]):.0f} |")
