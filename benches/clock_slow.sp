@@ -51,8 +51,9 @@ Xdut vdda vddd 0 inp inn outp outn hold trim0 trim1 trim2 trimen clkout readout
 * reporting whichever device or node was last to converge (the bias cell's
 * Q1 or Q2, GP, X or CLKOUT). With trtol = 1 those nodes stay within 0.1 V
 * of the rails and the six runs that had stopped completed, at 1.6 to 2.2
-* times the CPU (tests/misses.md, clock bench numerics). chgtol: ngspice's default of 1e-14 C is more charge than the
-* logic's few-fF nodes hold, so their edges escaped the truncation-error
+* times the CPU (tests/misses.md, clock bench numerics). chgtol 1e-15 C
+* (1e-16 before trtol 1): ngspice's default of 1e-14 C is more charge than
+* the logic's few-fF nodes hold, so their edges escaped the truncation-error
 * check. rshunt puts 1 Tohm from every node to ground (1 pA at 1 V, under a
 * thousandth of the bias current).
 .options method=gear chgtol=1e-15 trtol=1 rshunt=1e12 reltol=2e-3 abstol=1e-11

@@ -26,7 +26,7 @@ proc netlist::ncore {} {
         [fet XMDUM B B B B n {*}$a 2] ".ends ncore"] \n]
 }
 
-# su_p -- start-up PMOS: second inverter pull-up and the switch on X
+# su_p -- start-up PMOS: the inverter's pull-up MIP2 and the switch MS on X
 proc netlist::su_p {} {
     global pfet_unit_w pfet_unit_l
     set a [list $pfet_unit_w $pfet_unit_l]
@@ -91,10 +91,11 @@ proc netlist::qarray {} {
 # bias -- the delta-VBE current cell on VDDD: the PMOS mirror feeds Q1
 # (diode, through the level-shift diode M1) and Q2's collectors (GP, the
 # mirror's diode); Q2's bases sit on Q1's collector A and its emitters on
-# R_P, so that I R_P = UT ln(N I1/I2); the DC start-up (MIP's few nA
-# against the sense npn QS's copy of Q1's current on EN1, an inverter, and
-# MS, which pulls X up while the core is off) and the output leg IOUT. GP, the mirror's gate, is a port: the
-# oscillator's current sources mirror it. Inner nets X A E2 EN1 EN2 are the
+# R_P, so that I R_P = UT ln(N I1/I2); the DC start-up (MIP's current from
+# VDDD against the sense npn QS's copy of Q1's current on EN1, an inverter,
+# and MS, which pulls X up while the core is off) and the output leg IOUT.
+# GP, the mirror's gate, is a port: the oscillator's current sources mirror
+# it. Inner nets X A E2 EN1 EN2 are the
 # probes. The instances are the rows of biasdev::parts, which the layout
 # places too, in the order of their names; a row whose ports are not its
 # sub-cell's, in its order, is an error.

@@ -12,9 +12,10 @@ namespace eval biasdev {}
 # and its inverter pair (su_p, su_n) around the mirror (pcore) and the
 # level-shift diode (ncore), the start-up's sense npn QS (npn1), then R_P
 # (rptat) and the delta-VBE array (qarray). The start-up compares currents:
-# MIP, from VDDD with its gate on X, pulls EN1 up with a few nA; QS, its
-# base on A as Q1's, sinks Q1's current from EN1, so EN1 is low only while
-# the core runs, and while it is high MS pulls X up. No capacitor sits on
+# MIP, from VDDD with its gate on X, pulls EN1 up; QS, its base on A as
+# Q1's, sinks a copy of Q1's current from EN1, more than MIP gives while the
+# core runs and less while it is off, so EN1 is low only while the core
+# runs, and while it is high MS pulls X up. No capacitor sits on
 # GP: the start-up must work at DC, through no capacitor (the plan, section
 # 2). The 0.92 pF MiM capacitor that stood there at 788f2d5 to df3f61e
 # started the core through its coupling on a fast supply ramp, with or

@@ -1,5 +1,5 @@
-# su_p: PMOS part of the bias cell's start-up: the second inverter's pull-up
-# MIP2 (EN1 to EN2) and the start-up switch MS (EN2 pulls X up), one dummy a
+# su_p: PMOS part of the bias cell's start-up: the inverter's pull-up MIP2
+# (EN1 to EN2) and the start-up switch MS (EN2 pulls X up), one dummy a
 # row end, in its own n-tap ring. Ports S X EN1 EN2 B (B: the n-well).
 # Run by build.tcl inside Magic after tile.tcl and build/params.tcl.
 
