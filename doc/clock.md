@@ -141,7 +141,7 @@ one run in which both supplies and the trim bits ramp from 0 to 1.2 V in
 fchop_slow_khz after the ramp, 0 when fewer than 10 whole periods follow.
 Its row would be chop_frequency_slow (70 to 130 kHz at every corner). The
 bench is not in the sign-off run (signoff/readout.toml says why): no run of
-it has completed, and five full runs would not fit the CI's hour.
+it has completed, so neither its figure nor its cost to the end is known.
 
 Runs by hand with `signoff sim` on readout's schematic at dd457bd's
 netlists and benches (trtol 1), five at once on the 8 cores beside the
