@@ -213,7 +213,8 @@ What now covers R6 and case 3
   through no capacitor; the GP capacitor that had started the core through
   its coupling is removed (doc/bias.md). The fault startup_removed is a
   [[fault]] of chop_frequency: without the start-up branch the clock stays
-  dead at ten of the fifteen points.
+  dead at ten of the fifteen points, and signoff judged it caught (the CI
+  run of bb46264).
 - Case 3: the bias cell's own 10 ms ramp (bench bias_slow) starts it at all
   five corners. For the whole clock, bench clock_slow (a 10 ms ramp after
   the clock bench's search) is built but not in the sign-off run: runs by

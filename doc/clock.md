@@ -204,5 +204,7 @@ faulted netlist lacks, and ngspice's error voided every run. The readout
 netlist now says how many sense npns the bias cell holds (.csparam
 bias_qs_n) and the benches read EN1 only when there is one
 (tests/test_clock_bench.py holds both netlists); a run by hand at tt,
--20 C of the faulted netlist then completed with fchop_khz = 0. Whether
-signoff now judges it caught is for the next sign-off run to show.
+-20 C of the faulted netlist then completed with fchop_khz = 0, and in the
+CI run of a clean clone of bb46264 (`.ci/run`, its `make test`) signoff's
+faults check judged all five faults caught, startup_removed with the same
+ten dead points as above.
