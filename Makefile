@@ -7,11 +7,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-# signoff gives each [[fault]] its cores divided by the faults' count: with
-# the machine's 8 and five faults, each clock fault would run its row's 15
-# clock runs one at a time. 15 gives them three at once (nine runs on the 8
-# cores while the clock faults run); the results do not depend on it.
-SIGNOFF_JOBS ?= 15
+# signoff runs one ngspice a core
+SIGNOFF_JOBS ?= $(shell nproc)
 
 # cells in signoff/readout.toml's [library]
 CELLS  := detector pair_in tail rptat ctime input_stage pcore ncore su_p su_n su_long npn1 qarray bias osc_p2 osc_n2 osc_pu osc_nu osc_pl osc_nl rth oscillator clk_p2 clk_pu clk_nu clkgen
@@ -20,7 +17,7 @@ LEAVES := $(wildcard layout/leaf/*.mag)
 # the sizing and the netlisters: an entry point, a common part and one file a
 # block (explicit, so that a file left out of a commit fails the build)
 SIZING_SRC  := sizing/sizing.tcl sizing/common.tcl sizing/pair.tcl sizing/passives.tcl sizing/bias.tcl sizing/oscillator.tcl sizing/clock.tcl
-NETLIST_SRC := schematic/netlist.tcl schematic/pair.tcl schematic/passives.tcl schematic/bias_parts.tcl schematic/bias.tcl schematic/oscillator.tcl schematic/clock_devices.tcl schematic/clock.tcl schematic/readout.tcl
+NETLIST_SRC := schematic/netlist.tcl schematic/pair.tcl schematic/passives.tcl schematic/bias_parts.tcl schematic/bias.tcl schematic/osc_devices.tcl schematic/oscillator.tcl schematic/clock_devices.tcl schematic/clock.tcl schematic/readout.tcl
 
 # listed with its schematic alone until its layout exists (layout = "")
 SCHEMATIC_CELLS := readout
@@ -62,6 +59,9 @@ build/gds/clkgen.gds: $(foreach c,clk_p2 clk_pu clk_nu osc_pl osc_nl,build/gds/$
 # the clock generator's rows read their devices from the tables the
 # netlister reads, and their ports from the netlister
 build/gds/clk_p2.gds build/gds/clk_pu.gds build/gds/clk_nu.gds: $(NETLIST_SRC)
+# the oscillator and its unit rows read their devices and ports from the
+# tables and procs the netlister reads
+build/gds/osc_pu.gds build/gds/osc_nu.gds build/gds/oscillator.gds: $(NETLIST_SRC)
 # the bias top places the sub-cells of the table the netlister reads
 build/gds/bias.gds: schematic/bias_parts.tcl
 

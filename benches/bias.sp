@@ -33,5 +33,6 @@ let vce_max_v = (vq12 + vq3 + abs(vq12 - vq3))/2
 echo "iout_na = $&iout_pos_na"
 echo "idd_na = $&idd_pos_na"
 echo "vce_max_v = $&vce_max_v"
+rusage time totiter traniter tranpoints
 .endc
 .end

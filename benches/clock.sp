@@ -1,66 +1,55 @@
-clock: trim search at CLKOUT at 27 C, then the chopping frequency and the phases' non-overlap at the row's temperature with the code held
-* The plan, section 2 (chop_frequency, nonoverlap, npn_vce_*) and F1; design review R12.
-* The measurement run writes the four chopper drives (phases.txt); the post
-* script measures nonoverlap_ns, the duty cycles and the gaps from them.
+clock: trim search at CLKOUT at 27 C in one run, then the chopping frequency and the phases' non-overlap at the row's temperature with the code held
 * signoff supplies models, .temp (the row's temperature), params and cells.
-* The trim table comes with the readout netlist as .csparam lines (osc_seg_c0
-* to osc_seg_c7: R_TH of each code in rhigh segments; osc_search_a and
-* osc_search_b: the two codes measured; osc_f_aim_khz), so the netlist is
-* included here for them; signoff keeps those lines and drops its subcircuit.
-* tests/test_clock_bench.py runs this deck against a behavioural stand-in.
+* The readout netlist is included for its .csparam trim table (R_TH of each
+* code in segments, the two search codes, the aim); signoff keeps those lines
+* and drops the subcircuit. tests/test_clock_bench.py runs this deck on a
+* behavioural stand-in.
 .param vdd = 1.2
 .param vcm = 0.6
 .csparam vdd_v = {vdd}
 
-* supplies ramp 0 to vdd in 1 us without uic (review R6); HOLD low: the clock runs
+* SUPPLIES AND PINS
+* supplies ramp from 0 in 1 us without uic; HOLD low, the clock runs
 Vdda vdda 0 pwl(0 0 1u {vdd})
 Vddd vddd 0 pwl(0 0 1u {vdd})
 Vhold hold 0 dc 0
 Vinp inp 0 dc {vcm}
 Vinn inn 0 dc {vcm}
-* trim bits and TRIMEN ramp with the supplies; .control sets their end values with alter
+* trim bits and TRIMEN: .control writes their waveforms with alter
 Vt0 trim0 0 pwl(0 0 1u 0)
 Vt1 trim1 0 pwl(0 0 1u 0)
 Vt2 trim2 0 pwl(0 0 1u 0)
 Vten trimen 0 pwl(0 0 1u 0)
-* each output drives 10 Mohm || 1 pF to the output common mode (second review, case 5);
-* CLKOUT drives a tester's 10 pF
+* output load of every readout bench; CLKOUT drives a tester's 10 pF
 Vocm ocm 0 dc {vcm}
 Routp outp ocm 10meg
 Coutp outp ocm 1p
 Routn outn ocm 10meg
 Coutn outn ocm 1p
 Cclk clkout 0 10p
-* temperature probe: 1 mA into 1 kohm with tc1 = 1e-3 from 27 C, so T = 27 + (V - 1 V) / 1 mV
+* temperature probe: T = 27 + (V - 1 V) / 1 mV
 Itp 0 tp dc 1m
 Rtp tp 0 1k tprobe
 .model tprobe r (tc1=1e-3 tnom=27)
 
 Xdut vdda vddd 0 inp inn outp outn hold trim0 trim1 trim2 trimen clkout readout
 .include $ROOT/build/spice/readout.spice
-* Trapezoidal integration rang numerically on the oscillator (a prototype
-* run), hence gear. trtol = 1 (ngspice's default is 7, a factor on the
-* truncation-error tolerance): with 7, ngspice took steps of 1.6 to 3 ns
-* across the logic's edges, and the middle node of a PMOS stack (the clock
-* generator's NOR pull-ups, the oscillator's HOLD gating) came out at -2.5
-* to -2.9 V, where no device drives it; about one run in ten of the clock
-* bench then stopped at a later, quiet time with "timestep too small",
-* reporting whichever device or node was last to converge (the bias cell's
-* Q1 or Q2, GP, X or CLKOUT). With trtol = 1 those nodes stay within 0.1 V
-* of the rails and the six runs that had stopped completed, at 1.6 to 2.2
-* times the CPU (tests/misses.md, clock bench numerics). chgtol 1e-15 C
-* (1e-16 before trtol 1): ngspice's default of 1e-14 C is more charge than
-* the logic's few-fF nodes hold, so their edges escaped the truncation-error
-* check. rshunt puts 1 Tohm from every node to ground (1 pA at 1 V, under a
-* thousandth of the bias current).
-.options method=gear chgtol=1e-15 trtol=1 rshunt=1e12 reltol=2e-3 abstol=1e-11
+* Trapezoidal integration rang numerically on the oscillator's latch
+* (doc/oscillator.md), so gear. Every tolerance is ngspice's default, with
+* two settings beside them, both needed at the readout schematic of this
+* commit (signoff sim of the clock bench at the five corners, doc/clock.md,
+* cost): the internal step is held to 25 ns (the tran lines), and rshunt
+* puts 1 Tohm from every node to ground. With neither, ngspice stopped
+* runs with "timestep too small" at the latch's flips and in the bias cell;
+* with the 25 ns step alone it stopped 3 of 15 runs, with trtol 1 alone 1
+* of 15, with both settings none.
+.options method=gear rshunt=1e12
 
 .control
-* only what the script reads is kept: the runs are long
-save v(xdut.ph1) v(clkout) v(tp) v(xdut.x1.a) v(xdut.gp) v(xdut.x1.e2) v(xdut.x1.en1) v(xdut.p1) v(xdut.p1b) v(xdut.p2) v(xdut.p2b)
-* Kept while the current plot is const, so that they outlive every run's plot:
-* the trim table, the crossing level (half the supply) and the start-up time
-* (edges before it are not counted: the supply ramp).
+save v(xdut.ph1) v(clkout) v(tp) v(xdut.x1.a) v(xdut.gp) v(xdut.x1.e2) v(xdut.x1.en1) v(xdut.p1) v(xdut.p1b) v(xdut.p2) v(xdut.p2b) i(vddd)
+* the middle nets of the logic's series stacks, and the long inverters' outputs
+save v(xdut.x3.nm1) v(xdut.x3.nm2) v(xdut.x2.mq) v(xdut.x2.mb1) v(xdut.x2.mb2) v(xdut.x2.mh) v(xdut.x2.mc) v(xdut.x3.e1) v(xdut.x3.e2)
+* trim table, crossing level and start time: kept while the plot is const
 let seg = vector(8)
 let seg[0] = osc_seg_c0
 let seg[1] = osc_seg_c1
@@ -72,16 +61,20 @@ let seg[6] = osc_seg_c6
 let seg[7] = osc_seg_c7
 let vmid = vdd_v/2
 set t_start_s = 3e-6
-let t_start = $t_start_s
 set code_a = "$&osc_search_a"
 set code_b = "$&osc_search_b"
 set aim_khz = "$&osc_f_aim_khz"
 set vdd_s = "$&vdd_v"
 set qs_n = "$&bias_qs_n"
 set vmid_s = "$&vmid"
+* Code a runs until t_ab, code b after it. At ss_cold, 27 C, code a gives
+* its second whole period by 58 us; code b's periods are counted from 1 us
+* after the step, and at ss_cold it needs some 40 us for two of them.
+set t_ab_s = 60e-6
+set t_b_s = 61e-6
+set t_search_s = 115e-6
 
-* the row's temperature: an op at the deck's own, read from the probe; kept
-* in a shell variable, since vectors do not outlive a new plot
+* row temperature: an op at the deck's own, read from the probe
 op
 let t_row = 27 + (v(tp) - 1)/1e-3
 set t_row_s = "$&t_row"
@@ -90,63 +83,45 @@ set vce_s = 0
 set search_ok = 0
 set code = $code_a
 
-* run 1 and 2: the two search codes at 27 C with TRIMEN = 1; run 3: the
-* chosen code at 27 C (the check); run 4: TRIMEN = 0, the row's temperature,
-* the code held (the measurement). Codes go in by alter, the temperature by
-* option after any reset; no reset is used (review R12). Search and check
-* runs are 60 us: at ss_cold, 27 C, code a (55 kHz) first rises near 21 us
-* (the bias cell's start-up, then the oscillator's first cycle from empty
-* capacitors) and gives 2 whole periods by 58 us (signoff sim of the readout
-* schematic of dbf0fe0 with trtol 7). The step stays at 50 ns: at 100 ns
-* ngspice stopped 9 of the 15 rows' runs of the oscillator alone with
-* "timestep too small" on the bias cell's Q1 (trtol 7).
-foreach run 1 2 3 4
+* Run 1 is the search at 27 C with TRIMEN = 1, run 2 the measurement at
+* the row's temperature with TRIMEN = 0 and the chosen code. The code goes
+* in by alter and the temperature by option; no reset is used, since it
+* puts the temperature back to the deck's.
+foreach run 1 2
+  * bits of the codes (TRIM0 is the least)
+  let ca = $code_a
+  let cb = $code
   if $run eq 1
-    set code = $code_a
-    set tag = a
-    set tstop = 60u
+    let cb = $code_b
   end
-  if $run eq 2
-    set code = $code_b
-    set tag = b
-    set tstop = 60u
-  end
-  if $run eq 3
-    set tag = check
-    set tstop = 60u
-  end
-  if $run eq 4
-    set tag = meas
-    * phase 1 first rises by 20 us at every corner (dbf0fe0's schematic);
-    * 10 periods at 70 kHz, the row's least, more end near 163 us
-    set tstop = 170u
-  end
-  if $run lt 4
+  let a2 = floor(ca/4)*vdd_v
+  let a1 = floor((ca - 4*floor(ca/4))/2)*vdd_v
+  let a0 = (ca - 2*floor(ca/2))*vdd_v
+  let b2 = floor(cb/4)*vdd_v
+  let b1 = floor((cb - 4*floor(cb/4))/2)*vdd_v
+  let b0 = (cb - 2*floor(cb/2))*vdd_v
+  if $run eq 1
     option temp=27
     alter @vten[pwl] = [ 0 0 1e-6 $vdd_s ]
+    alter @vt2[pwl] = [ 0 0 1e-6 $&a2 $t_ab_s $&a2 $t_b_s $&b2 ]
+    alter @vt1[pwl] = [ 0 0 1e-6 $&a1 $t_ab_s $&a1 $t_b_s $&b1 ]
+    alter @vt0[pwl] = [ 0 0 1e-6 $&a0 $t_ab_s $&a0 $t_b_s $&b0 ]
+    tran 50n $t_search_s 0 25n
   else
     option temp=$t_row_s
     alter @vten[pwl] = [ 0 0 1e-6 0 ]
+    alter @vt2[pwl] = [ 0 0 1e-6 $&b2 ]
+    alter @vt1[pwl] = [ 0 0 1e-6 $&b1 ]
+    alter @vt0[pwl] = [ 0 0 1e-6 $&b0 ]
+    * phase 1 first rises by 20 us at every corner; 10 periods at 70 kHz,
+    * the row's least, end near 163 us
+    tran 50n 170u 0 25n
   end
-  * the code's bits (TRIM0 is the least)
-  let c = $code
-  let b2 = floor(c/4)
-  let b1 = floor((c - 4*b2)/2)
-  let b0 = c - 4*b2 - 2*b1
-  let v2 = b2*vdd_v
-  let v1 = b1*vdd_v
-  let v0 = b0*vdd_v
-  alter @vt2[pwl] = [ 0 0 1e-6 $&v2 ]
-  alter @vt1[pwl] = [ 0 0 1e-6 $&v1 ]
-  alter @vt0[pwl] = [ 0 0 1e-6 $&v0 ]
-  tran 50n $tstop
 
-  * this run's temperature, read back from the probe
   let t_run = 27 + (mean(v(tp)) - 1)/1e-3
   set t_run_s = "$&t_run"
-  * the greatest npn13G2 VCE so far: Q1's is A (emitter on VSS), Q2's GP - E2,
-  * the start-up's sense QS's EN1 (emitter on VSS), where the netlist has QS
-  * (bias_qs_n, from the readout netlist; without it there is no EN1)
+  * greatest npn13G2 VCE: Q1's A, Q2's GP - E2, and the start-up's sense
+  * QS's EN1 where the netlist has QS (bias_qs_n)
   let vq1 = vecmax(v(xdut.x1.a))
   let vq2 = vecmax(v(xdut.gp) - v(xdut.x1.e2))
   let vq3 = 0
@@ -158,87 +133,122 @@ foreach run 1 2 3 4
   let vce = ($vce_s + vq + abs($vce_s - vq))/2
   set vce_s = "$&vce"
 
-  * Frequencies: count rising edges after start-up with vectors first, so
-  * that a dead clock measures nothing and prints 0; then the mean period
-  * over up to 10 whole periods from the first rising edge after t_start
-  * (meas, interpolated). The search and check runs need 2 periods at
-  * least, the measurement its 10.
+  * Frequencies: rising edges in each window are counted with vectors first,
+  * so that a dead clock measures nothing and prints 0; then the mean period
+  * over up to 10 whole periods from the window's first rising edge. A
+  * search window needs 2 periods, the measurement 10.
   let n = length(time)
-  let late = time[1,n-1] gt t_start
-  if $run eq 4
-    let nmin = 10
+  if $run eq 1
+    set windows = ( 1 2 )
   else
-    let nmin = 2
+    set windows = ( 3 )
   end
-  * signal 1: phase 1; signal 2: CLKOUT
-  foreach sig 1 2
-    if $sig eq 1
-      let p = v(xdut.ph1) gt vmid
+  foreach w $windows
+    if $w eq 1
+      set tag = a
+      set td_s = $t_start_s
+      set te_s = $t_ab_s
+      let nmin = 2
+    end
+    if $w eq 2
+      set tag = b
+      set td_s = $t_b_s
+      set te_s = $t_search_s
+      let nmin = 2
+    end
+    if $w eq 3
+      set tag = meas
+      set td_s = $t_start_s
+      set te_s = 1
+      let nmin = 10
+    end
+    let inwin = (time[1,n-1] gt $td_s)*(time[1,n-1] lt $te_s)
+    * signal 1: phase 1; signal 2: CLKOUT
+    foreach sig 1 2
+      if $sig eq 1
+        let p = v(xdut.ph1) gt vmid
+      else
+        let p = v(clkout) gt vmid
+      end
+      let nrise = floor(mean(((p[1,n-1] - p[0,n-2]) gt 0.5)*inwin)*(n - 1) + 0.5)
+      let nper = nrise - 1
+      if nper gt 10
+        let nper = 10
+      end
+      let f_khz = 0
+      let nlast = nper + 1
+      * the first edge is measured whenever there is one, so that a late
+      * start shows beside a zero
+      if $sig eq 1
+        if nrise ge 1
+          meas tran t1_ph1_{$tag}_s when v(xdut.ph1)=$vmid_s rise=1 td=$td_s
+        end
+        if nper ge nmin
+          meas tran tn_ph1_{$tag}_s when v(xdut.ph1)=$vmid_s rise=$&nlast td=$td_s
+          let f_khz = nper/(tn_ph1_{$tag}_s - t1_ph1_{$tag}_s)*1e-3
+          if $w eq 3
+            meas tran idd_{$tag}_a avg i(vddd) from=t1_ph1_{$tag}_s to=tn_ph1_{$tag}_s
+            let idd_ua = -idd_{$tag}_a*1e6
+            set idd_s = "$&idd_ua"
+          end
+        end
+      else
+        if nrise ge 1
+          meas tran t1_clk_{$tag}_s when v(clkout)=$vmid_s rise=1 td=$td_s
+        end
+        if nper ge nmin
+          meas tran tn_clk_{$tag}_s when v(clkout)=$vmid_s rise=$&nlast td=$td_s
+          let f_khz = nper/(tn_clk_{$tag}_s - t1_clk_{$tag}_s)*1e-3
+        end
+      end
+      set f{$sig}_s = "$&f_khz"
+      set n{$sig}_s = "$&nrise"
+    end
+    if $w eq 3
+      set wr_singlescale
+      set wr_vecnames
+      wrdata phases.txt v(xdut.p1) v(xdut.p1b) v(xdut.p2) v(xdut.p2b)
+      echo "phases_t_start_s = $t_start_s"
+      echo "vdd_v = $vdd_s"
+      let clk_max = vecmax(v(clkout))
+      echo "fchop_khz = $f1_s"
+      * fewer than 11 rising edges is why fchop_khz is 0
+      echo "edges_meas_n = $n1_s"
+      echo "clkout_max_v = $&clk_max"
+      echo "temp_meas_c = $t_run_s"
+      * rail excursions after the supply ramp: the stacks' middle nets, the
+      * long inverters' outputs
+      let late = time gt 1.1e-6
+      let lo = 0
+      let hi = 0
+      foreach node xdut.x3.nm1 xdut.x3.nm2 xdut.x2.mq xdut.x2.mb1 xdut.x2.mb2 xdut.x2.mh xdut.x2.mc
+        let lo = (lo + vecmin(v($node)*late) - abs(lo - vecmin(v($node)*late)))/2
+        let hi = (hi + vecmax((v($node) - vdd_v)*late) + abs(hi - vecmax((v($node) - vdd_v)*late)))/2
+      end
+      echo "stack_below_vss_v = $&lo"
+      echo "stack_above_vdd_v = $&hi"
+      let elo = vecmin(v(xdut.x3.e1)*late)
+      let elo = (elo + vecmin(v(xdut.x3.e2)*late) - abs(elo - vecmin(v(xdut.x3.e2)*late)))/2
+      echo "e_below_vss_v = $&elo"
+      * readout's I(VDDD) over the same whole periods; 0 on a dead clock
+      if $f1_s eq 0
+        set idd_s = 0
+      end
+      echo "idd_ua = $idd_s"
     else
-      let p = v(clkout) gt vmid
+      echo "fclk_{$tag}_khz = $f2_s"
+      echo "fph_{$tag}_khz = $f1_s"
+      set fclk_{$tag}_s = $f2_s
     end
-    let nrise = floor(mean(((p[1,n-1] - p[0,n-2]) gt 0.5)*late)*(n - 1) + 0.5)
-    let nper = nrise - 1
-    if nper gt 10
-      let nper = 10
-    end
-    * the first edge is measured whenever there is one, so that a late
-    * start shows beside a zero
-    let f_khz = 0
-    let nlast = nper + 1
-    if $sig eq 1
-      if nrise ge 1
-        meas tran t1_ph1_{$tag}_s when v(xdut.ph1)=$vmid_s rise=1 td=$t_start_s
-      end
-      if nper ge nmin
-        meas tran tn_ph1_{$tag}_s when v(xdut.ph1)=$vmid_s rise=$&nlast td=$t_start_s
-        let f_khz = nper/(tn_ph1_{$tag}_s - t1_ph1_{$tag}_s)*1e-3
-      end
-    else
-      if nrise ge 1
-        meas tran t1_clk_{$tag}_s when v(clkout)=$vmid_s rise=1 td=$t_start_s
-      end
-      if nper ge nmin
-        meas tran tn_clk_{$tag}_s when v(clkout)=$vmid_s rise=$&nlast td=$t_start_s
-        let f_khz = nper/(tn_clk_{$tag}_s - t1_clk_{$tag}_s)*1e-3
-      end
-    end
-    set f{$sig}_s = "$&f_khz"
-    set n{$sig}_s = "$&nrise"
   end
 
-  if $run lt 3
-    echo "fclk_{$tag}_khz = $f2_s"
-    echo "fph_{$tag}_khz = $f1_s"
-    echo "temp_search_{$tag}_c = $t_run_s"
-    set fclk_{$tag}_s = $f2_s
-  end
-  if $run eq 3
-    echo "fclk_check_khz = $f2_s"
-    echo "temp_check_c = $t_run_s"
-  end
-  if $run eq 4
-    * the four chopper drives, for the post script's non-overlap, duty
-    * cycles and gaps (benches/clock_gaps.py); written in the run's folder
-    set wr_singlescale
-    set wr_vecnames
-    wrdata phases.txt v(xdut.p1) v(xdut.p1b) v(xdut.p2) v(xdut.p2b)
-    echo "phases_t_start_s = $t_start_s"
-    echo "vdd_v = $vdd_s"
-    let clk_max = vecmax(v(clkout))
-    echo "fchop_khz = $f1_s"
-    * phase 1's rising edges after t_start: fewer than 11 is why fchop_khz is 0
-    echo "edges_meas_n = $n1_s"
-    echo "clkout_max_v = $&clk_max"
-    echo "temp_meas_c = $t_run_s"
-  end
-
-  * After both search runs: fit T_half = k R(code) + t_d to the two half
-  * periods at CLKOUT (in ms, so that 0.5/T_half is in kHz), predict every
-  * code's frequency and take the code nearest the aim in log ratio, the
-  * lower code on a tie. A missing frequency or k <= 0 holds code a and
-  * prints search_ok = 0.
-  if $run eq 2
+  * After the search: fit T_half = k R(code) + t_d through the two codes'
+  * half periods at CLKOUT (in ms, so that 0.5/T_half is in kHz), predict
+  * every code and take the one nearest the aim in log ratio, the lower
+  * code on a tie. A missing frequency or k <= 0 holds code a with
+  * search_ok = 0.
+  if $run eq 1
+    echo "temp_search_c = $t_run_s"
     let fa = $fclk_a_s
     let fb = $fclk_b_s
     if fa gt 0
@@ -272,6 +282,6 @@ foreach run 1 2 3 4
   end
 end
 echo "vce_max_v = $vce_s"
-rusage time
+rusage time totiter traniter tranpoints
 .endc
 .end

@@ -43,9 +43,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import clock_gaps  # noqa: E402
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURES = ("temp_row_c", "temp_search_a_c", "temp_search_b_c", "temp_check_c", "temp_meas_c",
+FIGURES = ("temp_row_c", "temp_search_c", "temp_meas_c",
            "fclk_a_khz", "fph_a_khz", "fclk_b_khz", "fph_b_khz", "search_ok", "code_chosen",
-           "fclk_check_khz", "fchop_khz", "clkout_max_v", "vce_max_v", "phases_t_start_s", "vdd_v")
+           "fchop_khz", "clkout_max_v", "vce_max_v", "phases_t_start_s", "vdd_v")
 TABLE = tuple(f"osc_seg_c{c}" for c in range(8)) + ("osc_search_a", "osc_search_b", "osc_f_aim_khz")
 SEARCH_TEMP_C = 27.0
 TEMP_TOL_C = 0.5
@@ -92,8 +92,8 @@ def code_errors(seg, a, b, aim_khz, fa_khz, fb_khz):
     return np.where(th > 0, np.abs(np.log(0.5 / np.where(th > 0, th, 1.0) / aim_khz)), np.inf)
 
 
-def check_temperatures(fig, row_c, at_row=("temp_row_c", "temp_meas_c")):
-    for name in ("temp_search_a_c", "temp_search_b_c", "temp_check_c"):
+def check_temperatures(fig, row_c, at_row=("temp_row_c", "temp_meas_c"), search=("temp_search_c",)):
+    for name in search:
         if abs(fig[name] - SEARCH_TEMP_C) > TEMP_TOL_C:
             raise ValueError(f"{name} = {fig[name]}: the search ran off 27 C")
     for name in at_row:

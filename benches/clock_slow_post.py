@@ -31,7 +31,8 @@ def main(environ=os.environ, root=pathlib.Path(".")):
     run_dir = pathlib.Path(run_dir)
     log = run_dir / "run.log"
     fig = clock_post.run_figures(log.read_text(), str(log), FIGURES)
-    clock_post.check_temperatures(fig, float(row), ("temp_row_c", "temp_slow_c"))
+    clock_post.check_temperatures(fig, float(row), ("temp_row_c", "temp_slow_c"),
+                                  ("temp_search_a_c", "temp_search_b_c", "temp_check_c"))
     clock_post.check_code(fig, clock_post.read_table(run_dir, pathlib.Path(root)))
     print("slow_check = 1")
 

@@ -225,6 +225,35 @@ What now covers R6 and case 3
   through leakage, so the slow ramp would not catch startup_removed; the
   1 us ramp does.
 
+What now covers R16 to R20
+--------------------------
+
+The third section of the design review (the demodulator and the bench
+budget) is answered in part by the clock path's rework; doc/review.md gives
+the same per row:
+
+- R16: not built yet. The preamplifier's A0 is ``unbuilt:block:preamplifier``,
+  the hold and buffer ``unbuilt:block:demodulator``; the offset they leave is
+  ``readout:spec:residual_offset*``.
+- R17, the clock path's part: bench clock_supply measures each block's
+  VDDD current at every corner and temperature; the oscillator's legs are
+  cut from 6 I to 3 I and the logic's NMOS drawn in the low-leakage
+  nfet_min leaf (doc/oscillator.md and doc/clock.md, supply). The sizing
+  predicts the path at every corner and temperature and names the worst
+  point; tests/test_sizing_budget.py holds it to the bench. The noise part
+  waits for ``unbuilt:block:preamplifier`` and
+  ``unbuilt:study:noise_from_dotnoise``; until then the sizing prints its
+  old estimate at every corner as a lower bound.
+- R18 and R20: not built yet, ``unbuilt:study:noise_from_dotnoise``,
+  ``readout:spec:input_noise*`` and ``readout:spec:chopped_gain*``.
+- R19, its floating nodes and rate: every middle net of the logic's series
+  stacks has a keeper, the clock benches run at ngspice's default
+  tolerances with a 25 ns internal step, and R_TH and R_P are drawn in long
+  segments (37 resistor lines in readout's netlist, 192 before). The cost
+  before and after is in doc/clock.md. The rate on the extracted readout
+  waits for ``unbuilt:block:readout_layout`` and
+  ``unbuilt:study:rc_extraction``.
+
 Appendix: commands and scripts
 ------------------------------
 

@@ -57,6 +57,10 @@ TEXT = (63, 0)
 HEAT_UM = 0.05
 NPN_TEXT = "npn13G2"
 
+# leaf cells of one resistor each
+RHIGH_CELLS = ("rhigh_unit", "rhigh_long")
+RPPD_CELLS = ("rppd_unit", "rppd_long")
+
 
 class MarkerError(Exception):
     pass
@@ -193,7 +197,7 @@ def mark_npn(layout, top, names):
     return len(windows)
 
 
-def add_markers(path_in, path_out, rhigh_names, npn_names, rppd_names=("rppd_unit",)):
+def add_markers(path_in, path_out, rhigh_names, npn_names, rppd_names=RPPD_CELLS):
     """Counts (rhigh, rppd, npn) marked."""
     layout, top = read_layout(path_in)
     counts = (*mark_resistors(layout, top, rhigh_names, rppd_names), mark_npn(layout, top, npn_names))
@@ -206,15 +210,15 @@ def main(argv=None):
     parser.add_argument("gds_in")
     parser.add_argument("gds_out")
     parser.add_argument("--rhigh-cell", action="append", dest="cells",
-                        help="name of a cell drawing one rhigh (default: rhigh_unit)")
+                        help="name of a cell drawing one rhigh (default: rhigh_unit, rhigh_long)")
     parser.add_argument("--rppd-cell", action="append", dest="rppds",
-                        help="name of a cell drawing one rppd (default: rppd_unit)")
+                        help="name of a cell drawing one rppd (default: rppd_unit, rppd_long)")
     parser.add_argument("--npn-cell", action="append", dest="npns",
                         help="name of a cell drawing one npn13G2 (default: npn13g2)")
     args = parser.parse_args(argv)
     try:
-        rhigh, rppd, npn = add_markers(args.gds_in, args.gds_out, args.cells or ["rhigh_unit"],
-                                       args.npns or ["npn13g2"], args.rppds or ["rppd_unit"])
+        rhigh, rppd, npn = add_markers(args.gds_in, args.gds_out, args.cells or RHIGH_CELLS,
+                                       args.npns or ["npn13g2"], args.rppds or RPPD_CELLS)
     except MarkerError as exc:
         print(f"markers: {exc}", file=sys.stderr)
         return 2

@@ -536,7 +536,7 @@ proc tile::dummy_wrap {leaf} {
     return $name
 }
 
-# tile::rstring -- N resistor unit segments LEAF (rhigh_unit, rppd_unit) in series, PITCH um apart,
+# tile::rstring -- N resistor segments LEAF (rhigh_long, rppd_long) in series, PITCH um apart,
 # joined head to head on Metal1 (top, bottom, top ...), with NDUMMY dummy
 # segments at each end. Head pads lie at HEAD_X across the segment and at
 # y HEAD_LO and HEAD_HI. Ports: none. Returns a dict: ends {{x y} {x y}}

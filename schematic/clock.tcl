@@ -21,12 +21,12 @@ proc netlist::row {name ports table kind w l body} {
 # the long inverters
 proc netlist::clk_pu {} {
     global pfet_unit_w pfet_unit_l
-    return [row clk_pu "VDDD PH1 INB A1 A2 B1 B2 C1 C2 D1 D2 E1 E2 F1 F2 P1 P1B P2 P2B S1 S2 M1 M2" \
+    return [row clk_pu "VDDD PH1 INB A1 A2 B1 B2 C1 C2 D1 D2 E1 E2 F1 F2 P1 P1B P2 P2B S1 S2 M1 M2 NM1 NM2" \
         [clkdev::pu] p $pfet_unit_w $pfet_unit_l VDDD]
 }
 proc netlist::clk_nu {} {
     global nfet_unit_w nfet_unit_l
-    return [row clk_nu "VSS PH1 INB A1 A2 B1 B2 C1 C2 D1 D2 E1 E2 F1 F2 P1 P1B P2 P2B M1 M2" \
+    return [row clk_nu "VSS PH1 INB A1 A2 B1 B2 C1 C2 D1 D2 E1 E2 F1 F2 P1 P1B P2 P2B M1 M2 NM1 NM2" \
         [clkdev::nu] n $nfet_unit_w $nfet_unit_l VSS]
 }
 
@@ -42,8 +42,8 @@ proc netlist::clkgen {} {
     return [join [list \
         ".subckt clkgen VDDD VSS GP PH1 P1 P1B P2 P2B" \
         "X1 VDDD GP S1 S2 clk_p2" \
-        "X2 VDDD PH1 INB A1 A2 B1 B2 C1 C2 D1 D2 E1 E2 F1 F2 P1 P1B P2 P2B S1 S2 M1 M2 clk_pu" \
-        "X3 VSS PH1 INB A1 A2 B1 B2 C1 C2 D1 D2 E1 E2 F1 F2 P1 P1B P2 P2B M1 M2 clk_nu" \
+        "X2 VDDD PH1 INB A1 A2 B1 B2 C1 C2 D1 D2 E1 E2 F1 F2 P1 P1B P2 P2B S1 S2 M1 M2 NM1 NM2 clk_pu" \
+        "X3 VSS PH1 INB A1 A2 B1 B2 C1 C2 D1 D2 E1 E2 F1 F2 P1 P1B P2 P2B M1 M2 NM1 NM2 clk_nu" \
         "X4 VDDD M1 M2 E1 E2 osc_pl" \
         "X5 VSS M1 M2 E1 E2 osc_nl" \
         ".ends clkgen"] \n]

@@ -7,7 +7,10 @@
 # Per phase k (1, 2): Ak = NOR (A1 of not PH1 and D2, A2 of PH1 and D1);
 # Bk, Ck inverters; the drives Pk (from Bk) and PkB (from Ck); the starved
 # inverter PSk, NSk (gate Pk) on Mk, fed by the leg SLk from GP; the long
-# inverter Mk to Ek (cells osc_pl, osc_nl); Fk, Dk unit inverters.
+# inverter Mk to Ek (cells osc_pl, osc_nl); Fk, Dk unit inverters. The
+# middle net NMk of each NOR's pull-up stack would float while its top
+# device is off; the keeper KNk, an NMOS gated as that device, holds it at
+# VSS then, which is where the stack's bottom device would take it.
 
 namespace eval clkdev {}
 
@@ -16,8 +19,8 @@ proc clkdev::pu {} {
     global clk_drv_pm
     return [list \
         I0P VDDD INB PH1 1 \
-        N1Pa VDDD n1 INB 1  N1Pb n1 A1 D2 1 \
-        N2Pa VDDD n2 PH1 1  N2Pb n2 A2 D1 1 \
+        N1Pa VDDD NM1 INB 1 N1Pb NM1 A1 D2 1 \
+        N2Pa VDDD NM2 PH1 1 N2Pb NM2 A2 D1 1 \
         B1P VDDD B1 A1 1    C1P VDDD C1 B1 1 \
         B2P VDDD B2 A2 1    C2P VDDD C2 B2 1 \
         DP1 VDDD P1 B1 $clk_drv_pm  DP1B VDDD P1B C1 $clk_drv_pm \
@@ -32,8 +35,8 @@ proc clkdev::nu {} {
     global clk_drv_nm
     return [list \
         I0N VSS INB PH1 1 \
-        N1Na VSS A1 INB 1   N1Nb VSS A1 D2 1 \
-        N2Na VSS A2 PH1 1   N2Nb VSS A2 D1 1 \
+        N1Na VSS A1 INB 1   N1Nb VSS A1 D2 1    KN1 VSS NM1 INB 1 \
+        N2Na VSS A2 PH1 1   N2Nb VSS A2 D1 1    KN2 VSS NM2 PH1 1 \
         B1N VSS B1 A1 1     C1N VSS C1 B1 1 \
         B2N VSS B2 A2 1     C2N VSS C2 B2 1 \
         DN1 VSS P1 B1 $clk_drv_nm   DN1B VSS P1B C1 $clk_drv_nm \

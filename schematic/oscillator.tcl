@@ -3,6 +3,8 @@
 # schematic/netlist.tcl. Every sub-cell's ports are the nets it touches,
 # named as in the oscillator, so that the top reads net for net.
 
+source [file join $netlist::here osc_devices.tcl]
+
 # osc_p2 -- the PMOS of L 2 um in one row, common-centroid about its middle:
 # charge leg MPC and threshold leg MPT (GP mirrors), each comparator's tail
 # K and second-stage load SL, and the two input pairs A B B A; one dummy a
@@ -41,67 +43,17 @@ proc netlist::osc_n2 {} {
         ".ends osc_n2"] \n]
 }
 
-# osc_pu -- the PMOS unit fingers: the steering switches SW1 SW2 and the
-# logic's pull-ups (comparator buffers, the SR latch, the reset of C1, the
-# phase-1 buffer, the CLKOUT gate and its driver); one dummy a row end
+# osc_pu, osc_nu -- the unit rows, from the tables of
+# schematic/osc_devices.tcl that the layout reads too
 proc netlist::osc_pu {} {
     global pfet_unit_w pfet_unit_l
-    set a [list $pfet_unit_w $pfet_unit_l]
-    return [join [list \
-        ".subckt osc_pu VDDD CS VC1 VC2 Q QB N41 N42 R S HOLD RST1B RST1 PH1B PH1 TRIMEN CLKB CLKOUT" \
-        [fet XSW1 VC1 PH1B CS VDDD p {*}$a 1] \
-        [fet XSW2 VC2 PH1 CS VDDD p {*}$a 1] \
-        [fet XPR R N41 VDDD VDDD p {*}$a 1] \
-        [fet XPS S N42 VDDD VDDD p {*}$a 1] \
-        [fet XPQa mq R VDDD VDDD p {*}$a 1] \
-        [fet XPQb Q QB mq VDDD p {*}$a 1] \
-        [fet XPBa mb1 S VDDD VDDD p {*}$a 1] \
-        [fet XPBb mb2 HOLD mb1 VDDD p {*}$a 1] \
-        [fet XPBc QB Q mb2 VDDD p {*}$a 1] \
-        [fet XPHa mh PH1B VDDD VDDD p {*}$a 1] \
-        [fet XPHb RST1B HOLD mh VDDD p {*}$a 1] \
-        [fet XPH2 RST1 RST1B VDDD VDDD p {*}$a 1] \
-        [fet XPP1 PH1B Q VDDD VDDD p {*}$a 1] \
-        [fet XPP2 PH1 PH1B VDDD VDDD p {*}$a 1] \
-        [fet XPCa CLKB PH1 VDDD VDDD p {*}$a 1] \
-        [fet XPCb CLKB TRIMEN VDDD VDDD p {*}$a 1] \
-        [fet XPCO CLKOUT CLKB VDDD VDDD p {*}$a 4] \
-        [fet XMDUM VDDD VDDD VDDD VDDD p {*}$a 2] \
-        ".ends osc_pu"] \n]
+    return [row osc_pu "VDDD CS VC1 VC2 Q QB N41 N42 R S HOLD RST1B RST1 PH1B PH1 TRIMEN CLKB CLKOUT MQ MB1 MB2 MH MC" \
+        [oscdev::pu] p $pfet_unit_w $pfet_unit_l VDDD]
 }
-
-# osc_nu -- the NMOS unit fingers: the comparators' second stages XS, the
-# capacitors' reset switches, the trim switches across the ladder's
-# sections, and the logic's pull-downs; one dummy a row end
 proc netlist::osc_nu {} {
     global nfet_unit_w nfet_unit_l
-    set a [list $nfet_unit_w $nfet_unit_l]
-    return [join [list \
-        ".subckt osc_nu VSS N21 N22 N31 N32 VC1 VC2 RST1 Q QB VTH T2 T1 T0 TRIM0 TRIM1 TRIM2 N41 N42 R S HOLD RST1B PH1B PH1 TRIMEN CLKB CLKOUT" \
-        [fet XS1 N31 N21 VSS VSS n {*}$a 1] \
-        [fet XS2 N32 N22 VSS VSS n {*}$a 1] \
-        [fet XR1 VC1 RST1 VSS VSS n {*}$a 1] \
-        [fet XR2 VC2 PH1 VSS VSS n {*}$a 1] \
-        [fet XT2 VTH TRIM2 T2 VSS n {*}$a 1] \
-        [fet XT1 T2 TRIM1 T1 VSS n {*}$a 1] \
-        [fet XT0 T1 TRIM0 T0 VSS n {*}$a 1] \
-        [fet XNR R N41 VSS VSS n {*}$a 1] \
-        [fet XNS S N42 VSS VSS n {*}$a 1] \
-        [fet XNQa Q R VSS VSS n {*}$a 1] \
-        [fet XNQb Q QB VSS VSS n {*}$a 1] \
-        [fet XNBa QB S VSS VSS n {*}$a 1] \
-        [fet XNBb QB HOLD VSS VSS n {*}$a 1] \
-        [fet XNBc QB Q VSS VSS n {*}$a 1] \
-        [fet XNHa RST1B PH1B VSS VSS n {*}$a 1] \
-        [fet XNHb RST1B HOLD VSS VSS n {*}$a 1] \
-        [fet XNH2 RST1 RST1B VSS VSS n {*}$a 1] \
-        [fet XNP1 PH1B Q VSS VSS n {*}$a 1] \
-        [fet XNP2 PH1 PH1B VSS VSS n {*}$a 1] \
-        [fet XNCa CLKB PH1 mc VSS n {*}$a 1] \
-        [fet XNCb mc TRIMEN VSS VSS n {*}$a 1] \
-        [fet XNCO CLKOUT CLKB VSS VSS n {*}$a 2] \
-        [fet XMDUM VSS VSS VSS VSS n {*}$a 2] \
-        ".ends osc_nu"] \n]
+    return [row osc_nu "VSS N21 N22 N31 N32 VC1 VC2 RST1 Q QB VTH T2 T1 T0 TRIM0 TRIM1 TRIM2 N41 N42 R S HOLD RST1B PH1B PH1 TRIMEN CLKB CLKOUT MQ MB1 MB2 MH MC" \
+        [oscdev::nu] n $nfet_unit_w $nfet_unit_l VSS]
 }
 
 # osc_pl, osc_nl -- the long, weak inverters after the comparators (their
@@ -122,12 +74,12 @@ proc netlist::osc_nl {} {
         [fet XMDUM VSS VSS VSS VSS n $nlong_w $nlong_l 2] ".ends osc_nl"] \n]
 }
 
-# rth -- the threshold resistor: rhigh segments from VTH down to VSS in four
-# sections, w2 (VTH to T2), w1 (T2 to T1), w0 (T1 to T0) and r0 (T0 to VSS),
-# and the end dummies with both heads on the ring
+# rth -- the threshold resistor: long rhigh segments from VTH down to VSS in
+# four sections, w2 (VTH to T2), w1 (T2 to T1), w0 (T1 to T0) and r0 (T0 to
+# VSS), and the end dummies with both heads on the ring
 proc netlist::rth {} {
-    global rhigh_unit_w rhigh_unit_l osc_rth_r0 osc_rth_w0 osc_rth_w1 osc_rth_w2
-    set w [um $rhigh_unit_w]; set l [um $rhigh_unit_l]
+    global rhigh_long_w rhigh_long_l osc_rth_r0 osc_rth_w0 osc_rth_w1 osc_rth_w2
+    set w [um $rhigh_long_w]; set l [um $rhigh_long_l]
     set lines [list ".subckt rth VTH T2 T1 T0 VSS"]
     set k 0
     foreach {top bot n} [list VTH T2 $osc_rth_w2 T2 T1 $osc_rth_w1 T1 T0 $osc_rth_w0 T0 VSS $osc_rth_r0] {
@@ -159,8 +111,8 @@ proc netlist::oscillator {} {
         ".subckt oscillator VDDD VSS GP HOLD TRIM0 TRIM1 TRIM2 TRIMEN CLKOUT PH1" \
         "X1 VDDD GP CS VTH TK1 TK2 N31 N32 VC1 VC2 N11 N21 N12 N22 osc_p2" \
         "X2 N11 N21 N12 N22 VSS osc_n2" \
-        "X3 VDDD CS VC1 VC2 Q QB N41 N42 R S HOLD RST1B RST1 PH1B PH1 TRIMEN CLKB CLKOUT osc_pu" \
-        "X4 VSS N21 N22 N31 N32 VC1 VC2 RST1 Q QB VTH T2 T1 T0 TRIM0 TRIM1 TRIM2 N41 N42 R S HOLD RST1B PH1B PH1 TRIMEN CLKB CLKOUT osc_nu" \
+        "X3 VDDD CS VC1 VC2 Q QB N41 N42 R S HOLD RST1B RST1 PH1B PH1 TRIMEN CLKB CLKOUT MQ MB1 MB2 MH MC osc_pu" \
+        "X4 VSS N21 N22 N31 N32 VC1 VC2 RST1 Q QB VTH T2 T1 T0 TRIM0 TRIM1 TRIM2 N41 N42 R S HOLD RST1B PH1B PH1 TRIMEN CLKB CLKOUT MQ MB1 MB2 MH MC osc_nu" \
         "X5 VDDD N31 N32 N41 N42 osc_pl" \
         "X6 VSS N31 N32 N41 N42 osc_nl" \
         "X7 VTH T2 T1 T0 VSS rth" \

@@ -1,11 +1,8 @@
-# passives.tcl: netlisters of the passive cells, the PTAT resistor and the
-# timing capacitor. Sourced by schematic/netlist.tcl.
-
-# rptat -- the PTAT resistor: rppd unit segments in series, one node
-# between each pair, and the end dummies with both heads on the ring.
+# rptat -- the PTAT resistor: long rppd segments in series, and the end
+# dummies with both heads on the ring
 proc netlist::rptat {} {
-    global rppd_unit_w rppd_unit_l rptat_nseg rptat_ndummy
-    set w [um $rppd_unit_w]; set l [um $rppd_unit_l]
+    global rppd_long_w rppd_long_l rptat_nseg rptat_ndummy
+    set w [um $rppd_long_w]; set l [um $rppd_long_l]
     set lines [list ".subckt rptat A B SUB"]
     for {set k 1} {$k <= $rptat_nseg} {incr k} {
         set a [expr {$k == 1 ? "A" : "n[expr {$k - 1}]"}]

@@ -18,7 +18,7 @@ proc netlist::readout {} {
     global clk_load_m nfet_unit_w nfet_unit_l pfet_unit_w pfet_unit_l
     set n [list n $nfet_unit_w $nfet_unit_l $clk_load_m]
     set p [list p $pfet_unit_w $pfet_unit_l $clk_load_m]
-    return [join [list {*}[trim_table] {*}[npn_table] \
+    return [join [list {*}[trim_table] {*}[npn_table] ".param clk_load_m = $clk_load_m" \
         ".subckt readout VDDA VDDD VSS INP INN OUTP OUTN HOLD TRIM0 TRIM1 TRIM2 TRIMEN CLKOUT" \
         "X1 IB VDDD VSS GP bias" \
         "X2 VDDD VSS GP HOLD TRIM0 TRIM1 TRIM2 TRIMEN CLKOUT PH1 oscillator" \
@@ -45,6 +45,10 @@ proc netlist::trim_table {} {
     set lines {}
     foreach name {osc_seg_c0 osc_seg_c1 osc_seg_c2 osc_seg_c3 osc_seg_c4 osc_seg_c5 osc_seg_c6
                   osc_seg_c7 osc_search_a osc_search_b osc_f_aim_khz} {
+        lappend lines ".csparam $name = [set ::$name]"
+    }
+    # the sizing's code for each res and cap corner of the locked list
+    foreach name [lsort [info globals osc_code_*_*]] {
         lappend lines ".csparam $name = [set ::$name]"
     }
     return $lines

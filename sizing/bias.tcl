@@ -41,17 +41,51 @@ set plong_w 0.5
 set plong_l 10.0
 set plong_nser 4
 
-# Budget (the plan, section 3): what follows the bias current. The VDDA
-# preamplifier (tail, reference leg and CMFB) takes 1.3 uA at tt; the bias
-# cell's VDDD legs M3 M4 M5 carry I each; the oscillator's legs are its
-# sizing's (osc_legs); the
-# clock and switch drivers (C V f) at most 0.1 uA at any corner. The input
-# pair takes 0.5 uA a side at tt, mirrored; the detector is 100 kohm; two
-# conducting input switches add 19 nV/rtHz at worst; folding and
-# demodulation multiply the noise by 1.13 at worst.
+# Budget (the plan, section 3): what follows the bias current, at every
+# corner and temperature. The VDDA preamplifier (tail, reference leg and
+# CMFB) takes 1.3 uA at tt and follows I; the output stage keeps 0.2 uA.
+# The clock path on VDDD is modelled as legs of I, a charge switched once
+# a period, and the leakage of the logic's NMOS:
+#   I_path = (bias legs + osc_legs) I + (Q_osc + Q_clk) f d / d_tt + n_off i_off
+# The bias cell's legs are M3 and M4 (its output leg M5 is unloaded in
+# readout); the start-up's sense current is left out (6 nA at tt, 27 C).
+# Q_osc and Q_clk are the charge a period that the oscillator draws beyond
+# its legs and that the clock generator draws, with its gate-load
+# stand-ins, in bench clock_supply on the schematic at tt, 27 C, less the
+# leakage there (doc/clock.md, supply). Most of it is crowbar current in
+# the logic, which scales with the logic's drive d: the current of one
+# pfet_unit at Vsg = Vsd = 0.6 V, the weaker side of each gate. n_off is
+# half the NMOS unit fingers of osc_nu and clk_nu, off at any time, each
+# leaking i_off at Vds 1.2 V. d and i_off per process and temperature are
+# taken from the kit by benches/logic_op.sp (tests/test_logic_op.py reruns
+# it); f is the oscillator's predicted frequency at the corner's code.
 set budget_pre_tt_ua 1.3
-set budget_bias_legs 3
-set budget_clk_ua 0.1
+set budget_out_ua 0.2
+set budget_bias_legs 2
+set budget_q_osc_pc 2.409
+set budget_q_clk_pc 2.098
+set budget_off_fingers 24
+set budget_process {tt tt ss_cold ss ff_hot ff sf_hot sf fs_cold fs}
+set budget_drive_ua {
+    tt {-20 9.33011 27 9.83223 85 10.9226}
+    ss {-20 5.93861 27 6.50776 85 7.56902}
+    ff {-20 14.0113 27 14.3485 85 15.3819}
+    sf {-20 11.5292 27 11.9583 85 13.0292}
+    fs {-20 7.52367 27 8.06674 85 9.14947}
+}
+set budget_off_na {
+    tt {-20 0.039619 27 0.580838 85 7.31711}
+    ss {-20 0.00482018 27 0.0974165 85 1.67681}
+    ff {-20 0.238888 27 2.68178 85 26.301}
+    sf {-20 0.0139238 27 0.239966 85 3.52584}
+    fs {-20 0.0974235 27 1.25004 85 13.895}
+}
+# Noise: the input pair at its tt current scaled by I, at the corner's own
+# temperature, with the detector, two conducting input switches at 19
+# nV/rtHz and folding of 1.13. This shot-noise estimate reads the kit's lv
+# PMOS low (design review R17), so its figures are lower bounds
+# (budget_vn_*_lb_nv) until the preamplifier's sizing takes them from the
+# kit's .noise.
 set budget_rdet_ohm 100e3
 set budget_vn_sw_nv 19.0
 set budget_fold 1.13
@@ -67,10 +101,10 @@ proc size::bias::leaves {dir} {
     if {$plong_nser < 1} { error "plong_nser = $plong_nser: the start-up's sensing PMOS needs at least one finger" }
 }
 
-# rp_ohm NSEG RES TEMP_C -- the PTAT string of NSEG rppd segments at res
-# corner RES and TEMP_C
+# rp_ohm NSEG RES TEMP_C -- the PTAT string of NSEG long rppd segments at
+# res corner RES and TEMP_C
 proc size::bias::rp_ohm {nseg res temp_c} {
-    return [expr {$nseg * [size::passives::rppd_seg_ohm $res $temp_c]}]
+    return [expr {$nseg * [size::passives::rppd_long_ohm $res $temp_c]}]
 }
 
 # ipred_at SIZED RES TEMP_C -- the bias current UT ln(N) / R_P (A) at res
@@ -93,9 +127,9 @@ proc size::bias::ipred_a {sized corner} {
 # rptat -- the PTAT resistor and the bias current it sets at tt
 proc size::bias::rptat {opt sized} {
     global ut_v bias_n bias_i_na rptat_ndummy
-    # PTAT resistor: the least even count of segments (both ends of the
-    # string on one side) nearest to R_P = UT ln(N) / I.
-    set rseg [size::passives::rppd_seg_ohm typ 27.0]
+    # PTAT resistor: the least even count of long segments (both ends of
+    # the string on one side) nearest to R_P = UT ln(N) / I
+    set rseg [size::passives::rppd_long_ohm typ 27.0]
     set rp_target [expr {$ut_v * log($bias_n) / ($bias_i_na * 1e-9)}]
     set rptat_nseg [expr {2 * max(1, int(round($rp_target / $rseg / 2.0)))}]
     set rp [expr {$rptat_nseg * $rseg}]
@@ -137,34 +171,52 @@ proc size::bias::core {opt sized} {
         [list {*}$ipred ipred_spread $spread]]
 }
 
-# budget -- predictions, from the bias current at each corner: the total
-# supply current at ff_hot and the amplifier's noise at ss_cold, for a
-# preamplifier tail mirrored from the bias cell (the plan, section 3, F7).
-# Every input is a given value above or a figure of an earlier step.
+# budget -- the supply of the clock path and of the whole block at every
+# corner and temperature, the worst named, and the noise's lower bound at
+# every corner. Every input is a given value above or a figure of an
+# earlier step.
 proc size::bias::budget {opt sized} {
-    global budget_pre_tt_ua budget_bias_legs budget_clk_ua \
-        budget_rdet_ohm budget_vn_sw_nv budget_fold corners k_b q_e
+    global budget_pre_tt_ua budget_out_ua budget_bias_legs budget_q_osc_pc budget_q_clk_pc \
+        budget_off_fingers budget_process budget_drive_ua budget_off_na budget_rdet_ohm \
+        budget_vn_sw_nv budget_fold corners k_b q_e
     set i_tt [ipred_a $sized tt]
-    set i_ff [ipred_a $sized ff_hot]
-    set budget_osc_legs [dict get $sized osc_legs]
-    set i_ss [ipred_a $sized ss_cold]
-    # Supply at ff_hot: every current but the drivers' scales with I.
-    set idd_ff [expr {$budget_pre_tt_ua * $i_ff / $i_tt \
-        + ($budget_bias_legs + $budget_osc_legs) * $i_ff * 1e6 + $budget_clk_ua}]
-    # Noise at ss_cold: the pair at its tt current scaled by I, at -20 C.
-    set temp_k [expr {[lindex [dict get $corners ss_cold] 1] + 273.15}]
-    set ut_ss [expr {$k_b * $temp_k / $q_e}]
-    set id_ss [expr {[dict get $sized pair_in_id_ua] * 1e-6 * $i_ss / $i_tt}]
-    lassign [size::pair::noise $id_ss $ut_ss [dict get $sized pair_in_nf]] - - - - vn_amp
-    set vn_det [expr {sqrt(4.0 * $k_b * $temp_k * $budget_rdet_ohm)}]
-    set vn_tot [expr {$budget_fold * sqrt($vn_det ** 2 + ($budget_vn_sw_nv * 1e-9) ** 2 + $vn_amp ** 2)}]
-    return [list {} [list \
-        budget_pre_tt_ua $budget_pre_tt_ua budget_bias_legs $budget_bias_legs \
-        budget_osc_legs $budget_osc_legs budget_clk_ua $budget_clk_ua \
-        budget_i_ff_hot_over_tt [expr {$i_ff / $i_tt}] \
-        budget_idd_ff_hot_ua $idd_ff \
-        budget_pair_id_ss_cold_ua [expr {$id_ss * 1e6}] \
-        budget_vn_amp_ss_cold_nv [expr {$vn_amp * 1e9}] \
-        budget_vn_det_ss_cold_nv [expr {$vn_det * 1e9}] budget_vn_sw_nv $budget_vn_sw_nv \
-        budget_fold $budget_fold budget_vn_total_ss_cold_nv [expr {$vn_tot * 1e9}]]]
+    set legs [expr {$budget_bias_legs + [dict get $sized osc_legs]}]
+    set q [expr {($budget_q_osc_pc + $budget_q_clk_pc) * 1e-12}]
+    set d_tt [dict get $budget_drive_ua tt 27]
+    set figs [list budget_bias_legs $budget_bias_legs budget_legs $legs \
+        budget_q_osc_pc $budget_q_osc_pc budget_q_clk_pc $budget_q_clk_pc \
+        budget_off_fingers $budget_off_fingers]
+    set worst 0.0
+    dict for {corner spec} $corners {
+        lassign $spec res -
+        set process [dict get $budget_process $corner]
+        foreach temp_c {-20 27 85} {
+            set tag [temp_tag $temp_c]
+            set i [ipred_at $sized $res $temp_c]
+            set f [expr {[dict get $sized fchop_${corner}_${tag}c_khz] * 1e3}]
+            set d [dict get $budget_drive_ua $process $temp_c]
+            set leak [expr {$budget_off_fingers * [dict get $budget_off_na $process $temp_c] * 1e-9}]
+            set path [expr {$legs * $i + $q * $f * $d / $d_tt + $leak}]
+            set idd [expr {$path + ($budget_pre_tt_ua * $i / $i_tt + $budget_out_ua) * 1e-6}]
+            lappend figs budget_clkpath_${corner}_${tag}c_ua [expr {$path * 1e6}] \
+                budget_idd_${corner}_${tag}c_ua [expr {$idd * 1e6}]
+            if {$idd > $worst} { set worst $idd; set at "${corner}_${tag}c" }
+        }
+    }
+    lappend figs budget_idd_worst_${at}_ua [expr {$worst * 1e6}]
+
+    # noise lower bound: the pair at its tt current scaled by I, at each
+    # corner's own temperature
+    dict for {corner spec} $corners {
+        lassign $spec res temp_c
+        set temp_k [expr {$temp_c + 273.15}]
+        set ut [expr {$k_b * $temp_k / $q_e}]
+        set id [expr {[dict get $sized pair_in_id_ua] * 1e-6 * [ipred_a $sized $corner] / $i_tt}]
+        lassign [size::pair::noise $id $ut [dict get $sized pair_in_nf]] - - - - vn_amp
+        set vn_det [expr {sqrt(4.0 * $k_b * $temp_k * $budget_rdet_ohm)}]
+        set vn_tot [expr {$budget_fold * sqrt($vn_det ** 2 + ($budget_vn_sw_nv * 1e-9) ** 2 + $vn_amp ** 2)}]
+        lappend figs budget_vn_amp_${corner}_lb_nv [expr {$vn_amp * 1e9}] \
+            budget_vn_total_${corner}_lb_nv [expr {$vn_tot * 1e9}]
+    }
+    return [list {} $figs]
 }

@@ -28,6 +28,9 @@ set clk_margin 1.3
 # chopper and the demodulator are sized: four switch gates of about 25 fF.
 # The readout schematic stands it in with MOS gates (schematic/readout.tcl).
 set clk_load_ff 100.0
+# The drivers' C V f, at most the plan's share for the clock and switch
+# drivers (section 3).
+set clk_cv_max_ua 0.1
 # Drivers: unit fingers, the PMOS twice the NMOS for equal edges.
 set clk_drv_pm 2
 set clk_drv_nm 1
@@ -67,7 +70,7 @@ proc size::clock::gap_s {sized m res temp_c} {
 # size -- the starving fingers, the predictions, the drivers' supply
 proc size::clock::size {opt sized} {
     global clk_nonoverlap_min_ns clk_margin clk_load_ff clk_drv_pm clk_drv_nm \
-        osc_corners osc_temps vdd_v budget_clk_ua cox_f_per_um2 nfet_unit_w nfet_unit_l
+        osc_corners osc_temps vdd_v clk_cv_max_ua cox_f_per_um2 nfet_unit_w nfet_unit_l
 
     # the fastest corner and temperature: the highest bias current
     set i_max 0.0
@@ -107,8 +110,8 @@ proc size::clock::size {opt sized} {
     # load, at the oscillator's aim; held to the budget's clock share
     set f [expr {[dict get $sized osc_f_aim_khz] * 1e3}]
     set idd [expr {(2.0 * [cm_f] + 4.0 * $clk_load_ff * 1e-15) * $vdd_v * $f}]
-    if {$idd > $budget_clk_ua * 1e-6} {
-        error "clock drivers draw [fmt [expr {$idd * 1e6}]] uA, over the budget's $budget_clk_ua uA"
+    if {$idd > $clk_cv_max_ua * 1e-6} {
+        error "clock drivers draw [fmt [expr {$idd * 1e6}]] uA, over the budget's $clk_cv_max_ua uA"
     }
 
     # the readout schematic's stand-in for that load: unit fingers' gates,

@@ -1,17 +1,3 @@
-# oscillator.tcl: sizing block of the relaxation oscillator: the threshold
-# resistor R_TH and its 3-bit trim ladder, the two timing capacitors, the
-# mirror ratios and the comparators, the dead time, and the predicted
-# frequency at every corner and temperature with the code the trim search
-# would pick. Sourced by sizing/sizing.tcl after bias.tcl, whose predicted
-# current sets the dead time.
-#
-# The circuit (the plan, section 1 item 4; doc/oscillator.md): the bias
-# cell's PMOS gate GP mirrors I into the charge leg and into R_TH (V_TH =
-# I R_TH). An SR latch Q steers the charge current into C1 while Q = 1 and
-# into C2 while Q = 0, holding the other capacitor at VSS; comparator 1
-# (C1 against V_TH) clears Q, comparator 2 sets it. Each half period is
-# R_TH C plus the comparator's and latch's dead time; Q is phase 1, 50 %.
-
 namespace eval size::oscillator {}
 
 # --- given
@@ -47,7 +33,8 @@ set osc_corners {tt {typ typ 27} ss_cold {wcs wcs -20} ff_hot {bcs bcs 85}
 set osc_temps {-20 27 85}
 # Currents, as fingers of pfet_l2 mirrored from the bias cell's M4 (2
 # fingers carry I): charge leg and threshold leg I each; each comparator's
-# tail and second-stage load I each.
+# tail and second-stage load I each. Cutting them was tried and gave up
+# (doc/oscillator.md, supply).
 set osc_charge_m 2
 set osc_thresh_m 2
 set osc_tail_m 2
@@ -89,20 +76,21 @@ proc size::oscillator::leaves {dir} {
 
 # --- helpers
 
-# rhigh_seg_at RES TEMP_C -- one rhigh segment at res corner RES and TEMP_C
+# rhigh_seg_at RES TEMP_C -- one long rhigh segment (R_TH's leaf) at res
+# corner RES and TEMP_C
 proc size::oscillator::rhigh_seg_at {res temp_c} {
-    global rhigh_rsh_corner rhigh_rsh rhigh_unit_l rhigh_unit_w rhigh_dw rhigh_rhead rhigh_tc1 rhigh_tc2
+    global rhigh_rsh_corner rhigh_long_l rhigh_long_w rhigh_dw rhigh_rend_ohm_um rhigh_tc1 rhigh_tc2
     set dt [expr {$temp_c - 27.0}]
     set tc [expr {1.0 + $rhigh_tc1 * $dt + $rhigh_tc2 * $dt ** 2}]
-    set body [expr {[dict get $rhigh_rsh_corner $res] * $rhigh_unit_l / ($rhigh_unit_w - $rhigh_dw)}]
-    return [expr {($body + 2.0 * $rhigh_rhead) * $tc}]
+    set body [expr {[dict get $rhigh_rsh_corner $res] * $rhigh_long_l / ($rhigh_long_w - $rhigh_dw)}]
+    return [expr {($body + 2.0 * $rhigh_rend_ohm_um / $rhigh_long_w) * $tc}]
 }
 
 # ladder N_NOM -- segments {r0 w0 w1 w2} of the trim ladder for a nominal
-# R_TH of N_NOM segments: r0 at (or one segment under) the bottom fraction,
-# the three sections summing to (or one over) the top, ordered so that every
-# code's R falls as the code rises (w2 > w0 + w1, w1 > w0), the largest ratio
-# of adjacent codes least.
+# R_TH of N_NOM segments (a real number): r0 at (or one segment under) the
+# bottom fraction, the three sections summing to (or one over) the top,
+# ordered so that every code's R falls as the code rises (w2 > w0 + w1,
+# w1 > w0), the largest ratio of adjacent codes least.
 proc size::oscillator::ladder {n_nom} {
     global osc_trim_bottom osc_trim_top
     set best {}
@@ -125,7 +113,7 @@ proc size::oscillator::ladder {n_nom} {
             }
         }
     }
-    if {$best eq ""} { error "no trim ladder for a nominal R_TH of $n_nom segments" }
+    if {$best eq ""} { error "no trim ladder for a nominal R_TH of [fmt $n_nom] segments" }
     return $best
 }
 
@@ -152,17 +140,17 @@ proc size::oscillator::max_step {ladder} {
     return $worst
 }
 
-# dead_s I C_EFF TEMP_C -- the comparator's dead time (s) at charge current I
-# into C_EFF and TEMP_C
+# dead_s I C_EFF TEMP_C -- the comparator's dead time (s) at bias current I,
+# the charge leg's share of it into C_EFF, and TEMP_C
 proc size::oscillator::dead_s {i c_eff temp_c} {
-    global k_b q_e n_p osc_tail_m osc_load_m cox_f_per_um2 osc_vn2 osc_cn2_drain \
+    global k_b q_e n_p osc_tail_m osc_load_m osc_charge_m cox_f_per_um2 osc_vn2 osc_cn2_drain \
         osc_gate_off_frac vdd_v nfet_unit_w nfet_unit_l plong_w plong_l nlong_w nlong_l
     set ut [expr {$k_b * ($temp_c + 273.15) / $q_e}]
     # currents scale with fingers against the bias cell's two
     set tail [expr {$i * $osc_tail_m / 2.0}]
     set load [expr {$i * $osc_load_m / 2.0}]
     set gm [expr {$tail / 2.0 / ($n_p * $ut)}]
-    set slope [expr {$i / $c_eff}]
+    set slope [expr {$i * $osc_charge_m / 2.0 / $c_eff}]
     set cn2 [expr {$cox_f_per_um2 * $nfet_unit_w * $nfet_unit_l + $osc_cn2_drain}]
     set t1 [expr {sqrt(2.0 * $cn2 * $osc_vn2 / ($gm * $slope))}]
     set cn3 [expr {$osc_gate_off_frac * $cox_f_per_um2 * ($plong_w * $plong_l + $nlong_w * $nlong_l)}]
@@ -178,11 +166,12 @@ proc size::oscillator::size {opt sized} {
         osc_search_codes osc_corners osc_temps cmim_scale_corner ctime_cols \
         cmim_ca cmim_cp cmim_unit_w cox_f_per_um2 osc_cin_frac osc_cnode_drains \
         osc_pair_m l2_unit_w l2_unit_l osc_charge_m osc_thresh_m osc_tail_m osc_load_m \
-        rhigh_unit_w rhigh_unit_l nlong_w nlong_l
+        nlong_w nlong_l
 
-    # R_TH: the nominal in whole segments, then the ladder around it
+    # R_TH: the nominal in segments, a real number, so that the span is
+    # judged against the nominal and not a rounded one; then the ladder
     set rseg_tt [rhigh_seg_at typ 27.0]
-    set n_nom [expr {int(round($osc_rth_ohm / $rseg_tt))}]
+    set n_nom [expr {$osc_rth_ohm / $rseg_tt}]
     set ladder [ladder $n_nom]
     lassign $ladder r0 w0 w1 w2
     set bottom [expr {double([code_segments $ladder 7]) / $n_nom}]
@@ -195,16 +184,18 @@ proc size::oscillator::size {opt sized} {
         error "trim ladder $ladder spans [fmt $bottom] to [fmt $top] of R_TH, not $osc_trim_bottom to $osc_trim_top"
     }
 
-    # C: the half period at the aim, less the dead time, over R_TH nominal;
-    # the dead time depends on C through the ramp's slope, so iterate
+    # C: the half period at the aim, less the dead time, over R_TH nominal
+    # and the ratio of the threshold leg to the charge leg; the dead time
+    # depends on C through the ramp's slope, so iterate
     set i_tt [size::bias::ipred_at $sized typ 27.0]
     set c_unit [expr {$cmim_ca * $cmim_unit_w ** 2 + $cmim_cp * 4.0 * $cmim_unit_w}]
     set c_par [expr {$osc_cin_frac * $cox_f_per_um2 * $l2_unit_w * $l2_unit_l * $osc_pair_m + $osc_cnode_drains}]
     set r_nom [expr {$n_nom * $rseg_tt}]
     set t_half [expr {1.0 / (2.0 * $osc_f_khz * 1e3)}]
-    set c_eff [expr {$t_half / $r_nom}]
+    set g [leg_ratio]
+    set c_eff [expr {$t_half / ($g * $r_nom)}]
     for {set k 0} {$k < 20} {incr k} {
-        set c_eff [expr {($t_half - [dead_s $i_tt $c_eff 27.0]) / $r_nom}]
+        set c_eff [expr {($t_half - [dead_s $i_tt $c_eff 27.0]) / ($g * $r_nom)}]
     }
     set c_target [expr {$c_eff - $c_par}]
     set ctime_rows [expr {max(1, int(round($c_target / $c_unit / $ctime_cols)))}]
@@ -213,6 +204,7 @@ proc size::oscillator::size {opt sized} {
     # predicted frequency per corner: the code the search picks at 27 C, then
     # that code at every temperature
     set figs {}
+    set rc_codes {}
     set worst_lo 1e9; set worst_hi 0.0
     dict for {corner spec} $osc_corners {
         lassign $spec res cap -
@@ -224,6 +216,13 @@ proc size::oscillator::size {opt sized} {
             if {$err < $best_err} { set best_err $err; set best $code }
         }
         lappend figs "osc_code_${corner}" $best
+        # the same code by the corner's res and cap, for benches that know
+        # their corner only by the kit's parameters
+        set key "osc_code_${res}_${cap}"
+        if {[dict exists $rc_codes $key] && [dict get $rc_codes $key] != $best} {
+            error "corners with res $res and cap $cap want codes [dict get $rc_codes $key] and $best"
+        }
+        dict set rc_codes $key $best
         foreach t $osc_temps {
             set f [f_at $sized $ladder $best $res $c_c $t]
             set tag [temp_tag $t]
@@ -232,6 +231,7 @@ proc size::oscillator::size {opt sized} {
         }
     }
     set i_ff [size::bias::ipred_a $sized ff_hot]
+    # legs of I: charge, threshold, two tails, two loads
     set legs [expr {($osc_charge_m + $osc_thresh_m + 2 * $osc_tail_m + 2 * $osc_load_m) / 2.0}]
     set t_dead_tt [dead_s $i_tt $c_eff 27.0]
     # R_TH of each code in segments, for the clock bench's trim search
@@ -244,13 +244,13 @@ proc size::oscillator::size {opt sized} {
               osc_charge_m $osc_charge_m osc_thresh_m $osc_thresh_m osc_tail_m $osc_tail_m \
               osc_load_m $osc_load_m osc_pair_m $osc_pair_m nlong_w $nlong_w nlong_l $nlong_l \
               osc_search_a [lindex $osc_search_codes 0] osc_search_b [lindex $osc_search_codes 1] \
-              osc_f_aim_khz $osc_f_khz {*}$segs] \
+              osc_f_aim_khz $osc_f_khz {*}$segs {*}$rc_codes] \
         [list osc_rth_nominal_seg $n_nom osc_rth_nominal_kohm [expr {$r_nom * 1e-3}] \
               osc_trim_bottom [expr {$bottom}] osc_trim_top [expr {$top}] osc_trim_step_max $step \
               osc_dead_tt_us [expr {$t_dead_tt * 1e6}] osc_cpar_ff [expr {$c_par * 1e15}] \
               ctime_target_pf [expr {$c_target * 1e12}] ctime_units [expr {$ctime_cols * $ctime_rows}] \
               ctime_pf [expr {$c_mim * 1e12}] \
-              fchop_untrimmed_khz [expr {1e-3 / (2.0 * ($r_nom * ($c_mim + $c_par)) + 2.0 * $t_dead_tt)}] \
+              fchop_untrimmed_khz [expr {1e-3 / (2.0 * $g * $r_nom * ($c_mim + $c_par) + 2.0 * $t_dead_tt)}] \
               {*}$figs fchop_pred_min_khz [expr {$worst_lo * 1e-3}] fchop_pred_max_khz [expr {$worst_hi * 1e-3}] \
               osc_legs $legs osc_idd_ff_hot_ua [expr {$legs * $i_ff * 1e6}]]]
 }
@@ -259,5 +259,12 @@ proc size::oscillator::size {opt sized} {
 proc size::oscillator::f_at {sized ladder code res c_eff temp_c} {
     set r [expr {[code_segments $ladder $code] * [rhigh_seg_at $res $temp_c]}]
     set i [size::bias::ipred_at $sized $res $temp_c]
-    return [expr {1.0 / (2.0 * ($r * $c_eff + [dead_s $i $c_eff $temp_c]))}]
+    return [expr {1.0 / (2.0 * ([leg_ratio] * $r * $c_eff + [dead_s $i $c_eff $temp_c]))}]
+}
+
+# leg_ratio -- the threshold leg's current over the charge leg's: the half
+# period is C V_TH / I_charge = leg_ratio R_TH C
+proc size::oscillator::leg_ratio {} {
+    global osc_thresh_m osc_charge_m
+    return [expr {double($osc_thresh_m) / $osc_charge_m}]
 }

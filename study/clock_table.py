@@ -45,7 +45,7 @@ def row(folder):
 
 def table(root):
     lines = ["| corner | T, C | code | fchop, kHz | nonoverlap, ns | predicted, ns | gap12 / gap21, ns | "
-             "gapdiff, ns | duty 1 / 2, % | vce_max, V | CPU, s |",
+             "gapdiff, ns | duty 1 / 2, % | vce_max, V | analysis time, s |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         for temp in TEMPS:

@@ -38,9 +38,9 @@ def table(a=2, b=5, seg=SEG):
 
 # a run at ff_hot's row temperature with the figures of the tt run of this
 # bench (codes 2 and 5 at 72.702 and 102.3 kHz give code 4)
-GOOD = {"temp_row_c": 85, "temp_search_a_c": 27, "temp_search_b_c": 27, "temp_check_c": 27,
+GOOD = {"temp_row_c": 85, "temp_search_c": 27,
         "temp_meas_c": 85, "fclk_a_khz": 72.702, "fph_a_khz": 72.701, "fclk_b_khz": 102.3,
-        "fph_b_khz": 102.3, "search_ok": 1, "code_chosen": 4, "fclk_check_khz": 92.066,
+        "fph_b_khz": 102.3, "search_ok": 1, "code_chosen": 4,
         "fchop_khz": 104.2, "clkout_max_v": 0.00024344, "vce_max_v": 1.0215,
         "phases_t_start_s": 3e-06, "vdd_v": 1.2}
 # its chopper drives (phases.txt): 12 cycles of 10 us from 4 us, gap 12 of
@@ -188,9 +188,8 @@ def test_missing_or_garbled_prediction_fails(tmp_path, sizing, corner):
 
 
 def test_search_at_row_temperature_fails(tmp_path):
-    for name in ("temp_search_a_c", "temp_search_b_c", "temp_check_c"):
-        res = post(tmp_path, dict(GOOD, **{name: 85}))
-        assert fails(res) and name in res.stderr
+    res = post(tmp_path, dict(GOOD, temp_search_c=85))
+    assert fails(res) and "temp_search_c" in res.stderr
 
 
 def test_measurement_at_27_on_an_85_row_fails(tmp_path):
@@ -202,8 +201,7 @@ def test_row_temperature_misread_fails(tmp_path):
     assert fails(post(tmp_path, dict(GOOD, temp_row_c=27)))
 
 
-@pytest.mark.parametrize("name,base", [("temp_search_a_c", 27), ("temp_check_c", 27),
-                                       ("temp_meas_c", 85), ("temp_row_c", 85)])
+@pytest.mark.parametrize("name,base", [("temp_search_c", 27), ("temp_meas_c", 85), ("temp_row_c", 85)])
 def test_temperature_just_inside_and_past_half_a_degree(tmp_path, name, base):
     for sign in (1, -1):
         assert passes(post(tmp_path, dict(GOOD, **{name: base + sign * 0.45})))
@@ -258,7 +256,7 @@ def test_failed_search_holds_code_a(tmp_path):
 @pytest.mark.parametrize("f_khz", [69.9, 130.1, 0])
 def test_frequencies_outside_the_window_are_left_as_printed(tmp_path, f_khz):
     # the post neither rejects nor reprints them: signoff judges the deck's figure
-    assert passes(post(tmp_path, dict(GOOD, fchop_khz=f_khz, fclk_check_khz=f_khz)))
+    assert passes(post(tmp_path, dict(GOOD, fchop_khz=f_khz)))
 
 
 def test_table_from_the_readout_netlist_when_the_deck_lacks_it(tmp_path):
@@ -488,15 +486,15 @@ def test_search_chooses_the_code_and_measures_at_the_row_temperature(tmp_path, k
     assert expected_code(k, td) == code and code not in (2, 5)
     fig = run_deck(tmp_path, temp_c, [("sa_k", k), ("sa_td", td)])
     assert fig["code_chosen"] == code and fig["search_ok"] == 1
-    for name in ("temp_search_a_c", "temp_search_b_c", "temp_check_c"):
-        assert abs(fig[name] - 27) < 0.01
+    assert abs(fig["temp_search_c"] - 27) < 0.01
     assert abs(fig["temp_meas_c"] - temp_c) < 0.01 and abs(fig["temp_row_c"] - temp_c) < 0.01
+    # both codes from one run: a before the step, b after it
     assert close(fig["fclk_a_khz"], f_standin_khz(2, 27, k, td, tc), 0.01)
     assert close(fig["fph_b_khz"], f_standin_khz(5, 27, k, td, tc), 0.01)
-    assert close(fig["fclk_check_khz"], f_standin_khz(code, 27, k, td, tc), 0.01)
+    assert fig["tn_ph1_a_s"] < 60e-6 < 61e-6 < fig["t1_ph1_b_s"]
     assert close(fig["fchop_khz"], f_standin_khz(code, temp_c, k, td, tc), 0.01)
     # the frequency moved with the temperature, so the measurement did not run at 27 C
-    assert not close(fig["fchop_khz"], fig["fclk_check_khz"], 0.05)
+    assert not close(fig["fchop_khz"], f_standin_khz(code, 27, k, td, tc), 0.05)
     assert fig["clkout_max_v"] < 0.01 and fig["edges_meas_n"] >= 11
 
 
@@ -532,7 +530,7 @@ def test_dead_clock_prints_zero_without_error(tmp_path):
     fig = run_deck(tmp_path, 27, [("sa_run", 0)])
     assert fig["fchop_khz"] == 0 and fig["search_ok"] == 0 and fig["code_chosen"] == 2
     assert fig["edges_meas_n"] == 0
-    assert fig["fclk_a_khz"] == 0 and fig["fclk_check_khz"] == 0
+    assert fig["fclk_a_khz"] == 0 and fig["fclk_b_khz"] == 0 and fig["idd_ua"] == 0
 
 
 def test_clkout_that_does_not_follow_phase_1_fails_the_search(tmp_path):
@@ -554,6 +552,16 @@ def test_vce_is_the_greatest_of_the_transistors(tmp_path, a, gp, e2, en1, vce):
     # greatest in one case
     fig = run_deck(tmp_path, 27, [("sa_a", a), ("sa_gp", gp), ("sa_e2", e2), ("sa_en1", en1)])
     assert abs(fig["vce_max_v"] - vce) < 1e-3
+
+
+@pytest.mark.parametrize("lo,hi,e_lo", [(-0.3, 0, 0), (0, 0.2, 0), (0, 0, -0.8), (-0.1, 0.05, -0.25)])
+def test_rail_excursions_after_the_ramp(tmp_path, lo, hi, e_lo):
+    # a stack's middle net below VSS or over the supply, a long inverter's
+    # output below VSS; the ramp's first microsecond is not counted
+    fig = run_deck(tmp_path, 27, [("sa_stack_lo", lo), ("sa_stack_hi", hi), ("sa_e_lo", e_lo)])
+    assert abs(fig["stack_below_vss_v"] - lo) < 1e-6
+    assert abs(fig["stack_above_vdd_v"] - hi) < 1e-6
+    assert abs(fig["e_below_vss_v"] - e_lo) < 1e-6
 
 
 @pytest.mark.parametrize("deck_file", [DECK, SLOW_DECK])

@@ -7,6 +7,7 @@ import subprocess
 import sys
 
 import klayout.db as db
+import pytest
 
 from conftest import ROOT, run_magic
 
@@ -85,15 +86,19 @@ def test_layout_without_rhigh_gets_none(tmp_path):
     assert marker_boxes(out, NSD)[0] == [] and marker_boxes(out, EXTB)[0] == []
 
 
-def test_real_leaf_from_magic(tmp_path):
+@pytest.mark.parametrize("leaf,length", [("rhigh_unit", 10.0), ("rhigh_long", 55.5)])
+def test_real_leaf_from_magic(tmp_path, leaf, length):
+    # marked by the default cell names
     script = tmp_path / "w.tcl"
-    script.write_text(f"addpath {ROOT}/layout/leaf\nload rhigh_unit\ngds write leaf.gds\nquit -noprompt\n")
+    script.write_text(f"addpath {ROOT}/layout/leaf\nload {leaf}\ngds write leaf.gds\nquit -noprompt\n")
     res = run_magic(script, tmp_path)
     assert (tmp_path / "leaf.gds").is_file(), res.stdout + res.stderr
     before = marker_boxes(tmp_path / "leaf.gds", NSD)[0]
     assert before == [], "Magic now writes nSD over rhigh; markers.py may be obsolete"
-    assert run(tmp_path / "leaf.gds", tmp_path / "out.gds").returncode == 0
-    assert marker_boxes(tmp_path / "out.gds", EXTB)[0] == [(-0.18, -0.61, 0.68, 10.61)]
+    res = run(tmp_path / "leaf.gds", tmp_path / "out.gds")
+    assert res.returncode == 0 and "1 rhigh resistors marked" in res.stdout, res.stdout + res.stderr
+    for layer in (NSD, EXTB):
+        assert marker_boxes(tmp_path / "out.gds", layer)[0] == [(-0.18, -0.61, 0.68, length + 0.61)]
 
 
 def test_missing_file_fails(tmp_path):
@@ -178,20 +183,21 @@ def test_rhigh_nsd_over_a_close_rppd_fails(tmp_path):
     assert res.returncode == 0, res.stderr
 
 
-def test_real_rppd_leaf_from_magic(tmp_path):
+@pytest.mark.parametrize("leaf,length", [("rppd_unit", 20.0), ("rppd_long", 105.0)])
+def test_real_rppd_leaf_from_magic(tmp_path, leaf, length):
     script = tmp_path / "w.tcl"
-    script.write_text(f"addpath {ROOT}/layout/leaf\nload rppd_unit\ngds write leaf.gds\nquit -noprompt\n")
+    script.write_text(f"addpath {ROOT}/layout/leaf\nload {leaf}\ngds write leaf.gds\nquit -noprompt\n")
     res = run_magic(script, tmp_path)
     assert (tmp_path / "leaf.gds").is_file(), res.stdout + res.stderr
     assert marker_boxes(tmp_path / "leaf.gds", EXTB)[0] == [], \
         "Magic now writes EXTBlock over rppd; markers.py may be obsolete"
     # what the kit's deck reads an rppd from: the body on PolyRes under pSD and SalBlock
-    assert marker_boxes(tmp_path / "leaf.gds", (128, 0))[0] == [(0.0, 0.0, 0.5, 20.0)]
-    assert marker_boxes(tmp_path / "leaf.gds", (14, 0))[0] == [(-0.18, -0.61, 0.68, 20.61)]
-    assert marker_boxes(tmp_path / "leaf.gds", (28, 0))[0] == [(-0.2, 0.0, 0.7, 20.0)]
+    assert marker_boxes(tmp_path / "leaf.gds", (128, 0))[0] == [(0.0, 0.0, 0.5, length)]
+    assert marker_boxes(tmp_path / "leaf.gds", (14, 0))[0] == [(-0.18, -0.61, 0.68, length + 0.61)]
+    assert marker_boxes(tmp_path / "leaf.gds", (28, 0))[0] == [(-0.2, 0.0, 0.7, length)]
     res = run(tmp_path / "leaf.gds", tmp_path / "out.gds")
-    assert res.returncode == 0, res.stderr
-    assert marker_boxes(tmp_path / "out.gds", EXTB)[0] == [(-0.18, -0.61, 0.68, 20.61)]
+    assert res.returncode == 0 and "1 rppd resistors" in res.stdout, res.stdout + res.stderr
+    assert marker_boxes(tmp_path / "out.gds", EXTB)[0] == [(-0.18, -0.61, 0.68, length + 0.61)]
     assert marker_boxes(tmp_path / "out.gds", NSD)[0] == []
 
 

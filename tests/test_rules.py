@@ -37,7 +37,7 @@ def cli(*args):
 
 
 @pytest.mark.parametrize("name", [
-    "single_ok", "nested_ok_outer_first", "nested_ok_inner_first", "grid_ok",
+    "single_ok", "nested_ok_outer_first", "nested_ok_inner_first", "stage_ok", "grid_ok",
     "two_arrays_ok", "same_unit_grids_ok", "same_unit_grids_offset_ok", "same_unit_rows_ok",
     "rhigh_ok", "rhigh_polyres_ok", "rppd_ok", "rhigh_and_rppd_ok",
     "mim_ptap_ok", "detector_ok"])
@@ -125,6 +125,13 @@ def test_two_arrays_of_one_unit_are_judged_apart(tmp_path, capsys, name, where):
 def test_row_wrapped_in_a_child_cell_needs_dummies(tmp_path, capsys):
     rc, found, _, _ = check(capsys, case(tmp_path, "wrapped_row_no_dummies"))
     assert rc == 1 and any("dummy" in f for f in found), found
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (tests/misses.md): the ring of a cell with no devices of its own is not required")
+def test_outer_ring_of_a_cell_without_devices_is_required(tmp_path, capsys):
+    # input_stage's case: its own ring removed, its children's rings kept
+    rc, found, _, _ = check(capsys, case(tmp_path, "stage_outer_removed"))
+    assert rc == 1 and any("guard ring" in f and "stage" in f for f in found), found
 
 
 def test_grid_split_by_a_channel_without_its_top_row_is_flagged(tmp_path, capsys):
@@ -269,3 +276,46 @@ def test_real_cells_pass():
     summary = SUMMARY.match(res.stdout.splitlines()[-1])
     assert summary.group(1, 2) == ("0", "2")
     assert int(summary.group(4)) == 2 and int(summary.group(5)) >= 1 and int(summary.group(6)) > 2
+
+
+def real_string(name):
+    path = ROOT / f"build/gds/{name}.gds"
+    if not path.is_file():
+        pytest.fail(f"{path} missing: run `make cells` first")
+    return path
+
+
+def params():
+    text = (ROOT / "build/params.tcl").read_text()
+    return {k: float(v) for k, v in re.findall(r"^set (\w+) (\S+)$", text, re.M)}
+
+
+def without(path, out, child, end="left"):
+    """A copy of PATH with the leftmost or rightmost (END) instance of CHILD
+    taken out of the top cell."""
+    ly = db.Layout()
+    ly.read(str(path))
+    top = ly.top_cell()
+    insts = [i for i in top.each_inst() if ly.cell(i.cell_index).name == child]
+    assert insts, f"no {child} in {path}"
+    pick = {"left": min, "right": max}[end](insts, key=lambda i: i.bbox().left)
+    pick.delete()
+    ly.write(str(out))
+    return str(out)
+
+
+@pytest.mark.parametrize("cell,leaf,nseg", [
+    ("rth", "rhigh_long", lambda p: p["osc_rth_r0"] + p["osc_rth_w0"] + p["osc_rth_w1"] + p["osc_rth_w2"]),
+    ("rptat", "rppd_long", lambda p: p["rptat_nseg"])])
+def test_real_strings_of_long_leaves_are_judged(tmp_path, capsys, cell, leaf, nseg):
+    path = real_string(cell)
+    rc, found, summary, _ = check(capsys, str(path))
+    assert (rc, found) == (0, [])
+    assert summary.group(4, 5) == ("1", "1") and int(summary.group(6)) == nseg(params()) + 2
+    # an end dummy taken away at either end
+    for end in ("left", "right"):
+        rc, found, _, _ = check(capsys, without(path, tmp_path / f"{end}.gds", f"{cell}__dummy_{leaf}", end))
+        assert rc == 1 and any("dummy" in f and f"{end} end" in f and leaf in f for f in found), found
+    # the ring taken away: every segment and dummy has none
+    rc, found, _, _ = check(capsys, without(path, tmp_path / "noring.gds", f"{cell}__ring"))
+    assert rc == 1 and sum("device-ring" in f for f in found) == nseg(params()) + 2, found

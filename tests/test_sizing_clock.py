@@ -86,7 +86,7 @@ def test_highest_current_is_found_in_either_order(order):
     corners = " ".join(f"c{k} {{{res} {res} 27}}" for k, res in enumerate(order))
     script = LOAD + f"""
 set osc_corners {{{corners}}}
-set sized [dict create rptat_nseg 52 osc_f_aim_khz 94.1]
+set sized [dict create rptat_nseg 10 osc_f_aim_khz 94.1]
 lassign [size::clock::size {{}} $sized] p f
 set m [dict get $p clk_starve_m]
 puts "$m [dict get $f clk_nonoverlap_pred_min_ns] [expr {{[size::clock::gap_s $sized $m bcs 85.0] * 1e9}}]"

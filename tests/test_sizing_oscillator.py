@@ -61,13 +61,13 @@ def test_dead_time_by_hand(sized):
 def test_predicted_frequency_by_hand(sized):
     params, figs = sized
     code = int(figs["osc_code_tt"])
-    r = segs(params)[code] * figs["rhigh_seg_kohm"] * 1e3
+    r = segs(params)[code] * figs["rhigh_long_kohm"] * 1e3
     c = figs["ctime_pf"] * 1e-12 + figs["osc_cpar_ff"] * 1e-15
     # the dead time at the drawn C differs from the iteration's a little
     f = 1 / (2 * (r * c + figs["osc_dead_tt_us"] * 1e-6))
     assert figs["fchop_tt_27c_khz"] == pytest.approx(f * 1e-3, rel=0.01)
     # the code the search picks is the best of all eight at 27 C
-    errs = [abs(math.log(1 / (2 * (s * figs["rhigh_seg_kohm"] * 1e3 * c + figs["osc_dead_tt_us"] * 1e-6))
+    errs = [abs(math.log(1 / (2 * (s * figs["rhigh_long_kohm"] * 1e3 * c + figs["osc_dead_tt_us"] * 1e-6))
                          / 94.1e3)) for s in segs(params)]
     assert code == errs.index(min(errs))
 
@@ -90,6 +90,23 @@ foreach b {{pair passives bias oscillator}} {{ source {ROOT}/sizing/$b.tcl }}
 """
 
 
+def test_nominal_is_a_real_number_of_long_segments(sized):
+    params, figs = sized
+    assert figs["osc_rth_nominal_seg"] == pytest.approx(3000 / figs["rhigh_long_kohm"], rel=1e-5)
+    assert figs["osc_rth_nominal_kohm"] == pytest.approx(3000, rel=1e-5)
+    assert [params[f"osc_rth_{k}"] for k in ("r0", "w0", "w1", "w2")] == [10, 2, 4, 9]
+    assert segs(params) == [25, 23, 21, 19, 16, 14, 12, 10]
+
+
+@pytest.mark.parametrize("n_nom,ladder", [(16.6635, "10 2 4 9"),
+                                          # rounded to 17, the old rule's whole number
+                                          (17, "10 2 4 10")])
+def test_ladder_of_a_real_nominal(n_nom, ladder):
+    res = run_tcl(LOAD + f"puts [size::oscillator::ladder {n_nom}]\n")
+    assert res.returncode == 0, res.stderr
+    assert res.stdout.split() == ladder.split()
+
+
 @pytest.mark.parametrize("ladder,worst", [("10 2 4 8", 12 / 10),      # worst at the bottom code
                                           ("10 1 3 20", 30 / 14)])    # worst in the middle
 def test_max_step_finds_the_worst_step_wherever_it_sits(ladder, worst):
@@ -99,8 +116,8 @@ def test_max_step_finds_the_worst_step_wherever_it_sits(ladder, worst):
 
 
 def test_a_ladder_past_the_step_bound_stops_the_sizing(tmp_path):
-    # a copy of the sizing with the bound tightened to 1.1: no ladder of 92
-    # segments meets it, so the sizing stops and writes nothing
+    # a copy of the sizing with the bound tightened to 1.1: no ladder around
+    # 16.7 segments meets it, so the sizing stops and writes nothing
     import shutil
     shutil.copytree(ROOT / "sizing", tmp_path / "sizing")
     src = tmp_path / "sizing/oscillator.tcl"

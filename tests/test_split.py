@@ -25,10 +25,7 @@ DELIBERATE = {
     "rppd_unit_w", "rppd_unit_l", "rppd_seg_kohm", "rptat_nseg", "rptat_kohm", "bias_i_na",
     "plong_nser", "ipred_tt_na", "ipred_ss_cold_na", "ipred_ff_hot_na", "ipred_sf_hot_na",
     "ipred_fs_cold_na", "ipred_spread",
-    "budget_pre_tt_ua", "budget_bias_legs", "budget_osc_legs", "budget_clk_ua",
-    "budget_i_ff_hot_over_tt", "budget_idd_ff_hot_ua", "budget_pair_id_ss_cold_ua",
-    "budget_vn_amp_ss_cold_nv", "budget_vn_det_ss_cold_nv", "budget_vn_sw_nv", "budget_fold",
-    "budget_vn_total_ss_cold_nv",
+    "budget_bias_legs",
     "rptat.spice", "ncore.spice", "su_long.spice", "qarray.spice", "bias.spice",
     # the oscillator block (sizing/oscillator.tcl) sizes the timing
     # capacitors, now two of them with the dead time counted, and adds its own
@@ -55,6 +52,22 @@ DELIBERATE = {
     # the bias cell's start-up compares currents (doc/bias.md): the sense npn
     # QS (cell npn1, self-heating off as in qarray), MIN2 alone in su_n
     "npn1.spice", "su_n.spice",
+    # R_TH and R_P in long segments, and rhigh's ends from the kit model's own
+    # terms (32.701 kohm a unit segment, was 32.7012)
+    "rhigh_long_w", "rhigh_long_l", "rppd_long_w", "rppd_long_l", "rhigh_long_kohm",
+    "rppd_long_kohm", "rhigh_seg_kohm",
+    # the sizing's code by each res and cap corner, for benches that apply it
+    *(f"osc_code_{r}_{c}" for r, c in (("typ", "typ"), ("wcs", "wcs"),
+                                                            ("bcs", "bcs"), ("wcs", "bcs"), ("bcs", "wcs"))),
+    # the supply budget at every corner and temperature (sizing/bias.tcl):
+    # the clock path's legs and switched charge, the worst point named, and
+    # the noise's lower bound at every corner
+    "budget_legs", "budget_q_osc_pc", "budget_q_clk_pc", "budget_off_fingers",
+    "budget_idd_worst_ff_hot_85c_ua",
+    *(f"budget_{k}_{c}_{t}c_ua" for k in ("clkpath", "idd")
+      for c in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold") for t in ("m20", "27", "85")),
+    *(f"budget_vn_{k}_{c}_lb_nv" for k in ("amp", "total")
+      for c in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")),
 }
 
 # line forms of the two sizing outputs: name and the rest of the line

@@ -10,18 +10,14 @@
 # Run by build.tcl inside Magic; reads the sub-cells' build/mag views.
 
 # upper row, left to right, a cell a column: cell, instance, its ports (each
-# a Metal2 bus on the net of its own name). The comparators' inner nets N21
-# N22 (first stage), N31 N32 (second stage) and N41 N42 (the weak long
-# inverters) are the slow ones: the cells they join sit side by side.
-set upper {
-    {osc_pu X3 {VDDD CS VC1 VC2 Q QB N41 N42 R S HOLD RST1B RST1 PH1B PH1 TRIMEN CLKB CLKOUT}}
-    {osc_nl X6 {VSS N31 N32 N41 N42}}
-    {osc_pl X5 {VDDD N31 N32 N41 N42}}
-    {osc_nu X4 {VSS N21 N22 N31 N32 VC1 VC2 RST1 Q QB VTH T2 T1 T0 TRIM0 TRIM1 TRIM2 N41 N42
-                R S HOLD RST1B PH1B PH1 TRIMEN CLKB CLKOUT}}
-    {osc_p2 X1 {VDDD GP CS VTH TK1 TK2 N31 N32 VC1 VC2 N11 N21 N12 N22}}
-    {osc_n2 X2 {N11 N21 N12 N22 VSS}}
-}
+# a Metal2 bus on the net of its own name, as the netlister names them). The
+# comparators' inner nets N21 N22 (first stage), N31 N32 (second stage) and
+# N41 N42 (the weak long inverters) are the slow ones: the cells they join
+# sit side by side.
+source $root/schematic/netlist.tcl
+set upper [lmap {cell inst} {osc_pu X3 osc_nl X6 osc_pl X5 osc_nu X4 osc_p2 X1 osc_n2 X2} {
+    list $cell $inst [tile::subckt_ports [netlist::$cell]]
+}]
 set ports {VDDD VSS GP HOLD TRIM0 TRIM1 TRIM2 TRIMEN CLKOUT PH1}
 set probes {Q QB VC1 VC2 VTH N31 N32}
 set ct_dy 0.7        ;# ctime's via stack above CT: its TopMetal1 pad 1.64 um from the dummies' (TM1.b)

@@ -1,18 +1,15 @@
-# rptat: the bias cell's PTAT resistor R_P, a string of rppd unit segments
-# with one dummy segment at each end, in its own p-tap ring.
-# Ports A B (the string's ends) SUB (the ring).
-# Run by build.tcl inside Magic after tile.tcl and build/params.tcl.
-
 # rppd rather than rhigh: its spread is +/-10 % against rhigh's +/-25 % (plan, F7)
 set pitch 1.0   ;# 0.5 um between bodies: Sal.b wants 0.42 across poly
+set ylo -0.45; set yhi [expr {$rppd_long_l + 0.45}]   ;# rppd_long's head pads
 tile::new_cell rptat
-set str [tile::rstring rppd_unit $rptat_nseg $rptat_ndummy $pitch 0.25 -0.45 20.45]
+set str [tile::rstring rppd_long $rptat_nseg $rptat_ndummy $pitch 0.25 $ylo $yhi]
 set ring [tile::guard_ring ptap rptat 0.6]
-# dummy heads tie to the ring, one strap down and one up
+
+# dummy heads to the ring, one strap down and one up
 foreach d [dict get $str dummies] {
-    lassign $d x ylo yhi
-    tile::rect metal1 [expr {$x-0.13}] [lindex $ring 1] [expr {$x+0.13}] $ylo
-    tile::rect metal1 [expr {$x-0.13}] $yhi [expr {$x+0.13}] [lindex $ring 3]
+    lassign $d x dlo dhi
+    tile::rect metal1 [expr {$x-0.13}] [lindex $ring 1] [expr {$x+0.13}] $dlo
+    tile::rect metal1 [expr {$x-0.13}] $dhi [expr {$x+0.13}] [lindex $ring 3]
 }
 lassign [dict get $str ends] ea eb
 tile::port A 1 metal1 {*}$ea

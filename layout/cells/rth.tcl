@@ -1,21 +1,16 @@
-# rth: the oscillator's threshold resistor R_TH, a string of rhigh unit
-# segments from VTH down to VSS in four sections, w2 (VTH to T2), w1 (T2 to
-# T1), w0 (T1 to T0) and r0 (T0 to VSS), one dummy segment at each end, in
-# its own p-tap ring; the VSS end is strapped to the ring.
-# Ports VTH T2 T1 T0 (Metal1, on the heads and the junctions) VSS (Metal1,
-# on the VSS end's head). Run by build.tcl inside Magic after tile.tcl and
-# build/params.tcl.
-
+# the string runs from VTH down to VSS in four sections, w2, w1, w0 and r0;
+# the VSS end is strapped to the ring
 set pitch 1.0   ;# 0.5 um between bodies: Sal.b wants 0.42 across poly
-set ylo -0.45; set yhi 10.45   ;# the leaf's head pads
+set ylo -0.45; set yhi [expr {$rhigh_long_l + 0.45}]   ;# rhigh_long's head pads
 set n [expr {$osc_rth_w2 + $osc_rth_w1 + $osc_rth_w0 + $osc_rth_r0}]
 tile::new_cell rth
-# the string starts at the top head, so that VTH and the first tap end up
-# on the side the oscillator's channel is (rstring's head_lo is its first head)
-set str [tile::rstring rhigh_unit $n 1 $pitch 0.25 $yhi $ylo]
+# the string starts at the top head, so that VTH ends up on the side the
+# oscillator's channel is (rstring's head_lo is its first head)
+set str [tile::rstring rhigh_long $n 1 $pitch 0.25 $yhi $ylo]
 set ring [tile::guard_ring ptap rth 0.6]
 lassign $ring rx0 ry0 rx1 ry1
-# dummy heads tie to the ring, one strap down and one up
+
+# dummy heads to the ring, one strap down and one up
 foreach d [dict get $str dummies] {
     set x [lindex $d 0]
     tile::rect metal1 [expr {$x-0.13}] $ry0 [expr {$x+0.13}] $ylo
@@ -28,6 +23,7 @@ if {$ys > 0} {
 } else {
     tile::rect metal1 [expr {$xs-0.13}] $ry0 [expr {$xs+0.13}] $ys
 }
+
 # taps: junction k joins segment k-1 to segment k (rstring's taps, from 1)
 set taps [dict get $str taps]
 set t2 [lindex $taps [expr {$osc_rth_w2 - 1}]]

@@ -18,6 +18,10 @@
 .param sa_gp = 1.0
 .param sa_e2 = 0.1
 .param sa_en1 = 0.02
+* rail excursions of the stacks' middle nets and the long inverters' outputs
+.param sa_stack_lo = 0
+.param sa_stack_hi = 0
+.param sa_e_lo = 0
 * the chopper drives: the gap from phase 1 off to phase 2 on (sa_gap12) and
 * back (sa_gap21), each between the two NMOS drives' 10 % points; every edge
 * a linear ramp over sa_ramp (0 to VDDD), so that its 10 % point lies 50 ns
@@ -82,7 +86,27 @@ BP2 P2 VSS V = V(VDDD,VSS)*min(1, max(0, min((V(x2) - {sa_gap12}*V(fhz))/V(ramp)
 BP1B P1B VSS V = V(VDDD,VSS)*(1 - min(1, max(0, min((V(x1b) - {sa_gap21}*V(fhz))/V(ramp), (0.5 - V(x1b))/V(ramp)) + 0.1)))
 BP2B P2B VSS V = V(VDDD,VSS)*(1 - min(1, max(0, min((V(x2b) - {sa_gap12}*V(fhz))/V(ramp), (0.5 - V(x2b))/V(ramp)) + 0.1)))
 X1 VDDD VSS GP standin_bias
+X2 VDDD VSS standin_osc
+X3 VDDD VSS standin_clk
 .ends readout
+
+* the middle nets of the logic's series stacks (oscillator X2, clock
+* generator X3) and the long inverters' outputs E1 E2: at the supply, but
+* for sa_stack_lo on MB2, sa_stack_hi over the supply on NM2 and sa_e_lo on E2
+.subckt standin_osc VDDD VSS
+BMQ MQ VSS V = V(VDDD,VSS)
+BMB1 MB1 VSS V = V(VDDD,VSS)
+BMB2 MB2 VSS V = V(VDDD,VSS) > 1.1 ? {sa_stack_lo} : V(VDDD,VSS)
+BMH MH VSS V = V(VDDD,VSS)
+BMC MC VSS V = 0
+.ends standin_osc
+
+.subckt standin_clk VDDD VSS
+BNM1 NM1 VSS V = 0
+BNM2 NM2 VSS V = V(VDDD,VSS) + {sa_stack_hi}
+BE1 E1 VSS V = V(VDDD,VSS)
+BE2 E2 VSS V = V(VDDD,VSS) > 1.1 ? {sa_e_lo} : 0
+.ends standin_clk
 
 .subckt standin_bias VDDD VSS GP
 BA A VSS V = {sa_a}*V(VDDD,VSS)/1.2

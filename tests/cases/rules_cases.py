@@ -251,6 +251,19 @@ def nested(ly, outer_first=True, inner_ring=True, outer_ring=True, rot=db.Trans.
     ringed(ly, "preamp", "ptap", outer, no_ring=not outer_ring)
 
 
+def stage(ly, outer_ring=True):
+    """stage (as input_stage) places two ringed cells, pair_in and tail, and
+    has no device of its own, inside its own ring."""
+    nf = fet(ly)
+    a = ringed(ly, "pair_in", "ptap", lambda ly, c: row(ly, c, nf, 2))
+    b = ringed(ly, "tail", "ptap", lambda ly, c: row(ly, c, nf, 2))
+
+    def build(ly, s):
+        place(s, a, 0, 0)
+        place(s, b, 0, 8000)
+    ringed(ly, "stage", "ptap", build, no_ring=not outer_ring)
+
+
 def two_arrays(ly, bad=None, bad_first=True):
     """Two rows of different NMOS units in one cell; BAD ('nfet_unit') loses its
     right dummy. The faulty row's leaf is made and placed first or second."""
@@ -348,6 +361,8 @@ CASES = {
     "nested_inner_removed_inner_first": lambda ly: nested(ly, False, inner_ring=False),
     "nested_outer_removed_outer_first": lambda ly: nested(ly, True, outer_ring=False),
     "nested_outer_removed_inner_first": lambda ly: nested(ly, False, outer_ring=False),
+    "stage_ok": stage,
+    "stage_outer_removed": lambda ly: stage(ly, outer_ring=False),
     "row_no_left_dummy": lambda ly: ringed(ly, "mirror", "ptap",
                                            lambda ly, c: row(ly, c, fet(ly), 3, ends="r")),
     "row_no_right_dummy": lambda ly: ringed(ly, "mirror", "ptap",

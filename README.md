@@ -10,13 +10,13 @@ not met or not built yet is listed, a row each, in `signoff/pending`.
 
 | part | where |
 |---|---|
-| hand-drawn leaves (MOS fingers, detector FET, rhigh and rppd segments, cap_cmim unit, npn13G2, via stacks, n-tap and p-tap ring pieces) | `layout/leaf/*.mag` |
+| hand-drawn leaves (MOS fingers, among them the low-leakage logic NMOS nfet_min, detector FET, rhigh and rppd unit and long segments, cap_cmim unit, npn13G2, via stacks, n-tap and p-tap ring pieces) | `layout/leaf/*.mag` |
 | tiling procedures (FET rows, common-centroid pair, ratioed mirror, resistor string, MiM array, unit rows, guard ring owned by its cell, FET rows from a device table, channel routing of two rows or straight verticals through a column, Metal4 jumpers) | `layout/tile.tcl` |
 | cell build scripts, run inside Magic; GDS writer; markers Magic leaves out (rhigh, rppd, npn13G2) | `layout/cells/*.tcl`, `layout/build.tcl`, `layout/gds.tcl`, `layout/markers.py` |
 | the project's own layout rule check (`make check-layout`) | `layout/rules.py` |
-| hand sizing: input pair, tail ratio, passive leaves, bias cell, oscillator (R_TH and trim, timing capacitors, predicted fchop), clock generator (starving current, predicted non-overlap); entry point, common part, one file a block | `sizing/sizing.tcl`, `sizing/common.tcl`, `sizing/{pair,passives,bias,oscillator,clock}.tcl` |
-| benches and post scripts | `benches/` |
-| netlisters, one proc a cell; entry point and common procs, one file a block; the tables the netlister and the layout both read | `schematic/netlist.tcl`, `schematic/{pair,passives,bias,oscillator,clock,readout}.tcl`, `schematic/{bias_parts,clock_devices}.tcl` |
+| hand sizing: input pair, tail ratio, passive leaves, bias cell, oscillator (R_TH and trim, timing capacitors, predicted fchop), clock generator (starving current, predicted non-overlap), the supply at every corner and temperature; entry point, common part, one file a block | `sizing/sizing.tcl`, `sizing/common.tcl`, `sizing/{pair,passives,bias,oscillator,clock}.tcl` |
+| benches and post scripts: the bias cell, the clock (trim search in one run, then the measurement), the clock path's supply per block, one-device look-ups of the kit | `benches/` |
+| netlisters, one proc a cell; entry point and common procs, one file a block; the tables the netlister and the layout both read | `schematic/netlist.tcl`, `schematic/{pair,passives,bias,oscillator,clock,readout}.tcl`, `schematic/{bias_parts,osc_devices,clock_devices}.tcl` |
 | sign-off configuration | `signoff/readout.toml` |
 | the project's tests, cases and planted faults | `tests/` |
 | studies: the bias cell's attempts at less corner spread; the clock bench's figures as doc/clock.md's table | `study/bias_attempts.py`, `study/clock_table.py` |
@@ -34,7 +34,9 @@ oscillator `oscillator`, and the clock generator's rows `clk_p2`, `clk_pu`,
 central block `readout` is listed with its
 schematic alone (`layout = ""`): the bias cell, the oscillator and the
 clock generator so far, its other blocks still to come; the clock bench
-(`benches/clock.sp`) runs on it. The slow-ramp bench
+(`benches/clock.sp`) runs on it. Bench clock_supply (`benches/clock_supply.sp`)
+runs the bias cell, the oscillator and the clock generator, each on its
+own VDDD source, as readout wires them. The slow-ramp bench
 (`benches/clock_slow.sp`, a 10 ms supply ramp) is built but not in the
 sign-off run: ngspice stopped its runs by hand at every corner before the
 ramp's end, after 13 to 28 minutes of CPU each (doc/clock.md).

@@ -10,7 +10,7 @@ the design review, R6; the second review of the plan, case 3.
 | PMOS mirror: M3 (npn side, to X), M4 (diode, GP), M5 (output IOUT) | sg13_lv_pmos, 2 fingers of W 2 um L 2 um each, common centroid 3 4 5 5 4 3 | pcore |
 | level shift: M1, NMOS diode from X down to A | sg13_lv_nmos, 2 fingers of W 2 um L 2 um | ncore |
 | Q1 (1, diode connected on A, emitter on VSS); Q2 (8, bases on A, collectors on GP, emitters on E2) | npn13G2, one row, Q1 in the middle, one dummy at each end, each in its own p-tap ring | qarray, npn1 |
-| R_P, from E2 to VSS | 52 rppd segments W 0.5 um L 20 um in series, one dummy segment at each end | rptat |
+| R_P, from E2 to VSS | 10 long rppd segments W 0.5 um L 105 um in series, one dummy segment at each end | rptat |
 | start-up | MIP (four weak PMOS W 0.5 L 10 in series, from VDDD to EN1, gates on X) pulls EN1 up; QS (one npn13G2, base on A, emitter on VSS, collector on EN1) copies Q1's current and pulls EN1 down; MIN2 and MIP2 invert EN1 to EN2; MS (PMOS) pulls X up while EN2 is low | su_long, npn1, su_n, su_p |
 
 The bias cell's rows are written once, in schematic/bias_parts.tcl, which
@@ -168,6 +168,30 @@ The worst error against the hand formula fell from +9.7 to +5.0 % (ff_hot),
 since MIP no longer draws from GP; the spread from ss_cold to ff_hot is
 138.28 / 78.24 = 1.77. The cell is 7610 um2 (bias.area_um2), with the sense
 npn QS in its own ring (npn1) beside su_n.
+
+R_P was then 52 unit segments (W 0.5 um L 20 um). It is now 10 long
+segments of 53.46 kohm each at tt, 27 C: the least even count nearest the
+537.8 kohm that UT ln 8 / 100 nA asks, 534.6 kohm against the 535.4 of the
+52 units (build/sizing.txt of `make cells` on the working tree of that
+change, parent commit 0ea223a). A one-device .op of the kit's rppd
+(benches/passives_op.sp) gives 53.460 kohm a segment, as the sizing's sum
+does. Each kit rppd is an r3_cmc instance with a thermal node, and the
+string now holds 11 lines (one of them the two dummies) where it held 53.
+`signoff sim signoff/readout.toml bias --corner CORNER` on that tree, one
+corner at a time, extracted:
+
+| corner | iout_na | ipred_na | error | idd_na | vce_max_v | VSD of M3, V | iout_na against dd457bd |
+|---|---|---|---|---|---|---|---|
+| tt | 103.27 | 100.61 | +2.7 % | 310.7 | 0.823 | 0.359 | +0.15 % |
+| ss_cold | 78.32 | 77.70 | +0.8 % | 232.8 | 0.857 | 0.204 | +0.11 % |
+| ff_hot | 138.54 | 131.90 | +5.0 % | 503.1 | 0.897 | 0.542 | +0.19 % |
+| sf_hot | 112.44 | 107.97 | +4.1 % | 366.9 | 0.881 | 0.489 | -0.01 % |
+| fs_cold | 96.39 | 94.91 | +1.6 % | 286.8 | 0.779 | 0.263 | +0.34 % |
+
+The cell's bounding box is now 24510 um2 (bias.area_um2 of
+`signoff run signoff/readout.toml --only lock,drc,lvs,pex` on that tree):
+rptat is 13.9 um wide and 108.9 um tall, and the sub-cells still stand in
+one row, so the row is as tall as rptat.
 
 ## Budget that follows the bias current
 

@@ -66,16 +66,125 @@ PMOS on P1B and P2B, sources and drains on the rail), since a bench cannot
 reach an inner net to load it; they go when the choppers join.
 
 The supply the block adds, C V f of its two starved nodes and four loaded
-drives at 94.1 kHz, is 0.06 uA, inside the budget's 0.1 uA for the clock
-and switch drivers (sizing/bias.tcl).
+drives at 94.1 kHz, is 0.06 uA, inside the 0.1 uA the plan keeps for the
+clock and switch drivers (sizing/clock.tcl, clk_cv_max_ua).
+
+## Middle nets of the series stacks
+
+A series stack's middle net floats while the stack's end device is off. In
+ngspice, at its default tolerances, such nets came out at -1.7 to -1.8 V
+(clk_pu's NOR pull-ups, osc_pu's HOLD gating) after the logic's edges, and
+later runs stopped. Each such net now has a keeper in the other row, gated
+as the stack's end device, which holds it where the stack's other device
+would take it, so it never floats and no keeper fights the gate:
+
+| net | stack | keeper |
+|---|---|---|
+| NM1, NM2 | the NORs' pull-ups, INB (or PH1) above D2 (or D1) | NMOS to VSS, gate INB (or PH1), in clk_nu |
+| MQ | Q's pull-up, R above QB | NMOS to VSS, gate R |
+| MB1, MB2 | QB's pull-up, S above HOLD above Q | NMOS to VSS, gates S and HOLD |
+| MH | RST1B's pull-up, PH1B above HOLD | NMOS to VSS, gate PH1B |
+| MC | CLKB's pull-down, PH1 above TRIMEN | PMOS to VDDD, gate TRIMEN, in osc_pu |
+
+The clock bench prints the worst excursion of these nets beyond the rails
+after the supply ramp (stretch rows clock_stack_below_vss and
+clock_stack_above_vdd), and of the long inverters' outputs E1 and E2
+(clock_e_below_vss), which still dip below VSS when NS1 or NS2 clears M1
+or M2 (tests/misses.md).
+
+## Supply of the clock path
+
+Bench clock_supply (benches/clock_supply.sp) instantiates the bias cell,
+the oscillator and the clock generator as readout wires them, with the
+drives' gate-load stand-ins, each block on its own VDDD source, and applies
+the sizing's trim code for the corner: the readout netlist carries the
+sizing's code for each res and cap corner (.csparam osc_code_RES_CAP), and
+the deck reads the corner from the kit's own parameters (rsh_rhigh,
+cap_cpara). It prints each block's mean current over 10 whole periods
+from the first rising edge of phase 1 after 3 us, and their sum; like
+every bench that runs the clock, it prints 1000 uA a block when the
+frequency it sees lies outside 70 to 130 kHz.
+
+The blocks have layouts, so signoff runs the bench on their extracted
+netlists. The table is printed by `python3 study/supply_table.py
+build/signoff/readout/spec/clock_supply` from `make signoff` on the
+working tree of this change (parent commit 0ea223a); it gives the
+measured currents even where the bench printed 1000 uA:
+
+| corner | T, C | code | fchop, kHz | bias, uA | oscillator, uA | clock generator, uA | sum, uA |
+|---|---|---|---|---|---|---|---|
+| tt | -20 | 4 | fewer than 10 periods ||||
+| tt | 27 | 4 | 68.2 (off) | 0.207 | 0.986 | 0.418 | 1.611 |
+| tt | 85 | stopped by ngspice at 117.1 us ||||||
+| ss_cold | -20 | 6 | fewer than 10 periods ||||
+| ss_cold | 27 | 6 | 66.2 (off) | 0.185 | 0.828 | 0.309 | 1.323 |
+| ss_cold | 85 | 6 | 75.4 | 0.231 | 1.036 | 0.400 | 1.666 |
+| ff_hot | -20 | 1 | 63.1 (off) | 0.193 | 1.013 | 0.634 | 1.839 |
+| ff_hot | 27 | 1 | 70.5 | 0.244 | 1.235 | 0.570 | 2.048 |
+| ff_hot | 85 | stopped by ngspice at 163.3 us ||||||
+| sf_hot | -20 | 5 | fewer than 10 periods ||||
+| sf_hot | 27 | 5 | 66.7 (off) | 0.189 | 0.942 | 0.448 | 1.579 |
+| sf_hot | 85 | 5 | 76.0 | 0.255 | 1.196 | 0.527 | 1.977 |
+| fs_cold | -20 | 3 | 64.1 (off) | 0.190 | 0.889 | 0.369 | 1.448 |
+| fs_cold | 27 | 3 | 71.5 | 0.230 | 1.076 | 0.418 | 1.725 |
+| fs_cold | 85 | stopped by ngspice at 113.4 us ||||||
+
+Extracted, the oscillator runs 20 to 25 % slower than on the schematic at
+the same code (68.2 against 91.7 kHz at tt, 27 C), so at the sizing's code
+the frequency falls under 70 kHz at 8 of the 15 points; the trim search,
+which readout's clock bench runs, would choose a lower code. The layout's
+wiring adds about 1.5 pF to the oscillator (pex) and its parasitic
+capacitance is not in the sizing yet (design review R14; readout's rows
+still run on its schematic). The path draws 1.61 uA at tt, 27 C, where
+the schematic draws 1.19 uA.
+
+On the schematic (`signoff sim signoff/readout.toml clock_supply --corner
+CORNER --schematic`, the same tree) the path draws 1.244 uA at tt, 27 C
+(bias cell 0.207, oscillator 0.835, clock generator 0.202) and 2.476 uA at
+ff_hot, 85 C (0.364, 1.484, 0.628), against the 0.7 and 1.2 uA the plan
+aims at. Before this change the same blocks drew 1.186 uA at tt, 27 C
+(0.207, 0.791, 0.188) and 2.241 uA at ff_hot, 85 C (0.364, 1.341, 0.580),
+in a probe deck of our own with one source a row, R_TH and R_P already in
+long segments. The keepers' six NMOS fingers, each leaking 26 nA off at
+ff, 85 C, are the likely cause of the rise; it was not measured apart. The cut was tried three times and given up (doc/oscillator.md, supply),
+so these are the best figures. The bias cell draws its two legs of I and
+the start-up's sense current; the oscillator its six legs of I and the
+logic's switching and crowbar current, and the leakage of its W 2 L 0.5 um
+NMOS at ff, 85 C (26 nA a finger off); the clock generator the starving
+legs' charge, its logic and the gate-load stand-ins. The readout's own
+I(VDDD), printed by the clock bench over the same whole periods (idd_ua),
+agrees with the bench's sum: tests/test_sizing_budget.py holds the two
+within 2 % at tt, 27 C on committed fixtures of both runs.
+
+sizing/bias.tcl predicts the path at every corner and temperature as legs
+of I plus a charge switched once a period, scaled by the logic's drive (a
+unit PMOS's current at mid supply, taken from the kit by
+benches/logic_op.sp), with the charge taken from the schematic bench at tt,
+27 C; it names the worst point of the whole block (the path, the
+preamplifier's budget and the output stage) in build/sizing.txt.
+tests/test_sizing_budget.py holds the prediction within 15 % of the
+schematic bench at tt, 27 C and ff_hot, 85 C.
+
+## Trim search in one run
+
+The search at 27 C is one transient with TRIMEN = 1: the trim bits hold
+code a (osc_search_a) until 60 us and step to code b (osc_search_b) at
+61 us, both written into the bits' PWL sources with `alter`. Code a's
+frequency at CLKOUT is taken over up to 10 whole periods between 3 and 60
+us, code b's from the first rising edge after 61 us to the run's end at
+115 us. The fit and the choice of code are as before. The measurement at
+the row's temperature follows with the code held, so the start-up is
+simulated twice a row in place of four times, and the separate check run
+is gone: at tt, 27 C the measurement itself is the check (the own rows
+chop_frequency_vs_sizing and chop_frequency_code).
 
 ## Figures
 
-From `signoff run -j 15 signoff/readout.toml` in the working tree at
-dd457bd (report build/signoff/readout/report.json, logs
-build/signoff/readout/spec/clock/CORNER_temp_T/run.log and post.log), bench
-clock on readout's schematic: the trim code from the search at CLKOUT at
-27 C, then the measurement run at the row's temperature with TRIMEN = 0,
+From `make signoff` (its `signoff run -j 8 signoff/readout.toml`) on the
+working tree of this change, parent commit 0ea223a (logs
+build/signoff/readout/spec/clock/CORNER_temp_T/run.log and post.log),
+bench clock on readout's schematic: the trim search at CLKOUT at 27 C in
+one run, then the measurement run at the row's temperature with TRIMEN = 0,
 170 us, each drive loaded by the stand-in gate load. nonoverlap_ns is the
 least gap over every gap after 3 us, both edges, at 10 % and 90 % of VDD on
 the four drives (benches/clock_gaps.py); gap12 and gap21 the least of each
@@ -83,54 +192,49 @@ edge; gapdiff the mean 12 gap less the mean 21 gap; duty the time each NMOS
 drive is above VDD / 2. The prediction is sizing/clock.tcl's
 (build/sizing.txt). The table is printed by `python3 study/clock_table.py
 build/signoff/readout/spec/clock`; its last column is ngspice's analysis
-time of the whole run, elapsed, with 15 clock runs and 5 runs of the slow
-bench sharing the machine's 8 cores. In CPU a run takes some 165 to 220 s
-(user time, `/usr/bin/time`, of five runs by hand with trtol 1: the design's
-and the faults' netlists that had stopped with trtol 7), against 90 to 150
-s with trtol 7. All 15 runs completed; the codes
-are the sizing's; every search ran at 27 C and found its fit (search_ok = 1).
+time of the whole run, which this ngspice build measures as elapsed time,
+with eight runs at a time and other work on the machine's 8 cores. All 15
+runs completed; the codes are the sizing's; every search ran at 27 C and
+found its fit.
 
-| corner | T, C | code | fchop, kHz | nonoverlap, ns | predicted, ns | gap12 / gap21, ns | gapdiff, ns | duty 1 / 2, % | vce_max, V | CPU, s |
+| corner | T, C | code | fchop, kHz | nonoverlap, ns | predicted, ns | gap12 / gap21, ns | gapdiff, ns | duty 1 / 2, % | vce_max, V | analysis time, s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -20 | 4 | 81.89 | 109.6 | 115.4 | 109.6 / 109.6 | +0.02 | 49.08 / 49.11 | 0.991 | 768 |
-| tt | 27 | 4 | 91.61 | 100.6 | 98.0 | 100.6 / 100.6 | +0.02 | 49.06 / 49.08 | 0.948 | 759 |
-| tt | 85 | 4 | 103.29 | 94.5 | 82.9 | 94.5 / 94.5 | +0.02 | 49.01 / 49.02 | 0.948 | 780 |
-| ss_cold | -20 | 6 | 80.97 | 117.6 | 126.8 | 117.6 / 117.6 | -0.02 | 49.74 / 48.37 | 1.000 | 740 |
-| ss_cold | 27 | 6 | 90.71 | 107.3 | 107.6 | 107.3 / 107.3 | +0.01 | 49.01 / 49.03 | 0.961 | 716 |
-| ss_cold | 85 | 6 | 103.62 | 100.0 | 91.1 | 100.0 / 100.0 | -0.01 | 48.94 / 48.97 | 0.961 | 768 |
-| ff_hot | -20 | 1 | 82.79 | 102.3 | 104.0 | 102.3 / 102.3 | +0.03 | 49.14 / 49.16 | 0.980 | 836 |
-| ff_hot | 27 | 1 | 91.93 | 94.5 | 88.3 | 94.5 / 94.5 | -0.00 | 49.11 / 49.14 | 0.935 | 842 |
-| ff_hot | 85 | 1 | 99.17 | 89.9 | 74.7 | 89.9 / 89.9 | +0.01 | 49.09 / 49.12 | 0.935 | 848 |
-| sf_hot | -20 | 5 | 80.67 | 123.7 | 126.8 | 123.7 / 123.7 | +0.01 | 48.98 / 49.01 | 0.997 | 733 |
-| sf_hot | 27 | 5 | 90.35 | 113.4 | 107.6 | 113.4 / 113.4 | +0.04 | 48.96 / 48.98 | 0.957 | 776 |
-| sf_hot | 85 | 5 | 102.70 | 105.9 | 91.1 | 105.9 / 105.9 | +0.00 | 48.90 / 48.92 | 0.957 | 831 |
-| fs_cold | -20 | 3 | 84.04 | 97.1 | 104.0 | 97.1 / 97.2 | -0.01 | 49.17 / 49.19 | 0.984 | 709 |
-| fs_cold | 27 | 3 | 93.78 | 89.3 | 88.3 | 89.3 / 89.3 | -0.01 | 49.15 / 49.16 | 0.939 | 816 |
-| fs_cold | 85 | 3 | 104.42 | 84.4 | 74.7 | 84.4 / 84.4 | -0.00 | 49.10 / 49.12 | 0.939 | 841 |
+| tt | -20 | 4 | 81.98 | 103.8 | 115.2 | 104.4 / 103.8 | +0.78 | 49.08 / 49.07 | 1.003 | 83 |
+| tt | 27 | 4 | 91.69 | 97.1 | 97.8 | 97.7 / 97.1 | -0.07 | 49.03 / 49.07 | 0.948 | 87 |
+| tt | 85 | 4 | 103.46 | 89.6 | 82.9 | 89.6 / 91.2 | -0.80 | 48.98 / 49.02 | 0.948 | 83 |
+| ss_cold | -20 | 6 | 79.84 | 113.5 | 126.6 | 113.5 / 115.0 | -0.60 | 49.75 / 48.32 | 1.000 | 81 |
+| ss_cold | 27 | 6 | 89.42 | 102.5 | 107.6 | 103.3 / 102.5 | -0.92 | 49.05 / 49.03 | 0.961 | 103 |
+| ss_cold | 85 | 6 | 102.27 | 95.3 | 91.1 | 95.3 / 95.5 | -0.41 | 48.96 / 48.94 | 0.961 | 85 |
+| ff_hot | -20 | 1 | 93.31 | 98.7 | 103.7 | 99.6 / 98.7 | +2.74 | 52.90 / 45.43 | 0.980 | 98 |
+| ff_hot | 27 | 1 | 93.19 | 89.3 | 88.1 | 90.8 / 89.3 | -0.62 | 49.08 / 49.11 | 0.935 | 93 |
+| ff_hot | 85 | 1 | 100.63 | 84.0 | 74.6 | 84.0 / 84.3 | -0.02 | 49.07 / 49.09 | 0.935 | 93 |
+| sf_hot | -20 | 5 | 81.58 | 120.5 | 126.6 | 120.6 / 120.5 | +0.09 | 48.96 / 48.96 | 0.997 | 81 |
+| sf_hot | 27 | 5 | 91.33 | 106.6 | 107.6 | 106.6 / 106.9 | +0.24 | 48.93 / 48.96 | 0.970 | 83 |
+| sf_hot | 85 | 5 | 103.90 | 101.0 | 91.1 | 101.0 / 102.4 | -1.10 | 48.87 / 48.88 | 0.970 | 91 |
+| fs_cold | -20 | 3 | 84.78 | 93.6 | 103.7 | 94.1 / 93.6 | +0.06 | 49.14 / 49.14 | 0.984 | 96 |
+| fs_cold | 27 | 3 | 94.38 | 85.6 | 88.1 | 86.4 / 85.6 | +0.44 | 49.17 / 49.15 | 0.938 | 127 |
+| fs_cold | 85 | 3 | 105.31 | 77.9 | 74.6 | 78.0 / 77.9 | +0.99 | 49.08 / 49.11 | 0.938 | 103 |
 
-- The least non-overlap is 84.4 ns (fs_cold, 85 C), against the
-  specification's 50 ns and the sizing's 74.7 ns at the fastest point; the
-  most is 123.7 ns (sf_hot, -20 C), 2.0 % of that half period.
-- Against the sizing's prediction the bench reads -7.2 to +20.2 % (the
-  stretch row clock_nonoverlap_prediction), +2.6 % at tt, 27 C where the
-  own row nonoverlap_vs_sizing holds it within 30 %. The prediction counts
-  the long inverter's gates at a hand constant and the bias current at the
-  sizing's formula; the hot corners read over it.
-- The two gaps agree within 0.1 ns at every point (gapdiff 0.04 ns at
-  most), and the duty cycles sit at 48.9 to 49.2 %, but at ss_cold, -20 C,
-  where phase 1 reads 49.74 % and phase 2 48.37 %.
-- fchop is 80.67 to 104.42 kHz, inside 70 to 130; the search chose the
-  sizing's code at every corner. vce_max is 1.000 V at most (Q1, Q2 and the
-  start-up's sense QS), within the kit's 1.6 V.
-- trtol: until dd457bd the deck ran with ngspice's default trtol of 7. Then
-  steps of 5 to 19 ns across the edges that start a gap read the gaps 5 %
-  low and gapdiff to some 10 ns (the signoff run of 788f2d5: 75.1 to
-  111.2 ns, gapdiff -11.2 to +6.3 ns), and the middle nodes of PMOS stacks
-  came out at -2.5 V after such steps, with about one run in ten stopped
-  later by ngspice (tests/misses.md). A probe with a 1 ns step at 5d9fb80
-  had read 100.3 ns at tt, 27 C where that deck read 95.1; with trtol 1
-  the two gaps of every cycle agree within 0.1 ns and every run completes,
-  at about twice the CPU.
+- The least non-overlap is 77.9 ns (fs_cold, 85 C), against the
+  specification's 50 ns; the most is 120.5 ns (sf_hot, -20 C).
+- Against the sizing's prediction the bench reads -10.4 to +12.6 % (the
+  stretch row clock_nonoverlap_prediction), -0.8 % at tt, 27 C where the
+  own row nonoverlap_vs_sizing holds it within 30 %.
+- fchop is 79.8 to 105.3 kHz, inside 70 to 130; the search chose the
+  sizing's code at every corner. vce_max is 1.003 V at most.
+- The gaps of the two edges agree within 2.7 ns and gapdiff is at most
+  2.74 ns (at trtol 1 it was 0.04 ns): with ngspice's default truncation
+  tolerance the edges that start a gap are resolved to some ns.
+- At ff_hot, -20 C, phase 1 ran four runt half periods in the measured 15
+  (periods of 5.9 us among 11.9 us ones), so fchop reads 93.3 kHz where
+  the other runs of that corner (and the same run at trtol 1) read 83.8,
+  and the duty cycles 52.90 / 45.43 %. The latch's halfway state is a known
+  weakness of the oscillator (tests/misses.md, oscillator's phase-1 latch);
+  this run shows it where the earlier ones did not.
+- The clock bench also prints readout's own I(VDDD) over the measured
+  periods (idd_ua), 1.247 uA at tt, 27 C, and the worst excursion of the
+  series stacks' middle nets beyond the rails, at most 56 mV below VSS and
+  53 mV over VDDD; E1 and E2 still dip to -0.89 V.
 
 ## The slow supply (second review, case 3)
 

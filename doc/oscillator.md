@@ -31,7 +31,7 @@ to 1.09 ms).
 | steering switches SW1 SW2; the logic's pull-ups; the CLKOUT driver (4 fingers) | sg13_lv_pmos W 2 L 0.5 um | osc_pu |
 | second stages XS1 XS2; reset switches; trim switches XT0..XT2; the logic's pull-downs; the CLKOUT driver (2 fingers) | sg13_lv_nmos W 2 L 0.5 um | osc_nu |
 | long, weak inverters after each comparator | W 0.5 L 10 um, PMOS and NMOS | osc_pl, osc_nl |
-| R_TH: 138 rhigh segments in four sections, w2 (VTH to T2), w1, w0, r0 (T0 to VSS) | rhigh W 0.5 L 10 um | rth |
+| R_TH: 25 long rhigh segments in four sections, w2 (VTH to T2), w1, w0, r0 (T0 to VSS), one dummy segment at each end | rhigh W 0.5 L 55.5 um | rth |
 | C1, C2 | cap_cmim, 8 x 5 units of 5 x 5 um each, dummies around | ctime (twice) |
 
 Why these choices, each tried on a prototype deck run by hand (not kept):
@@ -59,15 +59,42 @@ and held at VSS while TRIMEN = 0.
 
 sizing/oscillator.tcl derives everything from the specification and the
 plan; the figures below are its output (build/sizing.txt and
-build/params.tcl of `make test` at f789ec2):
+build/params.tcl of `make cells` on the working tree of the long-segment
+change, parent commit 0ea223a):
 
-- R_TH nominal 3 Mohm, 92 rhigh segments: V_TH = I R_TH is 0.3 V at tt.
+- R_TH nominal 3 Mohm: V_TH = I R_TH is 0.3 V at tt. It is drawn in long
+  rhigh segments (W 0.5 L 55.5 um, 180.03 kohm each at tt, 27 C), so the
+  nominal is 16.66 segments, kept as a real number so that the span below
+  is judged against it and not against a rounded count.
 - The trim ladder: 3 bits, code = 4 TRIM2 + 2 TRIM1 + TRIM0, a bit at 1
   bypasses its section (an NMOS switch across it), so code 0 is the top and
-  code 7 the bottom. Sections r0 = 55, w0 = 10, w1 = 23, w2 = 50 segments
-  give 138, 128, 115, 105, 88, 78, 65 and 55 segments: 0.598 to 1.5 of the
-  nominal, adjacent codes at most 1.2 apart (78 / 65). The sizing searches
+  code 7 the bottom. Sections r0 = 10, w0 = 2, w1 = 4, w2 = 9 segments
+  give 25, 23, 21, 19, 16, 14, 12 and 10 segments: 0.600 to 1.500 of the
+  nominal, adjacent codes at most 1.2 apart (12 / 10). The sizing searches
   the integer sections for the least largest step and asserts both bounds.
+- A segment's resistance is summed from the kit model's own terms: 1360
+  ohm/sq over the drawn width less 0.08 um (weff, then the model's xw), and
+  80 ohm um / W at each end. A one-device .op of the kit's rhigh
+  (benches/passives_op.sp, tt, 27 C) gives 180.04 kohm against the sum's
+  180.03. The formula used before (heads of 1568 ohm and 0.04 um off the
+  width, fitted to one ngspice look-up of the 10 um unit) gave 180.5 kohm
+  for a 60 um segment, where the kit gives 194.6; with 194.6 kohm the
+  nominal is 15.4 segments and no ladder of whole sections keeps both the
+  1.2 step and the 0.6 bottom (the best has 11 / 9), so the segment is
+  55.5 um long.
+- The string used to be 138 unit segments (W 0.5 L 10 um). Each kit rhigh
+  is an r3_cmc instance with a thermal node, so readout's netlist now holds
+  37 rhigh and rppd lines (25 and one dummy line in rth, 10 and one in the
+  bias cell's rptat), where it held 192; tests/test_resistor_count.py counts
+  them and fails above 40. Extracted, each dummy is an instance of its
+  own: the bias and oscillator netlists of `signoff run
+  signoff/readout.toml --only lock,drc,lvs,pex` on that tree hold 39. The
+  clock bench at tt, 27 C on readout's
+  schematic (`signoff sim signoff/readout.toml clock --corner tt --at
+  temp=27`, benches/clock.sp of 0ea223a) took 175 s of ngspice analysis
+  time, against 275 s for the same command on a clone of 0ea223a, run
+  minutes apart beside other runs on this machine; both chose code 4, the
+  sizing's, and ran at 91.50 kHz (1.7 % under the prediction) and 91.61 kHz.
 - C: the half period at 94.1 kHz less the dead time, over the nominal R_TH,
   less the timing node's parasitic capacitance (66 fF: half the input
   pair's gate, its switches' drains); 40 units, 1.53 pF each capacitor.
@@ -80,6 +107,44 @@ build/params.tcl of `make test` at f789ec2):
   code the search would pick at 27 C, goes to build/sizing.txt
   (fchop_CORNER_TEMPc_khz, osc_code_CORNER). The block draws six legs of I
   (osc_legs), 0.79 uA at ff_hot by the formula.
+
+## Supply
+
+Bench clock_supply (benches/clock_supply.sp) feeds the bias cell, the
+oscillator and the clock generator each from its own VDDD source, wired as
+in readout, at the sizing's code for the corner; doc/clock.md gives its
+figures for the whole path. The oscillator draws its six legs of I (the
+charge and threshold legs, two comparator tails, two second-stage loads)
+and the logic's switching and crowbar current. Its NMOS unit fingers leak:
+a W 2 L 0.5 um finger off at ff, 85 C passes 26 nA (one-device .op of the
+kit's model at Vds 1.2 V), where a W 0.5 L 0.13 um finger passes 0.8 nA.
+
+We tried three times to cut the oscillator's share, each on the readout
+schematic with `signoff sim` (clock and clock_supply) and probe decks of
+the path with one source a row, none of them kept:
+
+1. The charge leg at I / 2 into half the capacitance, each comparator's
+   tail and load at I / 2 and switched off while its capacitor is reset,
+   and the logic's NMOS drawn as W 0.5 L 0.13 um fingers. The path drew
+   0.641 uA at tt, 27 C and 1.019 uA at ff_hot, 85 C. But a comparator
+   woke with its first stage's output low, so its second stage tripped
+   falsely: at ff_hot phase 1 ran runt half periods, CLKOUT missed them,
+   the search chose code 3 and the clock read 148.9 kHz at 85 C.
+2. The tails kept on at I / 4 (two fingers in series) and only the loads
+   switched, with an NMOS clamp on the second stage's output while its
+   capacitor is reset. The clamp released the latch's reset input before
+   the latch had flipped, and Q and QB sat halfway for a tenth of each
+   period: 4.45 uA in the oscillator at ff_hot, 85 C.
+3. Nothing switched: tails I / 4, loads I / 2, charge leg I / 2. After a
+   short reset pulse Q and QB sat at 0.6 V for microseconds (sf_hot,
+   85 C, 4.79 uA in the oscillator; 3.36 uA with W 2 L 0.5 um NMOS).
+
+In each, ngspice also stopped some clock runs ("timestep too small") at the
+latch's slow flips. The reason is the same throughout: at half the current
+the comparator's output rises too slowly for the latch, whose set and reset
+pulses end before it has flipped. A latch with hysteresis or a comparator
+with a faster output stage would fix it, which is a redesign of the
+oscillator's logic; the oscillator stays as designed, with six legs of I.
 
 ## Figures
 
