@@ -35,15 +35,16 @@ Rtp tp 0 1k tprobe
 Xdut vdda vddd 0 inp inn outp outn hold trim0 trim1 trim2 trimen clkout readout
 .include $ROOT/build/spice/readout.spice
 * Trapezoidal integration rang numerically on the oscillator's latch
-* (doc/oscillator.md), so gear. Every tolerance is ngspice's default, with
-* two settings beside them, both needed at the readout schematic of this
-* commit (signoff sim of the clock bench at the five corners, doc/clock.md,
-* cost): the internal step is held to 25 ns (the tran lines), and rshunt
-* puts 1 Tohm from every node to ground. With neither, ngspice stopped
-* runs with "timestep too small" at the latch's flips and in the bias cell;
-* with the 25 ns step alone it stopped 3 of 15 runs, with trtol 1 alone 1
-* of 15, with both settings none.
-.options method=gear rshunt=1e12
+* (doc/oscillator.md), so gear. The tolerances are not ngspice's defaults:
+* at the defaults ngspice stopped runs with "timestep too small" where the
+* oscillator's latch flips on a slow set or reset input, naming the bias
+* cell's npn13G2 or node X. With a 25 ns internal step and rshunt it stopped
+* none of the design's 15 runs but 3 of the fault rhigh_halved's in make
+* signoff of this change; with trtol 1 alone 1 of 15; with the set below,
+* none of 15 (doc/clock.md, cost). trtol 1 and chgtol 1e-15 C keep the
+* truncation-error check on the logic's few-fF nodes, which ngspice's 1e-14
+* C leaves out; rshunt puts 1 Tohm from every node to ground.
+.options method=gear chgtol=1e-15 trtol=1 rshunt=1e12 reltol=2e-3 abstol=1e-11
 
 .control
 save v(xdut.ph1) v(clkout) v(tp) v(xdut.x1.a) v(xdut.gp) v(xdut.x1.e2) v(xdut.x1.en1) v(xdut.p1) v(xdut.p1b) v(xdut.p2) v(xdut.p2b) i(vddd)
@@ -106,7 +107,7 @@ foreach run 1 2
     alter @vt2[pwl] = [ 0 0 1e-6 $&a2 $t_ab_s $&a2 $t_b_s $&b2 ]
     alter @vt1[pwl] = [ 0 0 1e-6 $&a1 $t_ab_s $&a1 $t_b_s $&b1 ]
     alter @vt0[pwl] = [ 0 0 1e-6 $&a0 $t_ab_s $&a0 $t_b_s $&b0 ]
-    tran 50n $t_search_s 0 25n
+    tran 50n $t_search_s
   else
     option temp=$t_row_s
     alter @vten[pwl] = [ 0 0 1e-6 0 ]
@@ -115,7 +116,7 @@ foreach run 1 2
     alter @vt0[pwl] = [ 0 0 1e-6 $&b0 ]
     * phase 1 first rises by 20 us at every corner; 10 periods at 70 kHz,
     * the row's least, end near 163 us
-    tran 50n 170u 0 25n
+    tran 50n 170u
   end
 
   let t_run = 27 + (mean(v(tp)) - 1)/1e-3

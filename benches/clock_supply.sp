@@ -34,8 +34,8 @@ XLP2 0 p2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m={clk_load_m}
 XLP1B vclk p1b vclk vclk sg13_lv_pmos w=2u l=0.5u ng=1 m={clk_load_m}
 XLP2B vclk p2b vclk vclk sg13_lv_pmos w=2u l=0.5u ng=1 m={clk_load_m}
 .include $ROOT/build/spice/readout.spice
-* gear, a 25 ns internal step and rshunt, as in the clock bench (benches/clock.sp)
-.options method=gear rshunt=1e12
+* the clock bench's options (benches/clock.sp says why)
+.options method=gear chgtol=1e-15 trtol=1 rshunt=1e12 reltol=2e-3 abstol=1e-11
 
 .control
 save v(ph1) v(tp) v(xb.a) v(gp) v(xb.e2) i(vbias) i(vosc) i(vclk)
@@ -69,7 +69,7 @@ echo "code = $&code"
 
 * 10 whole periods from the first rising edge of phase 1 after 3 us; the
 * 11th edge comes by 163 us at 70 kHz
-tran 50n 170u 0 25n
+tran 50n 170u
 let t_run = 27 + (mean(v(tp)) - 1)/1e-3
 echo "temp_c = $&t_run"
 let vmid = vdd_v/2

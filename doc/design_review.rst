@@ -236,20 +236,23 @@ the same per row:
   the hold and buffer ``unbuilt:block:demodulator``; the offset they leave is
   ``readout:spec:residual_offset*``.
 - R17, the clock path's part: bench clock_supply measures each block's
-  VDDD current at every corner and temperature; the oscillator's legs are
-  cut from 6 I to 3 I and the logic's NMOS drawn in the low-leakage
-  nfet_min leaf (doc/oscillator.md and doc/clock.md, supply). The sizing
-  predicts the path at every corner and temperature and names the worst
-  point; tests/test_sizing_budget.py holds it to the bench. The noise part
+  VDDD current at every corner and temperature (doc/clock.md, supply). The
+  legs were not cut: three attempts made the oscillator's latch sit halfway
+  (doc/oscillator.md, supply), so the path draws 1.25 uA at tt, 27 C and
+  2.48 uA at ff_hot, 85 C on the schematic. The sizing predicts the path at
+  every corner and temperature and names the worst point of the block,
+  4.38 uA at ff_hot, 85 C; tests/test_sizing_budget.py holds it to the
+  bench. The noise part
   waits for ``unbuilt:block:preamplifier`` and
   ``unbuilt:study:noise_from_dotnoise``; until then the sizing prints its
   old estimate at every corner as a lower bound.
 - R18 and R20: not built yet, ``unbuilt:study:noise_from_dotnoise``,
   ``readout:spec:input_noise*`` and ``readout:spec:chopped_gain*``.
 - R19, its floating nodes and rate: every middle net of the logic's series
-  stacks has a keeper, the clock benches run at ngspice's default
-  tolerances with a 25 ns internal step, and R_TH and R_P are drawn in long
-  segments (37 resistor lines in readout's netlist, 192 before). The cost
+  stacks has a keeper, and R_TH and R_P are drawn in long segments (37
+  resistor lines in readout's netlist, 192 before). The clock benches keep
+  the earlier option set (trtol 1, chgtol 1e-15, rshunt): at ngspice's
+  defaults runs still stopped at the oscillator latch's slow flips. The cost
   before and after is in doc/clock.md. The rate on the extracted readout
   waits for ``unbuilt:block:readout_layout`` and
   ``unbuilt:study:rc_extraction``.

@@ -62,8 +62,8 @@ set plong_nser 4
 set budget_pre_tt_ua 1.3
 set budget_out_ua 0.2
 set budget_bias_legs 2
-set budget_q_osc_pc 2.409
-set budget_q_clk_pc 2.098
+set budget_q_osc_pc 2.402
+set budget_q_clk_pc 2.145
 set budget_off_fingers 24
 set budget_process {tt tt ss_cold ss ff_hot ff sf_hot sf fs_cold fs}
 set budget_drive_ua {

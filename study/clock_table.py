@@ -43,17 +43,23 @@ def row(folder):
             f"{f['duty1_pct']:.2f} / {f['duty2_pct']:.2f} | {f['vce_max_v']:.3f} | {float(cpu[-1]):.0f} |")
 
 
-def table(root):
-    lines = ["| corner | T, C | code | fchop, kHz | nonoverlap, ns | predicted, ns | gap12 / gap21, ns | "
-             "gapdiff, ns | duty 1 / 2, % | vce_max, V | analysis time, s |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+def table_of(root, header, row_of):
+    """HEADER's two lines, then ROW_OF(folder) for one run folder of ROOT a
+    corner and temperature, in the order of CORNERS and TEMPS."""
+    lines = list(header)
     for corner in CORNERS:
         for temp in TEMPS:
             found = sorted(root.glob(f"{corner}_temp_{temp}*"))
             if len(found) != 1:
                 raise ValueError(f"{root}: expected one run folder for {corner} at {temp} C, found {len(found)}")
-            lines.append(row(found[0]))
+            lines.append(row_of(found[0]))
     return "\n".join(lines)
+
+
+def table(root):
+    return table_of(root, ["| corner | T, C | code | fchop, kHz | nonoverlap, ns | predicted, ns | gap12 / gap21, ns | "
+                           "gapdiff, ns | duty 1 / 2, % | vce_max, V | analysis time, s |",
+                           "|---|---|---|---|---|---|---|---|---|---|---|"], row)
 
 
 if __name__ == "__main__":

@@ -17,10 +17,12 @@ import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import clock_table  # noqa: E402
 from clock_post import NUMBER, run_figures  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")
-TEMPS = ("-20", "27", "85")
+CORNERS = clock_table.CORNERS
+TEMPS = clock_table.TEMPS
 MEAS = re.compile(r"^(ib_a|io_a|ic_a)\s*=\s*(" + NUMBER + r")\s+from=", re.M)
 
 
@@ -48,15 +50,9 @@ def row(folder):
 
 
 def table(root):
-    lines = ["| corner | T, C | code | fchop, kHz | bias, uA | oscillator, uA | clock generator, uA | sum, uA |",
-             "|---|---|---|---|---|---|---|---|"]
-    for corner in CORNERS:
-        for temp in TEMPS:
-            found = sorted(root.glob(f"{corner}_temp_{temp}"))
-            if len(found) != 1:
-                raise ValueError(f"{root}: expected one run folder for {corner} at {temp} C, found {len(found)}")
-            lines.append(row(found[0]))
-    return "\n".join(lines)
+    return clock_table.table_of(root, ["| corner | T, C | code | fchop, kHz | bias, uA | oscillator, uA | "
+                                       "clock generator, uA | sum, uA |",
+                                       "|---|---|---|---|---|---|---|---|"], row)
 
 
 if __name__ == "__main__":

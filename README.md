@@ -10,7 +10,7 @@ not met or not built yet is listed, a row each, in `signoff/pending`.
 
 | part | where |
 |---|---|
-| hand-drawn leaves (MOS fingers, among them the low-leakage logic NMOS nfet_min, detector FET, rhigh and rppd unit and long segments, cap_cmim unit, npn13G2, via stacks, n-tap and p-tap ring pieces) | `layout/leaf/*.mag` |
+| hand-drawn leaves (MOS fingers, detector FET, rhigh and rppd unit and long segments, cap_cmim unit, npn13G2, via stacks, n-tap and p-tap ring pieces) | `layout/leaf/*.mag` |
 | tiling procedures (FET rows, common-centroid pair, ratioed mirror, resistor string, MiM array, unit rows, guard ring owned by its cell, FET rows from a device table, channel routing of two rows or straight verticals through a column, Metal4 jumpers) | `layout/tile.tcl` |
 | cell build scripts, run inside Magic; GDS writer; markers Magic leaves out (rhigh, rppd, npn13G2) | `layout/cells/*.tcl`, `layout/build.tcl`, `layout/gds.tcl`, `layout/markers.py` |
 | the project's own layout rule check (`make check-layout`) | `layout/rules.py` |

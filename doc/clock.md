@@ -73,8 +73,8 @@ clock and switch drivers (sizing/clock.tcl, clk_cv_max_ua).
 
 A series stack's middle net floats while the stack's end device is off. In
 ngspice, at its default tolerances, such nets came out at -1.7 to -1.8 V
-(clk_pu's NOR pull-ups, osc_pu's HOLD gating) after the logic's edges, and
-later runs stopped. Each such net now has a keeper in the other row, gated
+(clk_pu's NOR pull-ups, osc_pu's HOLD gating) after the logic's edges, in a
+probe of the readout schematic at ss_cold, 27 C with every node saved. Each such net now has a keeper in the other row, gated
 as the stack's end device, which holds it where the stack's other device
 would take it, so it never floats and no keeper fights the gate:
 
@@ -107,41 +107,42 @@ frequency it sees lies outside 70 to 130 kHz.
 
 The blocks have layouts, so signoff runs the bench on their extracted
 netlists. The table is printed by `python3 study/supply_table.py
-build/signoff/readout/spec/clock_supply` from `make signoff` on the
-working tree of this change (parent commit 0ea223a); it gives the
-measured currents even where the bench printed 1000 uA:
+build/signoff/readout/spec/clock_supply` from the same `make signoff` as
+the clock figures below (a 25 ns step and rshunt in place of the earlier
+option set); it gives the measured currents even where the bench printed
+1000 uA:
 
 | corner | T, C | code | fchop, kHz | bias, uA | oscillator, uA | clock generator, uA | sum, uA |
 |---|---|---|---|---|---|---|---|
 | tt | -20 | 4 | fewer than 10 periods ||||
-| tt | 27 | 4 | 68.2 (off) | 0.207 | 0.986 | 0.418 | 1.611 |
-| tt | 85 | stopped by ngspice at 117.1 us ||||||
+| tt | 27 | 4 | 68.9 (off) | 0.208 | 1.016 | 0.397 | 1.621 |
+| tt | 85 | 4 | 77.7 | 0.278 | 1.322 | 0.545 | 2.145 |
 | ss_cold | -20 | 6 | fewer than 10 periods ||||
-| ss_cold | 27 | 6 | 66.2 (off) | 0.185 | 0.828 | 0.309 | 1.323 |
-| ss_cold | 85 | 6 | 75.4 | 0.231 | 1.036 | 0.400 | 1.666 |
-| ff_hot | -20 | 1 | 63.1 (off) | 0.193 | 1.013 | 0.634 | 1.839 |
-| ff_hot | 27 | 1 | 70.5 | 0.244 | 1.235 | 0.570 | 2.048 |
-| ff_hot | 85 | stopped by ngspice at 163.3 us ||||||
+| ss_cold | 27 | 6 | 66.7 (off) | 0.185 | 0.850 | 0.299 | 1.334 |
+| ss_cold | 85 | 6 | 75.9 | 0.231 | 1.062 | 0.381 | 1.674 |
+| ff_hot | -20 | 1 | 63.8 (off) | 0.193 | 1.041 | 0.518 | 1.752 |
+| ff_hot | 27 | 1 | 71.0 | 0.244 | 1.265 | 0.557 | 2.066 |
+| ff_hot | 85 | 1 | 77.0 | 0.365 | 1.819 | 0.895 | 3.079 |
 | sf_hot | -20 | 5 | fewer than 10 periods ||||
-| sf_hot | 27 | 5 | 66.7 (off) | 0.189 | 0.942 | 0.448 | 1.579 |
-| sf_hot | 85 | 5 | 76.0 | 0.255 | 1.196 | 0.527 | 1.977 |
-| fs_cold | -20 | 3 | 64.1 (off) | 0.190 | 0.889 | 0.369 | 1.448 |
-| fs_cold | 27 | 3 | 71.5 | 0.230 | 1.076 | 0.418 | 1.725 |
-| fs_cold | 85 | stopped by ngspice at 113.4 us ||||||
+| sf_hot | 27 | 5 | 67.5 (off) | 0.189 | 0.966 | 0.411 | 1.567 |
+| sf_hot | 85 | 5 | 76.8 | 0.255 | 1.233 | 0.518 | 2.005 |
+| fs_cold | -20 | 3 | 64.7 (off) | 0.190 | 0.910 | 0.353 | 1.454 |
+| fs_cold | 27 | 3 | 72.1 | 0.230 | 1.097 | 0.408 | 1.735 |
+| fs_cold | 85 | 3 | 80.3 | 0.310 | 1.473 | 0.624 | 2.406 |
 
 Extracted, the oscillator runs 20 to 25 % slower than on the schematic at
-the same code (68.2 against 91.7 kHz at tt, 27 C), so at the sizing's code
+the same code (68.9 against 91.6 kHz at tt, 27 C), so at the sizing's code
 the frequency falls under 70 kHz at 8 of the 15 points; the trim search,
 which readout's clock bench runs, would choose a lower code. The layout's
 wiring adds about 1.5 pF to the oscillator (pex) and its parasitic
 capacitance is not in the sizing yet (design review R14; readout's rows
-still run on its schematic). The path draws 1.61 uA at tt, 27 C, where
-the schematic draws 1.19 uA.
+still run on its schematic). The path draws 1.62 uA at tt, 27 C, where
+the schematic draws 1.25 uA, and 3.08 uA at ff_hot, 85 C.
 
 On the schematic (`signoff sim signoff/readout.toml clock_supply --corner
-CORNER --schematic`, the same tree) the path draws 1.244 uA at tt, 27 C
-(bias cell 0.207, oscillator 0.835, clock generator 0.202) and 2.476 uA at
-ff_hot, 85 C (0.364, 1.484, 0.628), against the 0.7 and 1.2 uA the plan
+CORNER --schematic`, the same tree, the committed options) the path draws
+1.248 uA at tt, 27 C (bias cell 0.207, oscillator 0.834, clock generator
+0.207) and 2.482 uA at ff_hot, 85 C (0.365, 1.486, 0.631), against the 0.7 and 1.2 uA the plan
 aims at. Before this change the same blocks drew 1.186 uA at tt, 27 C
 (0.207, 0.791, 0.188) and 2.241 uA at ff_hot, 85 C (0.364, 1.341, 0.580),
 in a probe deck of our own with one source a row, R_TH and R_P already in
@@ -199,42 +200,66 @@ found its fit.
 
 | corner | T, C | code | fchop, kHz | nonoverlap, ns | predicted, ns | gap12 / gap21, ns | gapdiff, ns | duty 1 / 2, % | vce_max, V | analysis time, s |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | -20 | 4 | 81.98 | 103.8 | 115.2 | 104.4 / 103.8 | +0.78 | 49.08 / 49.07 | 1.003 | 83 |
-| tt | 27 | 4 | 91.69 | 97.1 | 97.8 | 97.7 / 97.1 | -0.07 | 49.03 / 49.07 | 0.948 | 87 |
-| tt | 85 | 4 | 103.46 | 89.6 | 82.9 | 89.6 / 91.2 | -0.80 | 48.98 / 49.02 | 0.948 | 83 |
-| ss_cold | -20 | 6 | 79.84 | 113.5 | 126.6 | 113.5 / 115.0 | -0.60 | 49.75 / 48.32 | 1.000 | 81 |
-| ss_cold | 27 | 6 | 89.42 | 102.5 | 107.6 | 103.3 / 102.5 | -0.92 | 49.05 / 49.03 | 0.961 | 103 |
-| ss_cold | 85 | 6 | 102.27 | 95.3 | 91.1 | 95.3 / 95.5 | -0.41 | 48.96 / 48.94 | 0.961 | 85 |
-| ff_hot | -20 | 1 | 93.31 | 98.7 | 103.7 | 99.6 / 98.7 | +2.74 | 52.90 / 45.43 | 0.980 | 98 |
-| ff_hot | 27 | 1 | 93.19 | 89.3 | 88.1 | 90.8 / 89.3 | -0.62 | 49.08 / 49.11 | 0.935 | 93 |
-| ff_hot | 85 | 1 | 100.63 | 84.0 | 74.6 | 84.0 / 84.3 | -0.02 | 49.07 / 49.09 | 0.935 | 93 |
-| sf_hot | -20 | 5 | 81.58 | 120.5 | 126.6 | 120.6 / 120.5 | +0.09 | 48.96 / 48.96 | 0.997 | 81 |
-| sf_hot | 27 | 5 | 91.33 | 106.6 | 107.6 | 106.6 / 106.9 | +0.24 | 48.93 / 48.96 | 0.970 | 83 |
-| sf_hot | 85 | 5 | 103.90 | 101.0 | 91.1 | 101.0 / 102.4 | -1.10 | 48.87 / 48.88 | 0.970 | 91 |
-| fs_cold | -20 | 3 | 84.78 | 93.6 | 103.7 | 94.1 / 93.6 | +0.06 | 49.14 / 49.14 | 0.984 | 96 |
-| fs_cold | 27 | 3 | 94.38 | 85.6 | 88.1 | 86.4 / 85.6 | +0.44 | 49.17 / 49.15 | 0.938 | 127 |
-| fs_cold | 85 | 3 | 105.31 | 77.9 | 74.6 | 78.0 / 77.9 | +0.99 | 49.08 / 49.11 | 0.938 | 103 |
+| tt | -20 | 4 | 81.81 | 109.4 | 115.2 | 109.4 / 109.4 | -0.06 | 49.09 / 49.11 | 0.990 | 152 |
+| tt | 27 | 4 | 91.56 | 100.5 | 97.8 | 100.5 / 100.5 | +0.06 | 49.05 / 49.10 | 0.948 | 148 |
+| tt | 85 | 4 | 103.18 | 94.5 | 82.9 | 94.5 / 94.5 | -0.02 | 49.01 / 49.02 | 0.948 | 169 |
+| ss_cold | -20 | 6 | 79.70 | 117.5 | 126.6 | 117.5 / 117.5 | -0.01 | 49.80 / 48.34 | 1.000 | 124 |
+| ss_cold | 27 | 6 | 89.29 | 107.3 | 107.6 | 107.3 / 107.3 | +0.01 | 49.03 / 49.05 | 0.961 | 142 |
+| ss_cold | 85 | 6 | 101.96 | 100.0 | 91.1 | 100.0 / 100.0 | -0.02 | 48.96 / 48.98 | 0.961 | 144 |
+| ff_hot | -20 | 1 | 83.76 | 102.1 | 103.7 | 102.1 / 102.1 | -0.05 | 49.13 / 49.15 | 0.980 | 234 |
+| ff_hot | 27 | 1 | 93.03 | 94.3 | 88.1 | 94.3 / 94.4 | -0.09 | 49.11 / 49.13 | 0.935 | 203 |
+| ff_hot | 85 | 1 | 100.39 | 89.3 | 74.6 | 89.3 / 89.3 | +0.05 | 49.08 / 49.11 | 0.935 | 333 |
+| sf_hot | -20 | 5 | 81.40 | 123.6 | 126.6 | 123.6 / 123.6 | +0.49 | 48.97 / 48.99 | 0.997 | 255 |
+| sf_hot | 27 | 5 | 91.12 | 113.3 | 107.6 | 113.3 / 113.3 | -0.02 | 48.95 / 48.97 | 0.957 | 263 |
+| sf_hot | 85 | 5 | 103.58 | 105.9 | 91.1 | 105.9 / 105.9 | -0.02 | 48.89 / 48.90 | 0.957 | 276 |
+| fs_cold | -20 | 3 | 84.56 | 96.9 | 103.7 | 96.9 / 97.0 | -0.06 | 49.17 / 49.18 | 0.984 | 306 |
+| fs_cold | 27 | 3 | 94.31 | 89.2 | 88.1 | 89.2 / 89.2 | +0.00 | 49.15 / 49.16 | 0.938 | 318 |
+| fs_cold | 85 | 3 | 105.04 | 84.3 | 74.6 | 84.3 / 84.3 | -0.01 | 49.10 / 49.11 | 0.938 | 313 |
 
-- The least non-overlap is 77.9 ns (fs_cold, 85 C), against the
-  specification's 50 ns; the most is 120.5 ns (sf_hot, -20 C).
-- Against the sizing's prediction the bench reads -10.4 to +12.6 % (the
-  stretch row clock_nonoverlap_prediction), -0.8 % at tt, 27 C where the
+- The least non-overlap is 84.3 ns (fs_cold, 85 C), against the
+  specification's 50 ns; the most is 123.6 ns (sf_hot, -20 C).
+- Against the sizing's prediction the bench reads -7.2 to +19.7 % (the
+  stretch row clock_nonoverlap_prediction), +2.8 % at tt, 27 C where the
   own row nonoverlap_vs_sizing holds it within 30 %.
-- fchop is 79.8 to 105.3 kHz, inside 70 to 130; the search chose the
-  sizing's code at every corner. vce_max is 1.003 V at most.
-- The gaps of the two edges agree within 2.7 ns and gapdiff is at most
-  2.74 ns (at trtol 1 it was 0.04 ns): with ngspice's default truncation
-  tolerance the edges that start a gap are resolved to some ns.
-- At ff_hot, -20 C, phase 1 ran four runt half periods in the measured 15
-  (periods of 5.9 us among 11.9 us ones), so fchop reads 93.3 kHz where
-  the other runs of that corner (and the same run at trtol 1) read 83.8,
-  and the duty cycles 52.90 / 45.43 %. The latch's halfway state is a known
-  weakness of the oscillator (tests/misses.md, oscillator's phase-1 latch);
-  this run shows it where the earlier ones did not.
+- fchop is 79.7 to 105.0 kHz, inside 70 to 130; the search chose the
+  sizing's code at every corner. vce_max is 1.000 V at most.
+- The two gaps agree within 0.5 ns at every point, and the duty cycles sit
+  at 48.9 to 49.2 %, but at ss_cold, -20 C (49.80 / 48.34 %).
 - The clock bench also prints readout's own I(VDDD) over the measured
-  periods (idd_ua), 1.247 uA at tt, 27 C, and the worst excursion of the
-  series stacks' middle nets beyond the rails, at most 56 mV below VSS and
-  53 mV over VDDD; E1 and E2 still dip to -0.89 V.
+  periods (idd_ua), 1.241 uA at tt, 27 C, and the worst excursion of the
+  series stacks' middle nets beyond the rails (stretch rows
+  clock_stack_below_vss and clock_stack_above_vdd); E1 and E2 still dip
+  below VSS (clock_e_below_vss).
+
+## Cost
+
+The kit's rhigh and rppd are r3_cmc instances with a thermal node each;
+readout's netlist now holds 37 of them where it held 192, and the search
+is one transient. The clock bench keeps the option set it had (trtol 1,
+chgtol 1e-15, rshunt, benches/clock.sp says why). One clock run at tt,
+27 C, by hand (`/usr/bin/time ngspice -b run.sp` on copies of the sign-off
+run folders, before: the bench and netlists of 0ea223a from its own `make
+test`; after: this change), both at once beside ten other ngspice runs on
+the 8 cores, so the CPU seconds are inflated alike and compare only with
+each other:
+
+| clock run, tt, 27 C | time points | iterations | CPU, s (user + system) |
+|---|---|---|---|
+| before (0ea223a, four transients, 350 us) | 38,775 | 122,079 | 878 |
+| after (two transients, 285 us) | 32,215 | 102,860 | 668 |
+
+At ff_hot, 85 C the run takes 42,833 time points and 135,658 iterations
+before and 37,172 and 120,220 after (ngspice's rusage; the after run's CPU
+was not measured alone). The 40 CPU-s aimed at are not reached: at the
+earlier option set a run still takes some 150 s of ngspice's analysis time
+with eight at a time on 8 cores (the table above), and the 25 ns step with
+rshunt, which halved the time points (15,493 at tt, 27 C), left runs of a
+fault stopped.
+
+A whole `make test`: at 0ea223a 15,236 CPU-s (user 15,106 plus system
+130, `/usr/bin/time make test` in a clone, run beside this work on the same
+machine; the plan's F9 gives 8,016 for a quiet CI run of 0ea223a). After:
+the CI run of this change (the closing note of the issue gives it).
 
 ## The slow supply (second review, case 3)
 

@@ -119,6 +119,14 @@ and the logic's switching and crowbar current. Its NMOS unit fingers leak:
 a W 2 L 0.5 um finger off at ff, 85 C passes 26 nA (one-device .op of the
 kit's model at Vds 1.2 V), where a W 0.5 L 0.13 um finger passes 0.8 nA.
 
+On the schematic the oscillator draws 0.834 uA at tt, 27 C and 1.486 uA at
+ff_hot, 85 C (`signoff sim signoff/readout.toml clock_supply --schematic`
+on the working tree of the clock path's rework, parent 0ea223a), where its
+six legs of I come to 0.604 and 0.791 uA; before the keepers joined its
+rows it drew 0.791 and 1.341 uA (a probe deck of our own, one source a
+row, the same long segments). Extracted, it draws 1.016 uA at tt, 27 C
+(doc/clock.md, supply).
+
 We tried three times to cut the oscillator's share, each on the readout
 schematic with `signoff sim` (clock and clock_supply) and probe decks of
 the path with one source a row, none of them kept:

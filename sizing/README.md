@@ -10,8 +10,10 @@ passive leaves, the timing capacitor and the bias cell. It writes
 writer, driver) is `common.tcl`, and each block is one file: `pair.tcl`
 (input pair, detector, tail mirror), `passives.tcl` (rhigh and rppd
 segments, cap_cmim unit), `bias.tcl` (PTAT resistor in rppd, corner
-predictions, npn array, core devices, start-up, and the budget that follows
-the bias current: supply at ff_hot, noise at ss_cold) and `oscillator.tcl`
+predictions, npn array, core devices, start-up, and the budget: the supply
+of the clock path and of the whole block at every corner and temperature
+with the worst point named, and the old noise estimate at every corner as a
+lower bound) and `oscillator.tcl`
 (R_TH and its trim ladder, the two timing capacitors with the dead time and
 the node's capacitance, the predicted frequency at every corner and
 temperature with the code the search picks; doc/oscillator.md). `sizing.tcl` lists the block files and
@@ -58,7 +60,13 @@ mu*Cox = I_spec / (2 n UT^2) with n = 1.3. Run with:
 
 ## Resistor segments
 
-The rppd segment (W 0.5 um, L 20 um) is summed from the kit model's own
+R_TH and R_P are drawn in long segments, rhigh W 0.5 um L 55.5 um and rppd
+W 0.5 um L 105 um, so that readout's netlist holds few r3_cmc instances
+(each has a thermal node); benches/passives_op.sp checks both against the
+kit (tests/test_sizing_passives.py). The unit segments below stay as
+leaves.
+
+The rppd unit segment (W 0.5 um, L 20 um) is summed from the kit model's own
 terms (sizing/passives.tcl says which). One ngspice look-up of it, a deck of
 one `XR a 0 0 rppd w=0.5u l=20u m=1 b=0` across 10 mV under
 `.lib cornerRES.lib res_typ`, `op` at 27 C and again after
