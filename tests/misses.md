@@ -17,3 +17,4 @@ fail CI.
 | the bias cell's area (signoff's bias.area_um2) | R_P in ten long rppd segments is a cell 109 um tall, and the bias top places its sub-cells in one row, so the bias cell's box grew from 7,610 to 24,510 um2 (signoff run --only lock,drc,lvs,pex of the long-segment tree). Nothing holds a sub-block's area; readout's stretch row area (30,000 um2) will, once readout is laid out | long resistor leaves |
 | bench clock_supply on the extracted blocks (make signoff, study/supply_table.py) | at the sizing's trim code the extracted oscillator runs 20 to 25 % slower than the schematic (68.9 against 91.6 kHz at tt, 27 C), under 70 kHz at 8 of 15 points, where the bench prints its failing 1000 uA a block; the sizing leaves out the layout's wiring (about 1.5 pF in the oscillator, pex), and readout's rows still run on its schematic, so no row fails on it yet (design review R14) | clock path's supply bench |
 | tests/test_sizing_budget.py::test_model_against_the_bench (schematic fixtures) | the budget's switched charge is fitted to the schematic bench at tt, 27 C, so that point agrees by construction; ff_hot, 85 C is the check (under 1 %). The extracted path draws 1.62 uA at tt, 27 C (1.25 on the schematic) and is not modelled | clock path's supply bench |
+| fault nonoverlap_shorted under the clock bench's option set (CI of a42e8e5, `.ci/run` on a clean clone) | 14 of its 15 runs completed; at fs_cold, -20 C ngspice stopped at 45.6 us, during the trim search ("timestep too small", node clkout), so signoff's faults check judged the fault not caught and the run ended SIGNOFF FAIL. Same numerics as the row on the clock benches above, here with the delay shorted | clock bench, clock generator |
