@@ -24,7 +24,7 @@ def figures(text):
 
 
 def log_figure(path, name):
-    """The one 'NAME = number' line of the run log at PATH; a missing log,
+    """The one 'NAME = number' line of the figures at PATH; a missing file,
     a missing or twice given figure, or one that is no number raises."""
     found = re.findall(rf"^{name}\s*=\s*(.*?)\s*$", path.read_text(), re.M)
     if len(found) != 1:
@@ -120,7 +120,7 @@ def within(model, bench):
 
 @pytest.mark.parametrize("corner,temp_c", POINTS)
 def test_model_against_the_bench(sized, corner, temp_c):
-    bench = bench_sum_ua(FIXTURE / f"{corner}_temp_{temp_c}.log")
+    bench = bench_sum_ua(FIXTURE / f"{corner}_temp_{temp_c}.txt")
     assert within(sized[f"budget_clkpath_{corner}_{tag(temp_c)}c_ua"], bench)
 
 
@@ -128,8 +128,8 @@ def test_readout_current_against_the_bench_sum():
     # readout's own I(VDDD) in the clock bench's measurement run against the
     # sum of the three blocks' sources in bench clock_supply, tt, 27 C, the
     # same code and the same whole periods: within 2 %
-    readout = log_figure(FIXTURE / "clock_tt_temp_27.log", "idd_ua")
-    blocks = bench_sum_ua(FIXTURE / "tt_temp_27.log")
+    readout = log_figure(FIXTURE / "clock_tt_temp_27.txt", "idd_ua")
+    blocks = bench_sum_ua(FIXTURE / "tt_temp_27.txt")
     assert abs(blocks / readout - 1.0) <= 0.02
 
 
