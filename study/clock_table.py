@@ -62,11 +62,17 @@ def table(root):
                            "|---|---|---|---|---|---|---|---|---|---|---|"], row)
 
 
-if __name__ == "__main__":
+def main(prog, folder, table):
+    """Prints TABLE of the one folder on the command line; a usage error or
+    an unreadable run exits 1 with PROG's message."""
     try:
         if len(sys.argv) != 2:
-            raise ValueError("usage: python3 study/clock_table.py FOLDER_OF_CLOCK_RUNS")
+            raise ValueError(f"usage: python3 study/{prog}.py {folder}")
         print(table(pathlib.Path(sys.argv[1])))
     except (OSError, ValueError) as exc:
-        print(f"clock_table: {exc}", file=sys.stderr)
+        print(f"{prog}: {exc}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    main("clock_table", "FOLDER_OF_CLOCK_RUNS", table)

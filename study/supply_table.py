@@ -56,10 +56,4 @@ def table(root):
 
 
 if __name__ == "__main__":
-    try:
-        if len(sys.argv) != 2:
-            raise ValueError("usage: python3 study/supply_table.py FOLDER_OF_CLOCK_SUPPLY_RUNS")
-        print(table(pathlib.Path(sys.argv[1])))
-    except (OSError, ValueError) as exc:
-        print(f"supply_table: {exc}", file=sys.stderr)
-        sys.exit(1)
+    clock_table.main("supply_table", "FOLDER_OF_CLOCK_SUPPLY_RUNS", table)
