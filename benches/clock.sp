@@ -46,7 +46,16 @@ Xdut vdda vddd 0 inp inn outp outn hold trim0 trim1 trim2 trimen clkout readout
 * C leaves out; rshunt puts 1 Tohm from every node to ground.
 .options method=gear chgtol=1e-15 trtol=1 rshunt=1e12 reltol=2e-3 abstol=1e-11
 
+* Each transient ends (ngspice's autostop) once P1 has risen 12 times after
+* 3 us, one more than the measurement's 10 whole cycles need, and phase 1
+* 4 times after 61 us, so that CLKOUT has risen 3 times in code b's window;
+* a dead or slow clock runs to the transient's end.
+.param stop_level = {vdd/2}
+.meas tran stop_cycles_s when v(xdut.p1)=stop_level rise=12 td=3u
+.meas tran stop_search_s when v(xdut.ph1)=stop_level rise=4 td=61u
+
 .control
+set autostop
 save v(xdut.ph1) v(clkout) v(tp) v(xdut.x1.a) v(xdut.gp) v(xdut.x1.e2) v(xdut.x1.en1) v(xdut.p1) v(xdut.p1b) v(xdut.p2) v(xdut.p2b) i(vddd)
 * the middle nets of the logic's series stacks, and the long inverters' outputs
 save v(xdut.x3.nm1) v(xdut.x3.nm2) v(xdut.x2.mq) v(xdut.x2.mb1) v(xdut.x2.mb2) v(xdut.x2.mh) v(xdut.x2.mc) v(xdut.x3.e1) v(xdut.x3.e2)

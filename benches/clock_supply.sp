@@ -36,8 +36,12 @@ XLP2B vclk p2b vclk vclk sg13_lv_pmos w=2u l=0.5u ng=1 m={clk_load_m}
 .include $ROOT/build/spice/readout.spice
 * the clock bench's options (benches/clock.sp says why)
 .options method=gear chgtol=1e-15 trtol=1 rshunt=1e12 reltol=2e-3 abstol=1e-11
+* the transient ends (ngspice's autostop) at phase 1's 11th rise after 3 us
+.param stop_level = {vdd/2}
+.meas tran stop_cycles_s when v(ph1)=stop_level rise=11 td=3u
 
 .control
+set autostop
 save v(ph1) v(tp) v(xb.a) v(gp) v(xb.e2) i(vbias) i(vosc) i(vclk)
 if bias_qs_n gt 0
   save v(xb.en1)
@@ -68,7 +72,7 @@ alter @vt0[pwl] = [ 0 0 1e-6 $&b0 ]
 echo "code = $&code"
 
 * 10 whole periods from the first rising edge of phase 1 after 3 us; the
-* 11th edge comes by 163 us at 70 kHz
+* 11th edge comes by 163 us at 70 kHz, and the run ends there
 tran 50n 170u
 let t_run = 27 + (mean(v(tp)) - 1)/1e-3
 echo "temp_c = $&t_run"

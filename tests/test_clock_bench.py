@@ -432,17 +432,31 @@ def expected_code(k, td):
     return int(np.argmin(err))
 
 
+def may_fail():
+    """the clock bench's may_fail (signoff/readout.toml): its autostop measures"""
+    import tomllib
+    with open(ROOT / "signoff/readout.toml", "rb") as fh:
+        benches = {b["name"]: b for b in tomllib.load(fh)["bench"]}
+    return [n.lower() for n in benches["clock"].get("may_fail", [])]
+
+
+MAY_FAIL = may_fail()
+
+
 def ngspice(run_dir, deck, timeout):
     """DECK (a file in RUN_DIR) in ngspice, one thread, beside the kit's
     .spiceinit; its standard output. A non-zero exit, a time-out or a line
     saying error, failed or aborted on either stream fails the calling test
-    (ngspice puts a wrdata of a missing vector on standard error only)."""
+    (ngspice puts a wrdata of a missing vector on standard error only), but
+    for the failed measures the bench's may_fail lists, as in signoff."""
     shutil.copy(pathlib.Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run_dir)
     env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     res = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, env=env,
                          capture_output=True, text=True, timeout=timeout)
     assert res.returncode == 0, res.stdout[-2000:] + res.stderr[-2000:]
-    bad = [l for l in (res.stdout + res.stderr).splitlines() if re.search(r"error|failed|aborted", l, re.I)]
+    allowed = re.compile(r"(?i)^\s*(error: measure\s+|\.meas tran )(" + "|".join(MAY_FAIL) + r")\b")
+    bad = [l for l in (res.stdout + res.stderr).splitlines()
+           if re.search(r"error|failed|aborted", l, re.I) and not (MAY_FAIL and allowed.match(l))]
     assert not bad, bad
     return res.stdout
 
@@ -470,6 +484,8 @@ def run_deck(tmp_path, temp_c, params=(), search=None, deck_file=DECK, timeout=1
     (run_dir / "run.log").write_text(out)
     fig = {}
     for name, value in FIGURE.findall(out):
+        if name.lower() in MAY_FAIL:
+            continue   # the autostop measures, once a transient
         assert name not in fig, f"{name} printed twice"
         fig[name] = float(value)
     return fig
@@ -524,6 +540,40 @@ def test_ten_periods_just_inside_and_past_the_measurement_run(tmp_path, f_khz, e
     assert close(fig["fchop_khz"], f_khz, 0.005) if edges == 11 else fig["fchop_khz"] == 0
     # the first edge is printed either way: 0.5 us + 0.75 / f
     assert close(fig["t1_ph1_meas_s"], 0.5e-6 + 0.75e-3 / f_khz, 0.01)
+
+
+def autostop_note(run_dir):
+    """the times of ngspice's autostop notes in RUN_DIR's run.log"""
+    text = (run_dir / "run.log").read_text()
+    return [float(t) for t in re.findall(r"Note: Autostop after (\S+) s", text)]
+
+
+@pytest.mark.parametrize("k,td", [(50e-9, 0.8e-6), (25e-9, 0.4e-6)])
+def test_autostop_ends_the_runs_early_and_keeps_every_figure(tmp_path, k, td):
+    # the same deck without 'set autostop' runs both transients to their
+    # ends (115 and 170 us) and must print the same figures
+    for sub in ("stop", "full"):
+        (tmp_path / sub).mkdir()
+    fig = run_deck(tmp_path / "stop", 27, [("sa_k", k), ("sa_td", td)])
+    stops = autostop_note(tmp_path / "stop" / "deck")
+    deck = DECK.read_text()
+    assert deck.count("\nset autostop\n") == 1
+    full = tmp_path / "clock_full.sp"
+    full.write_text(deck.replace("\nset autostop\n", "\n", 1))
+    ref = run_deck(tmp_path / "full", 27, [("sa_k", k), ("sa_td", td)], deck_file=full)
+    assert autostop_note(tmp_path / "full" / "deck") == []
+    # the measurement run stops at P1's 12th rise after 3 us, a period after
+    # phase 1's 11th, where the stand-in's P1 passes half the supply its gap
+    # 21 and 0.4 of its ramp later, within one 50 ns step; the search run
+    # where phase 1 has also risen 4 times after 61 us, or at its end
+    t12 = (ref["tn_ph1_meas_s"] + 1e-3 / ref["fchop_khz"] + standin_param("sa_gap21")
+           + 0.4 * standin_param("sa_ramp"))
+    assert len(stops) >= 1 and 0 <= stops[-1] - t12 < 0.1e-6 and stops[-1] < 170e-6
+    for name in ("code_chosen", "fchop_khz", "fclk_a_khz", "fclk_b_khz",
+                 "tn_ph1_meas_s", "idd_ua", "vce_max_v", "search_ok"):
+        assert fig[name] == ref[name], name
+    # phase 1 rises 12 times by then, and more in the whole run
+    assert fig["edges_meas_n"] == 12 < ref["edges_meas_n"]
 
 
 def test_dead_clock_prints_zero_without_error(tmp_path):
@@ -610,7 +660,8 @@ def test_nonoverlap_end_to_end_on_the_standin(tmp_path, g12, g21):
     assert abs(got["gapdiff_ns"] - (g12 - g21) * 1e9) < 0.01
     assert abs(got["duty1_pct"] - standin_duty_pct(g21, fig["fchop_khz"])) < 0.01
     assert abs(got["duty2_pct"] - standin_duty_pct(g12, fig["fchop_khz"])) < 0.01
-    assert got["cycles_n"] >= 12 and abs(got["nonoverlap_err_pct"] - 100 * (80 / 85 - 1)) < 0.02
+    # the run ends at P1's 12th rise after 3 us (autostop): 11 whole cycles
+    assert got["cycles_n"] == 11 and abs(got["nonoverlap_err_pct"] - 100 * (80 / 85 - 1)) < 0.02
     # the same run against a prediction of 120 ns: 33 % off, printed for the
     # own row nonoverlap_vs_sizing to judge
     res = post_on_deck(tmp_path, "tt", "27", sizing.replace("= 85", "= 120"))
@@ -636,7 +687,7 @@ def test_overlap_end_to_end_reads_zero(tmp_path):
     res = post_on_deck(tmp_path, "ff_hot", "85", FF85)
     assert passes(res)
     got = printed(res)
-    assert got["nonoverlap_ns"] == 0 and got["nonoverlap_err_pct"] == -100 and got["cycles_n"] >= 12
+    assert got["nonoverlap_ns"] == 0 and got["nonoverlap_err_pct"] == -100 and got["cycles_n"] == 11
 
 
 def test_dead_clock_end_to_end_reads_zero(tmp_path):
