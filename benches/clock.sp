@@ -36,14 +36,12 @@ Xdut vdda vddd 0 inp inn outp outn hold trim0 trim1 trim2 trimen clkout readout
 .include $ROOT/build/spice/readout.spice
 * Trapezoidal integration rang numerically on the oscillator's latch
 * (doc/oscillator.md), so gear. The tolerances are not ngspice's defaults:
-* at the defaults ngspice stopped runs with "timestep too small" where the
-* oscillator's latch flips on a slow set or reset input, naming the bias
-* cell's npn13G2 or node X. With a 25 ns internal step and rshunt it stopped
-* none of the design's 15 runs but 3 of the fault rhigh_halved's in make
-* signoff of this change; with trtol 1 alone 1 of 15; with the set below,
-* none of 15 (doc/clock.md, cost). trtol 1 and chgtol 1e-15 C keep the
-* truncation-error check on the logic's few-fF nodes, which ngspice's 1e-14
-* C leaves out; rshunt puts 1 Tohm from every node to ground.
+* ngspice stops a run with "timestep too small" once a Newton iterate of a
+* rejected step holds NaN (doc/clock.md, numerics). With default trtol and
+* chgtol 11 of 60 runs of the design and the three clock faults stopped;
+* with the set below 1 of 60 (CI of a42e8e5). trtol 1 and chgtol 1e-15 C
+* keep the truncation-error check on the logic's few-fF nodes, which
+* ngspice's 1e-14 C leaves out; rshunt puts 1 Tohm from every node to ground.
 .options method=gear chgtol=1e-15 trtol=1 rshunt=1e12 reltol=2e-3 abstol=1e-11
 
 * Each transient ends (ngspice's autostop) once P1 has risen 12 times after

@@ -252,8 +252,10 @@ the same per row:
   stacks has a keeper, and R_TH and R_P are drawn in long segments (37
   resistor lines in readout's netlist, 192 before). The clock benches keep
   the earlier option set (trtol 1, chgtol 1e-15, rshunt): at ngspice's
-  defaults runs still stopped at the oscillator latch's slow flips. The cost
-  before and after is in doc/clock.md. The rate on the extracted readout
+  default trtol and chgtol 11 of 60 runs of the design and the clock faults
+  stopped, once a Newton iterate of a rejected step held NaN. Each clock
+  transient now ends once the edges it measures are in (autostop). The
+  cost before and after and the stop counts are in doc/clock.md. The rate on the extracted readout
   waits for ``unbuilt:block:readout_layout`` and
   ``unbuilt:study:rc_extraction``.
 

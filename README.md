@@ -19,7 +19,7 @@ not met or not built yet is listed, a row each, in `signoff/pending`.
 | netlisters, one proc a cell; entry point and common procs, one file a block; the tables the netlister and the layout both read | `schematic/netlist.tcl`, `schematic/{pair,passives,bias,oscillator,clock,readout}.tcl`, `schematic/{bias_parts,osc_devices,clock_devices}.tcl` |
 | sign-off configuration | `signoff/readout.toml` |
 | the project's tests, cases and planted faults | `tests/` |
-| studies: the bias cell's attempts at less corner spread; the clock bench's figures as doc/clock.md's table | `study/bias_attempts.py`, `study/clock_table.py` |
+| studies: the bias cell's attempts at less corner spread; the clock bench's figures and the clock path's supply as doc/clock.md's tables; how many clock runs ngspice stops under an option set | `study/bias_attempts.py`, `study/clock_table.py`, `study/supply_table.py`, `study/clock_stops.sh` |
 | design notes with their figures | `doc/bias.md`, `doc/oscillator.md`, `doc/clock.md`, `doc/npn13g2_attempts.md` |
 | review tables | `doc/review.md`, `doc/design_review.rst` |
 
@@ -36,7 +36,9 @@ schematic alone (`layout = ""`): the bias cell, the oscillator and the
 clock generator so far, its other blocks still to come; the clock bench
 (`benches/clock.sp`) runs on it. Bench clock_supply (`benches/clock_supply.sp`)
 runs the bias cell, the oscillator and the clock generator, each on its
-own VDDD source, as readout wires them. The slow-ramp bench
+own VDDD source, as readout wires them. Both end each transient once the
+edges they measure are in (ngspice's autostop), and run with an option set
+of their own (doc/clock.md, numerics). The slow-ramp bench
 (`benches/clock_slow.sp`, a 10 ms supply ramp) is built but not in the
 sign-off run: ngspice stopped its runs by hand at every corner before the
 ramp's end, after 13 to 28 minutes of CPU each (doc/clock.md).

@@ -234,32 +234,102 @@ found its fit.
 ## Cost
 
 The kit's rhigh and rppd are r3_cmc instances with a thermal node each;
-readout's netlist now holds 37 of them where it held 192, and the search
-is one transient. The clock bench keeps the option set it had (trtol 1,
-chgtol 1e-15, rshunt, benches/clock.sp says why). One clock run at tt,
-27 C, by hand (`/usr/bin/time ngspice -b run.sp` on copies of the sign-off
-run folders, before: the bench and netlists of 0ea223a from its own `make
-test`; after: this change), both at once beside ten other ngspice runs on
-the 8 cores, so the CPU seconds are inflated alike and compare only with
-each other:
+readout's netlist now holds 37 of them where it held 192, the search is one
+transient, and each transient ends once the edges it measures are in:
+ngspice's autostop on two .meas lines of benches/clock.sp (P1's 12th rise
+after 3 us, one more than the measurement's 10 whole cycles need, and phase
+1's 4th rise after 61 us, so that CLKOUT has risen 3 times in code b's
+window), and on phase 1's 11th rise after 3 us in bench clock_supply. A
+dead or slow clock runs to the transient's end. The autostop sets no
+breakpoint, so a run is the same up to its end: the tt, 27 C run (`signoff
+sim signoff/readout.toml clock --corner tt --at temp=27 --schematic` on a
+clone of 8a9274b with the change, alone on the machine) chose code 4 and
+read 91.5585 kHz, as the CI run of a42e8e5 did, and ended its measurement
+transient at 133.2 us instead of 170. The measurement now holds 11 whole
+cycles where it held 14 to 16, so the rows on the gaps and the duty cycles
+look at fewer of them: in the CI run of 2c4e59c nonoverlap read 84.3 to
+123.6 ns as in that of a42e8e5, while clock_gapdiff's greatest moved from
+0.487 to 0.600 ns and clock_duty2's least from 48.34 to 48.28 %. The clock bench keeps the option set it had (trtol 1, chgtol
+1e-15, rshunt; numerics below).
 
-| clock run, tt, 27 C | time points | iterations | CPU, s (user + system) |
-|---|---|---|---|
-| before (0ea223a, four transients, 350 us) | 38,775 | 122,079 | 878 |
-| after (two transients, 285 us) | 32,215 | 102,860 | 668 |
+| clock run, tt, 27 C | time points | iterations | CPU, s | how measured |
+|---|---|---|---|---|
+| 0ea223a, four transients, 350 us | 38,775 | 122,079 | 878 | `/usr/bin/time ngspice -b run.sp` on a copy of the run folder, beside ten other runs on the 8 cores |
+| long segments, one search transient, 285 us | 32,215 | 102,860 | 668 | the same, at once with the row above |
+| the same, in the CI run of a42e8e5 | 32,215 | 103,547 | 210 | ngspice's analysis time in its run.log, eight runs at a time |
+| with the autostop, 248 us | 28,188 | 90,746 | 117 | ngspice's analysis time, the run above alone |
 
-At ff_hot, 85 C the run takes 42,833 time points and 135,658 iterations
-before and 37,172 and 120,220 after (ngspice's rusage; the after run's CPU
-was not measured alone). The 40 CPU-s aimed at are not reached: at the
-earlier option set a run still takes some 150 s of ngspice's analysis time
-with eight at a time on 8 cores (the table above), and the 25 ns step with
-rshunt, which halved the time points (15,493 at tt, 27 C), left runs of a
-fault stopped.
+At ff_hot, 85 C the run took 42,833 time points and 135,658 iterations at
+0ea223a and 37,172 and 120,220 with the long segments (ngspice's rusage).
+The autostop saves most where the clock runs fast: in the CI run of
+2c4e59c the design's measurement transients ended at 115 to 151 us, and
+under the fault rhigh_halved the search ended at 77 to 104 us and the
+measurement at 80 to 136 us. The 40 CPU-s aimed
+at are not reached: with the autostop a run at the bench's option set takes
+117 s of ngspice's analysis time alone (the table). At ngspice's default
+trtol and chgtol a design run takes 49 to 77 s with eight at a time, but
+stops are common (below).
 
 A whole `make test`: at 0ea223a 15,236 CPU-s (user 15,106 plus system
 130, `/usr/bin/time make test` in a clone, run beside this work on the same
-machine; the plan's F9 gives 8,016 for a quiet CI run of 0ea223a). After:
-the CI run of this change (the closing note of the issue gives it).
+machine; the plan's F9 gives 8,016 for a quiet CI run of 0ea223a); in the
+CI run of a42e8e5 11,664 CPU-s (user 11,557, system 107) and 68 minutes on
+the 8 cores, of which the faults check took 54 (signoff runs a fault's 15
+clock runs one after another, three faults at once). With the autostop, in
+the CI run of 2c4e59c (`.ci/run` on a clean clone, under `/usr/bin/time`):
+9,346 CPU-s (user 9,248, system 98) and 51 minutes, of which the faults
+check took 36, spec 12, the layout checks 4 and pytest 2. The plan's 45
+core-minutes for `make test` are not reached (156), nor its 2 cores in 60
+minutes.
+
+## Numerics: why the clock benches keep their option set
+
+ngspice stops some clock runs with "timestep too small". A stopped run
+(the fault startup_removed at ss_cold, 27 C, stopped at 0.364 us of the
+supply ramp under `.options method=gear`) rerun with `set ngdebug` prints
+"non-convergence, node clkout is nan" from the first rejected step on:
+one Newton iterate of a rejected step holds NaN, and as we read ngspice's
+source (dctran.c, niiter.c) the retry at a smaller step starts from the
+node voltages of the failed attempt, so every retry fails until the step
+is below its least. The node or device ngspice names (CLKOUT, the bias
+cell's Q1 or Q2, node X) is the first that fails the convergence test, not
+the source of the NaN. With the floating-point trap for invalid operations
+set (gdb, feenableexcept), the first one fell in the kit's psp103.osdi
+evaluation, but a run that ends normally traps there too, so this does not
+show which evaluation makes the NaN.
+
+The clock bench at every corner and temperature on readout's schematic,
+the design and the three clock faults, each a clone of 8a9274b with the
+bench's .options line replaced (batches on this machine, 2026-12-21, by
+scratch scripts, eight runs at a time on the 8 cores; a batch was ended
+early where its rate was plain, so the counts are of the runs that ran to
+their end or stopped, and the design's columns are means over its runs
+that ran to the end). study/clock_stops.sh packages those steps; run from
+a clone at 8a9274b with the first row's options it stopped the same 11
+runs (rhigh_halved 4, nonoverlap_shorted 4, startup_removed 3), and the
+design's runs took 7,892 time points on average, as in the batch: the
+stops do not vary from run to run.
+
+| option set | stopped runs | time points a design run | analysis s a design run |
+|---|---|---|---|
+| gear, rshunt, reltol 2e-3, abstol 1e-11 (default trtol and chgtol) | 11 of 60 (design 0 of 15) | 7,892 | 60 |
+| gear alone | 8 of 27 | 10,096 | 77 |
+| gear, reltol 2e-3, abstol 1e-11 | 3 of 36 | 7,768 | 49 |
+| gear, 20 ns internal step | 3 of 25 | 18,189 | 82 |
+| gear, rshunt, 20 ns internal step | 3 of 23 | 18,228 | 85 |
+| the bench's set: gear, trtol 1, chgtol 1e-15, rshunt, reltol 2e-3, abstol 1e-11 | 1 of 60 (CI of a42e8e5) | 32,215 | 210 (eight at a time) |
+
+Probes under `.options method=gear`, each a change of the netlists of
+those clones by hand, not kept: the npn13G2 (VBIC) replaced by a level-1
+Gummel-Poon npn stopped 19 of 49 runs; the rhigh and rppd segments as plain
+resistors, 12 of 51; 200 fF on E1 and E2 (the long inverters' dip below
+VSS), 5 of 26; every dummy removed, 6 of 26. KLU in place of Sparse stopped
+the startup_removed run above at the same time. So no one model, node or
+solver carries the stops; the option set with trtol 1 and chgtol 1e-15
+takes smaller steps on the logic's edges and stopped 1 of 60 in CI, and
+the clock benches keep it. A stop is not a circuit failure, but signoff
+voids a stopped run, so a fault whose run stops is judged not caught
+(tests/misses.md).
 
 ## The slow supply (second review, case 3)
 
@@ -311,11 +381,18 @@ in `signoff run -j 15 signoff/readout.toml` at dd457bd (logs
 build/signoff/readout/faults/NAME/run/spec/clock/) none of their 45 runs
 was stopped by ngspice.
 
-nonoverlap_shorted (tests/faults/nonoverlap_shorted.patch) feeds each
-phase's buffers F1 and F2 from its own drive instead of the long inverter,
-in the device tables that both the netlister and the layout read, so each
-NOR is released a few gate delays after the other phase falls. Every run
-read nonoverlap_ns of 0 to 1.06 ns against the row's 50: caught.
+nonoverlap_shorted (tests/faults/nonoverlap_shorted.patch) takes the
+starved inverters' PMOS PS1 and PS2 from VDDD instead of the starving legs,
+in the device tables that both the netlister and the layout read, so M1
+and M2 charge in a gate delay and the delay is shorted. All fifteen runs
+(`signoff sim signoff/readout.toml clock --schematic` on a patched clone of
+2c4e59c's tree) read nonoverlap_ns of 0 to 11.2 ns against the row's 50:
+caught. Its earlier form fed each phase's buffers F1 and F2 from the
+phase's own drive, which left E1 and E2 on the long inverters' drains
+alone; in the CI run of a42e8e5 ngspice stopped its run at fs_cold, -20 C,
+and signoff judged the fault not caught (tests/misses.md). The form was
+changed so that no net hangs on drains alone; the stop's cause is the one
+above, not the fault.
 
 rhigh_halved (tests/faults/rhigh_halved.patch, doc/oscillator.md) halves
 every section of the threshold ladder after C is sized. The search runs to

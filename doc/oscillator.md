@@ -148,7 +148,8 @@ the path with one source a row, none of them kept:
    85 C, 4.79 uA in the oscillator; 3.36 uA with W 2 L 0.5 um NMOS).
 
 In each, ngspice also stopped some clock runs ("timestep too small") at the
-latch's slow flips. The reason is the same throughout: at half the current
+latch's slow flips (doc/clock.md, numerics, gives what we found of the
+stops' cause). The reason is the same throughout: at half the current
 the comparator's output rises too slowly for the latch, whose set and reset
 pulses end before it has flipped. A latch with hysteresis or a comparator
 with a faster output stage would fix it, which is a redesign of the

@@ -32,5 +32,5 @@ are in the project's document "Second review of the plan".
 | R16 | The integrating capacitor sits on the preamplifier's output, whose conductance leaks it, so Vos G / (4 A0) of the pair's offset is left (111 uV at 3 sigma with cascoded loads at G = 35.5); the hold and buffer add their own mismatch, unchopped. | A0 at least 15 G at every corner, a cascoded output or an active integrator; buffer devices of about 70 um2, or the output stage chopped (the plan, F2). | Not built yet: `unbuilt:block:preamplifier` (A0) and `unbuilt:block:demodulator` (hold and buffer); the offset that follows is `readout:spec:residual_offset*`. |
 | R17 | The sizing's shot-noise formula reads the kit's lv PMOS low (fnto 1.85, 1/f corner near 45 kHz), so the total at sf_hot is about 92 nV/rtHz; more current breaks the supply, because the clock path's legs alone came to 1.36 uA at ff_hot. | The noise budget from the kit's .noise at every corner; the clock path's legs cut, not only its crowbar current (the plan, section 3, F10). | Clock path: bench clock_supply (benches/clock_supply.sp) prints each block's VDDD current at every corner and temperature (doc/clock.md, supply). The legs were not cut: three attempts to halve the oscillator's comparators and to draw its logic's NMOS at W 0.5 L 0.13 um made its latch sit halfway (doc/oscillator.md, supply), so the path draws 1.25 uA at tt, 27 C and 2.48 uA at ff_hot, 85 C on the schematic, over the plan's 0.7 and 1.2. sizing/bias.tcl predicts the path at every corner and temperature (legs of I, switched charge scaled by the kit's drive, the NMOS leakage) and names the worst point of the block, 4.38 uA at ff_hot, 85 C against the specification's 4; tests/test_sizing_budget.py holds the prediction within 15 % of the bench's fixture at tt, 27 C and ff_hot, 85 C. Noise: the sizing prints the old estimate at every corner as a lower bound (`budget_vn_*_lb_nv`); the kit's .noise is `unbuilt:block:preamplifier` and `unbuilt:study:noise_from_dotnoise`. |
 | R18 | A transfer of some 30 ns leaves the hold a memory C_h / (C_int + C_h), so a fit on each period alone reads the white transfer low; sources between the choppers leak through the integrator unsigned; the reset and transfer kT/C is in no source. | The fit uses the present and three previous periods, signed and unsigned means, both kT/C terms injected, a residual over 5 % fails (the plan, section 2). | Not built yet: `unbuilt:study:noise_from_dotnoise` and `readout:spec:input_noise*`. |
-| R19 | The CI table does not close at the assumed rate, and the rate itself was not measured; floating middle nodes of series stacks were held by trtol 1 at twice the CPU. | The rate is measured on the extracted readout before the signal benches' faults and samples enter CI; the table is recounted; floating nodes are designed out (the plan, section 8). | Floating nodes: each middle net of the logic's series stacks has a keeper in the other row (schematic/clock_devices.tcl, schematic/osc_devices.tcl), and the clock bench prints their worst excursion beyond the rails (stretch rows clock_stack_below_vss and clock_stack_above_vdd). The clock benches still run with the earlier option set (trtol 1, chgtol 1e-15, rshunt): at ngspice's defaults, even with a 25 ns internal step and rshunt, runs stopped at the oscillator latch's slow flips (benches/clock.sp and tests/misses.md say which). R_TH and R_P are drawn in long segments, 37 resistor lines in readout's netlist where there were 192 (tests/test_resistor_count.py). doc/clock.md gives the cost before and after. The rate on the extracted readout waits for `unbuilt:block:readout_layout` and `unbuilt:study:rc_extraction`. |
+| R19 | The CI table does not close at the assumed rate, and the rate itself was not measured; floating middle nodes of series stacks were held by trtol 1 at twice the CPU. | The rate is measured on the extracted readout before the signal benches' faults and samples enter CI; the table is recounted; floating nodes are designed out (the plan, section 8). | Floating nodes: each middle net of the logic's series stacks has a keeper in the other row (schematic/clock_devices.tcl, schematic/osc_devices.tcl), and the clock bench prints their worst excursion beyond the rails (stretch rows clock_stack_below_vss and clock_stack_above_vdd). The clock benches still run with the earlier option set (trtol 1, chgtol 1e-15, rshunt): at ngspice's default trtol and chgtol, with or without a 20 ns internal step or rshunt, runs stopped once a Newton iterate of a rejected step held NaN (doc/clock.md, numerics; tests/misses.md). Each clock transient ends once the edges it measures are in (ngspice's autostop). R_TH and R_P are drawn in long segments, 37 resistor lines in readout's netlist where there were 192 (tests/test_resistor_count.py). doc/clock.md gives the cost before and after. The rate on the extracted readout waits for `unbuilt:block:readout_layout` and `unbuilt:study:rc_extraction`. |
 | R20 | The ripple row read the gain run at zero input, which that run does not have, so it always printed a failing value. | Ripple about each input level's mean over the settled periods of both levels (the plan, section 2). | Not built yet: the gain bench, `readout:spec:chopped_gain*`. |

@@ -10,11 +10,11 @@ fail CI.
 | tests/test_rules.py::test_row_wrapped_in_a_child_cell_needs_dummies (case wrapped_row_no_dummies) | layout/rules.py checks dummies only for device leaves placed straight in a cell: a matched row wrapped in a child cell (two or more device leaves in one child) passes without end dummies. su_long relies on this on purpose for MIP's two series fingers (one device split in length, not a matched pair; layout/cells/su_long.tcl says so), so the check cannot tell that from a wrapped matched pair | bias cell with less spread |
 | bias cell start-up time (probe decks of the bias cell's schematic, doc/bias.md) | the start-up that compares currents (MIP against the sense npn QS) starts the cell within 1.5 us of a 1 us ramp at every corner and temperature in the probe decks, but no bench of the sign-off run measures the start time (the startup bench and its stretch row startup_time are not built), so a slower start would pass unseen as long as the clock bench's search runs still see two periods by 60 us | bias start-up that compares currents |
 | oscillator's phase-1 latch (found by probes of the clock bench's prototype runs) | the NOR latch can power up halfway (Q and QB near 0.43 V) for 16 to 22 us at tt before the comparators are biased, and one ff_hot, 85 C prototype run at code 4 showed one 22.5 us cycle among 7.14 us ones, which a 10-period mean would hide. A 1 ms supply ramp run by hand at tt showed both failures the switches then allowed: both capacitors charged with Q = QB = 0, and a latch left halfway holding both capacitors at VSS, each a dead clock; the steering and reset switches now take the buffered phases PH1 and PH1B, after which the same ramp ran (56 rising edges from 0.49 ms to 1.09 ms). The halfway latch itself can still occur; no bench measures each period yet (the clock bench's non-overlap sees every gap, not every period). In make signoff of the clock path's rework (parent 0ea223a) the run at ff_hot, -20 C held four runt half periods in 15 periods (fchop 93.3 kHz, duty 52.9 / 45.4 %), which passed every row. The three attempts to halve the comparators' currents (doc/oscillator.md, supply) made the halfway latch common | oscillator and clock bench |
-| clock benches, numerics (signoff sim of the readout schematic at the five corners with several option sets, and make signoff, on the working tree of the clock path's rework, parent 0ea223a) | at ngspice's default tolerances the clock benches stop some runs with "timestep too small", naming the bias cell's npn13G2 or node X, where the oscillator's latch flips on a slow set or reset input; the keepers ended the series stacks' excursions (-1.7 V before, under 0.06 V after), but not the stops. A 25 ns internal step left 3 of 15 runs stopped, trtol 1 alone 1 of 15, the step with rshunt none of the design's 15 but 3 of the fault rhigh_halved's in make signoff. So the clock benches keep the earlier option set (trtol 1, chgtol 1e-15, rshunt 1e12, reltol 2e-3, abstol 1e-11), which stopped none of the 15 clock runs and none of the 15 supply runs in make signoff; the issue's aim of default tolerances is not met. No test catches a step too coarse for an edge: the stand-in's B sources give ngspice no such node |
+| clock benches, numerics (signoff sim of the clock bench on readout's schematic at every corner and temperature, the design and the three clock faults, with several option sets, 2026-12-21; doc/clock.md, numerics) | ngspice stops some runs with "timestep too small": a Newton iterate of a rejected step holds NaN ("node clkout is nan" under set ngdebug), and each retry starts from it. With default trtol and chgtol 11 of 60 runs stopped (the design none of its 15); with a 20 ns internal step 3 of 25; with the npn13G2 replaced by a level-1 npn, the rhigh and rppd segments by plain resistors, 200 fF on E1 and E2, or no dummies, still 5 to 19 of 26 to 51. The source of the NaN is not found: an invalid-operation trap fell in the kit's psp103.osdi, but a run that ends normally traps there too. So the clock benches keep the earlier option set (trtol 1, chgtol 1e-15, rshunt 1e12, reltol 2e-3, abstol 1e-11), which stopped 1 of 60 in the CI of a42e8e5; the issue's aim of default tolerances is not met. No test catches a stop: the stand-in's B sources give ngspice no such iterate | clock path's cost |
 | clock generator's long inverters (a probe: the tt, -20 C run of dbf0fe0's schematic, every node saved, trtol 1) | when NS1 or NS2 clears M1 or M2 at once, the long inverter's output E1 or E2 dips to -0.93 V below VSS: the W 0.5 L 10 um devices' gate-to-drain capacitance couples M's 1.2 V step into a node that only the buffers F1 F2's gates load, and the long NMOS's drain junction is forward biased for a moment. No test catches it; the non-overlap the bench measures includes its effect on the timing | clock generator |
 | tests/test_rules.py::test_outer_ring_of_a_cell_without_devices_is_required (case stage_outer_removed) | layout/rules.py holds each device to its own ring as the nearest enclosing one, so a cell whose devices all sit in ringed children (input_stage: pair_in and tail) needs no ring of its own by the check, and removing its ring (input_stage__ring) is not flagged. A random removal draw at the review of 0ea223a (seed 20261220, 30 draws on the built GDS) removed it twice unflagged. The check would need to learn from the GDS which cells carry a ring of their own (a marker in the ringed cell itself) | long resistor leaves (issue of the clock path's cost) |
 | tests/test_resistor_count.py (a count of the schematic netlists) | the counter reads the netlister's SPICE, where a string's end dummies are one line with m=2; in the extracted bias and oscillator netlists each dummy is an instance of its own, so readout's extracted count is 39 against the 40 the test holds the schematic to. No test counts the extracted netlists | long resistor leaves |
 | the bias cell's area (signoff's bias.area_um2) | R_P in ten long rppd segments is a cell 109 um tall, and the bias top places its sub-cells in one row, so the bias cell's box grew from 7,610 to 24,510 um2 (signoff run --only lock,drc,lvs,pex of the long-segment tree). Nothing holds a sub-block's area; readout's stretch row area (30,000 um2) will, once readout is laid out | long resistor leaves |
 | bench clock_supply on the extracted blocks (make signoff, study/supply_table.py) | at the sizing's trim code the extracted oscillator runs 20 to 25 % slower than the schematic (68.9 against 91.6 kHz at tt, 27 C), under 70 kHz at 8 of 15 points, where the bench prints its failing 1000 uA a block; the sizing leaves out the layout's wiring (about 1.5 pF in the oscillator, pex), and readout's rows still run on its schematic, so no row fails on it yet (design review R14) | clock path's supply bench |
 | tests/test_sizing_budget.py::test_model_against_the_bench (schematic fixtures) | the budget's switched charge is fitted to the schematic bench at tt, 27 C, so that point agrees by construction; ff_hot, 85 C is the check (under 1 %). The extracted path draws 1.62 uA at tt, 27 C (1.25 on the schematic) and is not modelled | clock path's supply bench |
-| fault nonoverlap_shorted under the clock bench's option set (CI of a42e8e5, `.ci/run` on a clean clone) | 14 of its 15 runs completed; at fs_cold, -20 C ngspice stopped at 45.6 us, during the trim search ("timestep too small", node clkout), so signoff's faults check judged the fault not caught and the run ended SIGNOFF FAIL. Same numerics as the row on the clock benches above, here with the delay shorted | clock bench, clock generator |
+| fault nonoverlap_shorted, its earlier form (CI of a42e8e5, `.ci/run` on a clean clone) | the buffers F1 and F2 fed from their phase's drive left E1 and E2 on the long inverters' drains alone; 14 of its 15 runs completed, and at fs_cold, -20 C ngspice stopped the measurement transient at 45.6 us ("timestep too small", node clkout, a NaN as in the row on the clock benches' numerics), so signoff judged the fault not caught and the run ended SIGNOFF FAIL. The patch now unstarves the starved inverters instead (PS1 and PS2 from VDDD), and its 15 runs completed, nonoverlap 0 to 11.2 ns (signoff sim on a patched clone of 2c4e59c's tree); the stop itself can still meet any run | clock bench, clock generator |
