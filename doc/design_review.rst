@@ -255,8 +255,8 @@ the same per row:
   default trtol and chgtol 11 of 60 runs of the design and the clock faults
   stopped, once a Newton iterate of a rejected step held NaN. Each clock
   transient now ends once the edges it measures are in (autostop). The
-  cost before and after and the stop counts are in doc/clock.md. The rate on the extracted readout
-  waits for ``unbuilt:block:readout_layout`` and
+  cost before and after and the stop counts are in doc/clock.md. The rate
+  on the extracted readout waits for ``unbuilt:block:readout_layout`` and
   ``unbuilt:study:rc_extraction``.
 
 Appendix: commands and scripts

@@ -249,8 +249,9 @@ transient at 133.2 us instead of 170. The measurement now holds 11 whole
 cycles where it held 14 to 16, so the rows on the gaps and the duty cycles
 look at fewer of them: in the CI run of 2c4e59c nonoverlap read 84.3 to
 123.6 ns as in that of a42e8e5, while clock_gapdiff's greatest moved from
-0.487 to 0.600 ns and clock_duty2's least from 48.34 to 48.28 %. The clock bench keeps the option set it had (trtol 1, chgtol
-1e-15, rshunt; numerics below).
+0.487 to 0.600 ns and clock_duty2's least from 48.34 to 48.28 %. The clock
+bench keeps the option set it had (trtol 1, chgtol 1e-15, rshunt; numerics
+below).
 
 | clock run, tt, 27 C | time points | iterations | CPU, s | how measured |
 |---|---|---|---|---|
@@ -264,11 +265,11 @@ At ff_hot, 85 C the run took 42,833 time points and 135,658 iterations at
 The autostop saves most where the clock runs fast: in the CI run of
 2c4e59c the design's measurement transients ended at 115 to 151 us, and
 under the fault rhigh_halved the search ended at 77 to 104 us and the
-measurement at 80 to 136 us. The 40 CPU-s aimed
-at are not reached: with the autostop a run at the bench's option set takes
-117 s of ngspice's analysis time alone (the table). At ngspice's default
-trtol and chgtol a design run takes 49 to 77 s with eight at a time, but
-stops are common (below).
+measurement at 80 to 136 us. The 40 CPU-s aimed at are not reached: with
+the autostop a run at the bench's option set takes 117 s of ngspice's
+analysis time alone (the table). At ngspice's default trtol and chgtol a
+design run takes 49 to 77 s with eight at a time, but stops are common
+(below).
 
 A whole `make test`: at 0ea223a 15,236 CPU-s (user 15,106 plus system
 130, `/usr/bin/time make test` in a clone, run beside this work on the same
@@ -317,7 +318,7 @@ stops do not vary from run to run.
 | gear, reltol 2e-3, abstol 1e-11 | 3 of 36 | 7,768 | 49 |
 | gear, 20 ns internal step | 3 of 25 | 18,189 | 82 |
 | gear, rshunt, 20 ns internal step | 3 of 23 | 18,228 | 85 |
-| the bench's set: gear, trtol 1, chgtol 1e-15, rshunt, reltol 2e-3, abstol 1e-11 | 1 of 60 (CI of a42e8e5) | 32,215 | 210 (eight at a time) |
+| the bench's set: gear, trtol 1, chgtol 1e-15, rshunt, reltol 2e-3, abstol 1e-11 | 1 of 60 in the CI run of a42e8e5 (its tt, 27 C run below), 0 of 60 in that of 2c4e59c | 32,215 | 210 (eight at a time) |
 
 Probes under `.options method=gear`, each a change of the netlists of
 those clones by hand, not kept: the npn13G2 (VBIC) replaced by a level-1
@@ -326,8 +327,8 @@ resistors, 12 of 51; 200 fF on E1 and E2 (the long inverters' dip below
 VSS), 5 of 26; every dummy removed, 6 of 26. KLU in place of Sparse stopped
 the startup_removed run above at the same time. So no one model, node or
 solver carries the stops; the option set with trtol 1 and chgtol 1e-15
-takes smaller steps on the logic's edges and stopped 1 of 60 in CI, and
-the clock benches keep it. A stop is not a circuit failure, but signoff
+takes smaller steps on the logic's edges and stopped 1 of 60 and 0 of 60
+in two CI runs, and the clock benches keep it. A stop is not a circuit failure, but signoff
 voids a stopped run, so a fault whose run stops is judged not caught
 (tests/misses.md).
 
