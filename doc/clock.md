@@ -318,7 +318,7 @@ stops do not vary from run to run.
 | gear, reltol 2e-3, abstol 1e-11 | 3 of 36 | 7,768 | 49 |
 | gear, 20 ns internal step | 3 of 25 | 18,189 | 82 |
 | gear, rshunt, 20 ns internal step | 3 of 23 | 18,228 | 85 |
-| the bench's set: gear, trtol 1, chgtol 1e-15, rshunt, reltol 2e-3, abstol 1e-11 | 1 of 60 in the CI run of a42e8e5 (its tt, 27 C run below), 0 of 60 in that of 2c4e59c | 32,215 | 210 (eight at a time) |
+| the bench's set: gear, trtol 1, chgtol 1e-15, rshunt, reltol 2e-3, abstol 1e-11 | 1 of 60 in the CI run of a42e8e5, 0 of 60 in that of 2c4e59c | 32,215 (its tt, 27 C run in the CI of a42e8e5) | 210 (the same run) |
 
 Probes under `.options method=gear`, each a change of the netlists of
 those clones by hand, not kept: the npn13G2 (VBIC) replaced by a level-1
