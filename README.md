@@ -19,7 +19,7 @@ not met or not built yet is listed, a row each, in `signoff/pending`.
 | netlisters, one proc a cell; entry point and common procs, one file a block; the tables the netlister and the layout both read | `schematic/netlist.tcl`, `schematic/{pair,passives,bias,oscillator,clock,readout}.tcl`, `schematic/{bias_parts,osc_devices,clock_devices}.tcl` |
 | sign-off configuration | `signoff/readout.toml` |
 | the project's tests, cases and planted faults | `tests/` |
-| studies: the bias cell's attempts at less corner spread; the clock bench's figures and the clock path's supply as doc/clock.md's tables; how many clock runs ngspice stops under an option set | `study/bias_attempts.py`, `study/clock_table.py`, `study/supply_table.py`, `study/clock_stops.sh` |
+| studies: the bias cell's attempts at less corner spread; the clock bench's figures and the clock path's supply as doc/clock.md's tables; how many clock runs ngspice stops under an option set; a probe of the OSDI evaluations that make NaN | `study/bias_attempts.py`, `study/clock_table.py`, `study/supply_table.py`, `study/clock_stops.sh`, `study/osdi_nan.c` |
 | design notes with their figures | `doc/bias.md`, `doc/oscillator.md`, `doc/clock.md`, `doc/npn13g2_attempts.md` |
 | review tables | `doc/review.md`, `doc/design_review.rst` |
 
@@ -51,8 +51,8 @@ ramp's end, after 13 to 28 minutes of CPU each (doc/clock.md).
   pending list).
 - Magic 8.3, netgen, ngspice 45 and KLayout, with the IHP SG13G2 kit under
   `$PDK_ROOT` (`/opt/pdk` by default).
-- tclsh 8.6, GNU make, patch, Python 3 with pytest, numpy, scipy and klayout
-  (`.ci/run` installs these).
+- tclsh 8.6, GNU make, patch, gcc (for the probe study/osdi_nan.c), Python 3
+  with pytest, numpy, scipy and klayout (`.ci/run` installs these).
 
 ## Commands
 

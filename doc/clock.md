@@ -294,10 +294,22 @@ source (dctran.c, niiter.c) the retry at a smaller step starts from the
 node voltages of the failed attempt, so every retry fails until the step
 is below its least. The node or device ngspice names (CLKOUT, the bias
 cell's Q1 or Q2, node X) is the first that fails the convergence test, not
-the source of the NaN. With the floating-point trap for invalid operations
-set (gdb, feenableexcept), the first one fell in the kit's psp103.osdi
-evaluation, but a run that ends normally traps there too, so this does not
-show which evaluation makes the NaN.
+the source of the NaN.
+
+The probe study/osdi_nan.c, loaded into ngspice, reports each evaluation
+of an OSDI model given a terminal beyond 3 V or making NaN. In that
+stopped run the first step past 0.364 us (the supply at 0.50 V, the bias
+cell off under the fault) gave the clock generator's cross-coupled NORs
+and drivers iterates of tens to a hundred volts (P1B 139 V, D1 107 V), the
+next ones the oscillator's comparator and latch nodes some thousand volts
+(N31 -2,964 V, N41 1,736 V, R -2,472 V), and then the kit's PSP103 made NaN
+at a gate of 1.9e12 V. Alone, a kit NMOS whose gate a source ramps to 1e9 V
+and drain to -1e8 V does the same, and ngspice stops
+(tests/test_osdi_nan.py); at 1e6 V it still evaluates. ngspice's built-in
+devices limit each Newton step of their junction and gate voltages; the
+kit's PSP103 Verilog-A has no $limit, so nothing bounds the iterates of the
+logic's regenerative loops when a step of tens of nanoseconds crosses a
+flip. Smaller steps there (trtol 1, chgtol 1e-15) make that rarer.
 
 The clock bench at every corner and temperature on readout's schematic,
 the design and the three clock faults, each a clone of 8a9274b with the
@@ -325,8 +337,8 @@ those clones by hand, not kept: the npn13G2 (VBIC) replaced by a level-1
 Gummel-Poon npn stopped 19 of 49 runs; the rhigh and rppd segments as plain
 resistors, 12 of 51; 200 fF on E1 and E2 (the long inverters' dip below
 VSS), 5 of 26; every dummy removed, 6 of 26. KLU in place of Sparse stopped
-the startup_removed run above at the same time. So no one model, node or
-solver carries the stops; the option set with trtol 1 and chgtol 1e-15
+the startup_removed run above at the same time. So the stops follow the
+iterates, not one model's output, node or solver; the option set with trtol 1 and chgtol 1e-15
 takes smaller steps on the logic's edges and stopped 1 of 60 and 0 of 60
 in two CI runs, and the clock benches keep it. A stop is not a circuit failure, but signoff
 voids a stopped run, so a fault whose run stops is judged not caught
