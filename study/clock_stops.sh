@@ -11,10 +11,13 @@
 set -euo pipefail
 clones=(design rhigh_halved nonoverlap_shorted startup_removed)
 
+# a clone without a run log (its build or signoff failed: its stops.log)
+# is printed and makes the exit status 1
 tally() {
+    local missing=0
     for c in "${clones[@]}"; do
         local logs=("$1/$c"/build/stops/spec/clock/*/run.log)
-        [ -e "${logs[0]}" ] || { echo "$c: no run"; continue; }
+        [ -e "${logs[0]}" ] || { echo "$c: no run"; missing=1; continue; }
         local stopped ran
         stopped=$( (grep -l 'Timestep too small' "${logs[@]}" || true) | wc -l)
         ran=$(grep -L 'Timestep too small' "${logs[@]}" || true)
@@ -23,12 +26,13 @@ tally() {
             END { printf "%s runs=%d stopped=%d mean_points=%.0f mean_analysis_s=%.1f\n", c, n, s, k ? p / k : 0, m ? a / m : 0 }' \
             $ran /dev/null
     done
+    return $missing
 }
 
 if [ "${1:-}" = --tally ]; then
     [ $# -eq 2 ] && [ -d "$2" ] || { echo "usage: $0 --tally OUT" >&2; exit 2; }
     tally "$2"
-    exit 0
+    exit $?
 fi
 [ $# -ge 2 ] || { echo "usage: $0 OUT 'OPTIONS LINE' [JOBS]" >&2; exit 2; }
 out=$1; opts=$2; jobs=${3:-2}

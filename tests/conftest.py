@@ -1,6 +1,7 @@
 """Shared helpers for the project's tests: where the tree is, and how to run
 Magic in batch on this kit. A missing tool raises, so a test fails, never skips."""
 import os
+import re
 import pathlib
 import subprocess
 
@@ -51,3 +52,45 @@ def run_ngspice(run_dir, deck, files=(), timeout=300):
                          capture_output=True, text=True, timeout=timeout)
     assert res.returncode == 0, res.stdout[-2000:] + res.stderr[-2000:]
     return res.stdout
+
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+
+
+def bench_may_fail(name):
+    """the measures signoff/readout.toml's [[bench]] NAME lists in may_fail,
+    in lower case; a bench that is not there, or lists none, fails"""
+    import tomllib
+    with open(ROOT / "signoff/readout.toml", "rb") as fh:
+        benches = {b["name"]: b for b in tomllib.load(fh)["bench"]}
+    assert name in benches, f"no [[bench]] {name} in signoff/readout.toml"
+    assert benches[name].get("may_fail"), f"[[bench]] {name} lists no may_fail"
+    return [n.lower() for n in benches[name]["may_fail"]]
+
+
+def run_bench_deck(run_dir, deck, may_fail, timeout=120):
+    """DECK (a file in RUN_DIR) in ngspice, as run_ngspice, its standard
+    output and error in RUN_DIR/run.log; returns (stdout, figures). A line
+    saying error, failed or aborted on either stream fails the calling test
+    (ngspice puts a wrdata of a missing vector on standard error only), but
+    a failed measure MAY_FAIL names, as in signoff. The figures are the
+    'name = number' lines, each printed once, the MAY_FAIL names left out."""
+    import shutil
+    assert may_fail, "no may_fail names"
+    shutil.copy(pathlib.Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run_dir)
+    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    res = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, env=env,
+                         capture_output=True, text=True, timeout=timeout)
+    (run_dir / "run.log").write_text(res.stdout + res.stderr)
+    assert res.returncode == 0, res.stdout[-2000:] + res.stderr[-2000:]
+    allowed = re.compile(r"(?i)^\s*(error: measure\s+|\.meas tran )(" + "|".join(may_fail) + r")\b")
+    bad = [l for l in (res.stdout + res.stderr).splitlines()
+           if re.search(r"error|failed|aborted", l, re.I) and not allowed.match(l)]
+    assert not bad, bad
+    fig = {}
+    for name, value in FIGURE.findall(res.stdout):
+        if name.lower() in may_fail:
+            continue   # the autostop measures, once a transient
+        assert name not in fig, f"{name} printed twice"
+        fig[name] = float(value)
+    return res.stdout, fig

@@ -6,17 +6,14 @@ temperature and whose gaps are known here; likewise the slow-ramp bench's
 post script (benches/clock_slow_post.py) and its deck (benches/clock_slow.sp)."""
 import importlib.util
 import math
-import os
-import pathlib
 import re
-import shutil
 import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-from conftest import PDK_ROOT, ROOT
+from conftest import ROOT, bench_may_fail, run_bench_deck
 from test_clock_gaps import wrdata_text, waves
 
 CASES = ROOT / "tests" / "cases"
@@ -416,7 +413,6 @@ def test_missing_or_garbled_nonoverlap_prediction_fails(tmp_path, sizing, corner
 # ---- the deck's search, against the stand-in
 
 STANDIN = (CASES / "clock_standin.spice").read_text()
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
 def standin_param(name):
@@ -432,33 +428,7 @@ def expected_code(k, td):
     return int(np.argmin(err))
 
 
-def may_fail():
-    """the clock bench's may_fail (signoff/readout.toml): its autostop measures"""
-    import tomllib
-    with open(ROOT / "signoff/readout.toml", "rb") as fh:
-        benches = {b["name"]: b for b in tomllib.load(fh)["bench"]}
-    return [n.lower() for n in benches["clock"].get("may_fail", [])]
-
-
-MAY_FAIL = may_fail()
-
-
-def ngspice(run_dir, deck, timeout):
-    """DECK (a file in RUN_DIR) in ngspice, one thread, beside the kit's
-    .spiceinit; its standard output. A non-zero exit, a time-out or a line
-    saying error, failed or aborted on either stream fails the calling test
-    (ngspice puts a wrdata of a missing vector on standard error only), but
-    for the failed measures the bench's may_fail lists, as in signoff."""
-    shutil.copy(pathlib.Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run_dir)
-    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    res = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, env=env,
-                         capture_output=True, text=True, timeout=timeout)
-    assert res.returncode == 0, res.stdout[-2000:] + res.stderr[-2000:]
-    allowed = re.compile(r"(?i)^\s*(error: measure\s+|\.meas tran )(" + "|".join(MAY_FAIL) + r")\b")
-    bad = [l for l in (res.stdout + res.stderr).splitlines()
-           if re.search(r"error|failed|aborted", l, re.I) and not (MAY_FAIL and allowed.match(l))]
-    assert not bad, bad
-    return res.stdout
+MAY_FAIL = bench_may_fail("clock")
 
 
 def run_deck(tmp_path, temp_c, params=(), search=None, deck_file=DECK, timeout=120, base=None):
@@ -480,14 +450,9 @@ def run_deck(tmp_path, temp_c, params=(), search=None, deck_file=DECK, timeout=1
     (run_dir / "clock_standin.spice").write_text(standin)
     # as signoff does: the row's temperature as the deck's own
     (run_dir / "clock.sp").write_text(f"{title}\n.temp {temp_c}\n{body}")
-    out = ngspice(run_dir, "clock.sp", timeout)
+    out, fig = run_bench_deck(run_dir, "clock.sp", MAY_FAIL, timeout)
+    # the post script reads the standard output alone, as signoff's log
     (run_dir / "run.log").write_text(out)
-    fig = {}
-    for name, value in FIGURE.findall(out):
-        if name.lower() in MAY_FAIL:
-            continue   # the autostop measures, once a transient
-        assert name not in fig, f"{name} printed twice"
-        fig[name] = float(value)
     return fig
 
 

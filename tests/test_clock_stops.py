@@ -26,9 +26,9 @@ def write(out, clone, run, text):
     (folder / "run.log").write_text(text)
 
 
-def tally(out):
+def tally(out, status=0):
     res = subprocess.run(["bash", str(SCRIPT), "--tally", str(out)], capture_output=True, text=True, timeout=60)
-    assert res.returncode == 0, res.stderr
+    assert res.returncode == status, res.stderr
     return {line.split()[0]: line for line in res.stdout.splitlines()}
 
 
@@ -39,11 +39,21 @@ def test_tally_counts_stops_and_averages_the_runs_that_ended(tmp_path):
     write(tmp_path, "design", "ss_cold_temp_-20", log(100, 1.0, stopped=True))
     write(tmp_path, "rhigh_halved", "tt_temp_27", log(900, 9.0, stopped=True))
     write(tmp_path, "nonoverlap_shorted", "tt_temp_27", log(5000, 30.0))
+    write(tmp_path, "startup_removed", "tt_temp_27", log(4000, 20.0))
     got = tally(tmp_path)
     assert got["design"] == "design runs=3 stopped=1 mean_points=7000 mean_analysis_s=50.0"
     assert got["rhigh_halved"] == "rhigh_halved runs=1 stopped=1 mean_points=0 mean_analysis_s=0.0"
     assert got["nonoverlap_shorted"] == "nonoverlap_shorted runs=1 stopped=0 mean_points=5000 mean_analysis_s=30.0"
+    assert got["startup_removed"] == "startup_removed runs=1 stopped=0 mean_points=4000 mean_analysis_s=20.0"
+
+
+def test_a_clone_without_runs_fails_the_tally(tmp_path):
+    # its build or signoff failed: printed, and the exit status is 1
+    for c in CLONES[:3]:
+        write(tmp_path, c, "tt_temp_27", log(5000, 30.0))
+    got = tally(tmp_path, status=1)
     assert got["startup_removed:"] == "startup_removed: no run"
+    assert got["design"].startswith("design runs=1 stopped=0")
 
 
 @pytest.mark.parametrize("args", [

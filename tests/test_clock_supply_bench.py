@@ -2,32 +2,18 @@
 against a behavioural stand-in for the bias cell, the oscillator and the
 clock generator (tests/cases/clock_supply_standin.spice), whose currents,
 frequency at every code and npn nodes are set here."""
-import os
 import pathlib
 import re
-import shutil
-import subprocess
-import tomllib
 
 import pytest
 
-from conftest import PDK_ROOT, ROOT
+from conftest import PDK_ROOT, ROOT, bench_may_fail, run_bench_deck
 
 DECK = ROOT / "benches" / "clock_supply.sp"
 STANDIN = (ROOT / "tests" / "cases" / "clock_supply_standin.spice").read_text()
 INCLUDE = ".include $ROOT/build/spice/readout.spice"
 MODELS = pathlib.Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/models"
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
-
-
-def may_fail():
-    """the bench's may_fail in signoff/readout.toml (its autostop measure)"""
-    with open(ROOT / "signoff/readout.toml", "rb") as fh:
-        benches = {b["name"]: b for b in tomllib.load(fh)["bench"]}
-    return [n.lower() for n in benches["clock_supply"].get("may_fail", [])]
-
-
-MAY_FAIL = may_fail()
+MAY_FAIL = bench_may_fail("clock_supply")
 
 
 def run(tmp_path, params=(), res="typ", cap="typ", temp_c=27, deck_text=None, base=None, timeout=120):
@@ -45,23 +31,7 @@ def run(tmp_path, params=(), res="typ", cap="typ", temp_c=27, deck_text=None, ba
             f".lib {MODELS}/cornerCAP.lib cap_{cap}\n.temp {temp_c}\n")
     (tmp_path / "standin.spice").write_text(standin)
     (tmp_path / "bench.sp").write_text(f"{title}\n{head}{body}")
-    shutil.copy(pathlib.Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path)
-    env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, env=env,
-                          capture_output=True, text=True, timeout=timeout)
-    (tmp_path / "run.log").write_text(done.stdout + done.stderr)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    allowed = re.compile(r"(?i)^\s*(error: measure\s+|\.meas tran )(" + "|".join(MAY_FAIL) + r")\b")
-    bad = [l for l in (done.stdout + done.stderr).splitlines()
-           if re.search(r"error|failed|aborted", l, re.I) and not allowed.match(l)]
-    assert not bad, bad
-    fig = {}
-    for name, value in FIGURE.findall(done.stdout):
-        if name.lower() in MAY_FAIL:
-            continue
-        assert name not in fig, f"{name} printed twice"
-        fig[name] = float(value)
-    return fig
+    return run_bench_deck(tmp_path, "bench.sp", MAY_FAIL, timeout)[1]
 
 
 def param(name):
@@ -144,5 +114,5 @@ def test_autostop_ends_the_run_at_the_11th_rise_and_keeps_every_figure(tmp_path)
 def test_a_missing_code_for_the_corner_fails(tmp_path):
     base = STANDIN.replace(".csparam osc_code_typ_typ = 4\n", "")
     assert base != STANDIN
-    with pytest.raises(AssertionError):
+    with pytest.raises(AssertionError, match="osc_code_typ_typ"):
         run(tmp_path, base=base)

@@ -27,7 +27,8 @@ def probe(tmp_path_factory):
 
 def run(tmp_path, probe, vg, vd, wild=None):
     """ngspice with the probe on a W 2 L 0.5 um lv NMOS whose gate ramps to
-    VG and drain to VD in 1 ns, 2 ns of transient; stdout and stderr"""
+    VG and drain to VD in 1 ns, 2 ns of transient; stdout and stderr, which
+    must show the probe loaded"""
     (tmp_path / "n.sp").write_text(f"""probe case
 .lib {MOS} mos_tt
 Vg g 0 pwl(0 0 1n {vg})
@@ -45,7 +46,10 @@ tran 0.1n 2n
         env["OSDI_WILD"] = str(wild)
     res = subprocess.run(["ngspice", "-b", "n.sp"], cwd=tmp_path, env=env, capture_output=True, text=True,
                          timeout=120)
-    return res.stdout + res.stderr
+    out = res.stdout + res.stderr
+    # a probe that did not load would pass every case that wants no report
+    assert "osdinan: wrapped PSP103VA" in out, out[-2000:]
+    return out
 
 
 def test_ordinary_voltages_make_no_report(tmp_path, probe):
