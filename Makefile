@@ -16,11 +16,11 @@ LEAVES := $(wildcard layout/leaf/*.mag)
 
 # the sizing and the netlisters: an entry point, a common part and one file a
 # block (explicit, so that a file left out of a commit fails the build)
-SIZING_SRC  := sizing/sizing.tcl sizing/common.tcl sizing/pair.tcl sizing/passives.tcl sizing/bias.tcl sizing/oscillator.tcl sizing/clock.tcl
-NETLIST_SRC := schematic/netlist.tcl schematic/pair.tcl schematic/passives.tcl schematic/bias_parts.tcl schematic/bias.tcl schematic/osc_devices.tcl schematic/oscillator.tcl schematic/clock_devices.tcl schematic/clock.tcl schematic/readout.tcl
+SIZING_SRC  := sizing/sizing.tcl sizing/common.tcl sizing/pair.tcl sizing/passives.tcl sizing/bias.tcl sizing/oscillator.tcl sizing/clock.tcl sizing/chopper.tcl sizing/preamp.tcl
+NETLIST_SRC := schematic/netlist.tcl schematic/pair.tcl schematic/passives.tcl schematic/bias_parts.tcl schematic/bias.tcl schematic/osc_devices.tcl schematic/oscillator.tcl schematic/clock_devices.tcl schematic/clock.tcl schematic/chopper.tcl schematic/preamp_devices.tcl schematic/preamp.tcl schematic/readout.tcl
 
 # listed with its schematic alone until its layout exists (layout = "")
-SCHEMATIC_CELLS := readout
+SCHEMATIC_CELLS := readout chopper pre_n1 pre_n2 pre_n3 pre_p1 pre_p2 preamp
 
 GDS   := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice) $(SCHEMATIC_CELLS:%=build/spice/%.spice)

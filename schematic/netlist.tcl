@@ -10,7 +10,7 @@
 
 namespace eval netlist {
     variable here [file dirname [file normalize [info script]]]
-    variable blocks {pair passives bias oscillator clock readout}
+    variable blocks {pair passives bias oscillator clock chopper preamp readout}
 }
 
 # um -- a length in microns as a SPICE value

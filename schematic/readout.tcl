@@ -1,28 +1,33 @@
 # readout.tcl: netlister of the central block readout, listed with its
 # schematic until its layout exists (the plan, section 5; design review R9).
 # Sourced by schematic/netlist.tcl. Every port of the plan is here; blocks
-# join it as they land: the bias cell and the oscillator now.
+# join it as they land.
 
-# readout -- the readout cell: VDDA feeds only the preamplifier (not built
-# yet, so VDDA, INP, INN, OUTP and OUTN have nothing on them); VDDD the bias
-# cell, the oscillator and the clock generator. The inner nets PH1 (phase 1),
-# P1 P1B P2 P2B (the chopper drives) and IB (the bias cell's output leg, for
-# the preamplifier's reference) are probed by the benches.
+# readout -- the readout cell: VDDA feeds only the preamplifier; VDDD the
+# bias cell, the oscillator and the clock generator. The input chopper
+# takes INP and INN to the pair's gates G1 G2; the preamplifier's outputs
+# PO1 PO2 wait for the demodulator. The inner nets PH1 (phase 1), P1 P1B P2
+# P2B (the chopper drives), IB (the bias cell's output leg, the
+# preamplifier's reference), G1 G2 and PO1 PO2 are probed by the benches.
 #
-# Until the input chopper and the demodulator are built, their gates are
-# stood in on each drive by clk_load_m unit fingers (the load the sizing
-# states, clk_load_ff): NMOS on P1 and P2, PMOS on P1B and P2B, sources and
-# drains on the rail; the benches cannot reach an inner net to load it. They
-# go when the choppers join.
+# Until the demodulator is built, its gates are stood in on each drive by
+# unit fingers, so that each drive carries the clk_load_m fingers the
+# clock's sizing states (clk_load_ff): NMOS on P1 and P2 beside the input
+# chopper's switches, PMOS on P1B and P2B, sources and drains on the rail.
 proc netlist::readout {} {
-    global clk_load_m nfet_unit_w nfet_unit_l pfet_unit_w pfet_unit_l
-    set n [list n $nfet_unit_w $nfet_unit_l $clk_load_m]
+    global clk_load_m chop_sw_m nfet_unit_w nfet_unit_l pfet_unit_w pfet_unit_l
+    # each phase's NMOS drive carries two of the chopper's switches
+    set n_left [expr {$clk_load_m - 2 * $chop_sw_m}]
+    if {$n_left < 1} { error "the chopper's switches ([expr {2 * $chop_sw_m}] fingers a phase) pass the drive's load of $clk_load_m" }
+    set n [list n $nfet_unit_w $nfet_unit_l $n_left]
     set p [list p $pfet_unit_w $pfet_unit_l $clk_load_m]
     return [join [list {*}[trim_table] {*}[npn_table] ".param clk_load_m = $clk_load_m" \
         ".subckt readout VDDA VDDD VSS INP INN OUTP OUTN HOLD TRIM0 TRIM1 TRIM2 TRIMEN CLKOUT" \
         "X1 IB VDDD VSS GP bias" \
         "X2 VDDD VSS GP HOLD TRIM0 TRIM1 TRIM2 TRIMEN CLKOUT PH1 oscillator" \
         "X3 VDDD VSS GP PH1 P1 P1B P2 P2B clkgen" \
+        "X4 VSS INP INN G1 G2 P1 P2 chopper" \
+        "X5 VDDA VSS IB G1 G2 PO1 PO2 preamp" \
         [fet XLP1 VSS P1 VSS VSS {*}$n] [fet XLP2 VSS P2 VSS VSS {*}$n] \
         [fet XLP1B VDDD P1B VDDD VDDD {*}$p] [fet XLP2B VDDD P2B VDDD VDDD {*}$p] \
         ".ends readout"] \n]

@@ -20,12 +20,12 @@
 set here [file dirname [file normalize [info script]]]
 
 # Block files, sourced in this order. A new block adds its file here.
-set blocks {pair passives bias oscillator clock}
+set blocks {pair passives bias oscillator clock chopper preamp}
 
 # Sizing steps BLOCK::STEP in output order: each step's params and figures
 # follow the previous step's in params.tcl and sizing.txt. A new block adds
 # its steps at the end.
-set steps {pair::input passives::units bias::rptat pair::tail bias::core oscillator::size clock::size bias::budget}
+set steps {pair::input passives::units bias::rptat pair::tail bias::core oscillator::size clock::size bias::budget preamp::size chopper::size}
 
 if {[catch {
     source [file join $here common.tcl]

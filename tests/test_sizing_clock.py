@@ -24,7 +24,7 @@ def table(text, form):
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
-    sized_netlists(build, "clkgen", "readout")
+    sized_netlists(build, "clkgen", "readout", "chopper")
     params = table((build / "params.tcl").read_text(), r"^set (\w+) (\S+)$")
     figs = table((build / "sizing.txt").read_text(), r"^(\w+) = (\S+)$")
     return params, figs, build
@@ -133,9 +133,16 @@ def test_readout_stands_the_load_in_on_each_drive(sized):
     params, _, build = sized
     text = (build / "spice/readout.spice").read_text()
     m = int(params["clk_load_m"])
+    sw = int(params["chop_sw_m"])
     # at least the stated load in strong inversion: m Cox W L >= 100 fF
     assert m * 15.4 * 2 * 0.5 >= params["clk_load_ff"] > (m - 1) * 15.4 * 2 * 0.5
-    for dev, net, kind in (("XLP1", "P1", "nmos"), ("XLP2", "P2", "nmos"),
-                           ("XLP1B", "P1B", "pmos"), ("XLP2B", "P2B", "pmos")):
+    # the NMOS drives carry two of the input chopper's switches each, and
+    # stand-ins for the rest (the same unit finger)
+    for dev, net, kind, want in (("XLP1", "P1", "nmos", m - 2 * sw), ("XLP2", "P2", "nmos", m - 2 * sw),
+                                 ("XLP1B", "P1B", "pmos", m), ("XLP2B", "P2B", "pmos", m)):
         line = next(ln for ln in text.splitlines() if ln.startswith(dev + " "))
-        assert f" {net} " in line and f"sg13_lv_{kind}" in line and line.endswith(f"m={m}")
+        assert f" {net} " in line and f"sg13_lv_{kind}" in line and line.endswith(f"m={want}")
+    chop = (build / "spice/chopper.spice").read_text()
+    for net in ("P1", "P2"):
+        gates = [ln for ln in chop.splitlines() if ln.startswith("XS") and ln.split()[2] == net]
+        assert len(gates) == 2 and all(ln.endswith(f"m={sw}") for ln in gates)

@@ -1,0 +1,68 @@
+# preamp.tcl: netlisters of the preamplifier and its rows. Sourced by
+# schematic/netlist.tcl. The rows' devices come from the tables of
+# schematic/preamp_devices.tcl, which the layout cells read too.
+
+source [file join $netlist::here preamp_devices.tcl]
+
+# merged_row SUBCKT PORTS TABLE KIND W L BODY -- a row's subcircuit from its
+# table, each device's entries joined into one instance (its fingers summed),
+# with the row's end dummies (one a row end, on BODY) as drawn
+proc netlist::merged_row {name ports table kind w l body} {
+    set order {}
+    set conn [dict create]
+    set fingers [dict create]
+    foreach {dev s d g m} $table {
+        if {[dict exists $conn $dev]} {
+            if {[dict get $conn $dev] ne [list $s $d $g]} {
+                error "netlist::merged_row: $dev is wired two ways in $name"
+            }
+            dict incr fingers $dev $m
+        } else {
+            lappend order $dev
+            dict set conn $dev [list $s $d $g]
+            dict set fingers $dev $m
+        }
+    }
+    set lines [list ".subckt $name $ports"]
+    foreach dev $order {
+        lassign [dict get $conn $dev] s d g
+        lappend lines [fet X$dev $d $g $s $body $kind $w $l [dict get $fingers $dev]]
+    }
+    lappend lines [fet XMDUM $body $body $body $body $kind $w $l 2] ".ends $name"
+    return [join $lines \n]
+}
+
+proc netlist::pre_n1 {} {
+    global l2_unit_w l2_unit_l
+    return [merged_row pre_n1 "VSS IB VBP G1 G2 D1 D2" [predev::n1] n $l2_unit_w $l2_unit_l VSS]
+}
+proc netlist::pre_n2 {} {
+    global l2_unit_w l2_unit_l
+    return [merged_row pre_n2 "VSS VDDA IB VBP D1 D2 PO1 PO2 CM" [predev::n2] n $l2_unit_w $l2_unit_l VSS]
+}
+proc netlist::pre_n3 {} {
+    global l2_unit_w l2_unit_l
+    return [merged_row pre_n3 "VSS PO1 PO2" [predev::n3] n $l2_unit_w $l2_unit_l VSS]
+}
+proc netlist::pre_p1 {} {
+    global plong_w plong_l
+    return [merged_row pre_p1 "VDDA VBP CM PO1" [predev::p1] p $plong_w $plong_l VDDA]
+}
+proc netlist::pre_p2 {} {
+    global plong_w plong_l
+    return [merged_row pre_p2 "VDDA VBP CM PO2" [predev::p2] p $plong_w $plong_l VDDA]
+}
+
+# preamp -- the preamplifier on VDDA: the pair's gates G1 G2 from the input
+# chopper, the bias cell's current into IB, the outputs PO1 PO2 to the
+# demodulator
+proc netlist::preamp {} {
+    return [join [list \
+        ".subckt preamp VDDA VSS IB G1 G2 PO1 PO2" \
+        "X1 VSS IB VBP G1 G2 D1 D2 pre_n1" \
+        "X2 VSS VDDA IB VBP D1 D2 PO1 PO2 CM pre_n2" \
+        "X3 VSS PO1 PO2 pre_n3" \
+        "X4 VDDA VBP CM PO1 pre_p1" \
+        "X5 VDDA VBP CM PO2 pre_p2" \
+        ".ends preamp"] \n]
+}
