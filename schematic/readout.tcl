@@ -43,13 +43,14 @@ proc netlist::npn_table {} {
     return [list ".csparam bias_qs_n = $n"]
 }
 
-# trim_table -- the trim search's inputs from the sizing, as .csparam lines
-# that the clock bench's control script reads: R_TH of each code in
-# segments, the two codes the search measures and the frequency it aims at
+# trim_table -- the benches' inputs from the sizing, as .csparam lines that
+# their control scripts read: R_TH of each code in segments, the two codes
+# the search measures, the frequency it aims at, and the input common mode
+# V_CM
 proc netlist::trim_table {} {
     set lines {}
     foreach name {osc_seg_c0 osc_seg_c1 osc_seg_c2 osc_seg_c3 osc_seg_c4 osc_seg_c5 osc_seg_c6
-                  osc_seg_c7 osc_search_a osc_search_b osc_f_aim_khz} {
+                  osc_seg_c7 osc_search_a osc_search_b osc_f_aim_khz chop_vcm_v} {
         lappend lines ".csparam $name = [set ::$name]"
     }
     # the sizing's code for each res and cap corner of the locked list
