@@ -23,15 +23,15 @@ set pre_vn_total_aim_nv 70.0
 set pre_rdet_ohm 100e3
 set pre_vn_sw_aim_nv 15.0
 
-# The kit's .noise of one device, W 16 L 2 um (eight L 2 um fingers) at
-# 0.545 uA, sf, 85 C, drain 0.6 V (benches/noise_dev.sp, rerun by
-# tests/test_sizing_preamp.py): gamma is the white drain-current noise over
-# 2 q I, n the slope factor from gm/ID, kf the input-referred 1/f noise
-# times W L f (V2 um2). The lv PMOS has the kit's thermal-noise factor
-# fnto 1.85, hence its gamma.
+# The kit's .noise of one device of eight W 2 L 2 um fingers at 0.545 uA,
+# sf, 85 C, 0.6 V below its rail (benches/noise_dev.sp, rerun by
+# tests/test_sizing_preamp.py): gamma is the white drain-current noise at
+# 1 MHz over 2 q I, n the slope factor from gm/ID, kf the input-referred
+# 1/f power at 1 kHz times W L f (V2 um2). The lv PMOS has the kit's
+# thermal-noise factor fnto 1.85, hence its gamma.
 set pre_kit {
-    n {gamma 0.965 n 1.29 kf 1.85e-10}
-    p {gamma 1.68 n 1.49 kf 6.10e-10}
+    n {gamma 0.966 n 1.305 kf 1.77e-10}
+    p {gamma 1.69 n 1.47 kf 6.21e-10}
 }
 
 # The loads' and trims' share of the amplifier's white noise power, over
@@ -85,8 +85,8 @@ set pre_a0_over_g 15.0
 # CMFB loop: two poles, the outputs (C out) and the CM node (the diode's
 # gm over the gates on it); gate capacitance Cox W L times pre_cgs_frac
 # below strong inversion.
-set pre_cgs_frac 0.05
-set pre_cout_par 60e-15   ;# drains and wiring a side
+set pre_cgs_frac 0.076
+set pre_cout_par 0.27e-12   ;# drains, wells and the CMFB gates a side
 
 # Offset: the kit's threshold mismatch (A_VT, V um) of the lv NMOS; the
 # pair's 3 sigma, its leak through the integrator, and the input chopper's
@@ -132,6 +132,21 @@ proc size::preamp::white {type id temp_c} {
 proc size::preamp::fold {type area f} {
     global pre_kit
     return [expr {0.8526 * [dict get $pre_kit $type kf] / ($area * $f)}]
+}
+
+# pick PAIRS HOW -- the {tag value} of the greatest (HOW max) or least (min)
+# value of the tag/value list PAIRS; the first of equal ones
+proc size::preamp::pick {pairs how} {
+    if {![llength $pairs] || [llength $pairs] % 2} { error "pick: '$pairs' is not a tag/value list" }
+    if {$how ni {max min}} { error "pick: HOW is max or min, not '$how'" }
+    lassign $pairs at best
+    foreach {tag value} $pairs {
+        if {![string is double -strict $value]} { error "pick: $tag has '$value', not a number" }
+        if {($how eq "max" && $value > $best) || ($how eq "min" && $value < $best)} {
+            set at $tag; set best $value
+        }
+    }
+    return [list $at $best]
 }
 
 # --- steps
@@ -194,7 +209,7 @@ proc size::preamp::size {opt sized} {
     set g_tt [expr {10.0 ** ($pre_gain_min_db / 20.0) * $pre_gain_margin / $rel_min}]
     lappend figs pre_gain_plan_tt $g_tt
 
-    set worst_vn 0.0; set worst_idd 0.0; set worst_a0 1e9; set worst_pm 1e9
+    set vns {}; set idds {}; set a0s {}; set pms {}
     set n_n [dict get $pre_kit n n]
     set area [expr {$pair_m * $unit}]
     dict for {corner spec} $osc_corners {
@@ -240,16 +255,14 @@ proc size::preamp::size {opt sized} {
                 pre_vn_amp_${tag}_nv [expr {$vamp * 1e9}] \
                 pre_a0_${tag} $a0 pre_a0_need_${tag} [expr {$pre_a0_over_g * $g}] \
                 pre_cmfb_pm_${tag}_deg $pm
-            if {$vamp > $worst_vn} { set worst_vn $vamp; set at_vn $tag }
-            if {$idda > $worst_idd} { set worst_idd $idda; set at_idd $tag }
-            if {$a0 / ($pre_a0_over_g * $g) < $worst_a0} { set worst_a0 [expr {$a0 / ($pre_a0_over_g * $g)}]; set at_a0 $tag }
-            if {$pm < $worst_pm} { set worst_pm $pm; set at_pm $tag }
+            lappend vns $tag $vamp; lappend idds $tag $idda; lappend pms $tag $pm
+            lappend a0s $tag [expr {$a0 / ($pre_a0_over_g * $g)}]
         }
     }
-    lappend figs pre_vn_amp_worst_${at_vn}_nv [expr {$worst_vn * 1e9}] \
-        pre_idda_worst_${at_idd}_ua [expr {$worst_idd * 1e6}] \
-        pre_a0_margin_worst_${at_a0} $worst_a0 \
-        pre_cmfb_pm_worst_${at_pm}_deg $worst_pm
+    lassign [pick $vns max] at v; lappend figs pre_vn_amp_worst_${at}_nv [expr {$v * 1e9}]
+    lassign [pick $idds max] at v; lappend figs pre_idda_worst_${at}_ua [expr {$v * 1e6}]
+    lassign [pick $a0s min] at v; lappend figs pre_a0_margin_worst_${at} $v
+    lassign [pick $pms min] at v; lappend figs pre_cmfb_pm_worst_${at}_deg $v
 
     # supply at ff_hot, 85 C: VDDA, the measured clock path, the output stage
     set idda_ff [expr {($pre_tail_ratio + $legs) * [size::bias::ipred_at $sized bcs 85] * 1e6}]
