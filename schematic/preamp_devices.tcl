@@ -6,8 +6,8 @@
 # body is the row's supply. Needs build/params.tcl sourced first.
 #
 # The circuit: NMOS pair M1 M2 on the tail MT, NMOS cascodes M3 M4 (gates on
-# VBP), PMOS loads M7 M8 (two long fingers in series, a on VDDA, b on the
-# output) on VBP, and the CMFB trims M9 M10 on CM. The tail, the VBP leg MB1
+# VBP; two fingers in series, a on the pair, b on the output), PMOS loads
+# M7 M8 (two long fingers in series, a on VDDA, b on the output) on VBP, and the CMFB trims M9 M10 on CM. The tail, the VBP leg MB1
 # and the CMFB tails MCT mirror the bias cell's current in the diode MR. VBP
 # is the diode MPB; the CMFB compares each output with VBP (MC1 MC2, MC3
 # MC4) and returns the reference side's current through the diode MCD. MCO1
@@ -45,7 +45,8 @@ proc predev::n2 {} {
     return [list \
         MCT1 VSS CS1 IB $pre_leg_m \
         MC1 CS1 VDDA PO1 $pre_cmfb_m  MC2 CS1 CM VBP $pre_cmfb_m \
-        {*}[abba {M3 D1 PO1 VBP} {M4 D2 PO2 VBP} $pre_casc_m] \
+        {*}[abba {M3a D1 M3m VBP} {M4a D2 M4m VBP} $pre_casc_m] \
+        {*}[abba {M3b M3m PO1 VBP} {M4b M4m PO2 VBP} $pre_casc_m] \
         MC4 CS2 CM VBP $pre_cmfb_m  MC3 CS2 VDDA PO2 $pre_cmfb_m \
         MCT2 VSS CS2 IB $pre_leg_m]
 }

@@ -43,9 +43,12 @@ set pre_load_frac 0.76
 # slowest chopping frequency, which sets the pair's area.
 set pre_fold_max 0.10
 
-# Devices: L 2 um fingers for the pair, the cascodes, the mirrors and the
-# CMFB (nfet_l2); two long PMOS fingers in series for the loads, the trims
-# and the diodes (pfet_long), for a high output resistance.
+# Devices: L 2 um fingers for the pair, the mirrors and the CMFB (nfet_l2),
+# two of them in series for each cascode finger; two long PMOS fingers in
+# series for the loads, the trims and the diodes (pfet_long), for a high
+# output resistance. The cascodes' series fingers doubled A0 at the hot
+# corners (471 to 777 at ff_hot, 85 C, .ac of the schematic), where one
+# finger left it under 15 G.
 # Tail: pre_tail_ratio times the bias current, from pre_mr_m reference
 # fingers; the VBP leg and each CMFB tail take one finger (half the bias
 # current). A ratio of 12 met the noise aim at sf_hot but put the outputs
@@ -66,18 +69,19 @@ set pre_casc_m 8
 # CMFB's phase margin while no integrating capacitor is on the outputs.
 set pre_cap_m 12
 
-# Static gain: the Early voltages (V) of the pair and cascode fingers and of
-# the series loads, from a .op of this preamplifier at tt, 27 C (gds 0.66,
-# 0.68 uS and 7.7 nS at 0.52 and 0.40 uA), fitted so that the model gives
-# that run's A0 of 642 there.
+# Static gain: A0 = gm / (g_load + gds1 gds3 / gm3) with the Early voltages
+# (V) of the pair's fingers, of the cascode's two fingers in series and of
+# the series loads, fitted to .op runs of this preamplifier at tt, 27 C
+# (gds of the pair 0.66 uS at 0.52 uA, of the loads 7.7 nS at 0.40 uA) and
+# to its A0 of 1087 there (a .ac run, doc/preamp.md).
 set pre_ve_pair 0.79
-set pre_ve_casc 0.77
+set pre_ve_casc 5.1
 set pre_ve_load 52.0
-set pre_a0_fit 1.62
 
 # The demodulator's gain G = gm T / C_int is planned so that its least over
-# the corners keeps a 10 % margin over the chopped-gain row's 30 dB; A0 must
-# be at least 15 G (the integrator's leak, design review R16).
+# the corners, each at its own temperature as the chopped-gain row runs,
+# keeps a 10 % margin over the row's 30 dB; A0 must be at least 15 G at
+# every corner and temperature (the integrator's leak, design review R16).
 set pre_gain_min_db 30.0
 set pre_gain_margin 1.1
 set pre_a0_over_g 15.0
@@ -156,7 +160,7 @@ proc size::preamp::pick {pairs how} {
 proc size::preamp::size {opt sized} {
     global pre_vn_aim_nv pre_load_frac pre_fold_max pre_tail_ratio pre_mr_m pre_leg_m \
         pre_cmfb_m pre_load_m pre_trim_m pre_diode_m pre_casc_m pre_cap_m l2_unit_w l2_unit_l \
-        plong_w plong_l pre_ve_pair pre_ve_casc pre_ve_load pre_a0_fit pre_gain_min_db \
+        plong_w plong_l pre_ve_pair pre_ve_casc pre_ve_load pre_gain_min_db \
         pre_gain_margin pre_a0_over_g pre_cgs_frac pre_cout_par pre_avt_n cox_f_per_um2 \
         pre_kit pre_clock_ff_ua pre_out_ua pre_supply_aim_ua osc_corners osc_temps \
         cmim_scale_corner corners
@@ -205,7 +209,8 @@ proc size::preamp::size {opt sized} {
             dict set rel $corner $t [expr {$gm / $gm_tt * $f_tt / $f / [dict get $cmim_scale_corner $cap]}]
         }
     }
-    set rel_min [tcl::mathfunc::min {*}[lmap {c d} $rel { tcl::mathfunc::min {*}[dict values $d] }]]
+    # the chopped-gain row holds at each corner's own temperature
+    set rel_min [tcl::mathfunc::min {*}[lmap {c spec} $corners { dict get $rel $c [lindex $spec 1] }]]
     set g_tt [expr {10.0 ** ($pre_gain_min_db / 20.0) * $pre_gain_margin / $rel_min}]
     lappend figs pre_gain_plan_tt $g_tt
 
@@ -233,7 +238,7 @@ proc size::preamp::size {opt sized} {
             # A0 = gm / (g_load + gds1 gds3 / gm3), the fit at tt
             set g_casc [expr {($id / $pre_ve_pair) * ($id / $pre_ve_casc) / $gm}]
             set g_load [expr {$id / $pre_ve_load}]
-            set a0 [expr {$pre_a0_fit * $gm / ($g_casc + $g_load)}]
+            set a0 [expr {$gm / ($g_casc + $g_load)}]
             set g [expr {$g_tt * [dict get $rel $corner $t]}]
 
             # CMFB: fu = gm_c (gm_trim / gm_cd) / C_out, p2 = gm_cd / C_cm
