@@ -19,6 +19,9 @@ LEAVES := $(wildcard layout/leaf/*.mag)
 SIZING_SRC  := sizing/sizing.tcl sizing/common.tcl sizing/pair.tcl sizing/passives.tcl sizing/bias.tcl sizing/oscillator.tcl sizing/clock.tcl
 NETLIST_SRC := schematic/netlist.tcl schematic/pair.tcl schematic/passives.tcl schematic/bias_parts.tcl schematic/bias.tcl schematic/osc_devices.tcl schematic/oscillator.tcl schematic/clock_devices.tcl schematic/clock.tcl schematic/readout.tcl
 
+# the tiling procedures: the file the cells source and its parts
+TILE_SRC := layout/tile.tcl layout/tile/shapes.tcl layout/tile/views.tcl layout/tile/wiring.tcl layout/tile/rings.tcl layout/tile/fets.tcl layout/tile/arrays.tcl layout/tile/routing.tcl
+
 # listed with its schematic alone until its layout exists (layout = "")
 SCHEMATIC_CELLS := readout
 
@@ -42,7 +45,7 @@ build/spice/%.spice: $(NETLIST_SRC) build/params.tcl
 # GDS, to which layout/markers.py adds what Magic leaves out of an rhigh, an
 # rppd and an npn13G2 (F6);
 # stale cells are removed first, since tile::new_cell refuses to tile over one.
-build/gds/%.gds: layout/cells/%.tcl layout/tile.tcl layout/build.tcl layout/gds.tcl layout/markers.py build/params.tcl $(LEAVES)
+build/gds/%.gds: layout/cells/%.tcl $(TILE_SRC) layout/build.tcl layout/gds.tcl layout/markers.py build/params.tcl $(LEAVES)
 	mkdir -p build/mag build/gds
 	rm -f build/mag/$*.mag build/mag/$*__*.mag build/mag/$*.magic.gds $@
 	(cd build/mag && CELL=$* $(MAGIC) ../../layout/build.tcl </dev/null >$*.log 2>&1 \

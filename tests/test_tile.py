@@ -1,7 +1,10 @@
 """Tests of layout/tile.tcl and layout/build.tcl, run inside Magic in a
 temporary folder: grid refusal, argument refusal, the common-centroid order,
-the ring's owner label in the GDS, and a failing build exiting non-zero."""
+the ring's owner label in the GDS, and a failing build exiting non-zero;
+and, in tclsh, that layout/tile.tcl sources its parts from its own folder,
+leaves no global variable behind and fails on a missing part."""
 import shutil
+import subprocess
 
 from conftest import ROOT, run_magic
 
@@ -119,6 +122,7 @@ def test_failing_cell_script_makes_build_exit_nonzero(tmp_path):
         (root / sub).mkdir(parents=True)
     shutil.copytree(ROOT / "layout/leaf", root / "layout/leaf")
     shutil.copy(ROOT / "layout/tile.tcl", root / "layout/tile.tcl")
+    shutil.copytree(ROOT / "layout/tile", root / "layout/tile")
     shutil.copy(ROOT / "layout/build.tcl", root / "layout/build.tcl")
     (root / "layout/cells").mkdir()
     (root / "layout/cells/broken.tcl").write_text(
@@ -200,3 +204,28 @@ puts "PLAIN [lsort [dict keys [dict get $r track]]] [dict size [dict get $r stra
 """)
     assert "STRAIGHT A B VDDD VSS TRACKS  YBOT -1.0" in out, out
     assert "PLAIN A B VDDD VSS 0" in out, out
+
+
+def source_in_tclsh(tile_tcl, cwd):
+    script = cwd / "s.tcl"
+    script.write_text("set before [info globals]\n"
+                      f"source {tile_tcl}\n"
+                      "puts \"PROCS [llength [info procs ::tile::*]]\"\n"
+                      "puts \"NEW [lsort [lmap g [info globals] "
+                      "{ expr {$g in $before || $g eq {before} ? [continue] : $g} }]]\"\n")
+    return subprocess.run(["tclsh", str(script)], cwd=cwd, capture_output=True, text=True, timeout=60)
+
+
+def test_tile_sources_its_parts(tmp_path):
+    copy = tmp_path / "copy"
+    (copy / "layout").mkdir(parents=True)
+    shutil.copy(ROOT / "layout/tile.tcl", copy / "layout/tile.tcl")
+    shutil.copytree(ROOT / "layout/tile", copy / "layout/tile")
+    res = source_in_tclsh(copy / "layout/tile.tcl", tmp_path)
+    assert res.returncode == 0, res.stderr
+    assert "PROCS 41" in res.stdout
+    assert "NEW \n" in res.stdout
+    (copy / "layout/tile/rings.tcl").unlink()
+    res = source_in_tclsh(copy / "layout/tile.tcl", tmp_path)
+    assert res.returncode != 0
+    assert f"tile: part {copy}/layout/tile/rings.tcl is missing" in res.stderr

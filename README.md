@@ -11,7 +11,7 @@ not met or not built yet is listed, a row each, in `signoff/pending`.
 | part | where |
 |---|---|
 | hand-drawn leaves (MOS fingers, detector FET, rhigh and rppd unit and long segments, cap_cmim unit, npn13G2, via stacks, n-tap and p-tap ring pieces) | `layout/leaf/*.mag` |
-| tiling procedures (FET rows, common-centroid pair, ratioed mirror, resistor string, MiM array, unit rows, guard ring owned by its cell, FET rows from a device table, channel routing of two rows or straight verticals through a column, Metal4 jumpers) | `layout/tile.tcl` |
+| tiling procedures (FET rows, common-centroid pair, ratioed mirror, resistor string, MiM array, unit rows, guard ring owned by its cell, FET rows from a device table, channel routing of two rows or straight verticals through a column, Metal4 jumpers); the file the cells source and its parts, one a concern (shapes and placement, sub-cell views, vias and straps, guard rings, FET rows, unit arrays, channel routing) | `layout/tile.tcl`, `layout/tile/{shapes,views,wiring,rings,fets,arrays,routing}.tcl` |
 | cell build scripts, run inside Magic; GDS writer; markers Magic leaves out (rhigh, rppd, npn13G2) | `layout/cells/*.tcl`, `layout/build.tcl`, `layout/gds.tcl`, `layout/markers.py` |
 | the project's own layout rule check (`make check-layout`) | `layout/rules.py` |
 | hand sizing: input pair, tail ratio, passive leaves, bias cell, oscillator (R_TH and trim, timing capacitors, predicted fchop), clock generator (starving current, predicted non-overlap), the supply at every corner and temperature; entry point, common part, one file a block | `sizing/sizing.tcl`, `sizing/common.tcl`, `sizing/{pair,passives,bias,oscillator,clock}.tcl` |

@@ -21,7 +21,7 @@ are in the project's document "Second review of the plan".
 | R5 | Trim steps of 1.45 aimed at 100 kHz settle near the edge of the window. A span that reaches 2.45 times R_TH trims a halved R_TH back in, so rhigh_halved is never caught. | The search aims at 94.1 kHz, adjacent codes differ by at most 1.2, and the span is 0.75 to 1.6 times R_TH. The sizing code asserts these bounds (the plan, section 3, F1). | The oscillator is built (doc/oscillator.md). sizing/oscillator.tcl searches the trim ladder's integer sections and asserts adjacent codes at most 1.2 apart and the span 0.6 to 1.5 of the nominal R_TH, the span R14 set in place of 0.75 to 1.6; tests/test_sizing_oscillator.py holds both bounds and stops the sizing at a tighter one. The clock bench's search aims at 94.1 kHz (osc_f_aim_khz). The fault rhigh_halved is a [[fault]]; in the signoff run at dd457bd signoff judged it caught (R11's row). |
 | R6 | A bench that starts from a DC operating point at full supply may land in the conducting state, so a bias cell that never starts passes. | Every transient bench ramps the supplies from 0 without uic. The fault startup_removed must fail chop_frequency (the plan, sections 2 and 7). | The bias cell's start-up works at DC, through no capacitor: it compares MIP's current with the sense npn QS's copy of Q1's current (doc/bias.md). Its benches ramp VDDD from 0 without uic, in 1 us (bench bias) and in 10 ms (bench bias_slow), and it starts at all five corners on both; the clock bench ramps both supplies in 1 us without uic and the readout schematic meets chop_frequency and nonoverlap at every corner and temperature (doc/clock.md, signoff run at dd457bd). The GP capacitor that had started the core through its coupling is removed, and the fault startup_removed (tests/faults/startup_removed.patch) is a [[fault]] of chop_frequency: without the branch the clock stays dead at ten of the fifteen points, and signoff judged it caught (the CI run of bb46264, doc/clock.md). The 10 ms ramp of the whole clock (bench clock_slow) is built but not in the sign-off run: ngspice stopped its runs at every corner before the ramp's end (`readout:spec:chop_frequency*`). |
 | R7 | VDDA also fed the bias cell, so with the tail open I(VDDA) stayed above 0.4 uA at four of five corners. | VDDA feeds the preamplifier alone, and its tail carries at least 4 times its reference leg (the plan, section 1 item 4). | Not built yet: `readout:spec:preamp_current*` and the fault `unbuilt:fault:tail_open_current`. |
-| R8 | Any enclosing ring meets "inside a closed ring of the right tap". A missing inner ring inside an outer one is not flagged, and row-end dummies miss the columns of a 2-D array. | Rings are owned and labelled by tile.tcl. Each ringed cell has its own ring as the nearest enclosing one, with dummies on all open sides. Tests cover nested rings with the inner ring removed and with the outer one removed (the plan, section 6). | layout/tile.tcl makes each ring a cell OWNER__ring labelled ring_OWNER, and each dummy a cell OWNER__dummy_*; layout/rules.py (`make check-layout`) holds every device to its own closed ring of the right tap as the nearest enclosing one, and every matched array to dummies on all sides. tests/test_rules.py: a 5 nm ring gap, nested rings with the inner and with the outer removed (both creation orders), wrong tap kind, missing end dummies, a 2-D array missing a column of dummies, two arrays in both orders. The signed-off cell input_stage nests pair_in's and tail's rings in its own; the fault guard_ring_removed deletes pair_in's nested ring and `make check-layout` says "guard ring" (signoff faults check). |
+| R8 | Any enclosing ring meets "inside a closed ring of the right tap". A missing inner ring inside an outer one is not flagged, and row-end dummies miss the columns of a 2-D array. | Rings are owned and labelled by tile.tcl. Each ringed cell has its own ring as the nearest enclosing one, with dummies on all open sides. Tests cover nested rings with the inner ring removed and with the outer one removed (the plan, section 6). | layout/tile/rings.tcl makes each ring a cell OWNER__ring labelled ring_OWNER, and layout/tile/fets.tcl and layout/tile/arrays.tcl each dummy a cell OWNER__dummy_*; layout/rules.py (`make check-layout`) holds every device to its own closed ring of the right tap as the nearest enclosing one, and every matched array to dummies on all sides. tests/test_rules.py: a 5 nm ring gap, nested rings with the inner and with the outer removed (both creation orders), wrong tap kind, missing end dummies, a 2-D array missing a column of dummies, two arrays in both orders. The signed-off cell input_stage nests pair_in's and tail's rings in its own; the fault guard_ring_removed deletes pair_in's nested ring and `make check-layout` says "guard ring" (signoff faults check). |
 | R9 | The clock faults land before readout is in [library], so they have no passing item to turn failing. A netlist-only patch fails LVS rather than the row. | readout is listed from the oscillator step with layout = "", and its rows run on its schematic. Fault patches change sources that both the netlister and the layout read (the plan, sections 5 and 7). | readout is in [library] with `layout = ""` and a netlister (schematic/readout.tcl) holding the bias cell, the oscillator and the clock generator; chop_frequency, nonoverlap and npn_vce_clock run on its schematic (items ROW/schematic) and are met at every corner and temperature (doc/clock.md). The patches of the faults rhigh_halved (sizing/oscillator.tcl's params) and nonoverlap_shorted (schematic/clock_devices.tcl, the device tables of the clock generator's rows) change sources that both the netlister and the layout read, and each fault builds with `make -B cells`; both are [[fault]] entries, and in the signoff run at dd457bd (trtol 1) every run of both completed and signoff judged both caught (doc/clock.md). |
 | R10 | 165 to 200 ms of simulated time of the extracted readout does not fit 60 minutes on 2 cores. | A 100 us tt run of the extracted block is timed first and the plan is made from it. Other cuts: cross-spectral noise on a few ms, a two-code trim search, one run a sample for gain and offset, `minutes` on every bench. Only record lengths are cut, each with a stated uncertainty (the plan, section 8). | Not built yet: the timing run needs `unbuilt:block:readout_layout` and `unbuilt:study:rc_extraction`. No bench exists yet to set `minutes`. |
 | R11 | The sizing derives C from R_TH, so halving R_TH in the sizing code re-derives C and the frequency does not move; with a top code of 1.6 a halved R_TH still trims back to 113 kHz at tt, 27 C. | The patch halves the drawn and netlisted R_TH after C is sized; the span's top is 1.5 (the plan, F1). | tests/faults/rhigh_halved.patch halves every section of the ladder in sizing/oscillator.tcl after C is sized, so the params that the netlister (rth, readout) and the layout (rth) read both carry it; it is a [[fault]] with `make -B cells`. In the signoff run at dd457bd it put the clock at 136.5 to 172.6 kHz at ff_hot and at fs_cold, 27 and 85 C, and signoff judged it caught (doc/oscillator.md); at 788f2d5 ngspice had stopped two of its runs. The top of 1.5 is asserted (tests/test_sizing_oscillator.py). |
