@@ -14,6 +14,7 @@ not met or not built yet is listed, a row each, in `signoff/pending`.
 | tiling procedures (FET rows, common-centroid pair, ratioed mirror, resistor string, MiM array, unit rows, guard ring owned by its cell, FET rows from a device table, channel routing of two rows or straight verticals through a column, Metal4 jumpers); the file the cells source and its parts, one a concern (shapes and placement, sub-cell views, vias and straps, guard rings, FET rows, unit arrays, channel routing) | `layout/tile.tcl`, `layout/tile/{shapes,views,wiring,rings,fets,arrays,routing}.tcl` |
 | cell build scripts, run inside Magic; GDS writer; markers Magic leaves out (rhigh, rppd, npn13G2) | `layout/cells/*.tcl`, `layout/build.tcl`, `layout/gds.tcl`, `layout/markers.py` |
 | the project's own layout rule check (`make check-layout`) | `layout/rules.py` |
+| GDS comparison: an XOR of every layer and the labels | `layout/gds_xor.py` |
 | hand sizing: input pair, tail ratio, passive leaves, bias cell, oscillator (R_TH and trim, timing capacitors, predicted fchop), clock generator (starving current, predicted non-overlap), the supply at every corner and temperature; entry point, common part, one file a block | `sizing/sizing.tcl`, `sizing/common.tcl`, `sizing/{pair,passives,bias,oscillator,clock}.tcl` |
 | benches and post scripts: the bias cell, the clock (trim search in one run, then the measurement), the clock path's supply per block, one-device look-ups of the kit | `benches/` |
 | netlisters, one proc a cell; entry point and common procs, one file a block; the tables the netlister and the layout both read | `schematic/netlist.tcl`, `schematic/{pair,passives,bias,oscillator,clock,readout}.tcl`, `schematic/{bias_parts,osc_devices,clock_devices}.tcl` |
