@@ -46,11 +46,19 @@ proc netlist::pre_n3 {} {
 }
 proc netlist::pre_p1 {} {
     global plong_w plong_l
-    return [merged_row pre_p1 "VDDA VBP CM PO1" [predev::p1] p $plong_w $plong_l VDDA]
+    return [merged_row pre_p1 "VDDA VBP PO1" [predev::p1] p $plong_w $plong_l VDDA]
 }
 proc netlist::pre_p2 {} {
     global plong_w plong_l
-    return [merged_row pre_p2 "VDDA VBP CM PO2" [predev::p2] p $plong_w $plong_l VDDA]
+    return [merged_row pre_p2 "VDDA VBP PO2" [predev::p2] p $plong_w $plong_l VDDA]
+}
+proc netlist::pre_p3 {} {
+    global plong_w plong_l
+    return [merged_row pre_p3 "VDDA VBP CM PO1" [predev::p3] p $plong_w $plong_l VDDA]
+}
+proc netlist::pre_p4 {} {
+    global plong_w plong_l
+    return [merged_row pre_p4 "VDDA CM PO2" [predev::p4] p $plong_w $plong_l VDDA]
 }
 
 # preamp -- the preamplifier on VDDA: the pair's gates G1 G2 from the input
@@ -62,7 +70,9 @@ proc netlist::preamp {} {
         "X1 VSS IB VBP G1 G2 D1 D2 pre_n1" \
         "X2 VSS VDDA IB VBP D1 D2 PO1 PO2 CM pre_n2" \
         "X3 VSS PO1 PO2 pre_n3" \
-        "X4 VDDA VBP CM PO1 pre_p1" \
-        "X5 VDDA VBP CM PO2 pre_p2" \
+        "X4 VDDA VBP PO1 pre_p1" \
+        "X5 VDDA VBP PO2 pre_p2" \
+        "X6 VDDA VBP CM PO1 pre_p3" \
+        "X7 VDDA CM PO2 pre_p4" \
         ".ends preamp"] \n]
 }

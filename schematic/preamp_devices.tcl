@@ -56,19 +56,29 @@ proc predev::n3 {} {
     return [abba {MCO1 VSS VSS PO1} {MCO2 VSS VSS PO2} $pre_cap_m]
 }
 
-# p1, p2 -- the loads, the trims and the two PMOS diodes (pfet_long), body
-# VDDA: each side's devices in its own row, mirror images
+# p1, p2 -- the loads M7 (side 1) and M8 (side 2) (pfet_long), body VDDA:
+# a side's row each, in the same order, so that the two rows stack finger
+# over finger
 proc predev::p1 {} {
-    global pre_load_m pre_trim_m pre_diode_m
-    return [list \
-        MPBa VDDA MPBm VBP $pre_diode_m  MPBb MPBm VBP VBP $pre_diode_m \
-        M7a VDDA M7m VBP $pre_load_m  M7b M7m PO1 VBP $pre_load_m \
-        M9a VDDA M9m CM $pre_trim_m  M9b M9m PO1 CM $pre_trim_m]
+    global pre_load_m
+    return [list M7a VDDA M7m VBP $pre_load_m  M7b M7m PO1 VBP $pre_load_m]
 }
 proc predev::p2 {} {
-    global pre_load_m pre_trim_m pre_diode_m
+    global pre_load_m
+    return [list M8a VDDA M8m VBP $pre_load_m  M8b M8m PO2 VBP $pre_load_m]
+}
+
+# p3, p4 -- the trims and the two PMOS diodes (pfet_long), body VDDA: the
+# VBP diode MPB with M9 (side 1), the CM diode MCD with M10 (side 2)
+proc predev::p3 {} {
+    global pre_trim_m pre_diode_m
     return [list \
-        M10b M10m PO2 CM $pre_trim_m  M10a VDDA M10m CM $pre_trim_m \
-        M8b M8m PO2 VBP $pre_load_m  M8a VDDA M8m VBP $pre_load_m \
-        MCDb MCDm CM CM $pre_diode_m  MCDa VDDA MCDm CM $pre_diode_m]
+        MPBa VDDA MPBm VBP $pre_diode_m  MPBb MPBm VBP VBP $pre_diode_m \
+        M9a VDDA M9m CM $pre_trim_m  M9b M9m PO1 CM $pre_trim_m]
+}
+proc predev::p4 {} {
+    global pre_trim_m pre_diode_m
+    return [list \
+        MCDa VDDA MCDm CM $pre_diode_m  MCDb MCDm CM CM $pre_diode_m \
+        M10a VDDA M10m CM $pre_trim_m  M10b M10m PO2 CM $pre_trim_m]
 }
