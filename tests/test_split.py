@@ -59,6 +59,9 @@ DELIBERATE = {
     # the sizing's code by each res and cap corner, for benches that apply it
     *(f"osc_code_{r}_{c}" for r, c in (("typ", "typ"), ("wcs", "wcs"),
                                                             ("bcs", "bcs"), ("wcs", "bcs"), ("bcs", "wcs"))),
+    # the preamplifier's rows and top join the library (Makefile CELLS)
+    *(f"{c}.spice" for c in ("pre_n1", "pre_n2", "pre_n3", "pre_p1", "pre_p2", "pre_p3", "pre_p4",
+                             "preamp")),
     # the supply budget at every corner and temperature (sizing/bias.tcl):
     # the clock path's legs and switched charge, the worst point named, and
     # the noise's lower bound at every corner
