@@ -30,8 +30,10 @@ table that the netlister reads, `schematic/bias_parts.tcl`), the oscillator's pa
 `osc_p2`, `osc_n2`, `osc_pu`, `osc_nu`, `osc_pl`, `osc_nl`, `rth` and the
 oscillator `oscillator`, and the clock generator's rows `clk_p2`, `clk_pu`,
 `clk_nu` (their devices from the tables that the netlister reads,
-`schematic/clock_devices.tcl`) and the clock generator `clkgen`. The
-central block `readout` is listed with its
+`schematic/clock_devices.tcl`), the clock generator `clkgen`, the
+preamplifier's rows `pre_n1`, `pre_n2`, `pre_n3`, `pre_p1` to `pre_p4`
+(their devices from `schematic/preamp_devices.tcl`) and the preamplifier
+`preamp`. The central block `readout` is listed with its
 schematic alone (`layout = ""`): the bias cell, the oscillator and the
 clock generator so far, its other blocks still to come; the clock bench
 (`benches/clock.sp`) runs on it. Bench clock_supply (`benches/clock_supply.sp`)
