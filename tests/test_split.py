@@ -62,6 +62,21 @@ DELIBERATE = {
     # the preamplifier's rows and top join the library (Makefile CELLS)
     *(f"{c}.spice" for c in ("pre_n1", "pre_n2", "pre_n3", "pre_p1", "pre_p2", "pre_p3", "pre_p4",
                              "preamp")),
+    # the preamplifier's sizing block (sizing/preamp.tcl): its devices, and
+    # its figures at every corner and temperature with the worst named
+    "pre_pair_m", "pre_casc_m", "pre_mr_m", "pre_mt_m", "pre_leg_m", "pre_cmfb_m", "pre_load_m",
+    "pre_trim_m", "pre_diode_m", "pre_cap_m", "pre_pair_nmos", "pre_tail_ratio", "pre_pair_area_um2",
+    "pre_need_n_ua", "pre_need_p_ua", "pre_pair_m_need", "pre_gain_plan_tt",
+    *(f"pre_{k}_{c}_{t}c{u}" for k, u in (("idda", "_ua"), ("iopen", "_ua"), ("gm", "_us"),
+                                          ("vn_white", "_nv"), ("vn_amp", "_nv"), ("a0", ""),
+                                          ("a0_need", ""), ("cmfb_pm", "_deg"))
+      for c in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold") for t in ("m20", "27", "85")),
+    "pre_vn_amp_worst_ss_cold_85c_nv", "pre_idda_worst_ff_hot_85c_ua",
+    "pre_a0_margin_worst_ff_hot_85c", "pre_cmfb_pm_worst_ff_hot_m20c_deg",
+    "pre_supply_ff_hot_85c_ua", "pre_supply_over_aim_ua", "pre_vn_over_aim_nv",
+    "pre_vos_pair_3s_mv", "pre_vos_leak_3s_uv",
+    # the input chopper's sizing block (sizing/chopper.tcl)
+    "chop_sw_m", "chop_vcm_v",
     # the supply budget at every corner and temperature (sizing/bias.tcl):
     # the clock path's legs and switched charge, the worst point named, and
     # the noise's lower bound at every corner
