@@ -7,8 +7,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 PYTHON  ?= python3
 SIGNOFF ?= signoff
-# signoff runs one ngspice a core
-SIGNOFF_JOBS ?= $(shell nproc)
+# twice the cores: signoff gives each [[fault]] the run's jobs divided by
+# the number of faults, so at the core count each clock fault would run its
+# fifteen clock runs one after another while most cores idle
+SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
 
 # cells in signoff/readout.toml's [library]
 CELLS  := detector pair_in tail rptat ctime input_stage pcore ncore su_p su_n su_long npn1 qarray bias osc_p2 osc_n2 osc_pu osc_nu osc_pl osc_nl rth oscillator clk_p2 clk_pu clk_nu clkgen pre_n1 pre_n2 pre_n3 pre_p1 pre_p2 pre_p3 pre_p4 preamp
