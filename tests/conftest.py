@@ -73,19 +73,20 @@ def run_bench_deck(run_dir, deck, may_fail, timeout=120):
     output and error in RUN_DIR/run.log; returns (stdout, figures). A line
     saying error, failed or aborted on either stream fails the calling test
     (ngspice puts a wrdata of a missing vector on standard error only), but
-    a failed measure MAY_FAIL names, as in signoff. The figures are the
-    'name = number' lines, each printed once, the MAY_FAIL names left out."""
+    a failed measure MAY_FAIL names, as in signoff (none for a bench that
+    lists none). The figures are the 'name = number' lines, each printed
+    once, the MAY_FAIL names left out."""
     import shutil
-    assert may_fail, "no may_fail names"
     shutil.copy(pathlib.Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run_dir)
     env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     res = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, env=env,
                          capture_output=True, text=True, timeout=timeout)
     (run_dir / "run.log").write_text(res.stdout + res.stderr)
     assert res.returncode == 0, res.stdout[-2000:] + res.stderr[-2000:]
-    allowed = re.compile(r"(?i)^\s*(error: measure\s+|\.meas tran )(" + "|".join(may_fail) + r")\b")
+    allowed = (re.compile(r"(?i)^\s*(error: measure\s+|\.meas tran )(" + "|".join(may_fail) + r")\b")
+               if may_fail else None)
     bad = [l for l in (res.stdout + res.stderr).splitlines()
-           if re.search(r"error|failed|aborted", l, re.I) and not allowed.match(l)]
+           if re.search(r"error|failed|aborted", l, re.I) and not (allowed and allowed.match(l))]
     assert not bad, bad
     fig = {}
     for name, value in FIGURE.findall(res.stdout):
