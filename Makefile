@@ -11,7 +11,7 @@ SIGNOFF ?= signoff
 SIGNOFF_JOBS ?= $(shell nproc)
 
 # cells in signoff/readout.toml's [library]
-CELLS  := detector pair_in tail rptat ctime input_stage pcore ncore su_p su_n su_long npn1 qarray bias osc_p2 osc_n2 osc_pu osc_nu osc_pl osc_nl rth oscillator clk_p2 clk_pu clk_nu clkgen
+CELLS  := detector pair_in tail rptat ctime input_stage pcore ncore su_p su_n su_long npn1 qarray bias osc_p2 osc_n2 osc_pu osc_nu osc_pl osc_nl rth oscillator clk_p2 clk_pu clk_nu clkgen chopper
 LEAVES := $(wildcard layout/leaf/*.mag)
 
 # the sizing and the netlisters: an entry point, a common part and one file a
@@ -20,7 +20,7 @@ SIZING_SRC  := sizing/sizing.tcl sizing/common.tcl sizing/pair.tcl sizing/passiv
 NETLIST_SRC := schematic/netlist.tcl schematic/pair.tcl schematic/passives.tcl schematic/bias_parts.tcl schematic/bias.tcl schematic/osc_devices.tcl schematic/oscillator.tcl schematic/clock_devices.tcl schematic/clock.tcl schematic/chopper.tcl schematic/preamp_devices.tcl schematic/preamp.tcl schematic/readout.tcl
 
 # listed with its schematic alone until its layout exists (layout = "")
-SCHEMATIC_CELLS := readout chopper pre_n1 pre_n2 pre_n3 pre_p1 pre_p2 preamp
+SCHEMATIC_CELLS := readout pre_n1 pre_n2 pre_n3 pre_p1 pre_p2 preamp
 
 GDS   := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice) $(SCHEMATIC_CELLS:%=build/spice/%.spice)
@@ -62,6 +62,9 @@ build/gds/clk_p2.gds build/gds/clk_pu.gds build/gds/clk_nu.gds: $(NETLIST_SRC)
 # the oscillator and its unit rows read their devices and ports from the
 # tables and procs the netlister reads
 build/gds/osc_pu.gds build/gds/osc_nu.gds build/gds/oscillator.gds: $(NETLIST_SRC)
+# the input chopper's row reads its switches from the table the netlister
+# reads, and its ports from the netlister
+build/gds/chopper.gds: $(NETLIST_SRC)
 # the bias top places the sub-cells of the table the netlister reads
 build/gds/bias.gds: schematic/bias_parts.tcl
 

@@ -68,6 +68,15 @@ DELIBERATE = {
       for c in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold") for t in ("m20", "27", "85")),
     *(f"budget_vn_{k}_{c}_lb_nv" for k in ("amp", "total")
       for c in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")),
+    # the input chopper (sizing/chopper.tcl): V_CM, the switch fingers, the
+    # conducting pair's on-resistance and noise at every corner and
+    # temperature with the worst named, the offset term; its cell joins the
+    # library (Makefile CELLS)
+    "chop_sw_m", "chop_vcm_v", "chop_pair_id_ua", "chop_vgs_pair_v", "chop_tail_min_mv",
+    "chop_vcm_need_v", "chop_tail_vds_ut", "chop_ron_worst_ss_cold_85c_kohm",
+    "chop_vn_worst_ss_cold_85c_nv", "chop_dq_sigma_ac", "chop_vos_3s_uv", "chopper.spice",
+    *(f"chop_{k}_{c}_{t}c_{u}" for k, u in (("ron", "kohm"), ("vn", "nv"))
+      for c in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold") for t in ("m20", "27", "85")),
 }
 
 # line forms of the two sizing outputs: name and the rest of the line
