@@ -68,6 +68,19 @@ DELIBERATE = {
       for c in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold") for t in ("m20", "27", "85")),
     *(f"budget_vn_{k}_{c}_lb_nv" for k in ("amp", "total")
       for c in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")),
+    # the preamplifier (sizing/preamp.tcl): the pair's type and area, the
+    # devices, and at every corner and temperature the supply, noise, A0
+    # and CMFB phase margin with the worst named, and the offset terms
+    "pre_pair_m", "pre_casc_m", "pre_mr_m", "pre_mt_m", "pre_leg_m", "pre_cmfb_m", "pre_load_m",
+    "pre_trim_m", "pre_diode_m", "pre_cap_m", "pre_pair_nmos", "pre_tail_ratio", "pre_pair_area_um2",
+    "pre_need_n_ua", "pre_need_p_ua", "pre_pair_m_need", "pre_gain_plan_tt",
+    "pre_vn_amp_worst_ss_cold_85c_nv", "pre_idda_worst_ff_hot_85c_ua", "pre_a0_margin_worst_ff_hot_85c",
+    "pre_cmfb_pm_worst_ff_hot_m20c_deg", "pre_supply_ff_hot_85c_ua", "pre_supply_over_aim_ua",
+    "pre_vn_over_aim_nv", "pre_vos_pair_3s_mv", "pre_vos_leak_3s_uv",
+    *(f"pre_{k}_{c}_{t}c{u}" for k, u in (("idda", "_ua"), ("iopen", "_ua"), ("gm", "_us"),
+                                           ("vn_white", "_nv"), ("vn_amp", "_nv"), ("a0", ""),
+                                           ("a0_need", ""), ("cmfb_pm", "_deg"))
+      for c in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold") for t in ("m20", "27", "85")),
     # the input chopper (sizing/chopper.tcl): V_CM, the switch fingers, the
     # conducting pair's on-resistance and noise at every corner and
     # temperature with the worst named, the offset term; its cell joins the
