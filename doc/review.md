@@ -17,7 +17,7 @@ are in the project's document "Second review of the plan".
 | R1 | Loads and CMFB carry DC after the demodulator, so their mismatch (about 220 uV sigma for 1 x 9 um PMOS loads) and their 1/f noise are never chopped. | Every DC-carrying device of the signal path sits inside the chopper pair. The loads are chopped as well, or the demodulation comes after the loads. The sizing code carries the load term (the plan, section 1 item 4 and F2). | Not built yet: `unbuilt:block:preamplifier` and `unbuilt:block:demodulator`. The term is caught by the offset row `readout:spec:residual_offset*` and by `unbuilt:study:sizing_in_code`. |
 | R2 | One noise realisation over 100 Hz to 1 kHz scatters by about 12 % in density, so the noise row would pass or fail at random. | The bench records its injected sources and estimates the in-band transfer from them. The scatter between two realisations is stated and tested (the plan, section 2). | Not built yet: `unbuilt:study:noise_from_dotnoise` and `readout:spec:input_noise*`. |
 | R3 | With the tail open, the gain difference is near zero with either sign. log10 of a negative value stops ngspice, so the run is void instead of failing. | The bench prints the signed linear gain. gain_db = -200 when the gain is not positive, and vos_uv = 1e6 when the offset has no positive gain (the plan, section 2). | Not built yet: `readout:spec:chopped_gain*`, `readout:spec:residual_offset*` and the fault `unbuilt:fault:tail_open_gain`. |
-| R4 | Minimum input switches near mid-rail reach 197 kohm at ss, -20 C. Their noise lifts the total to about 97 nV/rtHz against 80. | V_CM and the switch size are sizing outputs. Two conducting switches add at most 20 kohm at the worst corner, and their noise is in the budget (the plan, section 1 item 4 and section 3). | Not built yet: `unbuilt:block:input_chopper` and `unbuilt:study:sizing_in_code`. |
+| R4 | Minimum input switches near mid-rail reach 197 kohm at ss, -20 C. Their noise lifts the total to about 97 nV/rtHz against 80. | V_CM and the switch size are sizing outputs. Two conducting switches add at most 20 kohm at the worst corner, and their noise is in the budget (the plan, section 1 item 4 and section 3). | The chopper's sizing (sizing/chopper.tcl) derives V_CM and the switch fingers and prints the pair's R_on and noise at every corner and temperature; tests/test_sizing_chopper.py checks it by hand and against kit .op runs. The bench chopper_ron holds the extracted cell to 11 kohm at every corner at -20, 27 and 85 C (row chopper_ron, doc/chopper.md). The switches' noise in the readout's total waits for `readout:spec:input_noise*`. |
 | R5 | Trim steps of 1.45 aimed at 100 kHz settle near the edge of the window. A span that reaches 2.45 times R_TH trims a halved R_TH back in, so rhigh_halved is never caught. | The search aims at 94.1 kHz, adjacent codes differ by at most 1.2, and the span is 0.75 to 1.6 times R_TH. The sizing code asserts these bounds (the plan, section 3, F1). | The oscillator is built (doc/oscillator.md). sizing/oscillator.tcl searches the trim ladder's integer sections and asserts adjacent codes at most 1.2 apart and the span 0.6 to 1.5 of the nominal R_TH, the span R14 set in place of 0.75 to 1.6; tests/test_sizing_oscillator.py holds both bounds and stops the sizing at a tighter one. The clock bench's search aims at 94.1 kHz (osc_f_aim_khz). The fault rhigh_halved is a [[fault]]; in the signoff run at dd457bd signoff judged it caught (R11's row). |
 | R6 | A bench that starts from a DC operating point at full supply may land in the conducting state, so a bias cell that never starts passes. | Every transient bench ramps the supplies from 0 without uic. The fault startup_removed must fail chop_frequency (the plan, sections 2 and 7). | The bias cell's start-up works at DC, through no capacitor: it compares MIP's current with the sense npn QS's copy of Q1's current (doc/bias.md). Its benches ramp VDDD from 0 without uic, in 1 us (bench bias) and in 10 ms (bench bias_slow), and it starts at all five corners on both; the clock bench ramps both supplies in 1 us without uic and the readout schematic meets chop_frequency and nonoverlap at every corner and temperature (doc/clock.md, signoff run at dd457bd). The GP capacitor that had started the core through its coupling is removed, and the fault startup_removed (tests/faults/startup_removed.patch) is a [[fault]] of chop_frequency: without the branch the clock stays dead at ten of the fifteen points, and signoff judged it caught (the CI run of bb46264, doc/clock.md). The 10 ms ramp of the whole clock (bench clock_slow) is built but not in the sign-off run: ngspice stopped its runs at every corner before the ramp's end (`readout:spec:chop_frequency*`). |
 | R7 | VDDA also fed the bias cell, so with the tail open I(VDDA) stayed above 0.4 uA at four of five corners. | VDDA feeds the preamplifier alone, and its tail carries at least 4 times its reference leg (the plan, section 1 item 4). | Not built yet: `readout:spec:preamp_current*` and the fault `unbuilt:fault:tail_open_current`. |

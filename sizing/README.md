@@ -16,7 +16,10 @@ with the worst point named, and the old noise estimate at every corner as a
 lower bound) and `oscillator.tcl`
 (R_TH and its trim ladder, the two timing capacitors with the dead time and
 the node's capacitance, the predicted frequency at every corner and
-temperature with the code the search picks; doc/oscillator.md). `sizing.tcl` lists the block files and
+temperature with the code the search picks; doc/oscillator.md) and
+`chopper.tcl` (V_CM, the input switches' fingers, their on-resistance and
+noise at every corner and temperature, and the charge-mismatch offset;
+doc/chopper.md). `sizing.tcl` lists the block files and
 the sizing steps in output order; `common.tcl` says what a block file
 defines. `tests/test_split.py` holds the outputs byte for byte to those from
 before the split (`tests/fixtures/presplit`).
