@@ -13,7 +13,7 @@ SIGNOFF ?= signoff
 SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
 
 # cells in signoff/readout.toml's [library]
-CELLS  := detector pair_in tail rptat ctime input_stage pcore ncore su_p su_n su_long npn1 qarray bias osc_p2 osc_n2 osc_pu osc_nu osc_pl osc_nl rth oscillator clk_p2 clk_pu clk_nu clkgen pre_n1 pre_n2 pre_n3 pre_p1 pre_p2 pre_p3 pre_p4 preamp
+CELLS  := detector pair_in tail rptat ctime input_stage pcore ncore su_p su_n su_long npn1 qarray bias osc_p2 osc_n2 osc_pu osc_nu osc_pl osc_nl rth oscillator clk_p2 clk_pu clk_nu clkgen pre_n1 pre_n2 pre_n3 pre_p1 pre_p2 pre_p3 pre_p4 preamp chopper
 LEAVES := $(wildcard layout/leaf/*.mag)
 
 # the sizing and the netlisters: an entry point, a common part and one file a
@@ -25,7 +25,7 @@ NETLIST_SRC := schematic/netlist.tcl schematic/pair.tcl schematic/passives.tcl s
 TILE_SRC := layout/tile.tcl layout/tile/shapes.tcl layout/tile/views.tcl layout/tile/wiring.tcl layout/tile/rings.tcl layout/tile/fets.tcl layout/tile/arrays.tcl layout/tile/routing.tcl
 
 # listed with its schematic alone until its layout exists (layout = "")
-SCHEMATIC_CELLS := readout chopper
+SCHEMATIC_CELLS := readout
 
 GDS   := $(CELLS:%=build/gds/%.gds)
 SPICE := $(CELLS:%=build/spice/%.spice) $(SCHEMATIC_CELLS:%=build/spice/%.spice)
@@ -73,6 +73,9 @@ build/gds/osc_pu.gds build/gds/osc_nu.gds build/gds/oscillator.gds: $(NETLIST_SR
 PRE_ROWS := pre_n1 pre_n2 pre_n3 pre_p1 pre_p2 pre_p3 pre_p4
 $(PRE_ROWS:%=build/gds/%.gds) build/gds/preamp.gds: $(NETLIST_SRC)
 build/gds/preamp.gds: $(PRE_ROWS:%=build/gds/%.gds)
+# the input chopper's row reads its switches from the table the netlister
+# reads, and its ports from the netlister
+build/gds/chopper.gds: $(NETLIST_SRC)
 # the bias top places the sub-cells of the table the netlister reads
 build/gds/bias.gds: schematic/bias_parts.tcl
 
