@@ -92,10 +92,11 @@ set pre_a0_over_g 15.0
 set pre_cgs_frac 0.076
 set pre_cout_par 0.27e-12   ;# drains, wells and the CMFB gates a side
 
-# Offset: the kit's threshold mismatch (A_VT, V um) of the lv NMOS; the
-# pair's 3 sigma, its leak through the integrator, and the input chopper's
-# charge mismatch through the detector's resistance.
-set pre_avt_n 3.5e-3
+# Offset: the pair's 3 sigma and what the integrator's leak leaves of it,
+# from the lv NMOS's threshold mismatch (A_VT, V um: the kit mismatch
+# model's sg13g2_lv_nmos_delvto_mm). The input chopper's term is its own
+# block's (sizing/chopper.tcl).
+set pre_avt_n 3.9e-3
 
 # Clock path on VDDD at ff_hot, 85 C, measured by bench clock_supply on the
 # blocks' extracted netlists (CI of 46ad468), and the output stage's share.

@@ -15,40 +15,37 @@ import subprocess
 import sys
 import tempfile
 
-ROWS = ("pre_n1", "pre_n2", "pre_n3", "pre_p1", "pre_p2")
+ROWS = ("pre_n1", "pre_n2", "pre_n3", "pre_p1", "pre_p2", "pre_p3", "pre_p4")
 TRIMS = ("XM9a", "XM9b", "XM10a", "XM10b")
 
 
 def broken_netlist(build):
-    """The preamplifier's subcircuits with the trims' gates on a port CMX."""
+    """The preamplifier's subcircuits with the trims' gates on a port CMX
+    of the rows that hold them."""
     spice = pathlib.Path(build) / "spice"
-    texts = []
+    texts, broken, found = [], set(), 0
     for row in ROWS:
-        text = (spice / f"{row}.spice").read_text()
-        if row in ("pre_p1", "pre_p2"):
-            lines = []
-            for line in text.splitlines():
-                words = line.split()
-                if words and words[0] == ".subckt":
-                    line += " CMX"
-                elif words and words[0] in TRIMS:
-                    if words[2] != "CM":
-                        raise ValueError(f"{row}: {words[0]}'s gate is {words[2]}, not CM")
-                    words[2] = "CMX"
-                    line = " ".join(words)
-                lines.append(line)
-            found = sum(1 for ln in lines if ln.split()[:1] and ln.split()[0] in TRIMS)
-            if found != 2:
-                raise ValueError(f"{row}: {found} trims found, 2 expected")
-            text = "\n".join(lines) + "\n"
-        texts.append(text)
-    top = (spice / "preamp.spice").read_text()
+        lines = (spice / f"{row}.spice").read_text().splitlines()
+        trims = [k for k, ln in enumerate(lines) if ln.split()[:1] and ln.split()[0] in TRIMS]
+        for k in trims:
+            words = lines[k].split()
+            if words[2] != "CM":
+                raise ValueError(f"{row}: {words[0]}'s gate is {words[2]}, not CM")
+            words[2] = "CMX"
+            lines[k] = " ".join(words)
+        if trims:
+            broken.add(row)
+            lines = [ln + " CMX" if ln.split()[:1] == [".subckt"] else ln for ln in lines]
+        found += len(trims)
+        texts.append("\n".join(lines) + "\n")
+    if found != len(TRIMS):
+        raise ValueError(f"{found} trims found, {len(TRIMS)} expected")
     out = []
-    for line in top.splitlines():
+    for line in (spice / "preamp.spice").read_text().splitlines():
         words = line.split()
         if words and words[0] == ".subckt":
             line += " CM CMX"
-        elif words and words[-1] in ("pre_p1", "pre_p2"):
+        elif words and words[-1] in broken:
             line = " ".join(words[:-1] + ["CMX", words[-1]])
         out.append(line)
     texts.append("\n".join(out) + "\n")

@@ -29,7 +29,8 @@ def table(text, form):
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
-    sized_netlists(build, "readout", "preamp", "pre_n1", "pre_n2", "pre_n3", "pre_p1", "pre_p2")
+    sized_netlists(build, "readout", "preamp", "pre_n1", "pre_n2", "pre_n3", "pre_p1", "pre_p2",
+                   "pre_p3", "pre_p4")
     params = table((build / "params.tcl").read_text(), r"^set (\w+) (\S+)$")
     figs = table((build / "sizing.txt").read_text(), r"^(\w+) = (\S+)$")
     return params, figs, build
@@ -163,9 +164,10 @@ def test_cmfb_loop_study_refuses_a_netlist_without_trims(sized, tmp_path):
     _, _, build = sized
     bad = tmp_path / "build"
     shutil.copytree(build / "spice", bad / "spice")
-    p1 = bad / "spice/pre_p1.spice"
-    p1.write_text(p1.read_text().replace("XM9a", "XQ9a"))
-    with pytest.raises(ValueError, match="trims found"):
+    row = bad / "spice/pre_p3.spice"
+    assert "XM9a" in row.read_text()
+    row.write_text(row.read_text().replace("XM9a", "XQ9a"))
+    with pytest.raises(ValueError, match="3 trims found, 4 expected"):
         cmfb_loop.broken_netlist(bad)
 
 
@@ -194,11 +196,13 @@ def test_a_given_value_past_its_bound_stops_the_sizing(tmp_path, old, new, says)
 
 
 def test_a_fold_limit_just_past_the_drawn_area_adds_fingers(tmp_path, sized):
-    """m_need of 5.4 at a 10 % limit; at 6.7 % it passes 8 and the pair
-    grows to 12 fingers a side"""
+    """m_need of about 5 at a 10 % limit; just under 8 / m_need of that it
+    passes 8 and the pair grows to 12 fingers a side, which the chopper's
+    sizing then refuses, its kit point having been taken with 8"""
     _, figs, _ = sized
     limit = 0.10 * figs["pre_pair_m_need"] / 8.0 * 0.99
     res = sizing_with(tmp_path, "set pre_fold_max 0.10\n", f"set pre_fold_max {limit}\n")
+    assert res.returncode == 1 and "the pair has 12 fingers" in res.stderr, res.stderr
+    res = sizing_with(tmp_path / "inside", "set pre_fold_max 0.10\n",
+                      f"set pre_fold_max {0.10 * figs['pre_pair_m_need'] / 8.0 * 1.01}\n")
     assert res.returncode == 0, res.stderr
-    params = table((tmp_path / "out/params.tcl").read_text(), r"^set (\w+) (\S+)$")
-    assert params["pre_pair_m"] == 12
