@@ -270,9 +270,12 @@ proc size::preamp::size {opt sized} {
     lassign [pick $a0s min] at v; lappend figs pre_a0_margin_worst_${at} $v
     lassign [pick $pms min] at v; lappend figs pre_cmfb_pm_worst_${at}_deg $v
 
-    # supply at ff_hot, 85 C: VDDA, the measured clock path, the output stage
-    set idda_ff [expr {($pre_tail_ratio + $legs) * [size::bias::ipred_at $sized bcs 85] * 1e6}]
-    set total_ff [expr {$idda_ff + $pre_clock_ff_ua + $pre_out_ua}]
+    # supply at ff_hot, 85 C: VDDA, the reference current on VDDD (the bias
+    # cell's output leg, which bench clock_supply leaves unloaded), the
+    # measured clock path and the output stage
+    set i_ff [expr {[size::bias::ipred_at $sized bcs 85] * 1e6}]
+    set idda_ff [expr {($pre_tail_ratio + $legs) * $i_ff}]
+    set total_ff [expr {$idda_ff + $i_ff + $pre_clock_ff_ua + $pre_out_ua}]
     lappend figs pre_supply_ff_hot_85c_ua $total_ff \
         pre_supply_over_aim_ua [expr {$total_ff - $pre_supply_aim_ua}] \
         pre_vn_over_aim_nv [expr {[dict get $figs pre_vn_amp_sf_hot_85c_nv] - $pre_vn_aim_nv}]
