@@ -92,11 +92,12 @@ set pre_a0_over_g 15.0
 set pre_cgs_frac 0.076
 set pre_cout_par 0.27e-12   ;# drains, wells and the CMFB gates a side
 
-# Offset: the pair's 3 sigma and what the integrator's leak leaves of it,
-# from the lv NMOS's threshold mismatch (A_VT, V um: the kit mismatch
-# model's sg13g2_lv_nmos_delvto_mm). The input chopper's term is its own
+# Offset: the pair's and the loads' 3 sigma and what the integrator's leak
+# leaves of them, from the threshold mismatch (A_VT, V um: the kit mismatch
+# model's sg13g2_lv_nmos_delvto_mm and sg13g2_lv_pmos_delvto_mm). The input chopper's term is its own
 # block's (sizing/chopper.tcl).
 set pre_avt_n 3.9e-3
+set pre_avt_p 2.2e-3   ;# sg13g2_lv_pmos_delvto_mm
 
 # Clock path on VDDD at ff_hot, 85 C, measured by bench clock_supply on the
 # blocks' extracted netlists (CI of 46ad468), and the output stage's share.
@@ -163,7 +164,7 @@ proc size::preamp::size {opt sized} {
         pre_cmfb_m pre_load_m pre_trim_m pre_diode_m pre_casc_m pre_cap_m l2_unit_w l2_unit_l \
         plong_w plong_l pre_ve_pair pre_ve_casc pre_ve_load pre_gain_min_db \
         pre_gain_margin pre_a0_over_g pre_cgs_frac pre_cout_par pre_avt_n cox_f_per_um2 \
-        pre_kit pre_clock_ff_ua pre_out_ua pre_supply_aim_ua osc_corners osc_temps \
+        pre_kit pre_avt_p pre_clock_ff_ua pre_out_ua pre_supply_aim_ua osc_corners osc_temps \
         cmim_scale_corner corners
 
     set figs {}
@@ -280,12 +281,20 @@ proc size::preamp::size {opt sized} {
         pre_supply_over_aim_ua [expr {$total_ff - $pre_supply_aim_ua}] \
         pre_vn_over_aim_nv [expr {[dict get $figs pre_vn_amp_sf_hot_85c_nv] - $pre_vn_aim_nv}]
 
-    # offset: the pair's 3 sigma, and what the integrator's leak leaves of it
-    # at tt, 27 C: Vos G / (4 A0)
-    set vos3 [expr {3.0 * $pre_avt_n * sqrt(2.0 / $area)}]
+    # offset at tt, 27 C, 3 sigma: the pair's, and the fixed loads' referred
+    # to the input by gm_load / gm (both chopped), and what the integrator's
+    # leak leaves of their sum, Vos G / (4 A0)
+    set vos_pair [expr {3.0 * $pre_avt_n * sqrt(2.0 / $area)}]
+    set wl_load [expr {$pre_load_m * $plong_w / $plong_l / 2.0}]
+    set area_load [expr {$pre_load_m * 2 * $plong_w * $plong_l}]
+    set i_load [expr {double($pre_load_m) / $pre_diode_m * $ratio_nt * $i_tt}]
+    set gm_load [pgm $i_load $wl_load [ut 27]]
+    set vos_load [expr {3.0 * $pre_avt_p * sqrt(2.0 / $area_load) * $gm_load / $gm_tt}]
+    set vos [expr {sqrt($vos_pair ** 2 + $vos_load ** 2)}]
     set a0_tt [dict get $figs pre_a0_tt_27c]
-    lappend figs pre_vos_pair_3s_mv [expr {$vos3 * 1e3}] \
-        pre_vos_leak_3s_uv [expr {$vos3 * $g_tt / (4.0 * $a0_tt) * 1e6}]
+    lappend figs pre_vos_pair_3s_mv [expr {$vos_pair * 1e3}] \
+        pre_vos_load_3s_mv [expr {$vos_load * 1e3}] \
+        pre_vos_leak_3s_uv [expr {$vos * $g_tt / (4.0 * $a0_tt) * 1e6}]
 
     set params [list pre_pair_m $pair_m pre_casc_m $pre_casc_m pre_mr_m $pre_mr_m \
         pre_mt_m [expr {$pre_tail_ratio * $pre_mr_m}] pre_leg_m $pre_leg_m pre_cmfb_m $pre_cmfb_m \

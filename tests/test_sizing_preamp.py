@@ -112,6 +112,18 @@ def test_supply_gm_and_noise_at_tt_by_hand(sized):
         math.sqrt(2 * 1.76) * white * 1e9, rel=0.01)
 
 
+def test_offset_terms_by_hand(sized):
+    """the pair's 3 sigma from A_VT 3.9 mV um over two devices of 32 um2,
+    and the leak Vos G / (4 A0) at tt, 27 C"""
+    params, figs, _ = sized
+    area = params["pre_pair_m"] * 4.0
+    assert figs["pre_vos_pair_3s_mv"] == pytest.approx(3 * 3.9 * math.sqrt(2 / area), rel=1e-4)
+    vos = math.hypot(figs["pre_vos_pair_3s_mv"], figs["pre_vos_load_3s_mv"]) * 1e-3
+    leak = vos * figs["pre_gain_plan_tt"] / (4 * figs["pre_a0_tt_27c"])
+    assert figs["pre_vos_leak_3s_uv"] == pytest.approx(leak * 1e6, rel=1e-4)
+    assert figs["pre_vos_load_3s_mv"] < figs["pre_vos_pair_3s_mv"] / 5
+
+
 def test_nmos_is_chosen_and_the_area_meets_the_fold(sized):
     params, figs, _ = sized
     assert figs["pre_pair_nmos"] == 1

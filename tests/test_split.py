@@ -74,7 +74,7 @@ DELIBERATE = {
     "pre_vn_amp_worst_ss_cold_85c_nv", "pre_idda_worst_ff_hot_85c_ua",
     "pre_a0_margin_worst_ff_hot_85c", "pre_cmfb_pm_worst_ff_hot_m20c_deg",
     "pre_supply_ff_hot_85c_ua", "pre_supply_over_aim_ua", "pre_vn_over_aim_nv",
-    "pre_vos_pair_3s_mv", "pre_vos_leak_3s_uv",
+    "pre_vos_pair_3s_mv", "pre_vos_load_3s_mv", "pre_vos_leak_3s_uv",
     # the input chopper's sizing block (sizing/chopper.tcl)
     "chop_sw_m", "chop_vcm_v",
     # the supply budget at every corner and temperature (sizing/bias.tcl):
@@ -94,7 +94,7 @@ DELIBERATE = {
     "pre_need_n_ua", "pre_need_p_ua", "pre_pair_m_need", "pre_gain_plan_tt",
     "pre_vn_amp_worst_ss_cold_85c_nv", "pre_idda_worst_ff_hot_85c_ua", "pre_a0_margin_worst_ff_hot_85c",
     "pre_cmfb_pm_worst_ff_hot_m20c_deg", "pre_supply_ff_hot_85c_ua", "pre_supply_over_aim_ua",
-    "pre_vn_over_aim_nv", "pre_vos_pair_3s_mv", "pre_vos_leak_3s_uv",
+    "pre_vn_over_aim_nv", "pre_vos_pair_3s_mv", "pre_vos_load_3s_mv", "pre_vos_leak_3s_uv",
     *(f"pre_{k}_{c}_{t}c{u}" for k, u in (("idda", "_ua"), ("iopen", "_ua"), ("gm", "_us"),
                                            ("vn_white", "_nv"), ("vn_amp", "_nv"), ("a0", ""),
                                            ("a0_need", ""), ("cmfb_pm", "_deg"))
