@@ -5,7 +5,7 @@ clock: trim search at CLKOUT at 27 C in one run, then the chopping frequency and
 * and drops the subcircuit. tests/test_clock_bench.py runs this deck on a
 * behavioural stand-in.
 .param vdd = 1.2
-.param vcm = 0.6
+.param ocm = 0.6
 .csparam vdd_v = {vdd}
 
 * SUPPLIES AND PINS
@@ -13,15 +13,18 @@ clock: trim search at CLKOUT at 27 C in one run, then the chopping frequency and
 Vdda vdda 0 pwl(0 0 1u {vdd})
 Vddd vddd 0 pwl(0 0 1u {vdd})
 Vhold hold 0 dc 0
-Vinp inp 0 dc {vcm}
-Vinn inn 0 dc {vcm}
+* detector: its source S through 100 kohm to INP, INN on its DC reference,
+* both at V_CM (set in .control from the readout netlist's chop_vcm_v)
+Vdet det 0 dc 0
+Rdet det inp 100k
+Vref inn 0 dc 0
 * trim bits and TRIMEN: .control writes their waveforms with alter
 Vt0 trim0 0 pwl(0 0 1u 0)
 Vt1 trim1 0 pwl(0 0 1u 0)
 Vt2 trim2 0 pwl(0 0 1u 0)
 Vten trimen 0 pwl(0 0 1u 0)
 * output load of every readout bench; CLKOUT drives a tester's 10 pF
-Vocm ocm 0 dc {vcm}
+Vocm ocm 0 dc {ocm}
 Routp outp ocm 10meg
 Coutp outp ocm 1p
 Routn outn ocm 10meg
@@ -54,6 +57,8 @@ Xdut vdda vddd 0 inp inn outp outn hold trim0 trim1 trim2 trimen clkout readout
 
 .control
 set autostop
+alter vdet dc = $&chop_vcm_v
+alter vref dc = $&chop_vcm_v
 save v(xdut.ph1) v(clkout) v(tp) v(xdut.x1.a) v(xdut.gp) v(xdut.x1.e2) v(xdut.x1.en1) v(xdut.p1) v(xdut.p1b) v(xdut.p2) v(xdut.p2b) i(vddd)
 * the middle nets of the logic's series stacks, and the long inverters' outputs
 save v(xdut.x3.nm1) v(xdut.x3.nm2) v(xdut.x2.mq) v(xdut.x2.mb1) v(xdut.x2.mb2) v(xdut.x2.mh) v(xdut.x2.mc) v(xdut.x3.e1) v(xdut.x3.e2)

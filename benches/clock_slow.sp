@@ -12,15 +12,18 @@ clock_slow: trim search at CLKOUT at 27 C as in the clock bench, then both suppl
 * included here for them; signoff keeps those lines and drops its subcircuit.
 * tests/test_clock_bench.py runs this deck against a behavioural stand-in.
 .param vdd = 1.2
-.param vcm = 0.6
+.param ocm = 0.6
 .csparam vdd_v = {vdd}
 
 * supplies ramp 0 to vdd in 1 us without uic (review R6); HOLD low: the clock runs
 Vdda vdda 0 pwl(0 0 1u {vdd})
 Vddd vddd 0 pwl(0 0 1u {vdd})
 Vhold hold 0 dc 0
-Vinp inp 0 dc {vcm}
-Vinn inn 0 dc {vcm}
+* detector: its source S through 100 kohm to INP, INN on its DC reference,
+* both at V_CM (set in .control from the readout netlist's chop_vcm_v)
+Vdet det 0 dc 0
+Rdet det inp 100k
+Vref inn 0 dc 0
 * trim bits and TRIMEN ramp with the supplies; .control sets their end values with alter
 Vt0 trim0 0 pwl(0 0 1u 0)
 Vt1 trim1 0 pwl(0 0 1u 0)
@@ -28,7 +31,7 @@ Vt2 trim2 0 pwl(0 0 1u 0)
 Vten trimen 0 pwl(0 0 1u 0)
 * each output drives 10 Mohm || 1 pF to the output common mode (second review, case 5);
 * CLKOUT drives a tester's 10 pF
-Vocm ocm 0 dc {vcm}
+Vocm ocm 0 dc {ocm}
 Routp outp ocm 10meg
 Coutp outp ocm 1p
 Routn outn ocm 10meg
@@ -59,6 +62,8 @@ Xdut vdda vddd 0 inp inn outp outn hold trim0 trim1 trim2 trimen clkout readout
 .options method=gear chgtol=1e-15 trtol=1 rshunt=1e12 reltol=2e-3 abstol=1e-11
 
 .control
+alter vdet dc = $&chop_vcm_v
+alter vref dc = $&chop_vcm_v
 * only what the script reads is kept: the runs are long
 save v(xdut.ph1) v(clkout) v(tp) v(xdut.x1.a) v(xdut.gp) v(xdut.x1.e2) v(xdut.x1.en1)
 * Kept while the current plot is const, so that they outlive every run's plot:

@@ -53,6 +53,7 @@
 .csparam osc_search_b = 5
 .csparam osc_f_aim_khz = 94.1
 .csparam bias_qs_n = 1
+.csparam chop_vcm_v = 0.4
 
 .subckt readout VDDA VDDD VSS INP INN OUTP OUTN HOLD TRIM0 TRIM1 TRIM2 TRIMEN CLKOUT
 * the code from the trim pins, each against half the supply

@@ -14,13 +14,13 @@ are in the project's document "Second review of the plan".
 
 | id | failing case | fix in the plan | covered by |
 |---|---|---|---|
-| R1 | Loads and CMFB carry DC after the demodulator, so their mismatch (about 220 uV sigma for 1 x 9 um PMOS loads) and their 1/f noise are never chopped. | Every DC-carrying device of the signal path sits inside the chopper pair. The loads are chopped as well, or the demodulation comes after the loads. The sizing code carries the load term (the plan, section 1 item 4 and F2). | Not built yet: `unbuilt:block:preamplifier` and `unbuilt:block:demodulator`. The term is caught by the offset row `readout:spec:residual_offset*` and by `unbuilt:study:sizing_in_code`. |
+| R1 | Loads and CMFB carry DC after the demodulator, so their mismatch (about 220 uV sigma for 1 x 9 um PMOS loads) and their 1/f noise are never chopped. | Every DC-carrying device of the signal path sits inside the chopper pair. The loads are chopped as well, or the demodulation comes after the loads. The sizing code carries the load term (the plan, section 1 item 4 and F2). | The preamplifier (doc/preamp.md) puts every device that carries DC, the pair, the cascodes, the loads and the CMFB, between the input chopper and its outputs PO1 PO2, where the demodulator will switch its output currents: the loads' and the pair's mismatch and 1/f are chopped. sizing/preamp.tcl carries the load term (0.19 mV at 3 sigma against the pair's 2.93) and the leak of both through the integrator (27 uV at tt, 27 C); tests/test_sizing_preamp.py checks them by hand. The demodulator itself is `unbuilt:block:demodulator`; the offset that results is `readout:spec:residual_offset*`. |
 | R2 | One noise realisation over 100 Hz to 1 kHz scatters by about 12 % in density, so the noise row would pass or fail at random. | The bench records its injected sources and estimates the in-band transfer from them. The scatter between two realisations is stated and tested (the plan, section 2). | Not built yet: `unbuilt:study:noise_from_dotnoise` and `readout:spec:input_noise*`. |
 | R3 | With the tail open, the gain difference is near zero with either sign. log10 of a negative value stops ngspice, so the run is void instead of failing. | The bench prints the signed linear gain. gain_db = -200 when the gain is not positive, and vos_uv = 1e6 when the offset has no positive gain (the plan, section 2). | Not built yet: `readout:spec:chopped_gain*`, `readout:spec:residual_offset*` and the fault `unbuilt:fault:tail_open_gain`. |
 | R4 | Minimum input switches near mid-rail reach 197 kohm at ss, -20 C. Their noise lifts the total to about 97 nV/rtHz against 80. | V_CM and the switch size are sizing outputs. Two conducting switches add at most 20 kohm at the worst corner, and their noise is in the budget (the plan, section 1 item 4 and section 3). | The chopper's sizing (sizing/chopper.tcl) derives V_CM and the switch fingers and prints the pair's R_on and noise at every corner and temperature; tests/test_sizing_chopper.py checks it by hand and against kit .op runs. The bench chopper_ron holds the extracted cell to 11 kohm at every corner at -20, 27 and 85 C (row chopper_ron, doc/chopper.md). The switches' noise in the readout's total waits for `readout:spec:input_noise*`. |
 | R5 | Trim steps of 1.45 aimed at 100 kHz settle near the edge of the window. A span that reaches 2.45 times R_TH trims a halved R_TH back in, so rhigh_halved is never caught. | The search aims at 94.1 kHz, adjacent codes differ by at most 1.2, and the span is 0.75 to 1.6 times R_TH. The sizing code asserts these bounds (the plan, section 3, F1). | The oscillator is built (doc/oscillator.md). sizing/oscillator.tcl searches the trim ladder's integer sections and asserts adjacent codes at most 1.2 apart and the span 0.6 to 1.5 of the nominal R_TH, the span R14 set in place of 0.75 to 1.6; tests/test_sizing_oscillator.py holds both bounds and stops the sizing at a tighter one. The clock bench's search aims at 94.1 kHz (osc_f_aim_khz). The fault rhigh_halved is a [[fault]]; in the signoff run at dd457bd signoff judged it caught (R11's row). |
 | R6 | A bench that starts from a DC operating point at full supply may land in the conducting state, so a bias cell that never starts passes. | Every transient bench ramps the supplies from 0 without uic. The fault startup_removed must fail chop_frequency (the plan, sections 2 and 7). | The bias cell's start-up works at DC, through no capacitor: it compares MIP's current with the sense npn QS's copy of Q1's current (doc/bias.md). Its benches ramp VDDD from 0 without uic, in 1 us (bench bias) and in 10 ms (bench bias_slow), and it starts at all five corners on both; the clock bench ramps both supplies in 1 us without uic and the readout schematic meets chop_frequency and nonoverlap at every corner and temperature (doc/clock.md, signoff run at dd457bd). The GP capacitor that had started the core through its coupling is removed, and the fault startup_removed (tests/faults/startup_removed.patch) is a [[fault]] of chop_frequency: without the branch the clock stays dead at ten of the fifteen points, and signoff judged it caught (the CI run of bb46264, doc/clock.md). The 10 ms ramp of the whole clock (bench clock_slow) is built but not in the sign-off run: ngspice stopped its runs at every corner before the ramp's end (`readout:spec:chop_frequency*`). |
-| R7 | VDDA also fed the bias cell, so with the tail open I(VDDA) stayed above 0.4 uA at four of five corners. | VDDA feeds the preamplifier alone, and its tail carries at least 4 times its reference leg (the plan, section 1 item 4). | Not built yet: `readout:spec:preamp_current*` and the fault `unbuilt:fault:tail_open_current`. |
+| R7 | VDDA also fed the bias cell, so with the tail open I(VDDA) stayed above 0.4 uA at four of five corners. | VDDA feeds the preamplifier alone, and its tail carries at least 4 times its reference leg (the plan, section 1 item 4). | VDDA feeds the preamplifier alone (schematic/readout.tcl): its tail of 10 bias currents, the VBP leg and the two CMFB tails of half a bias current each; the reference diode takes the bias cell's current from VDDD. With the tail open 1.5 bias currents are left on VDDA, 0.20 uA at ff_hot, 85 C (sizing/preamp.tcl, pre_iopen_*). Bench preamp_static prints I(VDDA) at every corner (doc/preamp.md); the row preamp_current and the fault tail_open_current wait for the supply bench and readout's layout (`readout:spec:preamp_current*`, `unbuilt:fault:tail_open_current`). |
 | R8 | Any enclosing ring meets "inside a closed ring of the right tap". A missing inner ring inside an outer one is not flagged, and row-end dummies miss the columns of a 2-D array. | Rings are owned and labelled by tile.tcl. Each ringed cell has its own ring as the nearest enclosing one, with dummies on all open sides. Tests cover nested rings with the inner ring removed and with the outer one removed (the plan, section 6). | layout/tile/rings.tcl makes each ring a cell OWNER__ring labelled ring_OWNER, and layout/tile/fets.tcl and layout/tile/arrays.tcl each dummy a cell OWNER__dummy_*; layout/rules.py (`make check-layout`) holds every device to its own closed ring of the right tap as the nearest enclosing one, and every matched array to dummies on all sides. tests/test_rules.py: a 5 nm ring gap, nested rings with the inner and with the outer removed (both creation orders), wrong tap kind, missing end dummies, a 2-D array missing a column of dummies, two arrays in both orders. The signed-off cell input_stage nests pair_in's and tail's rings in its own; the fault guard_ring_removed deletes pair_in's nested ring and `make check-layout` says "guard ring" (signoff faults check). |
 | R9 | The clock faults land before readout is in [library], so they have no passing item to turn failing. A netlist-only patch fails LVS rather than the row. | readout is listed from the oscillator step with layout = "", and its rows run on its schematic. Fault patches change sources that both the netlister and the layout read (the plan, sections 5 and 7). | readout is in [library] with `layout = ""` and a netlister (schematic/readout.tcl) holding the bias cell, the oscillator and the clock generator; chop_frequency, nonoverlap and npn_vce_clock run on its schematic (items ROW/schematic) and are met at every corner and temperature (doc/clock.md). The patches of the faults rhigh_halved (sizing/oscillator.tcl's params) and nonoverlap_shorted (schematic/clock_devices.tcl, the device tables of the clock generator's rows) change sources that both the netlister and the layout read, and each fault builds with `make -B cells`; both are [[fault]] entries, and in the signoff run at dd457bd (trtol 1) every run of both completed and signoff judged both caught (doc/clock.md). |
 | R10 | 165 to 200 ms of simulated time of the extracted readout does not fit 60 minutes on 2 cores. | A 100 us tt run of the extracted block is timed first and the plan is made from it. Other cuts: cross-spectral noise on a few ms, a two-code trim search, one run a sample for gain and offset, `minutes` on every bench. Only record lengths are cut, each with a stated uncertainty (the plan, section 8). | Not built yet: the timing run needs `unbuilt:block:readout_layout` and `unbuilt:study:rc_extraction`. No bench exists yet to set `minutes`. |
@@ -29,7 +29,7 @@ are in the project's document "Second review of the plan".
 | R13 | The demodulated offset leaves a ripple at fchop that the 100 kS/s column aliases into the band when fchop drifts through 99 to 101 kHz. | The output filter takes 60 dB or more off fchop, or a ripple loop removes it; the noise bench samples at 100 kS/s with fchop near 100 kHz (the plan, F8). | Not built yet: `unbuilt:block:demodulator` and `readout:spec:input_noise*`. |
 | R14 | ss_cold needs 0.71 of R_TH at 27 C, below a span from 0.75; with 0.9 us of dead time and 2 % more capacitance it reads 69 kHz at -20 C. | Span 0.6 to 1.5 in steps of at most 1.2; C sized with the dead time and the node's parasitic capacitance included (the plan, F1). | sizing/oscillator.tcl: ladder 0.598 to 1.5 of the nominal, C sized from the half period less a hand dead time (0.76 us at tt) and 66 fF of node capacitance, and the predicted frequency at every corner and temperature with the searched code (build/sizing.txt); the clock bench's figures at ss_cold are in doc/oscillator.md. The layout's wiring adds about 150 fF more on each timing node (pex of oscillator), which the schematic rows do not see yet: `unbuilt:block:readout_layout` and `unbuilt:study:rc_extraction`. |
 | R15 | Resistor loads cannot give 30 dB in weak inversion at 1.2 V: 31.6 n UT across each load. | Active loads with common-mode feedback, or two stages, sized in code and checked at ff_hot and ss_cold (the plan, F3). | Not built yet: `unbuilt:block:preamplifier` and `readout:spec:chopped_gain*`. |
-| R16 | The integrating capacitor sits on the preamplifier's output, whose conductance leaks it, so Vos G / (4 A0) of the pair's offset is left (111 uV at 3 sigma with cascoded loads at G = 35.5); the hold and buffer add their own mismatch, unchopped. | A0 at least 15 G at every corner, a cascoded output or an active integrator; buffer devices of about 70 um2, or the output stage chopped (the plan, F2). | Not built yet: `unbuilt:block:preamplifier` (A0) and `unbuilt:block:demodulator` (hold and buffer); the offset that follows is `readout:spec:residual_offset*`. |
+| R16 | The integrating capacitor sits on the preamplifier's output, whose conductance leaks it, so Vos G / (4 A0) of the pair's offset is left (111 uV at 3 sigma with cascoded loads at G = 35.5); the hold and buffer add their own mismatch, unchopped. | A0 at least 15 G at every corner, a cascoded output or an active integrator; buffer devices of about 70 um2, or the output stage chopped (the plan, F2). | A0: the cascodes' two fingers in series give A0 of 849 to 1336 in the sizing and at least 1.39 times 15 G at every corner and temperature, G the demodulator's planned gain (sizing/preamp.tcl); bench preamp_static measures A0 at every corner (doc/preamp.md). The hold and buffer are `unbuilt:block:demodulator`; the offset they leave is `readout:spec:residual_offset*`. |
 | R17 | The sizing's shot-noise formula reads the kit's lv PMOS low (fnto 1.85, 1/f corner near 45 kHz), so the total at sf_hot is about 92 nV/rtHz; more current breaks the supply, because the clock path's legs alone came to 1.36 uA at ff_hot. | The noise budget from the kit's .noise at every corner; the clock path's legs cut, not only its crowbar current (the plan, section 3, F10). | Clock path: bench clock_supply (benches/clock_supply.sp) prints each block's VDDD current at every corner and temperature (doc/clock.md, supply). The legs were not cut: three attempts to halve the oscillator's comparators and to draw its logic's NMOS at W 0.5 L 0.13 um made its latch sit halfway (doc/oscillator.md, supply), so the path draws 1.25 uA at tt, 27 C and 2.48 uA at ff_hot, 85 C on the schematic, over the plan's 0.7 and 1.2. sizing/bias.tcl predicts the path at every corner and temperature (legs of I, switched charge scaled by the kit's drive, the NMOS leakage) and names the worst point of the block, 4.38 uA at ff_hot, 85 C against the specification's 4; tests/test_sizing_budget.py holds the prediction within 15 % of the bench's fixture at tt, 27 C and ff_hot, 85 C. Noise: the sizing prints the old estimate at every corner as a lower bound (`budget_vn_*_lb_nv`); the kit's .noise is `unbuilt:block:preamplifier` and `unbuilt:study:noise_from_dotnoise`. |
 | R18 | A transfer of some 30 ns leaves the hold a memory C_h / (C_int + C_h), so a fit on each period alone reads the white transfer low; sources between the choppers leak through the integrator unsigned; the reset and transfer kT/C is in no source. | The fit uses the present and three previous periods, signed and unsigned means, both kT/C terms injected, a residual over 5 % fails (the plan, section 2). | Not built yet: `unbuilt:study:noise_from_dotnoise` and `readout:spec:input_noise*`. |
 | R19 | The CI table does not close at the assumed rate, and the rate itself was not measured; floating middle nodes of series stacks were held by trtol 1 at twice the CPU. | The rate is measured on the extracted readout before the signal benches' faults and samples enter CI; the table is recounted; floating nodes are designed out (the plan, section 8). | Floating nodes: each middle net of the logic's series stacks has a keeper in the other row (schematic/clock_devices.tcl, schematic/osc_devices.tcl), and the clock bench prints their worst excursion beyond the rails (stretch rows clock_stack_below_vss and clock_stack_above_vdd). The clock benches still run with the earlier option set (trtol 1, chgtol 1e-15, rshunt): at ngspice's default trtol and chgtol, with or without a 20 ns internal step or rshunt, runs stopped once a Newton iterate of a rejected step held NaN (doc/clock.md, numerics; tests/misses.md). Each clock transient ends once the edges it measures are in (ngspice's autostop). R_TH and R_P are drawn in long segments, 37 resistor lines in readout's netlist where there were 192 (tests/test_resistor_count.py). doc/clock.md gives the cost before and after. The rate on the extracted readout waits for `unbuilt:block:readout_layout` and `unbuilt:study:rc_extraction`. |
