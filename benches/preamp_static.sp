@@ -1,0 +1,132 @@
+preamp_static: the static preamplifier with phase 1 held (the input chopper straight): supply, gm, output resistance, gain and input-referred noise with the detector's 100 kohm
+* signoff supplies models, .temp, params and cells; the readout netlist is
+* included for its .csparam lines (V_CM, the bias cell's sense npns). The
+* post script benches/preamp_static_post.py fits the noise and sets the
+* figures beside the sizing's.
+*
+* The bias cell, the input chopper and the preamplifier are wired as in
+* readout, with readout's instance names, and the chopper's NMOS drives sit
+* where readout's HOLD = 1 leaves them (P1 at VDDD, P2 at VSS). readout
+* whole is not used: with its oscillator and clock generator the operating
+* point at full supply failed at ss_cold, -20 C, and sf_hot, 27 C (gmin
+* and source stepping end on NaN in the kit's PSP103, which has no $limit),
+* and ngspice's transient op from a supply ramp failed at sf_hot, 85 C.
+.param vdd = 1.2
+.csparam vdd_v = {vdd}
+
+* SUPPLIES AND PINS
+* DC supplies: the operating point must find the bias cell started
+Vdda vdda 0 dc {vdd}
+Vddd vddd 0 dc {vdd}
+Vp1 p1 0 dc {vdd}
+Vp2 p2 0 dc 0
+* detector: its source S through 100 kohm to INP, INN on its DC reference,
+* both at V_CM (set in .control); Vdet is the noise input
+Vdet det 0 dc 0 ac 1
+Rdet det inp 100k
+Vref inn 0 dc 0
+* AC test current into PO1 and out of PO2, in quadrature with Vdet
+Itest po2 po1 dc 0 ac 1n 90
+* temperature probe: T = 27 + (1 mA / I - 1) / 1e-3
+Vtp tp 0 dc 1
+Rtp tp 0 1k tprobe
+.model tprobe r (tc1=1e-3 tnom=27)
+
+X1 ib vddd 0 gp bias
+X4 0 inp inn g1 g2 p1 p2 chopper
+X5 vdda 0 ib g1 g2 po1 po2 preamp
+.include $ROOT/build/spice/readout.spice
+* Every operating point is ngspice's transient op: the sources ramp from 0
+* in 1 us and the circuit runs 60 us at 50 ns steps (gear), so the bias
+* cell starts as at power-up. Newton at full supply, with gmin and source
+* stepping, failed at ff_hot, 27 C, and with a nodeset at other corners.
+.options method=gear
+
+.control
+optran 0 0 0 50n 60u 1u
+alter vdet dc = $&chop_vcm_v
+alter vref dc = $&chop_vcm_v
+save all @n.x5.x1.xm1.nsg13_lv_nmos[gm] @n.x5.x1.xmr.nsg13_lv_nmos[ids] @n.x5.x1.xmt.nsg13_lv_nmos[ids] @n.x5.x1.xmb1.nsg13_lv_nmos[ids] @n.x5.x2.xmct1.nsg13_lv_nmos[ids] @n.x5.x2.xmct2.nsg13_lv_nmos[ids]
+
+* OPERATING POINT
+op
+let t_run = 27 + (1e-3/(-i(vtp)) - 1)/1e-3
+let idda = -i(vdda)*1e6
+let iddd = -i(vddd)*1e6
+let gm = @n.x5.x1.xm1.nsg13_lv_nmos[gm]*1e6
+let ibias = @n.x5.x1.xmr.nsg13_lv_nmos[ids]*1e9
+let po_cm = (v(po1) + v(po2))/2
+* greatest npn13G2 VCE: Q1's A, Q2's GP - E2, the sense QS's EN1
+let vq1 = v(x1.a)
+let vq2 = v(gp) - v(x1.e2)
+let vq3 = 0
+if bias_qs_n gt 0
+  let vq3 = v(x1.en1)
+end
+let vq = (vq1 + vq2 + abs(vq1 - vq2))/2
+let vq = (vq + vq3 + abs(vq - vq3))/2
+* VDDA's current returns through the preamplifier's NMOS mirrors: the
+* tail MT, the VBP leg MB1 and the CMFB tails MCT1 MCT2
+let isink = @n.x5.x1.xmt.nsg13_lv_nmos[ids] + @n.x5.x1.xmb1.nsg13_lv_nmos[ids] + @n.x5.x2.xmct1.nsg13_lv_nmos[ids] + @n.x5.x2.xmct2.nsg13_lv_nmos[ids]
+let balance = (idda - isink*1e6)/idda*100
+* The bias cell has a dead state with no current, where a live cell gives
+* the preamplifier's reference 78 to 140 nA over the corners. op_ok is 0,
+* and every figure fails, when that current is under 20 nA, a supply takes
+* current in or VDDA's balance is off by 1 %; the last two mark an
+* operating point that is no solution (one was seen on readout whole with
+* rshunt at ff_hot, -20 C, VDDD taking in 27 uA).
+let op_ok = (ibias gt 20)*(idda gt 0)*(iddd gt 0)*(abs(balance) lt 1)
+set ok_s = "$&op_ok"
+set gm_s = "$&gm"
+set idda_s = "$&idda"
+echo "temp_c = $&t_run"
+echo "ibias_na = $&ibias"
+echo "iddd_ua = $&iddd"
+echo "po_cm_v = $&po_cm"
+echo "vce_max_v = $&vq"
+echo "idda_balance_pct = $&balance"
+echo "op_ok = $ok_s"
+
+* SMALL SIGNAL
+* One AC point at 10 uHz, far below the outputs' pole, where the gain and
+* the output resistance are real: the real part of v(PO1,PO2) is the gain
+* from the detector's 1 V, the imaginary part 1 nA times the differential
+* output resistance. The gain is signed so that it is positive: G1 drives
+* PO1 through M1's drain, so the stage inverts.
+ac lin 1 10u 10u
+let a0_ac = -real(v(po1, po2)/v(inp, inn))
+let rout = imag(v(po1, po2))/1e-9*1e-6
+set a0_ac_s = "$&a0_ac"
+set rout_s = "$&rout"
+
+* NOISE
+* The amplifier alone is the total less the detector's resistor's own
+* contribution, which the post script reads from ngspice's per-device
+* output and sets beside 4kTR; the input chopper's switches are read
+* likewise.
+set wr_singlescale
+set wr_vecnames
+noise v(po1, po2) vdet dec 50 10 1meg 1
+setplot previous
+wrdata noise.txt inoise_spectrum onoise_spectrum onoise_rdet onoise_n.x4.xs1.nsg13_lv_nmos onoise_n.x4.xs2.nsg13_lv_nmos onoise_n.x4.xs3.nsg13_lv_nmos onoise_n.x4.xs4.nsg13_lv_nmos
+
+let a0 = $gm_s*$rout_s/2
+let idda = $idda_s
+let gm = $gm_s
+let rout = $rout_s
+let a0_ac = $a0_ac_s
+if $ok_s eq 0
+  let idda = 0
+  let gm = 0
+  let rout = 0
+  let a0 = 0
+  let a0_ac = 0
+end
+echo "idda_ua = $&idda"
+echo "gm_us = $&gm"
+echo "rout_mohm = $&rout"
+echo "a0 = $&a0"
+echo "a0_ac = $&a0_ac"
+rusage time totiter
+.endc
+.end
