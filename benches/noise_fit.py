@@ -8,9 +8,10 @@ K_B = 1.380649e-23
 FIT_LO_HZ = 100.0
 FIT_HI_HZ = 100e3
 MIN_POINTS = 5
-# a fitted 1/f coefficient below zero by less than this share of the white
-# level at the range's start is rounding and is read as zero
-K_ZERO_TOL = 1e-6
+# A fitted 1/f coefficient below zero by less than this share of the white
+# level at the range's start is read as zero: a spectrum that is the
+# difference of two (the switches taken out) carries rounding of that size.
+K_ZERO_TOL = 1e-3
 
 
 def read_spectrum(path, names):

@@ -68,7 +68,7 @@ let vq = (vq + vq3 + abs(vq - vq3))/2
 * VDDA's current returns through the preamplifier's NMOS mirrors: the
 * tail MT, the VBP leg MB1 and the CMFB tails MCT1 MCT2
 let isink = @n.x5.x1.xmt.nsg13_lv_nmos[ids] + @n.x5.x1.xmb1.nsg13_lv_nmos[ids] + @n.x5.x2.xmct1.nsg13_lv_nmos[ids] + @n.x5.x2.xmct2.nsg13_lv_nmos[ids]
-let balance = (idda - isink*1e6)/idda*100
+let balance = (idda - isink*1e6)/(abs(idda) + 1e-6)*100
 * The bias cell has a dead state with no current, where a live cell gives
 * the preamplifier's reference 78 to 140 nA over the corners. op_ok is 0,
 * and every figure fails, when that current is under 20 nA, a supply takes

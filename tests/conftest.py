@@ -57,13 +57,17 @@ def run_ngspice(run_dir, deck, files=(), timeout=300):
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
-def bench_may_fail(name):
+def bench_may_fail(name, none_listed=False):
     """the measures signoff/readout.toml's [[bench]] NAME lists in may_fail,
-    in lower case; a bench that is not there, or lists none, fails"""
+    in lower case; a bench that is not there fails, and so does one that
+    lists none unless NONE_LISTED says it has no measure to list"""
     import tomllib
     with open(ROOT / "signoff/readout.toml", "rb") as fh:
         benches = {b["name"]: b for b in tomllib.load(fh)["bench"]}
     assert name in benches, f"no [[bench]] {name} in signoff/readout.toml"
+    if none_listed:
+        assert "may_fail" not in benches[name], f"[[bench]] {name} lists may_fail"
+        return []
     assert benches[name].get("may_fail"), f"[[bench]] {name} lists no may_fail"
     return [n.lower() for n in benches[name]["may_fail"]]
 
@@ -76,7 +80,6 @@ def run_bench_deck(run_dir, deck, may_fail, timeout=120):
     a failed measure MAY_FAIL names, as in signoff. The figures are the
     'name = number' lines, each printed once, the MAY_FAIL names left out."""
     import shutil
-    assert may_fail, "no may_fail names"
     shutil.copy(pathlib.Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run_dir)
     env = dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     res = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, env=env,
@@ -85,7 +88,7 @@ def run_bench_deck(run_dir, deck, may_fail, timeout=120):
     assert res.returncode == 0, res.stdout[-2000:] + res.stderr[-2000:]
     allowed = re.compile(r"(?i)^\s*(error: measure\s+|\.meas tran )(" + "|".join(may_fail) + r")\b")
     bad = [l for l in (res.stdout + res.stderr).splitlines()
-           if re.search(r"error|failed|aborted", l, re.I) and not allowed.match(l)]
+           if re.search(r"error|failed|aborted", l, re.I) and not (may_fail and allowed.match(l))]
     assert not bad, bad
     fig = {}
     for name, value in FIGURE.findall(res.stdout):
