@@ -32,12 +32,12 @@ def read_spectrum(path, names):
     rows = lines[1:]
     if len(rows) < MIN_POINTS:
         raise ValueError(f"{path}: {len(rows)} rows, fewer than {MIN_POINTS}")
+    if any(len(r) != len(head) for r in rows):
+        raise ValueError(f"{path}: rows of unequal length, or not one number a column of its first line")
     try:
         data = np.array([[float(x) for x in r] for r in rows])
     except ValueError as exc:
         raise ValueError(f"{path}: garbled number ({exc})") from None
-    if data.ndim != 2 or data.shape[1] != len(head):
-        raise ValueError(f"{path}: rows of unequal length, or not one a column of its first line")
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: a value is not finite")
     f = data[:, head.index("frequency")]

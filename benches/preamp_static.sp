@@ -15,7 +15,6 @@ preamp_static: the static preamplifier with phase 1 held (the input chopper stra
 .csparam vdd_v = {vdd}
 
 * SUPPLIES AND PINS
-* DC supplies: the operating point must find the bias cell started
 Vdda vdda 0 dc {vdd}
 Vddd vddd 0 dc {vdd}
 Vp1 p1 0 dc {vdd}
@@ -27,7 +26,8 @@ Rdet det inp 100k
 Vref inn 0 dc 0
 * AC test current into PO1 and out of PO2, in quadrature with Vdet
 Itest po2 po1 dc 0 ac 1n 90
-* temperature probe: T = 27 + (1 mA / I - 1) / 1e-3
+* temperature probe: T = 27 + (1 mA / I - 1) / 1e-3; a voltage source,
+* since ngspice's transient op left a DC current source at 0
 Vtp tp 0 dc 1
 Rtp tp 0 1k tprobe
 .model tprobe r (tc1=1e-3 tnom=27)
@@ -39,7 +39,8 @@ X5 vdda 0 ib g1 g2 po1 po2 preamp
 * Every operating point is ngspice's transient op: the sources ramp from 0
 * in 1 us and the circuit runs 60 us at 50 ns steps (gear), so the bias
 * cell starts as at power-up. Newton at full supply, with gmin and source
-* stepping, failed at ff_hot, 27 C, and with a nodeset at other corners.
+* stepping, failed at ff_hot, 27 C; started with GP at VDDD, at tt, 85 C,
+* sf_hot, 27 C, and fs_cold, 85 C.
 .options method=gear
 
 .control
