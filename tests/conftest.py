@@ -12,7 +12,8 @@ MAGICRC = pathlib.Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicr
 # other cells, in an order in which each is defined before it is used
 BIAS_CELLS = ["pcore", "ncore", "su_p", "su_n", "su_long", "npn1", "rptat", "qarray", "bias"]
 READOUT_CELLS = BIAS_CELLS + ["osc_p2", "osc_n2", "osc_pu", "osc_nu", "osc_pl", "osc_nl", "rth", "ctime",
-                              "oscillator", "clk_p2", "clk_pu", "clk_nu", "clkgen", "readout"]
+                              "oscillator", "clk_p2", "clk_pu", "clk_nu", "clkgen", "chopper", "pre_n1",
+                              "pre_n2", "pre_n3", "pre_p1", "pre_p2", "preamp", "readout"]
 
 
 def run_magic(script, cwd, env=None, timeout=300):

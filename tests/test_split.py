@@ -68,6 +68,19 @@ DELIBERATE = {
       for c in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold") for t in ("m20", "27", "85")),
     *(f"budget_vn_{k}_{c}_lb_nv" for k in ("amp", "total")
       for c in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")),
+    # the input chopper and the preamplifier (sizing/chopper.tcl,
+    # sizing/preamp.tcl) add their own params and figures; the worst points
+    # are named as the sizing of 6b1e4f5 finds them
+    "chop_sw_m", "chop_vcm_v",
+    *(f"pre_{k}_m" for k in ("pair", "trim", "casc", "diode", "cap", "cmfb", "leg", "load", "mr", "mt")),
+    *(f"pre_{k}_{c}_{t}c{u}" for k, u in (("a0", ""), ("a0_need", ""), ("cmfb_pm", "_deg"), ("gm", "_us"),
+                                          ("idda", "_ua"), ("iopen", "_ua"), ("vn_amp", "_nv"), ("vn_white", "_nv"))
+      for c in ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold") for t in ("m20", "27", "85")),
+    "pre_gain_plan_tt", "pre_need_n_ua", "pre_need_p_ua", "pre_pair_area_um2", "pre_pair_m_need",
+    "pre_pair_nmos", "pre_tail_ratio", "pre_supply_ff_hot_85c_ua", "pre_supply_over_aim_ua",
+    "pre_vn_over_aim_nv", "pre_vos_leak_3s_uv", "pre_vos_pair_3s_mv",
+    "pre_idda_worst_ff_hot_85c_ua", "pre_cmfb_pm_worst_ff_hot_m20c_deg", "pre_vn_amp_worst_ss_cold_85c_nv",
+    "pre_a0_margin_worst_ff_hot_85c",
 }
 
 # line forms of the two sizing outputs: name and the rest of the line
