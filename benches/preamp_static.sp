@@ -8,9 +8,10 @@ preamp_static: the static preamplifier with phase 1 held (the input chopper stra
 * readout, with readout's instance names, and the chopper's NMOS drives sit
 * where readout's HOLD = 1 leaves them (P1 at VDDD, P2 at VSS). readout
 * whole is not used: with its oscillator and clock generator the operating
-* point at full supply failed at ss_cold, -20 C, and sf_hot, 27 C (gmin
-* and source stepping end on NaN in the kit's PSP103, which has no $limit),
-* and ngspice's transient op from a supply ramp failed at sf_hot, 85 C.
+* point at full supply, the clock's nets started from HOLD's state, failed
+* at ss_cold, -20 C, and sf_hot, 27 C (gmin and source stepping end on NaN
+* in the kit's PSP103, which has no $limit), and ngspice's transient op
+* from a supply ramp failed at sf_hot, 85 C.
 .param vdd = 1.2
 .csparam vdd_v = {vdd}
 
