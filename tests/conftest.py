@@ -59,13 +59,17 @@ def run_ngspice(run_dir, deck, files=(), timeout=300):
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
 
 
-def bench_may_fail(name):
+def bench_may_fail(name, none_listed=False):
     """the measures signoff/readout.toml's [[bench]] NAME lists in may_fail,
-    in lower case; a bench that is not there, or lists none, fails"""
+    in lower case; a bench that is not there fails, and so does one that
+    lists none unless NONE_LISTED says it has no measure to list"""
     import tomllib
     with open(ROOT / "signoff/readout.toml", "rb") as fh:
         benches = {b["name"]: b for b in tomllib.load(fh)["bench"]}
     assert name in benches, f"no [[bench]] {name} in signoff/readout.toml"
+    if none_listed:
+        assert "may_fail" not in benches[name], f"[[bench]] {name} lists may_fail"
+        return []
     assert benches[name].get("may_fail"), f"[[bench]] {name} lists no may_fail"
     return [n.lower() for n in benches[name]["may_fail"]]
 
