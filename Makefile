@@ -13,7 +13,7 @@ SIGNOFF ?= signoff
 SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
 
 # cells in signoff/readout.toml's [library]
-CELLS  := detector pair_in tail rptat ctime input_stage pcore ncore su_p su_n su_long npn1 qarray bias osc_p2 osc_n2 osc_pu osc_nu osc_pl osc_nl rth oscillator clk_p2 clk_pu clk_nu clkgen pre_n1 pre_n2 pre_n3 pre_p1 pre_p2 pre_p3 pre_p4 preamp chopper
+CELLS  := detector pair_in tail rptat ctime input_stage pcore ncore su_p su_n su_long npn1 qarray bias osc_p2 osc_n2 osc_pu osc_nu osc_pl osc_nl rth oscillator clk_p2 clk_pu clk_nu clkgen pre_n1 pre_n2 pre_p1 pre_p2 pre_p3 pre_p4 pre_cap preamp chopper
 LEAVES := $(wildcard layout/leaf/*.mag)
 
 # the sizing and the netlisters: an entry point, a common part and one file a
@@ -70,7 +70,7 @@ build/gds/osc_pu.gds build/gds/osc_nu.gds build/gds/oscillator.gds: $(NETLIST_SR
 # the preamplifier's rows read their devices from the tables the netlister
 # reads, and their ports from the netlister; its top reads its ports and
 # its rows' nets from the netlister
-PRE_ROWS := pre_n1 pre_n2 pre_n3 pre_p1 pre_p2 pre_p3 pre_p4
+PRE_ROWS := pre_n1 pre_n2 pre_p1 pre_p2 pre_p3 pre_p4 pre_cap
 $(PRE_ROWS:%=build/gds/%.gds) build/gds/preamp.gds: $(NETLIST_SRC)
 build/gds/preamp.gds: $(PRE_ROWS:%=build/gds/%.gds)
 # the input chopper's row reads its switches from the table the netlister

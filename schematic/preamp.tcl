@@ -40,10 +40,6 @@ proc netlist::pre_n2 {} {
     global l2_unit_w l2_unit_l
     return [merged_row pre_n2 "VSS VDDA IB VBP D1 D2 PO1 PO2 CM" [predev::n2] n $l2_unit_w $l2_unit_l VSS]
 }
-proc netlist::pre_n3 {} {
-    global l2_unit_w l2_unit_l
-    return [merged_row pre_n3 "VSS PO1 PO2" [predev::n3] n $l2_unit_w $l2_unit_l VSS]
-}
 proc netlist::pre_p1 {} {
     global plong_w plong_l
     return [merged_row pre_p1 "VDDA VBP PO1" [predev::p1] p $plong_w $plong_l VDDA]
@@ -61,6 +57,19 @@ proc netlist::pre_p4 {} {
     return [merged_row pre_p4 "VDDA CM PO2" [predev::p4] p $plong_w $plong_l VDDA]
 }
 
+# pre_cap -- an output capacitor: cap_cmim units with a ring of shorted
+# dummies, in its own p-tap ring, as the oscillator's ctime
+proc netlist::pre_cap {} {
+    global cmim_unit_w pre_cap_cols pre_cap_rows
+    set w [um $cmim_unit_w]
+    set ndum [expr {2 * ($pre_cap_cols + $pre_cap_rows) + 4}]
+    return [join [list \
+        ".subckt pre_cap CT CB SUB" \
+        "XC CT CB cap_cmim w=$w l=$w m=[expr {$pre_cap_cols * $pre_cap_rows}]" \
+        "XCDUM CB CB cap_cmim w=$w l=$w m=$ndum" \
+        ".ends pre_cap"] \n]
+}
+
 # preamp -- the preamplifier on VDDA: the pair's gates G1 G2 from the input
 # chopper, the bias cell's current into IB, the outputs PO1 PO2 to the
 # demodulator
@@ -69,10 +78,11 @@ proc netlist::preamp {} {
         ".subckt preamp VDDA VSS IB G1 G2 PO1 PO2" \
         "X1 VSS IB VBP G1 G2 D1 D2 pre_n1" \
         "X2 VSS VDDA IB VBP D1 D2 PO1 PO2 CM pre_n2" \
-        "X3 VSS PO1 PO2 pre_n3" \
         "X4 VDDA VBP PO1 pre_p1" \
         "X5 VDDA VBP PO2 pre_p2" \
         "X6 VDDA VBP CM PO1 pre_p3" \
         "X7 VDDA CM PO2 pre_p4" \
+        "X8 PO1 VSS VSS pre_cap" \
+        "X9 PO2 VSS VSS pre_cap" \
         ".ends preamp"] \n]
 }

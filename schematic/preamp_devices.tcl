@@ -10,8 +10,8 @@
 # M7 M8 (two long fingers in series, a on VDDA, b on the output) on VBP, and the CMFB trims M9 M10 on CM. The tail, the VBP leg MB1
 # and the CMFB tails MCT mirror the bias cell's current in the diode MR. VBP
 # is the diode MPB; the CMFB compares each output with VBP (MC1 MC2, MC3
-# MC4) and returns the reference side's current through the diode MCD. MCO1
-# MCO2 are MOS capacitors on the outputs for the CMFB loop's phase margin.
+# MC4) and returns the reference side's current through the diode MCD. The
+# outputs' MiM capacitors (cell pre_cap) give the CMFB loop its phase margin.
 
 namespace eval predev {}
 
@@ -49,12 +49,6 @@ proc predev::n2 {} {
         {*}[abba {M3b M3m PO1 VBP} {M4b M4m PO2 VBP} $pre_casc_m] \
         MC4 CS2 CM VBP $pre_cmfb_m  MC3 CS2 VDDA PO2 $pre_cmfb_m \
         MCT2 VSS CS2 IB $pre_leg_m]
-}
-
-# n3 -- the output capacitors (nfet_l2 gates), body VSS
-proc predev::n3 {} {
-    global pre_cap_m
-    return [abba {MCO1 VSS VSS PO1} {MCO2 VSS VSS PO2} $pre_cap_m]
 }
 
 # p1, p2 -- the loads M7 (side 1) and M8 (side 2) (pfet_long), body VDDA:

@@ -65,9 +65,13 @@ set pre_load_m 6
 set pre_trim_m 4
 set pre_diode_m 1
 set pre_casc_m 8
-# Output capacitors (nfet_l2 gates, inverted at the outputs' 0.6 V) for the
-# CMFB's phase margin while no integrating capacitor is on the outputs.
-set pre_cap_m 12
+# Output capacitors for the CMFB's phase margin while no integrating
+# capacitor is on the outputs: cap_cmim units in an array of pre_cap_cols
+# columns, about pre_cap_target_f a side. MiM, because a MOS capacitor's
+# gate leaks: twelve nfet_l2 gates at 0.65 V conduct 37 nS at ff, 85 C
+# (a .op of the kit), which took A0 there from about 800 to 334.
+set pre_cap_target_f 0.74e-12
+set pre_cap_cols 5
 
 # Static gain: A0 = gm / (g_load + gds1 gds3 / gm3) with the Early voltages
 # (V) of the pair's fingers, of the cascode's two fingers in series and of
@@ -161,7 +165,8 @@ proc size::preamp::pick {pairs how} {
 # every corner and temperature
 proc size::preamp::size {opt sized} {
     global pre_vn_aim_nv pre_load_frac pre_fold_max pre_tail_ratio pre_mr_m pre_leg_m \
-        pre_cmfb_m pre_load_m pre_trim_m pre_diode_m pre_casc_m pre_cap_m l2_unit_w l2_unit_l \
+        pre_cmfb_m pre_load_m pre_trim_m pre_diode_m pre_casc_m pre_cap_target_f pre_cap_cols \
+        cmim_ca cmim_cp cmim_unit_w l2_unit_w l2_unit_l \
         plong_w plong_l pre_ve_pair pre_ve_casc pre_ve_load pre_gain_min_db \
         pre_gain_margin pre_a0_over_g pre_cgs_frac pre_cout_par pre_avt_n cox_f_per_um2 \
         pre_kit pre_avt_p pre_clock_ff_ua pre_out_ua pre_supply_aim_ua osc_corners osc_temps \
@@ -193,6 +198,12 @@ proc size::preamp::size {opt sized} {
     set m_need [expr {[fold n $unit $f_min] / ($pre_fold_max * $s_w)}]
     set pair_m [expr {4 * int(ceil($m_need / 4.0))}]
     lappend figs pre_pair_m_need $m_need
+
+    # output capacitors: whole rows of MiM units, at least the target
+    set c_unit [expr {$cmim_ca * $cmim_unit_w ** 2 + $cmim_cp * 4.0 * $cmim_unit_w}]
+    set cap_rows [expr {int(ceil($pre_cap_target_f / ($c_unit * $pre_cap_cols)))}]
+    set c_mim [expr {$pre_cap_cols * $cap_rows * $c_unit}]
+    lappend figs pre_cap_pf [expr {$c_mim * 1e12}]
 
     # every corner and temperature
     set i_tt [size::bias::ipred_a $sized tt]
@@ -248,7 +259,7 @@ proc size::preamp::size {opt sized} {
             set i_cd [expr {$ratio_nt * $i}]
             set wl_cd [expr {$pre_diode_m * $plong_w / $plong_l / 2.0}]
             set gm_cd [expr {[size::preamp::pgm $i_cd $wl_cd $u]}]
-            set c_out [expr {$pre_cap_m * $cox_f_per_um2 * $unit + $pre_cout_par}]
+            set c_out [expr {$c_mim * [dict get $cmim_scale_corner $cap] + $pre_cout_par}]
             set c_cm [expr {$pre_cgs_frac * $cox_f_per_um2 * $plong_w * $plong_l * 2 \
                 * ($pre_diode_m + 2 * $pre_trim_m)}]
             set fu [expr {$gm_c * double($pre_trim_m) / $pre_diode_m / (2 * acos(-1) * $c_out)}]
@@ -298,7 +309,7 @@ proc size::preamp::size {opt sized} {
 
     set params [list pre_pair_m $pair_m pre_casc_m $pre_casc_m pre_mr_m $pre_mr_m \
         pre_mt_m [expr {$pre_tail_ratio * $pre_mr_m}] pre_leg_m $pre_leg_m pre_cmfb_m $pre_cmfb_m \
-        pre_load_m $pre_load_m pre_trim_m $pre_trim_m pre_diode_m $pre_diode_m pre_cap_m $pre_cap_m]
+        pre_load_m $pre_load_m pre_trim_m $pre_trim_m pre_diode_m $pre_diode_m pre_cap_cols $pre_cap_cols pre_cap_rows $cap_rows]
     return [list $params [list pre_pair_nmos 1 pre_tail_ratio $pre_tail_ratio pre_pair_m $pair_m \
         pre_pair_area_um2 $area {*}$figs]]
 }

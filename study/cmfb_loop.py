@@ -15,7 +15,7 @@ import subprocess
 import sys
 import tempfile
 
-ROWS = ("pre_n1", "pre_n2", "pre_n3", "pre_p1", "pre_p2", "pre_p3", "pre_p4")
+ROWS = ("pre_n1", "pre_n2", "pre_p1", "pre_p2", "pre_p3", "pre_p4", "pre_cap")
 TRIMS = ("XM9a", "XM9b", "XM10a", "XM10b")
 
 

@@ -13,7 +13,7 @@ MAGICRC = pathlib.Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicr
 BIAS_CELLS = ["pcore", "ncore", "su_p", "su_n", "su_long", "npn1", "rptat", "qarray", "bias"]
 READOUT_CELLS = BIAS_CELLS + ["osc_p2", "osc_n2", "osc_pu", "osc_nu", "osc_pl", "osc_nl", "rth", "ctime",
                               "oscillator", "clk_p2", "clk_pu", "clk_nu", "clkgen", "chopper",
-                              "pre_n1", "pre_n2", "pre_n3", "pre_p1", "pre_p2", "pre_p3", "pre_p4",
+                              "pre_n1", "pre_n2", "pre_p1", "pre_p2", "pre_p3", "pre_p4", "pre_cap",
                               "preamp", "readout"]
 
 

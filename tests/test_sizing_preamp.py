@@ -29,8 +29,8 @@ def table(text, form):
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
     build = tmp_path_factory.mktemp("build")
-    sized_netlists(build, "readout", "preamp", "pre_n1", "pre_n2", "pre_n3", "pre_p1", "pre_p2",
-                   "pre_p3", "pre_p4")
+    sized_netlists(build, "readout", "preamp", "pre_n1", "pre_n2", "pre_p1", "pre_p2",
+                   "pre_p3", "pre_p4", "pre_cap")
     params = table((build / "params.tcl").read_text(), r"^set (\w+) (\S+)$")
     figs = table((build / "sizing.txt").read_text(), r"^(\w+) = (\S+)$")
     return params, figs, build

@@ -60,12 +60,12 @@ DELIBERATE = {
     *(f"osc_code_{r}_{c}" for r, c in (("typ", "typ"), ("wcs", "wcs"),
                                                             ("bcs", "bcs"), ("wcs", "bcs"), ("bcs", "wcs"))),
     # the preamplifier's rows and top join the library (Makefile CELLS)
-    *(f"{c}.spice" for c in ("pre_n1", "pre_n2", "pre_n3", "pre_p1", "pre_p2", "pre_p3", "pre_p4",
+    *(f"{c}.spice" for c in ("pre_n1", "pre_n2", "pre_p1", "pre_p2", "pre_p3", "pre_p4", "pre_cap",
                              "preamp")),
     # the preamplifier's sizing block (sizing/preamp.tcl): its devices, and
     # its figures at every corner and temperature with the worst named
     "pre_pair_m", "pre_casc_m", "pre_mr_m", "pre_mt_m", "pre_leg_m", "pre_cmfb_m", "pre_load_m",
-    "pre_trim_m", "pre_diode_m", "pre_cap_m", "pre_pair_nmos", "pre_tail_ratio", "pre_pair_area_um2",
+    "pre_trim_m", "pre_diode_m", "pre_cap_cols", "pre_cap_rows", "pre_cap_pf", "pre_pair_nmos", "pre_tail_ratio", "pre_pair_area_um2",
     "pre_need_n_ua", "pre_need_p_ua", "pre_pair_m_need", "pre_gain_plan_tt",
     *(f"pre_{k}_{c}_{t}c{u}" for k, u in (("idda", "_ua"), ("iopen", "_ua"), ("gm", "_us"),
                                           ("vn_white", "_nv"), ("vn_amp", "_nv"), ("a0", ""),
@@ -90,7 +90,7 @@ DELIBERATE = {
     # devices, and at every corner and temperature the supply, noise, A0
     # and CMFB phase margin with the worst named, and the offset terms
     "pre_pair_m", "pre_casc_m", "pre_mr_m", "pre_mt_m", "pre_leg_m", "pre_cmfb_m", "pre_load_m",
-    "pre_trim_m", "pre_diode_m", "pre_cap_m", "pre_pair_nmos", "pre_tail_ratio", "pre_pair_area_um2",
+    "pre_trim_m", "pre_diode_m", "pre_cap_cols", "pre_cap_rows", "pre_cap_pf", "pre_pair_nmos", "pre_tail_ratio", "pre_pair_area_um2",
     "pre_need_n_ua", "pre_need_p_ua", "pre_pair_m_need", "pre_gain_plan_tt",
     "pre_vn_amp_worst_ss_cold_85c_nv", "pre_idda_worst_ff_hot_85c_ua", "pre_a0_margin_worst_ff_hot_85c",
     "pre_cmfb_pm_worst_ff_hot_m20c_deg", "pre_supply_ff_hot_85c_ua", "pre_supply_over_aim_ua",

@@ -32,11 +32,13 @@ table that the netlister reads, `schematic/bias_parts.tcl`), the oscillator's pa
 oscillator `oscillator`, and the clock generator's rows `clk_p2`, `clk_pu`,
 `clk_nu` (their devices from the tables that the netlister reads,
 `schematic/clock_devices.tcl`), the clock generator `clkgen`, the
-preamplifier's rows `pre_n1`, `pre_n2`, `pre_n3`, `pre_p1` to `pre_p4`
-(their devices from `schematic/preamp_devices.tcl`) and the preamplifier
-`preamp`. The central block `readout` is listed with its
-schematic alone (`layout = ""`): the bias cell, the oscillator and the
-clock generator so far, its other blocks still to come; the clock bench
+preamplifier's rows `pre_n1`, `pre_n2`, `pre_p1` to `pre_p4`
+(their devices from `schematic/preamp_devices.tcl`), its output capacitor
+`pre_cap` and the preamplifier `preamp`, and the input chopper `chopper`.
+The central block `readout` is listed with its
+schematic alone (`layout = ""`): the bias cell, the oscillator, the
+clock generator, the input chopper and the preamplifier so far, the
+demodulator still to come; the clock bench
 (`benches/clock.sp`) runs on it. Bench clock_supply (`benches/clock_supply.sp`)
 runs the bias cell, the oscillator and the clock generator, each on its
 own VDDD source, as readout wires them. Both end each transient once the
