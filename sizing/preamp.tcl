@@ -91,10 +91,11 @@ set pre_gain_margin 1.1
 set pre_a0_over_g 15.0
 
 # CMFB loop: two poles, the outputs (C out) and the CM node (the diode's
-# gm over the gates on it); gate capacitance Cox W L times pre_cgs_frac
-# below strong inversion.
-set pre_cgs_frac 0.076
-set pre_cout_par 0.27e-12   ;# drains, wells and the CMFB gates a side
+# gm over the gates on it). The outputs' capacitance beyond the MiM and the
+# trims' and diode's gate fraction of Cox W L are fitted to the loop-break
+# run of study/cmfb_loop.py at tt, 27 C (fu 369 kHz, 58.8 degrees).
+set pre_cgs_frac 0.073
+set pre_cout_par 0.52e-12
 
 # Offset: the pair's and the loads' 3 sigma and what the integrator's leak
 # leaves of them, from the threshold mismatch (A_VT, V um: the kit mismatch

@@ -3,9 +3,10 @@ trims' gates: prints t0 (DC loop gain), fu_hz and pm_deg at one corner and
 temperature. The loop is opened by a 1 GH inductor from CM to the trims'
 gates (the DC point stays closed) and driven there through 1 F.
 
-Usage: python3 study/cmfb_loop.py BUILD PROCESS TEMP_C IB_NA [RUN_DIR]
+Usage: python3 study/cmfb_loop.py BUILD PROCESS CAP TEMP_C IB_NA [RUN_DIR]
 BUILD holds spice/pre_*.spice and spice/preamp.spice and spice/readout.spice
-(for V_CM); IB_NA is the bias cell's current into IB at that point.
+(for V_CM); CAP is the MiM corner (typ, bcs, wcs); IB_NA is the bias cell's
+current into IB at that point.
 """
 import os
 import pathlib
@@ -60,9 +61,10 @@ def vcm(build):
     return float(found[0])
 
 
-def deck(build, process, temp_c, ib_na):
+def deck(build, process, cap, temp_c, ib_na):
     return f"""cmfb_loop
 .lib cornerMOSlv.lib mos_{process}
+.lib cornerCAP.lib cap_{cap}
 .temp {temp_c}
 {broken_netlist(build)}
 Vdda vdda 0 1.2
@@ -91,12 +93,12 @@ echo "pm_deg = $&pm_deg"
 """
 
 
-def run(build, process, temp_c, ib_na, run_dir=None):
+def run(build, process, cap, temp_c, ib_na, run_dir=None):
     """{t0, fu_hz, pm_deg} of one run; ValueError when ngspice fails or a
     figure is missing."""
     run_dir = pathlib.Path(run_dir or tempfile.mkdtemp(prefix="cmfb_loop_"))
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "cmfb_loop.sp").write_text(deck(build, process, temp_c, ib_na))
+    (run_dir / "cmfb_loop.sp").write_text(deck(build, process, cap, temp_c, ib_na))
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     shutil.copy(pathlib.Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", run_dir)
     env = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
@@ -115,11 +117,11 @@ def run(build, process, temp_c, ib_na, run_dir=None):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) not in (5, 6):
+    if len(sys.argv) not in (6, 7):
         print(__doc__, file=sys.stderr)
         sys.exit(2)
     try:
-        figs = run(*sys.argv[1:5], *(sys.argv[5:6]))
+        figs = run(*sys.argv[1:6], *(sys.argv[6:7]))
     except (OSError, ValueError) as exc:
         print(f"cmfb_loop: {exc}", file=sys.stderr)
         sys.exit(1)

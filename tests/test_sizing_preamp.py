@@ -167,7 +167,7 @@ def test_cmfb_margin_model_against_the_loop_break_at_ff_hot(sized, tmp_path):
     """the two-pole model was fitted at tt, 27 C; at ff_hot, 85 C it stays
     within 10 degrees of the simulated loop"""
     _, figs, build = sized
-    sim = cmfb_loop.run(build, "ff", 85, figs["ipred_ff_hot_na"], tmp_path / "run")
+    sim = cmfb_loop.run(build, "ff", "bcs", 85, figs["ipred_ff_hot_na"], tmp_path / "run")
     assert sim["t0"] > 10
     assert figs["pre_cmfb_pm_ff_hot_85c_deg"] == pytest.approx(sim["pm_deg"], abs=10)
 
