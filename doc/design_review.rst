@@ -232,9 +232,10 @@ The third section of the design review (the demodulator and the bench
 budget) is answered in part by the clock path's rework; doc/review.md gives
 the same per row:
 
-- R16: not built yet. The preamplifier's A0 is ``unbuilt:block:preamplifier``,
-  the hold and buffer ``unbuilt:block:demodulator``; the offset they leave is
-  ``readout:spec:residual_offset*``.
+- R16: the preamplifier's A0 is at least 15 times the demodulator's planned
+  gain at every corner and temperature on bench preamp_static (the section
+  below). The hold and buffer are ``unbuilt:block:demodulator``; the offset
+  they leave is ``readout:spec:residual_offset*``.
 - R17, the clock path's part: bench clock_supply measures each block's
   VDDD current at every corner and temperature (doc/clock.md, supply). The
   legs were not cut: three attempts made the oscillator's latch sit halfway
@@ -242,10 +243,8 @@ the same per row:
   2.48 uA at ff_hot, 85 C on the schematic. The sizing predicts the path at
   every corner and temperature and names the worst point of the block,
   4.38 uA at ff_hot, 85 C; tests/test_sizing_budget.py holds it to the
-  bench. The noise part
-  waits for ``unbuilt:block:preamplifier`` and
-  ``unbuilt:study:noise_from_dotnoise``; until then the sizing prints its
-  old estimate at every corner as a lower bound.
+  bench. The noise part is
+  in the section below.
 - R18 and R20: not built yet, ``unbuilt:study:noise_from_dotnoise``,
   ``readout:spec:input_noise*`` and ``readout:spec:chopped_gain*``.
 - R19, its floating nodes and rate: every middle net of the logic's series
@@ -258,6 +257,37 @@ the same per row:
   cost before and after and the stop counts are in doc/clock.md. The rate
   on the extracted readout waits for ``unbuilt:block:readout_layout`` and
   ``unbuilt:study:rc_extraction``.
+
+What covers R1, R4, R7, R16 and R17 in the input chopper and preamplifier
+-------------------------------------------------------------------------
+
+doc/preamp.md and doc/chopper.md give the circuits, the sizing's figures
+and the benches'; in short:
+
+- R1: every device of the preamplifier that carries DC (the pair, the
+  cascodes, the loads and the CMFB) sits between the input chopper and the
+  outputs PO1 PO2, where the demodulator will switch the output currents.
+  The sizing carries the loads' offset term beside the pair's and their
+  leak through the integrator.
+- R4: V_CM (0.40 V) and the switch size (one nfet_unit finger) are outputs
+  of sizing/chopper.tcl. Bench chopper_ron holds the conducting pair to 11
+  kohm at every corner at -20, 27 and 85 C (4.36 kohm at most).
+- R7: VDDA feeds the preamplifier alone: its tail of 10 bias currents, the
+  VBP leg and the CMFB tails. With the tail open the sizing leaves 0.20 uA
+  at ff_hot, 85 C. The row and the fault wait for the supply bench and
+  readout's layout.
+- R16, its A0 part: bench preamp_static measures A0 at least 15 G at every
+  point (the least margin 589 against 505 at fs_cold, 85 C, on the run at
+  aaec86f).
+- R17, its noise part: the pair's type, area and current come from the
+  kit's .noise (NMOS, 8 fingers of W 2 L 2 um a side, ten bias currents in
+  the tail). The amplifier's white noise at sf_hot, 85 C is 52.8 nV/rtHz on
+  the bench, over the aim of 50, so the total with the detector and the
+  switches comes to about 70.6 of the limit's 80.
+
+Case 4 (a one-sided source) is in bench preamp_static too: INP through the
+detector's 100 kohm, INN on its reference. The clock benches now drive INP
+and INN the same way, at the sizing's V_CM.
 
 Appendix: commands and scripts
 ------------------------------
