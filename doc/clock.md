@@ -283,6 +283,22 @@ check took 36, spec 12, the layout checks 4 and pytest 2. The plan's 45
 core-minutes for `make test` are not reached (156), nor its 2 cores in 60
 minutes.
 
+With the input chopper and the preamplifier in readout a clock run costs
+more: 163 s of analysis time at tt, 27 C against 119 s with the two blocks
+taken out of a copy of the same run folder, the two side by side (152 s
+with VDDA held at 0, 141 s without the preamplifier's row dummies and MOS
+capacitors), so most of it is the 42 more PSP instances, not their
+activity. signoff gives each fault the run's jobs divided by the number of
+faults, five here, so at `-j 8` each clock fault ran its 15 runs one after
+another. The Makefile now passes twice the core count: the faults check
+took 20 minutes in a CI run of d04410e (`.ci/run` on a clean clone), where
+it took 36 at 2c4e59c.
+
+The clock benches now drive the pins as every readout bench does: the
+detector's 100 kohm from V_CM into INP and INN on V_CM, both at the
+sizing's 0.4 V (the readout netlist's `.csparam chop_vcm_v`); they had
+held both pins at 0.6 V.
+
 ## Numerics: why the clock benches keep their option set
 
 ngspice stops some clock runs with "timestep too small". A stopped run
