@@ -15,13 +15,13 @@ not met or not built yet is listed, a row each, in `signoff/pending`.
 | cell build scripts, run inside Magic; GDS writer; markers Magic leaves out (rhigh, rppd, npn13G2) | `layout/cells/*.tcl`, `layout/build.tcl`, `layout/gds.tcl`, `layout/markers.py` |
 | the project's own layout rule check (`make check-layout`) | `layout/rules.py` |
 | GDS comparison: an XOR of every layer and the labels | `layout/gds_xor.py` |
-| hand sizing: input pair, tail ratio, passive leaves, bias cell, oscillator (R_TH and trim, timing capacitors, predicted fchop), clock generator (starving current, predicted non-overlap), the supply at every corner and temperature; entry point, common part, one file a block | `sizing/sizing.tcl`, `sizing/common.tcl`, `sizing/{pair,passives,bias,oscillator,clock}.tcl` |
-| benches and post scripts: the bias cell, the clock (trim search in one run, then the measurement), the clock path's supply per block, one-device look-ups of the kit | `benches/` |
-| netlisters, one proc a cell; entry point and common procs, one file a block; the tables the netlister and the layout both read | `schematic/netlist.tcl`, `schematic/{pair,passives,bias,oscillator,clock,readout}.tcl`, `schematic/{bias_parts,osc_devices,clock_devices}.tcl` |
+| hand sizing: input pair, tail ratio, passive leaves, bias cell, oscillator (R_TH and trim, timing capacitors, predicted fchop), clock generator (starving current, predicted non-overlap), the supply at every corner and temperature, input chopper (V_CM, switches), preamplifier (the pair from the kit's noise, supply, noise, A0 and CMFB margin at every corner); entry point, common part, one file a block | `sizing/sizing.tcl`, `sizing/common.tcl`, `sizing/{pair,passives,bias,oscillator,clock,chopper,preamp}.tcl` |
+| benches and post scripts: the bias cell, the clock (trim search in one run, then the measurement), the clock path's supply per block, the input chopper's on-resistance, the static preamplifier (HOLD = 1) with its noise fit, one-device look-ups of the kit | `benches/` |
+| netlisters, one proc a cell; entry point and common procs, one file a block; the tables the netlister and the layout both read | `schematic/netlist.tcl`, `schematic/{pair,passives,bias,oscillator,clock,chopper,preamp,readout}.tcl`, `schematic/{bias_parts,osc_devices,clock_devices,preamp_devices}.tcl` |
 | sign-off configuration | `signoff/readout.toml` |
 | the project's tests, cases and planted faults | `tests/` |
-| studies: the bias cell's attempts at less corner spread; the clock bench's figures and the clock path's supply as doc/clock.md's tables; how many clock runs ngspice stops under an option set; a probe of the OSDI evaluations that make NaN | `study/bias_attempts.py`, `study/clock_table.py`, `study/supply_table.py`, `study/clock_stops.sh`, `study/osdi_nan.c` |
-| design notes with their figures | `doc/bias.md`, `doc/oscillator.md`, `doc/clock.md`, `doc/npn13g2_attempts.md` |
+| studies: the bias cell's attempts at less corner spread; the clock bench's figures and the clock path's supply as doc/clock.md's tables; how many clock runs ngspice stops under an option set; a probe of the OSDI evaluations that make NaN; the preamplifier's CMFB loop broken at the trims | `study/bias_attempts.py`, `study/clock_table.py`, `study/supply_table.py`, `study/clock_stops.sh`, `study/osdi_nan.c`, `study/cmfb_loop.py` |
+| design notes with their figures | `doc/bias.md`, `doc/oscillator.md`, `doc/clock.md`, `doc/chopper.md`, `doc/preamp.md`, `doc/npn13g2_attempts.md` |
 | review tables | `doc/review.md`, `doc/design_review.rst` |
 
 Cells in the sign-off library so far: `detector`, `pair_in`, `tail`,

@@ -19,7 +19,10 @@ the node's capacitance, the predicted frequency at every corner and
 temperature with the code the search picks; doc/oscillator.md) and
 `chopper.tcl` (V_CM, the input switches' fingers, their on-resistance and
 noise at every corner and temperature, and the charge-mismatch offset;
-doc/chopper.md). `sizing.tcl` lists the block files and
+doc/chopper.md) and `preamp.tcl` (the pair's type and area from the kit's
+noise, the devices, and at every corner and temperature the supply, the
+noise, A0 against 15 times the planned chopped gain and the CMFB's margin,
+the worst named; doc/preamp.md). `sizing.tcl` lists the block files and
 the sizing steps in output order; `common.tcl` says what a block file
 defines. `tests/test_split.py` holds the outputs byte for byte to those from
 before the split (`tests/fixtures/presplit`).
