@@ -13,12 +13,14 @@ import noise_fit  # noqa: E402
 # the input chopper's switches included) unless named otherwise. A band
 # figure is the rms over 100 Hz to 1 kHz: the square root of the mean PSD
 # over the band in linear frequency. vnwhite_pre_nv leaves the switches out
-# too, as the sizing's pre_vn_white does.
+# too, as the sizing's pre_vn_white does: their 4kT R_on with the sizing's
+# on-resistance of the conducting pair (chop_ron), since signoff renumbers
+# the devices of an extracted cell and their own .noise shares cannot be
+# named.
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LOG_FIGURES = ("temp_c", "op_ok", "idda_ua", "gm_us")
 DETECTOR = "onoise_rdet"
-SWITCHES = tuple(f"onoise_n.x4.xs{k}.nsg13_lv_nmos" for k in (1, 2, 3, 4))
 R_DET = 100e3
 BAND = (100.0, 1e3)
 SPOT_HZ = {"vn100_nv": 100.0, "vn1k_nv": 1e3, "vn100k_nv": 100e3}
@@ -49,7 +51,8 @@ def temp_tag(temp_c):
 
 def predictions(text, corner, temp_c, source):
     tag = f"{corner}_{temp_tag(temp_c)}c"
-    names = {"gm": f"pre_gm_{tag}_us", "idda": f"pre_idda_{tag}_ua", "vnwhite": f"pre_vn_white_{tag}_nv"}
+    names = {"gm": f"pre_gm_{tag}_us", "idda": f"pre_idda_{tag}_ua", "vnwhite": f"pre_vn_white_{tag}_nv",
+             "ron": f"chop_ron_{tag}_kohm"}
     got = values(text, names.values(), source)
     for name in names.values():
         if got[name] <= 0:
@@ -59,33 +62,33 @@ def predictions(text, corner, temp_c, source):
 
 def spectra(run_dir):
     """frequency and the input-referred PSDs (V2/Hz) of noise.txt: the
-    total, the detector's resistor, the switches, the amplifier alone (the
-    total less the detector) and the preamplifier (less the switches too);
-    a contribution is its output noise over the gain, onoise / inoise"""
-    f, col = noise_fit.read_spectrum(run_dir / "noise.txt", ("inoise_spectrum", "onoise_spectrum", DETECTOR) + SWITCHES)
+    total, the detector's resistor and the amplifier alone (the total less
+    the detector); a contribution is its output noise over the gain,
+    onoise / inoise"""
+    f, col = noise_fit.read_spectrum(run_dir / "noise.txt", ("inoise_spectrum", "onoise_spectrum", DETECTOR))
     vin, vout = col["inoise_spectrum"], col["onoise_spectrum"]
     if np.any(vin <= 0) or np.any(vout <= 0):
         raise ValueError("noise.txt: a density is not positive")
     gain2 = (vout / vin) ** 2
-    psd = {"total": vin ** 2, "det": col[DETECTOR] ** 2 / gain2,
-           "sw": sum(col[n] ** 2 for n in SWITCHES) / gain2}
+    psd = {"total": vin ** 2, "det": col[DETECTOR] ** 2 / gain2}
     psd["amp"] = psd["total"] - psd["det"]
-    psd["pre"] = psd["amp"] - psd["sw"]
-    if np.any(psd["pre"] <= 0):
-        raise ValueError("noise.txt: the detector's and the switches' shares are not below the total")
+    if np.any(psd["amp"] <= 0):
+        raise ValueError("noise.txt: the detector's share is not below the total")
     return f, psd
 
 
-def noise_figures(run_dir, temp_c):
+def noise_figures(run_dir, temp_c, ron_kohm):
     f, psd = spectra(run_dir)
     nv = lambda p: float(np.sqrt(p) * 1e9)
     fig = {name: nv(noise_fit.density_at(f, psd["amp"], f0)) for name, f0 in SPOT_HZ.items()}
     fig["vnband_nv"] = nv(noise_fit.band_mean(f, psd["amp"], *BAND))
     w, k, rms = noise_fit.fit_white_flicker(f, psd["amp"])
     fig.update(vnwhite_nv=nv(w), kf_v2=k, fcorner_hz=k / w, fit_rms_pct=100 * rms)
-    w_pre, _, _ = noise_fit.fit_white_flicker(f, psd["pre"])
-    fig["vnwhite_pre_nv"] = nv(w_pre)
-    fig["vnsw_nv"] = nv(noise_fit.band_mean(f, psd["sw"], *BAND))
+    sw = noise_fit.thermal_psd(ron_kohm * 1e3, temp_c)
+    if sw >= w:
+        raise ValueError(f"the switches' {nv(sw):.4g} nV/rtHz are not below the white level {nv(w):.4g}")
+    fig["vnwhite_pre_nv"] = nv(w - sw)
+    fig["vnsw_nv"] = nv(sw)
     fig["vnband_total_nv"] = nv(noise_fit.band_mean(f, psd["total"], *BAND))
     det = nv(noise_fit.band_mean(f, psd["det"], *BAND))
     hand = nv(noise_fit.thermal_psd(R_DET, temp_c))
@@ -131,7 +134,7 @@ def main(environ=os.environ, root=pathlib.Path(".")):
     pred = predictions(sizing.read_text(), corner, row, str(sizing))
 
     if run["op_ok"] == 1:
-        fig = noise_figures(run_dir, run["temp_c"])
+        fig = noise_figures(run_dir, run["temp_c"], pred["ron"])
     else:
         fig = dict.fromkeys(("vn100_nv", "vn1k_nv", "vn100k_nv", "vnband_nv", "vnwhite_nv", "vnwhite_pre_nv",
                              "vnsw_nv", "vnband_total_nv", "vndet_nv"), FAIL_NV)

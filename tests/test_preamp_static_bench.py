@@ -20,8 +20,11 @@ INCLUDE = ".include $ROOT/build/spice/readout.spice"
 MODELS = pathlib.Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/models"
 MAY_FAIL = bench_may_fail("preamp_static", none_listed=True)
 K_B = 1.380649e-23
+# the stand-in's switches are the kit's nfet_unit at V_CM, so the sizing's
+# on-resistance of the conducting pair (chop_ron) is theirs
 SIZING = ("pre_gm_tt_27c_us = 15.0\npre_idda_tt_27c_ua = 1.2\npre_vn_white_tt_27c_nv = 42.0\n"
-          "pre_gm_tt_85c_us = 14.9\npre_idda_tt_85c_ua = 1.4\npre_vn_white_tt_85c_nv = 47.0\n")
+          "pre_gm_tt_85c_us = 14.9\npre_idda_tt_85c_ua = 1.4\npre_vn_white_tt_85c_nv = 47.0\n"
+          "chop_ron_tt_27c_kohm = 3.07824\nchop_ron_tt_85c_kohm = 3.82568\n")
 
 
 def param(name, params=()):
@@ -81,7 +84,7 @@ def test_figures_follow_the_standin(tmp_path, temp_c):
     fig = run(tmp_path, temp_c=temp_c)
     assert fig["op_ok"] == 1 and abs(fig["temp_c"] - temp_c) < 0.01
     assert close(fig["ibias_na"], param("ss_ib") * 1e9, 1e-3)
-    assert abs(fig["idda_balance_pct"]) < 0.01
+    assert close(fig["gm_us"], param("ss_gm") * 1e6, 1e-3)
     assert close(fig["rout_mohm"], 2 * param("ss_rse") * 1e-6, 1e-3)
     assert close(fig["a0_ac"], param("ss_gm") * param("ss_rse"), 1e-3)
     assert close(fig["a0"], fig["gm_us"] * fig["rout_mohm"] / 2, 1e-4)
@@ -171,17 +174,6 @@ def test_dead_bias_prints_failing_values(tmp_path):
     assert post_fig["gm_err_pct"] == -100 and post_fig["idda_err_pct"] == -100
     assert post_fig["vnwhite_err_pct"] > 1e6
     assert not (tmp_path / "static_noise.txt").exists()
-
-
-@pytest.mark.parametrize("share,ok", [(0.009, 1), (0.011, 0)])
-def test_vdda_current_past_the_mirrors_by_1_pct_fails(tmp_path, share, ok):
-    # a current from VDDA past the NMOS mirrors marks no solution past 1 %
-    (tmp_path / "ref").mkdir()
-    ref = run(tmp_path / "ref")
-    leak = share / (1 - share) * ref["idda_ua"] * 1e-6
-    fig = run(tmp_path, [("ss_leak", leak)])
-    assert close(fig["idda_balance_pct"], 100 * share, 0.02)
-    assert fig["op_ok"] == ok
 
 
 def test_a_failed_operating_point_fails_the_run(tmp_path):

@@ -15,10 +15,12 @@ from conftest import ROOT
 POST = ROOT / "benches" / "preamp_static_post.py"
 K_B = 1.380649e-23
 F = 10 * 10 ** (np.arange(251) / 50)
-SWITCHES = [f"onoise_n.x4.xs{k}.nsg13_lv_nmos" for k in (1, 2, 3, 4)]
+# the conducting switches' on-resistance whose 4kTR at 27 C is (7 nV/rtHz)^2
+RON_7NV = 49e-18 / (4 * K_B * 300.15) / 1e3
 SIZING = ("pre_gm_tt_27c_us = 15.0\npre_idda_tt_27c_ua = 1.2\npre_vn_white_tt_27c_nv = 45.0\n"
           "pre_gm_ss_cold_m20c_us = 13.0\npre_idda_ss_cold_m20c_ua = 0.9\npre_vn_white_ss_cold_m20c_nv = 48.0\n"
-          "pre_gm_ss_cold_85c_us = 14.0\npre_idda_ss_cold_85c_ua = 1.3\npre_vn_white_ss_cold_85c_nv = 55.0\n")
+          "pre_gm_ss_cold_85c_us = 14.0\npre_idda_ss_cold_85c_ua = 1.3\npre_vn_white_ss_cold_85c_nv = 55.0\n"
+          f"chop_ron_tt_27c_kohm = {RON_7NV:.9g}\nchop_ron_ss_cold_m20c_kohm = 3.0\nchop_ron_ss_cold_85c_kohm = 3.0\n")
 LOG = {"temp_c": 27, "op_ok": 1, "idda_ua": 1.3, "gm_us": 16.0, "ibias_na": 104.0, "vce_max_v": 0.82}
 
 
@@ -27,17 +29,15 @@ def log_text(fig=LOG, cpu="Total analysis time (seconds) = 1.6\n"):
 
 
 def noise_text(white_nv=45.0, corner_hz=6000.0, sw_nv=7.0, temp_c=27.0, gain=500.0, det_scale=1.0):
-    """noise.txt as the deck writes it: the total input-referred density,
-    the output density and the detector's and the four switches' own"""
+    """noise.txt as the deck writes it: the total input-referred density
+    (the switches' white SW_NV in it), the output density and the
+    detector's own"""
     pre = (white_nv * 1e-9) ** 2 * (1 + corner_hz / F)
     sw = (sw_nv * 1e-9) ** 2 * np.ones_like(F)
     det = 4 * K_B * (temp_c + 273.15) * 100e3 * det_scale * np.ones_like(F)
     total = pre + sw + det
     cols = {"inoise_spectrum": np.sqrt(total), "onoise_spectrum": gain * np.sqrt(total),
             "onoise_rdet": gain * np.sqrt(det)}
-    # the switches' share split unequally over the four
-    for name, share in zip(SWITCHES, (0.5, 0.4, 0.07, 0.03)):
-        cols[name] = gain * np.sqrt(sw * share)
     rows = [" ".join(f"{x:.9e}" for x in r) for r in np.column_stack([F, *cols.values()])]
     return " ".join(["frequency", *cols]) + "\n" + "\n".join(rows) + "\n"
 
@@ -119,7 +119,8 @@ def test_dead_bias_prints_failing_values_without_spectra(tmp_path):
 
 @pytest.mark.parametrize("case", ["no_log", "no_figure", "garbled", "twice", "no_cpu", "op_ok_half", "temp_off",
                                   "no_sizing", "no_prediction", "zero_prediction", "odd_temp", "no_noise",
-                                  "garbled_noise", "no_switch", "detector_above_total", "no_corner"])
+                                  "garbled_noise", "no_ron", "switches_above_white", "detector_above_total",
+                                  "no_corner"])
 def test_missing_or_garbled_input_fails(tmp_path, case):
     kw = {}
     if case == "no_log":
@@ -148,8 +149,10 @@ def test_missing_or_garbled_input_fails(tmp_path, case):
         kw["noise"] = False
     elif case == "garbled_noise":
         kw["noise"] = noise_text().replace("e-0", "e-o", 3)
-    elif case == "no_switch":
-        kw["noise"] = noise_text().replace(SWITCHES[2], "onoise_n.x4.xs9.nsg13_lv_nmos")
+    elif case == "no_ron":
+        kw["sizing"] = SIZING.replace("chop_ron_tt_27c_kohm", "chop_ron_tt_85c_kohm")
+    elif case == "switches_above_white":
+        kw["sizing"] = SIZING.replace(f"chop_ron_tt_27c_kohm = {RON_7NV:.9g}", "chop_ron_tt_27c_kohm = 1000")
     elif case == "detector_above_total":
         kw["noise"] = noise_text().replace("inoise_spectrum onoise_spectrum onoise_rdet",
                                            "inoise_spectrum onoise_rdet onoise_spectrum")

@@ -5,10 +5,9 @@
 * noiseless transconductance into noiseless output resistors, whose input
 * carries a white source (a resistor in series with G1) and a 1/f source
 * (a resistor with the kit's-style flicker model carrying a set current),
-* so that its input-referred noise is known by hand. The kit devices MR,
-* M1, MT, MB1, MCT1 and MCT2 sit where the deck probes them, and VDDA's
-* current flows through MT, MB1, MCT1 and MCT2 alone unless ss_leak is
-* set. The tests change the .param lines.
+* so that its input-referred noise is known by hand. Kit devices MR, M1,
+* MT, MB1, MCT1 and MCT2 draw VDDA's current. The tests change the .param
+* lines.
 
 * the bias cell's output current (A) and its npn nodes at a 1.2 V supply
 .param ss_ib = 104e-9
@@ -29,8 +28,6 @@
 .param ss_rfl2 = 1e3
 .param ss_vfl = 0.2
 .param ss_kf = 2e-9
-* VDDA current (A) that bypasses the NMOS mirrors
-.param ss_leak = 0
 * 1 makes the operating point impossible
 .param ss_fail = 0
 
@@ -72,7 +69,6 @@ XMCT2 VDDA IB VSS VSS sg13_lv_nmos w=2u l=2u ng=1 m=1
 .subckt preamp VDDA VSS IB G1 G2 PO1 PO2
 X1 VSS VDDA IB pre_n1
 X2 VSS VDDA IB pre_n2
-Bleak VDDA VSS I = {ss_leak}*V(VDDA,VSS)/1.2
 * input noise
 RN G1 G1N {ss_rn}
 VFL FT VSS dc {ss_vfl}
