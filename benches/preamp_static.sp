@@ -25,11 +25,8 @@ Vp2 p2 0 dc 0
 Vdet det 0 dc 0 ac 1
 Rdet det inp 100k
 Vref inn 0 dc 0
-* AC test current into PO1 and out of PO2, in quadrature with Vdet; the
-* outputs' AC short for gm, open (1 aF) but in its own .ac
+* AC test current into PO1 and out of PO2, in quadrature with Vdet
 Itest po2 po1 dc 0 ac 1n 90
-Vsns po1 pg dc 0
-Cgm pg po2 1e-18
 * temperature probe: T = 27 + (1 mA / I - 1) / 1e-3; a voltage source,
 * since ngspice's transient op left a DC current source at 0
 Vtp tp 0 dc 1
@@ -41,15 +38,18 @@ Vib ibb ib dc 0
 X4 0 inp inn g1 g2 p1 p2 chopper
 X5 vdda 0 ib g1 g2 po1 po2 preamp
 .include $ROOT/build/spice/readout.spice
-* Every operating point is ngspice's transient op: the sources ramp from 0
-* in 1 us and the circuit runs 60 us at 50 ns steps (gear), so the bias
-* cell starts as at power-up. Newton at full supply, with gmin and source
-* stepping, failed at ff_hot, 27 C; started with GP at VDDD, at tt, 85 C,
-* sf_hot, 27 C, and fs_cold, 85 C.
+* Every analysis solves its own operating point: Newton, then gmin and
+* source stepping, then ngspice's transient op (60 us at 50 ns steps, gear,
+* the sources at full value from t = 0). On the schematics Newton alone
+* failed at ff_hot, 27 C. On the extracted cells the transient op with its
+* supply ramp failed at 12 of the 15 points (the kit's r3_cmc and VBIC
+* given NaN), and after a ramped transient op the next analyses of a run
+* found every node at 0 V, so no ramp. op_ok below catches an operating
+* point with the bias cell dead.
 .options method=gear
 
 .control
-optran 0 0 0 50n 60u 1u
+optran 1 1 1 50n 60u 0
 alter vdet dc = $&chop_vcm_v
 alter vref dc = $&chop_vcm_v
 
@@ -95,13 +95,10 @@ let a0_ac = -real(v(po1, po2)/v(inp, inn))
 let rout = imag(v(po1, po2))/1e-9*1e-6
 set a0_ac_s = "$&a0_ac"
 set rout_s = "$&rout"
-* the pair's gm: with the outputs shorted for AC, each side's share of the
-* differential input, half of it, drives the short
-alter cgm = 1
-ac lin 1 10u 10u
-let gm = 2*mag(i(vsns))/mag(v(inp, inn))*1e6
+* the pair's gm from the same point, A0 = gm R_out / 2: one analysis,
+* since every analysis solves its own operating point
+let gm = 2*a0_ac/rout
 set gm_s = "$&gm"
-alter cgm = 1e-18
 
 * NOISE
 * The amplifier alone is the total less the detector's resistor's own
@@ -113,7 +110,6 @@ noise v(po1, po2) vdet dec 50 10 1meg 1
 setplot previous
 wrdata noise.txt inoise_spectrum onoise_spectrum onoise_rdet
 
-let a0 = $gm_s*$rout_s/2
 let idda = $idda_s
 let gm = $gm_s
 let rout = $rout_s
@@ -122,13 +118,11 @@ if $ok_s eq 0
   let idda = 0
   let gm = 0
   let rout = 0
-  let a0 = 0
   let a0_ac = 0
 end
 echo "idda_ua = $&idda"
 echo "gm_us = $&gm"
 echo "rout_mohm = $&rout"
-echo "a0 = $&a0"
 echo "a0_ac = $&a0_ac"
 rusage time totiter
 .endc

@@ -87,7 +87,6 @@ def test_figures_follow_the_standin(tmp_path, temp_c):
     assert close(fig["gm_us"], param("ss_gm") * 1e6, 1e-3)
     assert close(fig["rout_mohm"], 2 * param("ss_rse") * 1e-6, 1e-3)
     assert close(fig["a0_ac"], param("ss_gm") * param("ss_rse"), 1e-3)
-    assert close(fig["a0"], fig["gm_us"] * fig["rout_mohm"] / 2, 1e-4)
     assert abs(fig["po_cm_v"] - param("ss_pocm")) < 1e-3
     assert fig["gm_us"] > 0 and fig["idda_ua"] > 0 and fig["iddd_ua"] > 0
 
@@ -168,7 +167,7 @@ def test_sizing_errors_are_the_run_against_the_prediction(tmp_path):
 def test_dead_bias_prints_failing_values(tmp_path):
     fig = run(tmp_path, [("ss_ib", 0)])
     assert fig["op_ok"] == 0 and fig["ibias_na"] < 20
-    assert fig["gm_us"] == fig["idda_ua"] == fig["rout_mohm"] == fig["a0"] == fig["a0_ac"] == 0
+    assert fig["gm_us"] == fig["idda_ua"] == fig["rout_mohm"] == fig["a0_ac"] == 0
     post_fig, res = post(tmp_path)
     assert res.returncode == 0, res.stderr
     assert post_fig["gm_err_pct"] == -100 and post_fig["idda_err_pct"] == -100
