@@ -277,8 +277,8 @@ and the benches'; in short:
   at ff_hot, 85 C. The row and the fault wait for the supply bench and
   readout's layout.
 - R16, its A0 part: bench preamp_static measures A0 at least 15 G at every
-  point (the least margin 589 against 505 at fs_cold, 85 C, on the run at
-  aaec86f).
+  point (the least margin 551 against 505 at fs_cold, 85 C, on the
+  extracted cells at d486be0).
 - R17, its noise part: the pair's type, area and current come from the
   kit's .noise (NMOS, 8 fingers of W 2 L 2 um a side, ten bias currents in
   the tail). The amplifier's white noise at sf_hot, 85 C is 52.8 nV/rtHz on

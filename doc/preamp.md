@@ -164,50 +164,55 @@ benches/preamp_static_post.py) runs the bias cell, the input chopper and
 the preamplifier as readout wires them, with readout's instance names and
 the chopper's drives where HOLD = 1 leaves them (P1 at VDD, P2 at 0), so
 the chopper passes straight. The detector's 100 kohm is on INP, INN on its
-reference, both at V_CM. The operating point is ngspice's transient
-operating point from a 1 us supply ramp. A DC operating point of the whole
-readout failed at several corners (the deck says which), so the clock path
-is left out. It prints I(VDDA), the pair's gm, the differential output
-resistance, A0 twice (gm R_out / 2, and the .ac gain at 1 Hz), and from
+reference, both at V_CM. An operating point of the whole readout failed at
+several corners (the deck says which), so the clock path is left out. The
+deck reads nets and its own elements only, so it runs on the extracted
+cells, as the sign-off run does.
+
+It prints I(VDDA), the reference current (through a source of the deck),
+A0 as the .ac gain at 10 uHz, the differential output resistance (an AC
+test current between the outputs), the pair's gm as 2 A0 / R_out, and from
 .noise the amplifier's input-referred density at 100 Hz, 1 kHz and 100 kHz,
 its rms over 100 Hz to 1 kHz, and the white level W and 1/f coefficient K
 of a least-squares fit of W + K/f over 100 Hz to 100 kHz
-(benches/noise_fit.py). The detector's share is taken out by its own
-.noise contribution and checked against 4kTR at the probe's temperature.
+(benches/noise_fit.py). The detector's share is taken out by its own .noise
+contribution and checked against 4kTR at the probe's temperature. The
+switches' share is 4kT of the sizing's on-resistance of the conducting
+pair, since the extracted switches cannot be named.
 
 The later transient noise bench sizes its trnoise sources from these
 figures. The post script writes them, in SI units, to static_noise.txt
 beside the run's log. The noise bench can rerun this bench's .noise lines
 and call the same fit in its own run, since signoff does not order benches.
 
-`signoff sim signoff/readout.toml preamp_static --schematic` at aaec86f
-(the sizing's figure beside each, in brackets the error against it; the
-white level leaves out the switches, as the sizing's does):
+`signoff sim signoff/readout.toml preamp_static` on the extracted cells at
+d486be0 (in brackets the error against the sizing; the white level leaves
+out the switches, as the sizing's does):
 
-| corner, temperature | I(VDDA), uA | gm, uS | A0 (.ac) | 15 G | white, nV/rtHz | 1/f corner, kHz | CPU, s |
+| corner, temperature | I(VDDA), uA | gm, uS | A0 | 15 G | white, nV/rtHz | 1/f corner, kHz | CPU, s |
 |---|---|---|---|---|---|---|---|
-| tt, -20 C | 1.020 (+3.8 %) | 15.00 (-0.0 %) | 1418 (1377) | 669 | 43.9 (-3.5 %) | 5.65 | 8.1 |
-| tt, 27 C | 1.290 (+11.5 %) | 16.00 (+7.3 %) | 1126 (1088) | 596 | 46.6 (-6.2 %) | 6.13 | 7.7 |
-| tt, 85 C | 1.671 (+22.4 %) | 17.20 (+16.7 %) | 813 (778) | 516 | 49.6 (-9.2 %) | 6.73 | 8.1 |
-| ss_cold, -20 C | 0.847 (-5.2 %) | 12.56 (-8.0 %) | 1516 (1471) | 576 | 48.2 (+1.2 %) | 5.24 | 6.9 |
-| ss_cold, 27 C | 1.078 (+2.5 %) | 13.50 (-0.4 %) | 1183 (1141) | 513 | 51.1 (-1.9 %) | 5.68 | 5.8 |
-| ss_cold, 85 C | 1.397 (+12.5 %) | 14.52 (+8.4 %) | 719 (681) | 445 | 54.8 (-4.2 %) | 6.10 | 7.2 |
-| ff_hot, -20 C | 1.228 (+12.5 %) | 17.95 (+7.7 %) | 1340 (1302) | 794 | 39.7 (-7.9 %) | 6.11 | 7.0 |
-| ff_hot, 27 C | 1.541 (+19.9 %) | 18.98 (+14.7 %) | 1073 (1038) | 707 | 42.4 (-10.1 %) | 6.62 | 8.6 |
-| ff_hot, 85 C | 2.063 (+36.0 %) | 20.96 (+28.0 %) | 807 (775) | 612 | 44.4 (-14.3 %) | 7.59 | 7.3 |
-| sf_hot, -20 C | 0.902 (+0.9 %) | 13.27 (-2.8 %) | 1385 (1345) | 676 | 46.7 (-2.0 %) | 5.01 | 6.2 |
-| sf_hot, 27 C | 1.144 (+8.7 %) | 14.22 (+5.0 %) | 1108 (1071) | 602 | 49.6 (-4.7 %) | 5.43 | 8.5 |
-| sf_hot, 85 C | 1.482 (+19.4 %) | 15.32 (+14.3 %) | 833 (800) | 522 | 52.8 (-7.8 %) | 5.96 | 8.1 |
-| fs_cold, -20 C | 1.163 (+6.5 %) | 17.07 (+2.4 %) | 1449 (1406) | 654 | 40.9 (-5.2 %) | 6.43 | 6.3 |
-| fs_cold, 27 C | 1.464 (+13.9 %) | 18.11 (+9.4 %) | 1129 (1090) | 583 | 43.5 (-7.7 %) | 6.97 | 7.9 |
-| fs_cold, 85 C | 1.909 (+25.8 %) | 19.48 (+18.9 %) | 589 (551) | 505 | 47.1 (-9.0 %) | 7.45 | 7.9 |
+| tt, -20 C | 1.020 (+3.8 %) | 14.56 (-3.0 %) | 1377 | 669 | 43.9 (-3.5 %) | 5.64 | 3.4 |
+| tt, 27 C | 1.290 (+11.5 %) | 15.45 (+3.7 %) | 1088 | 596 | 46.6 (-6.2 %) | 6.13 | 4.0 |
+| tt, 85 C | 1.671 (+22.4 %) | 16.47 (+11.7 %) | 778 | 516 | 49.6 (-9.1 %) | 6.73 | 3.4 |
+| ss_cold, -20 C | 0.847 (-5.2 %) | 12.19 (-10.7 %) | 1471 | 576 | 48.3 (+1.3 %) | 5.23 | 28.6 |
+| ss_cold, 27 C | 1.078 (+2.5 %) | 13.03 (-3.9 %) | 1141 | 513 | 51.1 (-1.9 %) | 5.67 | 3.1 |
+| ss_cold, 85 C | 1.397 (+12.5 %) | 13.75 (+2.6 %) | 681 | 445 | 54.9 (-4.1 %) | 6.10 | 2.8 |
+| ff_hot, -20 C | 1.228 (+12.5 %) | 17.44 (+4.6 %) | 1301 | 794 | 39.8 (-7.8 %) | 6.11 | 2.5 |
+| ff_hot, 27 C | 1.541 (+19.9 %) | 18.36 (+10.9 %) | 1038 | 707 | 42.4 (-10.0 %) | 6.62 | 3.0 |
+| ff_hot, 85 C | 2.064 (+36.0 %) | 20.14 (+23.0 %) | 775 | 612 | 44.4 (-14.2 %) | 7.59 | 2.4 |
+| sf_hot, -20 C | 0.902 (+0.9 %) | 12.89 (-5.6 %) | 1345 | 676 | 46.8 (-1.7 %) | 4.98 | 4.2 |
+| sf_hot, 27 C | 1.144 (+8.7 %) | 13.75 (+1.5 %) | 1071 | 602 | 49.7 (-4.6 %) | 5.42 | 2.4 |
+| sf_hot, 85 C | 1.482 (+19.4 %) | 14.72 (+9.8 %) | 800 | 522 | 52.8 (-7.8 %) | 5.96 | 3.3 |
+| fs_cold, -20 C | 1.163 (+6.5 %) | 16.57 (-0.6 %) | 1406 | 654 | 40.9 (-5.2 %) | 6.43 | 4.4 |
+| fs_cold, 27 C | 1.464 (+13.9 %) | 17.48 (+5.6 %) | 1090 | 583 | 43.5 (-7.7 %) | 6.97 | 4.1 |
+| fs_cold, 85 C | 1.909 (+25.8 %) | 18.21 (+11.2 %) | 551 | 505 | 47.2 (-8.9 %) | 7.45 | 4.4 |
 
 - At tt, 27 C the sizing's gm, current and white noise agree with the
-  bench within 15 % (7.3, 11.5 and -6.2 %). Three binding rows hold them
+  bench within 15 % (3.7, 11.5 and -6.2 %). Three binding rows hold them
   there (chopped_gain_gm_vs_sizing, preamp_current_vs_sizing and
   input_noise_white_vs_sizing).
-- A0 is at least 15 G at every point. The least margin is at fs_cold, 85
-  C: 589, or 551 by the .ac gain, against 505.
+- A0 is at least 15 G at every point. The least margin is at fs_cold,
+  85 C: 551 against 505.
 - The sizing reads I(VDDA) up to 36 % low at the hot and fast points,
   mostly because its mirrors run high there. I(VDDA) over the reference
   current is 12.4 at tt, 27 C and 14.8 at ff_hot, 85 C, against the
@@ -218,13 +223,17 @@ white level leaves out the switches, as the sizing's does):
   nA at tt, 27 C against 100.6; 139.8 at ff_hot, 85 C against 131.9).
 - The 1/f corner is 5.0 to 7.6 kHz, so the folded 1/f adds 4 to 6 % to the
   white power at 100 kHz.
+- On the schematics (`--schematic`, the same commit) ngspice found no
+  operating point at sf_hot, 27 C and ss_cold, 85 C; the other 13 points
+  agree with the extracted ones within a few per cent. The sign-off run
+  uses the extracted cells.
 
 ## Noise and supply against their aims
 
 Noise and supply do not both hold, and both give:
 
 - Noise, at sf_hot, 85 C: the amplifier's white level is 52.8 nV/rtHz on
-  the bench (the sizing says 57.2 with its fold). That is 2.8 over the
+  the bench (the sizing says 57.2, 58.0 with its fold). That is 2.8 over the
   aim of 50. With the detector's 44.5 and the switches' 9.0 (sizing), the
   total is 69.6 nV/rtHz before the folded 1/f and about 70.6 with it. The
   limit is 80.

@@ -29,7 +29,7 @@ are in the project's document "Second review of the plan".
 | R13 | The demodulated offset leaves a ripple at fchop that the 100 kS/s column aliases into the band when fchop drifts through 99 to 101 kHz. | The output filter takes 60 dB or more off fchop, or a ripple loop removes it; the noise bench samples at 100 kS/s with fchop near 100 kHz (the plan, F8). | Not built yet: `unbuilt:block:demodulator` and `readout:spec:input_noise*`. |
 | R14 | ss_cold needs 0.71 of R_TH at 27 C, below a span from 0.75; with 0.9 us of dead time and 2 % more capacitance it reads 69 kHz at -20 C. | Span 0.6 to 1.5 in steps of at most 1.2; C sized with the dead time and the node's parasitic capacitance included (the plan, F1). | sizing/oscillator.tcl: ladder 0.598 to 1.5 of the nominal, C sized from the half period less a hand dead time (0.76 us at tt) and 66 fF of node capacitance, and the predicted frequency at every corner and temperature with the searched code (build/sizing.txt); the clock bench's figures at ss_cold are in doc/oscillator.md. The layout's wiring adds about 150 fF more on each timing node (pex of oscillator), which the schematic rows do not see yet: `unbuilt:block:readout_layout` and `unbuilt:study:rc_extraction`. |
 | R15 | Resistor loads cannot give 30 dB in weak inversion at 1.2 V: 31.6 n UT across each load. | Active loads with common-mode feedback, or two stages, sized in code and checked at ff_hot and ss_cold (the plan, F3). | Not built yet: `unbuilt:block:preamplifier` and `readout:spec:chopped_gain*`. |
-| R16 | The integrating capacitor sits on the preamplifier's output, whose conductance leaks it, so Vos G / (4 A0) of the pair's offset is left (111 uV at 3 sigma with cascoded loads at G = 35.5); the hold and buffer add their own mismatch, unchopped. | A0 at least 15 G at every corner, a cascoded output or an active integrator; buffer devices of about 70 um2, or the output stage chopped (the plan, F2). | A0: the cascodes' two fingers in series and MiM output capacitors (a MOS capacitor's gate leak held A0 at 334 at ff_hot, 85 C). Bench preamp_static measures A0 at least 15 G at every corner and temperature, G the demodulator's planned gain from sizing/preamp.tcl (589 against 505 at fs_cold, 85 C, the least margin; doc/preamp.md, the run at aaec86f). The sizing prints A0 and 15 G at every point and names the least margin. The hold and buffer are `unbuilt:block:demodulator`; the offset they leave is `readout:spec:residual_offset*`. |
+| R16 | The integrating capacitor sits on the preamplifier's output, whose conductance leaks it, so Vos G / (4 A0) of the pair's offset is left (111 uV at 3 sigma with cascoded loads at G = 35.5); the hold and buffer add their own mismatch, unchopped. | A0 at least 15 G at every corner, a cascoded output or an active integrator; buffer devices of about 70 um2, or the output stage chopped (the plan, F2). | A0: the cascodes' two fingers in series and MiM output capacitors (a MOS capacitor's gate leak held A0 at 334 at ff_hot, 85 C). Bench preamp_static measures A0 at least 15 G at every corner and temperature, G the demodulator's planned gain from sizing/preamp.tcl (551 against 505 at fs_cold, 85 C, the least margin; doc/preamp.md, the run on the extracted cells at d486be0). The sizing prints A0 and 15 G at every point and names the least margin. The hold and buffer are `unbuilt:block:demodulator`; the offset they leave is `readout:spec:residual_offset*`. |
 | R17 | The sizing's shot-noise formula reads the kit's lv PMOS low (fnto 1.85, 1/f corner near 45 kHz), so the total at sf_hot is about 92 nV/rtHz; more current breaks the supply, because the clock path's legs alone came to 1.36 uA at ff_hot. | The noise budget from the kit's .noise at every corner; the clock path's legs cut, not only its crowbar current (the plan, section 3, F10). | Clock path: bench clock_supply (benches/clock_supply.sp) prints each block's VDDD current at every corner and temperature (doc/clock.md, supply). The legs were not cut: three attempts to halve the oscillator's comparators and to draw its logic's NMOS at W 0.5 L 0.13 um made its latch sit halfway (doc/oscillator.md, supply), so the path draws 1.25 uA at tt, 27 C and 2.48 uA at ff_hot, 85 C on the schematic, over the plan's 0.7 and 1.2. sizing/bias.tcl predicts the path at every corner and temperature (legs of I, switched charge scaled by the kit's drive, the NMOS leakage) and names the worst point of the block, 4.38 uA at ff_hot, 85 C against the specification's 4; tests/test_sizing_budget.py holds the prediction within 15 % of the bench's fixture at tt, 27 C and ff_hot, 85 C. Noise: sizing/preamp.tcl takes gamma, n and the 1/f coefficient of the lv NMOS and PMOS from the kit's .noise (benches/noise_dev.sp, rerun by tests/test_sizing_preamp.py, which also holds the one-device formula within 10 % of .noise), chooses the NMOS pair (0.71 uA a device against 1.57 as PMOS), counts the 1/f folded from the odd harmonics of fchop and prints the noise at every corner and temperature, the worst named (58.0 nV/rtHz at sf_hot and ss_cold, 85 C). Bench preamp_static measures it by .noise at every corner: 52.8 nV/rtHz white at sf_hot, 85 C, over the aim of 50, and a 1/f corner of 5 to 7.6 kHz (doc/preamp.md). The transient noise bench is `unbuilt:study:noise_from_dotnoise`. |
 | R18 | A transfer of some 30 ns leaves the hold a memory C_h / (C_int + C_h), so a fit on each period alone reads the white transfer low; sources between the choppers leak through the integrator unsigned; the reset and transfer kT/C is in no source. | The fit uses the present and three previous periods, signed and unsigned means, both kT/C terms injected, a residual over 5 % fails (the plan, section 2). | Not built yet: `unbuilt:study:noise_from_dotnoise` and `readout:spec:input_noise*`. |
 | R19 | The CI table does not close at the assumed rate, and the rate itself was not measured; floating middle nodes of series stacks were held by trtol 1 at twice the CPU. | The rate is measured on the extracted readout before the signal benches' faults and samples enter CI; the table is recounted; floating nodes are designed out (the plan, section 8). | Floating nodes: each middle net of the logic's series stacks has a keeper in the other row (schematic/clock_devices.tcl, schematic/osc_devices.tcl), and the clock bench prints their worst excursion beyond the rails (stretch rows clock_stack_below_vss and clock_stack_above_vdd). The clock benches still run with the earlier option set (trtol 1, chgtol 1e-15, rshunt): at ngspice's default trtol and chgtol, with or without a 20 ns internal step or rshunt, runs stopped once a Newton iterate of a rejected step held NaN (doc/clock.md, numerics; tests/misses.md). Each clock transient ends once the edges it measures are in (ngspice's autostop). R_TH and R_P are drawn in long segments, 37 resistor lines in readout's netlist where there were 192 (tests/test_resistor_count.py). doc/clock.md gives the cost before and after. The rate on the extracted readout waits for `unbuilt:block:readout_layout` and `unbuilt:study:rc_extraction`. |

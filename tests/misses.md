@@ -23,3 +23,4 @@ fail CI.
 | sizing/preamp.tcl against bench preamp_static (doc/preamp.md, run at aaec86f) | the sizing's weak-inversion model has no process term and takes the bias current as the bias bench gives it into 0.6 V, so it reads I(VDDA) up to 36 % low and gm up to 28 % low at ff_hot and fs_cold, 85 C, where the mirrors run high (14.8 bias currents on VDDA against the drawn 11.5); only tt, 27 C is held (within 15 %). Its CMFB margin model is 12 degrees off the loop break at ss_cold, -20 C | input chopper and preamplifier |
 | bench preamp_static (its deck) | the bench runs the bias cell, the input chopper and the preamplifier with the chopper's drives held, not readout whole, because ngspice found no operating point of the whole readout at several corners (at tt, 27 C without node sets; at ss_cold, -20 C and sf_hot, 27 C with them), so HOLD itself is not exercised here (test_clock_hold does it at tt only); its operating point is ngspice's transient op from a 1 us ramp, and at ss_cold the outputs' difference has not fully settled by 60 us (about 0.2 mV) | input chopper and preamplifier |
 | sizing/chopper.tcl, the offset term and layout/cells/chopper.tcl (their author's report) | the chopper's charge-injection offset is a hand formula only (the whole channel charge, overlap feedthrough left out; no transient with mismatch checks it); the pair's VGS behind V_CM is taken from a diode-connected .op; the chopper cell's own bus-list proc (chopper_nets) refuses a switch on VSS or a net that is not a port, and no test drives those refusals | input chopper and preamplifier |
+| bench preamp_static on the schematics (`signoff sim ... preamp_static --schematic` at d486be0) | with the operating point it now takes (Newton, gmin and source stepping, then a transient op without a supply ramp) ngspice found no operating point at sf_hot, 27 C and ss_cold, 85 C on the schematics, where the extracted cells, which the sign-off run uses, gave all 15. With a ramped transient op the extracted cells failed at 12 of 15, and after a ramped transient op the following .ac and .noise found every node at 0 V; no single setting served both netlists | input chopper and preamplifier |
