@@ -43,7 +43,7 @@ set chop_ron_kohm {
 
 # Aim: two conducting switches add at most 11 kohm at every corner and
 # temperature, so that their thermal noise stays at 15 nV/rtHz or less at
-# 85 C (the plan, section 3).
+# 85 C.
 set chop_ron_max_kohm 11.0
 set chop_vn_max_nv 15.0
 

@@ -17,11 +17,10 @@ namespace eval size::preamp {}
 
 # Noise: the amplifier's share at sf_hot, white and folded 1/f with the
 # loads, so that with the detector's 100 kohm and the switches' 15
-# nV/rtHz the total stays at 70 of the limit's 80.
+# nV/rtHz the total stays at 70 of the limit's 80. The detector's
+# resistance is the chopper's sizing's too.
 set pre_vn_aim_nv 50.0
-set pre_vn_total_aim_nv 70.0
 set pre_rdet_ohm 100e3
-set pre_vn_sw_aim_nv 15.0
 
 # The kit's .noise of one device of eight W 2 L 2 um fingers at 0.545 uA,
 # sf, 85 C, 0.6 V below its rail (benches/noise_dev.sp, rerun by
@@ -85,7 +84,8 @@ set pre_ve_load 52.0
 # The demodulator's gain G = gm T / C_int is planned so that its least over
 # the corners, each at its own temperature as the chopped-gain row runs,
 # keeps a 10 % margin over the row's 30 dB; A0 must be at least 15 G at
-# every corner and temperature (the integrator's leak, design review R16).
+# every corner and temperature, since the outputs' conductance leaks the
+# integrator.
 set pre_gain_min_db 30.0
 set pre_gain_margin 1.1
 set pre_a0_over_g 15.0
@@ -98,10 +98,9 @@ set pre_cgs_frac 0.073
 set pre_cout_par 0.52e-12
 
 # Offset: the pair's and the loads' 3 sigma and what the integrator's leak
-# leaves of them, from the threshold mismatch (A_VT, V um: the kit mismatch
-# model's sg13g2_lv_nmos_delvto_mm and sg13g2_lv_pmos_delvto_mm). The input chopper's term is its own
-# block's (sizing/chopper.tcl).
-set pre_avt_n 3.9e-3
+# leaves of them, from the threshold mismatch (A_VT, V um) of the kit's
+# mismatch model. The input chopper's term is its own block's.
+set pre_avt_n 3.9e-3   ;# sg13g2_lv_nmos_delvto_mm
 set pre_avt_p 2.2e-3   ;# sg13g2_lv_pmos_delvto_mm
 
 # Clock path on VDDD at ff_hot, 85 C, measured by bench clock_supply on the
@@ -117,7 +116,7 @@ proc size::preamp::leaves {dir} {
     assert_leaf $dir nfet_l2 nmos 1 $l2_unit_w $l2_unit_l
     assert_leaf $dir pfet_long pmos 1 $plong_w $plong_l
     if {($pre_tail_ratio * $pre_mr_m) % 2} { error "pre_tail_ratio * pre_mr_m must be even: the tail's halves flank the pair" }
-    if {$pre_tail_ratio < 4} { error "tail ratio $pre_tail_ratio is under the 4 of review R7" }
+    if {$pre_tail_ratio < 4} { error "tail ratio $pre_tail_ratio is under 4: with the tail open, VDDA would keep more than a fifth of its current" }
 }
 
 # --- helpers

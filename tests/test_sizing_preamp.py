@@ -195,7 +195,7 @@ def sizing_with(tmp_path, old, new):
 
 @pytest.mark.parametrize("old,new,says", [
     # a tail of 3 reference currents is under review R7's 4
-    ("set pre_tail_ratio 10\n", "set pre_tail_ratio 3\n", "under the 4"),
+    ("set pre_tail_ratio 10\n", "set pre_tail_ratio 3\n", "is under 4"),
     # a PMOS as quiet as the NMOS at less current would be chosen
     ("p {gamma 1.69 n 1.47 kf 6.21e-10}", "p {gamma 0.5 n 1.0 kf 6.21e-10}", "favours a PMOS"),
     # a garbled constant

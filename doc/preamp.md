@@ -209,8 +209,8 @@ out the switches, as the sizing's does):
 
 - At tt, 27 C the sizing's gm, current and white noise agree with the
   bench within 15 % (3.7, 11.5 and -6.2 %). Three binding rows hold them
-  there (chopped_gain_gm_vs_sizing, preamp_current_vs_sizing and
-  input_noise_white_vs_sizing).
+  there (preamp_gm_vs_sizing, preamp_idda_vs_sizing and
+  preamp_white_vs_sizing).
 - A0 is at least 15 G at every point. The least margin is at fs_cold,
   85 C: 551 against 505.
 - The sizing reads I(VDDA) up to 36 % low at the hot and fast points,
