@@ -14,9 +14,13 @@ Vdda vdda 0 pwl(0 0 1u {vdd})
 Vddd vddd 0 pwl(0 0 1u {vdd})
 Vhold hold 0 dc 0
 * detector: its source S through 100 kohm to INP, INN on its DC reference,
-* both at V_CM (set in .control from the readout netlist's chop_vcm_v)
+* both at V_CM (set in .control from the readout netlist's chop_vcm_v).
+* Cdet stands for the detector's and its wiring's capacitance: without it
+* ngspice stopped runs of the fault nonoverlap_shorted on node INP, where
+* the overlapping phases' switches kick a node of a few fF behind 100 kohm.
 Vdet det 0 dc 0
 Rdet det inp 100k
+Cdet inp 0 1p
 Vref inn 0 dc 0
 * trim bits and TRIMEN: .control writes their waveforms with alter
 Vt0 trim0 0 pwl(0 0 1u 0)

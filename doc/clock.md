@@ -297,7 +297,11 @@ it took 36 at 2c4e59c.
 The clock benches now drive the pins as every readout bench does: the
 detector's 100 kohm from V_CM into INP and INN on V_CM, both at the
 sizing's 0.4 V (the readout netlist's `.csparam chop_vcm_v`); they had
-held both pins at 0.6 V.
+held both pins at 0.6 V. INP also carries 1 pF for the detector's and its
+wiring's capacitance. Without it, in the CI run of 0250b97, ngspice stopped
+3 of the 15 runs of nonoverlap_shorted (tt at every temperature, "trouble
+with node inp"), so signoff judged that fault not caught; with it the same
+three runs completed by hand.
 
 ## Numerics: why the clock benches keep their option set
 

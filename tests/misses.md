@@ -10,7 +10,7 @@ fail CI.
 | tests/test_rules.py::test_row_wrapped_in_a_child_cell_needs_dummies (case wrapped_row_no_dummies) | layout/rules.py checks dummies only for device leaves placed straight in a cell: a matched row wrapped in a child cell (two or more device leaves in one child) passes without end dummies. su_long relies on this on purpose for MIP's two series fingers (one device split in length, not a matched pair; layout/cells/su_long.tcl says so), so the check cannot tell that from a wrapped matched pair | bias cell with less spread |
 | bias cell start-up time (probe decks of the bias cell's schematic, doc/bias.md) | the start-up that compares currents (MIP against the sense npn QS) starts the cell within 1.5 us of a 1 us ramp at every corner and temperature in the probe decks, but no bench of the sign-off run measures the start time (the startup bench and its stretch row startup_time are not built), so a slower start would pass unseen as long as the clock bench's search runs still see two periods by 60 us | bias start-up that compares currents |
 | oscillator's phase-1 latch (found by probes of the clock bench's prototype runs) | the NOR latch can power up halfway (Q and QB near 0.43 V) for 16 to 22 us at tt before the comparators are biased, and one ff_hot, 85 C prototype run at code 4 showed one 22.5 us cycle among 7.14 us ones, which a 10-period mean would hide. A 1 ms supply ramp run by hand at tt showed both failures the switches then allowed: both capacitors charged with Q = QB = 0, and a latch left halfway holding both capacitors at VSS, each a dead clock; the steering and reset switches now take the buffered phases PH1 and PH1B, after which the same ramp ran (56 rising edges from 0.49 ms to 1.09 ms). The halfway latch itself can still occur; no bench measures each period yet (the clock bench's non-overlap sees every gap, not every period). In make signoff of the clock path's rework (parent 0ea223a) the run at ff_hot, -20 C held four runt half periods in 15 periods (fchop 93.3 kHz, duty 52.9 / 45.4 %), which passed every row. The three attempts to halve the comparators' currents (doc/oscillator.md, supply) made the halfway latch common | oscillator and clock bench |
-| clock benches, numerics (signoff sim of the clock bench on readout's schematic at every corner and temperature, the design and the three clock faults, with several option sets, 2026-12-21; doc/clock.md, numerics) | ngspice stops some runs with "timestep too small": a Newton iterate of a rejected step holds NaN ("node clkout is nan" under set ngdebug), and each retry starts from it (as we read ngspice's source). With default trtol and chgtol 11 of 60 runs stopped (the design none of its 15); with a 20 ns internal step 3 of 25; with the npn13G2 replaced by a level-1 npn, the rhigh and rppd segments by plain resistors, 200 fF on E1 and E2, or no dummies, still 5 to 19 of 26 to 51. The probe study/osdi_nan.c shows where the NaN comes from in one stopped run: a 50 ns step crossing a flip of the logic's regenerative loops gives Newton iterates of hundreds to thousands of volts on their nodes, and the kit's PSP103, given a gate of 1.9e12 V, returns NaN (tests/test_osdi_nan.py shows the NaN on one NMOS); the kit's PSP103 Verilog-A has no $limit, so nothing bounds those iterates. So the clock benches keep the earlier option set (trtol 1, chgtol 1e-15, rshunt 1e12, reltol 2e-3, abstol 1e-11), which stopped 1 of 60 in the CI of a42e8e5; the issue's aim of default tolerances is not met. No test catches a stop: the stand-in's B sources give ngspice no such iterate. With the chopper and the preamplifier in readout the NaN met the fault nonoverlap_shorted at ss_cold, -20 C (time 121.1 us, node clkout) in a CI run of d04410e, so signoff judged that fault not caught. The clock benches then took the detector's 100 kohm on INP and the sizing's V_CM (0.4 V) on both pins, where they had held both pins at 0.6 V; that run completed by hand, and a batch of the design and the three clock faults (study/clock_stops.sh at edf7342) stopped 0 of 60. Any change of the netlist moves the trajectories, so the stop can come back | clock path's cost |
+| clock benches, numerics (signoff sim of the clock bench on readout's schematic at every corner and temperature, the design and the three clock faults, with several option sets, 2026-12-21; doc/clock.md, numerics) | ngspice stops some runs with "timestep too small": a Newton iterate of a rejected step holds NaN ("node clkout is nan" under set ngdebug), and each retry starts from it (as we read ngspice's source). With default trtol and chgtol 11 of 60 runs stopped (the design none of its 15); with a 20 ns internal step 3 of 25; with the npn13G2 replaced by a level-1 npn, the rhigh and rppd segments by plain resistors, 200 fF on E1 and E2, or no dummies, still 5 to 19 of 26 to 51. The probe study/osdi_nan.c shows where the NaN comes from in one stopped run: a 50 ns step crossing a flip of the logic's regenerative loops gives Newton iterates of hundreds to thousands of volts on their nodes, and the kit's PSP103, given a gate of 1.9e12 V, returns NaN (tests/test_osdi_nan.py shows the NaN on one NMOS); the kit's PSP103 Verilog-A has no $limit, so nothing bounds those iterates. So the clock benches keep the earlier option set (trtol 1, chgtol 1e-15, rshunt 1e12, reltol 2e-3, abstol 1e-11), which stopped 1 of 60 in the CI of a42e8e5; the issue's aim of default tolerances is not met. No test catches a stop: the stand-in's B sources give ngspice no such iterate. With the chopper and the preamplifier in readout the NaN met the fault nonoverlap_shorted at ss_cold, -20 C (time 121.1 us, node clkout) in a CI run of d04410e, so signoff judged that fault not caught. The clock benches then took the detector's 100 kohm on INP and the sizing's V_CM (0.4 V) on both pins, where they had held both pins at 0.6 V; that run completed by hand, and a batch of the design and the three clock faults (study/clock_stops.sh at edf7342) stopped 0 of 60. With the MiM output capacitors in place, the CI run of 0250b97 stopped 3 of nonoverlap_shorted's 15 runs on node INP, a node of a few fF behind the detector's 100 kohm; 1 pF on INP for the detector's capacitance let the same three runs complete by hand, and no batch of all 60 runs was made with it. Any change of the netlist moves the trajectories, so the stop can come back | clock path's cost |
 | clock generator's long inverters (a probe: the tt, -20 C run of dbf0fe0's schematic, every node saved, trtol 1) | when NS1 or NS2 clears M1 or M2 at once, the long inverter's output E1 or E2 dips to -0.93 V below VSS: the W 0.5 L 10 um devices' gate-to-drain capacitance couples M's 1.2 V step into a node that only the buffers F1 F2's gates load, and the long NMOS's drain junction is forward biased for a moment. No test catches it; the non-overlap the bench measures includes its effect on the timing | clock generator |
 | tests/test_rules.py::test_outer_ring_of_a_cell_without_devices_is_required (case stage_outer_removed) | layout/rules.py holds each device to its own ring as the nearest enclosing one, so a cell whose devices all sit in ringed children (input_stage: pair_in and tail) needs no ring of its own by the check, and removing its ring (input_stage__ring) is not flagged. A random removal draw at the review of 0ea223a (seed 20261220, 30 draws on the built GDS) removed it twice unflagged. The check would need to learn from the GDS which cells carry a ring of their own (a marker in the ringed cell itself) | long resistor leaves (issue of the clock path's cost) |
 | tests/test_resistor_count.py (a count of the schematic netlists) | the counter reads the netlister's SPICE, where a string's end dummies are one line with m=2; in the extracted bias and oscillator netlists each dummy is an instance of its own, so readout's extracted count is 39 against the 40 the test holds the schematic to. No test counts the extracted netlists | long resistor leaves |
