@@ -27,8 +27,11 @@ TILE_SRC := layout/tile.tcl layout/tile/shapes.tcl layout/tile/views.tcl layout/
 # listed with its schematic alone until its layout exists (layout = "")
 SCHEMATIC_CELLS := readout
 
+# readout's wiring under another name, for the benches on the extracted blocks
+BENCH_NETS := readout_blocks
+
 GDS   := $(CELLS:%=build/gds/%.gds)
-SPICE := $(CELLS:%=build/spice/%.spice) $(SCHEMATIC_CELLS:%=build/spice/%.spice)
+SPICE := $(CELLS:%=build/spice/%.spice) $(SCHEMATIC_CELLS:%=build/spice/%.spice) $(BENCH_NETS:%=build/spice/%.spice)
 
 .PHONY: all cells check-layout signoff test pytest clean
 .DELETE_ON_ERROR:

@@ -33,6 +33,22 @@ proc netlist::readout {} {
         ".ends readout"] \n]
 }
 
+# readout_blocks -- readout's wiring under another name, for the benches
+# that run its blocks' extracted netlists: signoff gives a cell with no
+# layout its schematic hierarchy, but the extracted netlist of each listed
+# cell that a bench reaches through a subcircuit of its own
+proc netlist::readout_blocks {} {
+    set text [readout]
+    set start [string first ".subckt readout " $text]
+    if {$start < 0} { error "readout_blocks: no readout subcircuit in the netlister's text" }
+    set text [string range $text $start end]
+    regsub {^\.subckt readout } $text ".subckt readout_blocks " text
+    if {![regsub {\n\.ends readout$} $text "\n.ends readout_blocks" text]} {
+        error "readout_blocks: the readout subcircuit does not end as expected"
+    }
+    return $text
+}
+
 # npn_table -- how many start-up sense npns (the npn1 rows of the bias
 # cell's table, biasdev::parts) the bias cell holds, as a .csparam line:
 # the clock benches read the sense npn's VCE (its collector EN1) only when

@@ -26,7 +26,7 @@ def run(tmp_path, params=(), res="typ", cap="typ", temp_c=27, deck_text=None, ba
         assert n == 1, name
     deck = DECK.read_text() if deck_text is None else deck_text
     assert deck.count(INCLUDE) == 1
-    title, body = deck.replace(INCLUDE, ".include standin.spice").split("\n", 1)
+    title, body = deck.replace(INCLUDE, ".include standin.spice").replace("$ROOT", str(ROOT)).split("\n", 1)
     head = (f".lib {MODELS}/cornerMOSlv.lib mos_tt\n.lib {MODELS}/cornerRES.lib res_{res}\n"
             f".lib {MODELS}/cornerCAP.lib cap_{cap}\n.temp {temp_c}\n")
     (tmp_path / "standin.spice").write_text(standin)

@@ -127,3 +127,37 @@ def test_bias_table_errors_fail(tmp_path):
     for message, rows in cases.items():
         res = bias_with_table(build, rows)
         assert res.returncode != 0 and message in res.stderr, (message, res.stderr)
+
+
+# --- netlist::readout_blocks, readout's wiring under another name
+
+def readout_texts(build, readout=None):
+    """netlist::readout and netlist::readout_blocks on the sizing in BUILD,
+    with netlist::readout replaced by one returning READOUT where given;
+    the CompletedProcess, the two texts apart by a line of ====="""
+    script = build / "t.tcl"
+    swap = "" if readout is None else "proc netlist::readout {} { return {" + readout + "} }\n"
+    script.write_text(f"source {build / 'params.tcl'}\n"
+                      f"source {ROOT / 'schematic/netlist.tcl'}\n" + swap +
+                      "puts [netlist::readout]\nputs =====\nputs [netlist::readout_blocks]\n")
+    return subprocess.run(["tclsh", str(script)], capture_output=True, text=True, timeout=60)
+
+
+def test_readout_blocks_is_readout_renamed(tmp_path):
+    res = readout_texts(sized(tmp_path))
+    assert res.returncode == 0, res.stderr
+    readout, blocks = res.stdout.split("=====\n")
+    body = readout[readout.index(".subckt readout "):].strip().splitlines()
+    lines = blocks.strip().splitlines()
+    assert lines[0] == body[0].replace(".subckt readout ", ".subckt readout_blocks ")
+    assert lines[-1] == ".ends readout_blocks" and body[-1] == ".ends readout"
+    assert lines[1:-1] == body[1:-1] and len(lines) > 5
+    assert not any(l.startswith((".param", ".csparam")) for l in lines)
+
+
+def test_readout_blocks_fails_on_a_garbled_readout(tmp_path):
+    build = sized(tmp_path)
+    for text in (".subckt readin A B\nX1 A B x\n.ends readin",    # another cell
+                 ".subckt readout A B\nX1 A B x\n.ends"):          # no end of its name
+        res = readout_texts(build, text)
+        assert res.returncode != 0 and "readout_blocks" in res.stderr

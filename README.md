@@ -16,7 +16,7 @@ not met or not built yet is listed, a row each, in `signoff/pending`.
 | the project's own layout rule check (`make check-layout`) | `layout/rules.py` |
 | GDS comparison: an XOR of every layer and the labels | `layout/gds_xor.py` |
 | hand sizing: input pair, tail ratio, passive leaves, bias cell, oscillator (R_TH and trim, timing capacitors, predicted fchop), clock generator (starving current, predicted non-overlap), the supply at every corner and temperature, input chopper (V_CM, switches), preamplifier (the pair from the kit's noise, supply, noise, A0 and CMFB margin at every corner); entry point, common part, one file a block | `sizing/sizing.tcl`, `sizing/common.tcl`, `sizing/{pair,passives,bias,oscillator,clock,chopper,preamp}.tcl` |
-| benches and post scripts: the bias cell, the clock (trim search in one run, then the measurement), the clock path's supply per block, the input chopper's on-resistance, the static preamplifier (HOLD = 1) with its noise fit, one-device look-ups of the kit | `benches/` |
+| benches and post scripts: the bias cell, the clock (trim search in one run, then the measurement), the clock path's supply per block, each chopper drive's rises a period on the extracted blocks, the input chopper's on-resistance, the static preamplifier (HOLD = 1) with its noise fit, one-device look-ups of the kit | `benches/` |
 | netlisters, one proc a cell; entry point and common procs, one file a block; the tables the netlister and the layout both read | `schematic/netlist.tcl`, `schematic/{pair,passives,bias,oscillator,clock,chopper,preamp,readout}.tcl`, `schematic/{bias_parts,osc_devices,clock_devices,preamp_devices}.tcl` |
 | sign-off configuration | `signoff/readout.toml` |
 | the project's tests, cases and planted faults | `tests/` |
@@ -41,7 +41,10 @@ clock generator, the input chopper and the preamplifier so far, the
 demodulator still to come; the clock bench
 (`benches/clock.sp`) runs on it. Bench clock_supply (`benches/clock_supply.sp`)
 runs the bias cell, the oscillator and the clock generator, each on its
-own VDDD source, as readout wires them. Both end each transient once the
+own VDDD source, as readout wires them. Bench clock_pulses (`benches/clock_pulses.sp`)
+runs readout's blocks as readout wires them (`readout_blocks`, from the
+same netlister), so that signoff gives each its extracted netlist, and
+counts each chopper drive's rises a period. Both end each transient once the
 edges they measure are in (ngspice's autostop), and run with an option set
 of their own (doc/clock.md, numerics). The slow-ramp bench
 (`benches/clock_slow.sp`, a 10 ms supply ramp) is built but not in the
