@@ -55,3 +55,36 @@ proc clkdev::p2 {} {
     set h [expr {$clk_starve_m / 2}]
     return [list SL1a VDDD S1 GP $h  SL2a VDDD S2 GP $h  SL2b VDDD S2 GP $h  SL1b VDDD S1 GP $h]
 }
+
+# BUS ORDER OF THE UNIT ROWS
+# The rows' buses run the whole row side by side, so each bus couples most
+# to its two neighbours (about 10 fF). Each phase's delay nodes Sk, Mk and
+# Ek lie only beside the supply, PH1, INB, their own phase's nets and Dk,
+# which are still or move with Ek while Ek crosses the threshold of its
+# buffer Fk. The other phase's nets switch just then: beside Ek, its kick
+# throws Ek back over that threshold, and the other phase rises as a burst
+# of pulses. Fk, which moves against Ek, is kept away from it too.
+
+# gate_buses -- the gate buses of clk_pu and clk_nu, nearest the fingers first
+proc clkdev::gate_buses {} {
+    return {PH1 INB D1 E1 B1 P1 C1 A1 F1 F2 A2 C2 P2 B2 E2 D2}
+}
+
+# sd_buses SUPPLY -- the source and drain buses of the row on SUPPLY
+# (VDDD: clk_pu, VSS: clk_nu), the supply nearest the fingers
+proc clkdev::sd_buses {supply} {
+    switch $supply {
+        VDDD { return {VDDD M1 S1 P1B NM1 NM2 P2B S2 M2} }
+        VSS { return {VSS M1 P1B NM1 NM2 P2B M2} }
+        default { error "clkdev::sd_buses: no row on $supply" }
+    }
+}
+
+# ordered NETS ORDER -- ORDER, once it holds exactly the nets NETS of a row
+proc clkdev::ordered {nets order} {
+    if {[lsort $nets] ne [lsort $order]} {
+        error "clkdev: the bus order {$order} is not the row's buses {$nets}"
+    }
+    return $order
+}
+

@@ -5,6 +5,8 @@
 # inverters; one dummy a row end, in its own p-tap ring tied to the VSS bus.
 # Ports: the schematic's (netlist::clk_nu); one that no device of the
 # table touches gets a bus of its own.
+# Buses in the order of clkdev::gate_buses and clkdev::sd_buses, which keep
+# each phase's delay nodes away from the other phase's nets.
 # Run by build.tcl inside Magic after tile.tcl and build/params.tcl.
 
 source $root/schematic/clock_devices.tcl
@@ -14,6 +16,8 @@ set devs [clkdev::nu]
 # the ports are the schematic's, as its netlister writes them
 set ports [tile::subckt_ports [netlist::clk_nu]]
 lassign [tile::table_nets $devs VSS $ports] below above
+set below [clkdev::ordered $below [clkdev::sd_buses VSS]]
+set above [clkdev::ordered $above [clkdev::gate_buses]]
 tile::new_cell clk_nu
 tile::table_row nfet_unit ptap VSS $pitch $devs $below $above $ports
 save clk_nu

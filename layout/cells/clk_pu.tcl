@@ -5,6 +5,8 @@
 # long inverters; one dummy a row end, in its own n-tap ring tied to the
 # VDDD bus. Ports: the schematic's (netlist::clk_pu); one that no device
 # of the table touches gets a bus of its own.
+# Buses in the order of clkdev::gate_buses and clkdev::sd_buses, which keep
+# each phase's delay nodes away from the other phase's nets.
 # Run by build.tcl inside Magic after tile.tcl and build/params.tcl.
 
 source $root/schematic/clock_devices.tcl
@@ -14,6 +16,8 @@ set devs [clkdev::pu]
 # the ports are the schematic's, as its netlister writes them
 set ports [tile::subckt_ports [netlist::clk_pu]]
 lassign [tile::table_nets $devs VDDD $ports] below above
+set below [clkdev::ordered $below [clkdev::sd_buses VDDD]]
+set above [clkdev::ordered $above [clkdev::gate_buses]]
 tile::new_cell clk_pu
 tile::table_row pfet_unit ntap VDDD $pitch $devs $below $above $ports
 save clk_pu
