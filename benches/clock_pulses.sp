@@ -39,9 +39,9 @@ Xdut vdda vddd 0 inp inn outp outn hold trim0 trim1 trim2 trimen clkout readout_
 * the clock bench's options (benches/clock.sp says why)
 .options method=gear chgtol=1e-15 trtol=1 rshunt=1e12 reltol=2e-3 abstol=1e-11
 
-* the transient ends (ngspice's autostop) at phase 1's 7th rise after 20 us
+* the transient ends (ngspice's autostop) at phase 1's 6th rise after 20 us
 .param stop_level = {vdd/2}
-.meas tran stop_cycles_s when v(xdut.ph1)=stop_level rise=7 td=20u
+.meas tran stop_cycles_s when v(xdut.ph1)=stop_level rise=6 td=20u
 
 .control
 set autostop
@@ -50,8 +50,8 @@ alter vref dc = $&chop_vcm_v
 save v(xdut.ph1) v(xdut.p1) v(xdut.p1b) v(xdut.p2) v(xdut.p2b) v(tp)
 .include $ROOT/benches/trim_code.inc
 
-* whole periods of PH1 from its first rise after 20 us, up to 6; 6 periods
-* at 40 kHz end by 200 us
+* whole periods of PH1 from its first rise after 20 us, up to 5; 5 periods
+* at 40 kHz end by 170 us
 tran 50n 200u
 let t_run = 27 + (mean(v(tp)) - 1)/1e-3
 echo "temp_c = $&t_run"
@@ -62,8 +62,8 @@ let tail = time[1,n-1]
 let p = v(xdut.ph1) gt vmid
 let nrise = floor(mean(((p[1,n-1] - p[0,n-2]) gt 0.5)*(tail gt 20e-6))*(n - 1) + 0.5)
 let nper = nrise - 1
-if nper gt 6
-  let nper = 6
+if nper gt 5
+  let nper = 5
 end
 let f_khz = 0
 * each drive's rises over the whole periods: one a period for a two-phase

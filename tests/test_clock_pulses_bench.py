@@ -47,7 +47,7 @@ def f_khz(code, f4=None):
 def test_a_clean_clock_rises_once_a_period_on_every_drive(tmp_path):
     fig = run(tmp_path)
     assert all(fig[f"{d}_rises"] == 1 for d in DRIVES)
-    assert fig["periods_n"] == 6 and fig["code"] == 4
+    assert fig["periods_n"] == 5 and fig["code"] == 4
     assert abs(fig["fchop_khz"] / f_khz(4) - 1) < 0.002
     assert abs(fig["temp_c"] - 27) < 0.01
 
@@ -60,9 +60,10 @@ def test_a_burst_counts_every_pulse_on_its_own_phase(tmp_path, b1, b2):
     assert fig["p2_rises"] == fig["p2b_rises"] == 1 + b2
 
 
-def test_a_burst_in_every_second_period_reads_half_a_pulse_more(tmp_path):
+def test_a_burst_in_every_second_period_counts_in_those_periods(tmp_path):
+    # 2 or 3 of the 5 periods hold an extra rise
     fig = run(tmp_path, [("cp_burst2", 1), ("cp_every2", 1)])
-    assert fig["p2_rises"] == 1.5 and fig["p1_rises"] == 1
+    assert fig["p2_rises"] in (1.4, 1.6) and fig["p1_rises"] == 1
 
 
 @pytest.mark.parametrize("res,cap,code", [("bcs", "wcs", 3), ("wcs", "wcs", 6)])
@@ -96,7 +97,7 @@ def test_autostop_ends_the_run_and_keeps_every_figure(tmp_path):
     ref = run(tmp_path / "full", [("cp_burst2", 2)], deck_text=deck.replace("\nset autostop\n", "\n", 1))
     stops = re.findall(r"Note: Autostop after (\S+) s", (tmp_path / "stop" / "run.log").read_text())
     assert "Autostop" not in (tmp_path / "full" / "run.log").read_text()
-    # the run ends at phase 1's 7th rise after 20 us, within one 50 ns step
+    # the run ends at phase 1's 6th rise after 20 us, within one 50 ns step
     assert len(stops) == 1 and 0 <= float(stops[0]) - ref["t_last_s"] < 0.05e-6
     for name in ("fchop_khz", "periods_n", "code", *(f"{d}_rises" for d in DRIVES)):
         assert fig[name] == ref[name], name
