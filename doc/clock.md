@@ -69,6 +69,77 @@ The supply the block adds, C V f of its two starved nodes and four loaded
 drives at 94.1 kHz, is 0.06 uA, inside the 0.1 uA the plan keeps for the
 clock and switch drivers (sizing/clock.tcl, clk_cv_max_ua).
 
+## Layout
+
+clkgen is one column of rows (osc_pl, clk_pu, clk_nu, osc_nl), each net a
+straight Metal3 vertical through its rows' Metal2 buses, with the starving
+legs clk_p2 upright beside it (layout/cells/clkgen.tcl). A bus of clk_pu or
+clk_nu runs the whole row beside its two neighbours, about 10 fF to each,
+so the order of the buses is set by hand in schematic/clock_devices.tcl
+(clkdev::gate_buses, clkdev::sd_buses) and not by the device table. Each
+phase's delay nodes Sk, Mk and Ek lie only beside the supply, PH1, INB,
+their own phase's nets and Dk. The other phase's nets switch while Ek
+crosses the threshold of its buffer Fk. Beside Ek or Mk, such an edge
+throws Ek back over that threshold, and the other phase then rises as a
+burst of pulses, each of which switches the input chopper. Fk, which moves
+against Ek, is kept away from Ek too. tests/test_clock_buses.py holds the
+rule.
+
+The device table's own order would put P2 beside E1 (11.0 fF in the
+extracted clkgen). The delay nodes' couplings, from `signoff extract
+signoff/readout.toml clkgen` at 695ddaf:
+
+| nets | fF |
+|---|---|
+| P2 to E1, P2B to M1, P2B to S1, E2 to F1 | 0.28, 0.16, 0.29, 0.24 |
+| E1 to F1, E2 to F2 | 0.99, 1.86 |
+| B2 to M1 | 1.56 |
+| M1 to M2 | 7.27 |
+| E1 to E2 | 12.02 |
+| S1 to S2 | 7.96 |
+
+The last three lie in the long inverters' cells osc_pl and osc_nl, which
+the oscillator shares, and in the interleaved legs; they are not ordered
+by this rule (tests/misses.md).
+
+Bench clock_pulses (benches/clock_pulses.sp) counts each drive's rises
+through VDD / 2 over up to 5 whole periods of PH1 after 20 us. It runs the
+bias cell, the oscillator, the clock generator, the input chopper and the
+preamplifier on their extracted netlists, wired as readout (the subcircuit
+readout_blocks, which schematic/readout.tcl writes from readout's own
+netlister), with the drives' gate-load stand-ins, at the sizing's trim
+code and with the clock benches' options. The rows phase_pulses_p1,
+phase_pulses_p1b, phase_pulses_p2 and phase_pulses_p2b hold every drive to
+exactly one rise a period at every corner at -20, 27 and 85 C.
+
+`signoff sim -j 5 --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --at
+temp=-20,27,85 signoff/readout.toml clock_pulses` at 6cb04af (the analysis
+time is elapsed time, with up to nine runs at a time on 8 cores):
+
+| corner | T, C | code | fchop, kHz | rises of P1 / P1B / P2 / P2B | analysis time, s |
+|---|---|---|---|---|---|
+| tt | -20 | 4 | 61.6 | 1 / 1 / 1 / 1 | 199 |
+| tt | 27 | 4 | 68.9 | 1 / 1 / 1 / 1 | 185 |
+| tt | 85 | 4 | 77.7 | 1 / 1 / 1 / 1 | 196 |
+| ss_cold | -20 | 6 | 59.6 | 1 / 1 / 1 / 1 | 213 |
+| ss_cold | 27 | 6 | 66.7 | 1 / 1 / 1 / 1 | 200 |
+| ss_cold | 85 | 6 | 75.9 | 1 / 1 / 1 / 1 | 144 |
+| ff_hot | -20 | 1 | 63.8 | 1 / 1 / 1 / 1 | 164 |
+| ff_hot | 27 | 1 | 71.1 | 1 / 1 / 1 / 1 | 139 |
+| ff_hot | 85 | 1 | 77.0 | 1 / 1 / 1 / 1 | 155 |
+| sf_hot | -20 | 5 | 60.2 | 1 / 1 / 1 / 1 | 168 |
+| sf_hot | 27 | 5 | 67.5 | 1 / 1 / 1 / 1 | 148 |
+| sf_hot | 85 | 5 | 76.8 | 1 / 1 / 1 / 1 | 150 |
+| fs_cold | -20 | 3 | 64.7 | 1 / 1 / 1 / 1 | 160 |
+| fs_cold | 27 | 3 | 72.1 | 1 / 1 / 1 / 1 | 141 |
+| fs_cold | 85 | 3 | 80.3 | 1 / 1 / 1 / 1 | 138 |
+
+The frequency is under 70 kHz at several points because the sizing's code
+was chosen for the schematic (the section on the clock path's supply); the
+rows read the rises alone, and the clock bench holds the frequency. With a
+5 ns largest step in place of the deck's 50 ns, sf_hot, -20 C reads one
+rise a period on every drive too (signoff sim at 6cb04af).
+
 ## Middle nets of the series stacks
 
 A series stack's middle net floats while the stack's end device is off. In
