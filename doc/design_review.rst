@@ -181,12 +181,11 @@ own. Pending: ``unbuilt:block:demodulator`` and
 What now covers the review's clock findings
 -------------------------------------------
 
-The findings R5, R9, R11, R12 and R14 of the design review and case 1 above
-are answered by built parts (doc/review.md gives the same per row):
+The findings R5, R9, R11 and R12 of the design review and case 1 above are
+answered by built parts (doc/review.md gives the same per row):
 
-- R5 and R14: sizing/oscillator.tcl asserts adjacent codes at most 1.2 apart
-  and the span 0.6 to 1.5 of the nominal R_TH; C is sized with a hand dead
-  time and the timing node's capacitance; the search aims at 94.1 kHz.
+- R5: sizing/oscillator.tcl asserts adjacent codes at most 1.2 apart and
+  the span 0.6 to 1.5 of the nominal R_TH; the search aims at 94.1 kHz.
   tests/test_sizing_oscillator.py holds the bounds.
 - R9: readout is listed with ``layout = ""`` and its schematic netlister;
   chop_frequency, nonoverlap and npn_vce_clock run on it; the patches of the
@@ -202,6 +201,12 @@ are answered by built parts (doc/review.md gives the same per row):
   measured off the row's temperature, and tests/test_clock_bench.py holds
   both.
 - Case 1: above.
+
+R14 is not answered. C is sized with a hand dead time and the timing
+node's capacitance, but R14's case fails on the extracted blocks: with the
+extracted bias cell, oscillator and clock generator the clock runs under
+70 kHz at ss_cold, -20 C even at the last trim code, so the built parts
+miss chop_frequency there (``readout:spec:chop_frequency*``).
 
 What now covers R6 and case 3
 -----------------------------

@@ -4,7 +4,9 @@ Magic Tcl layout primitives on IHP SG13G2, proven on a chopped readout cell
 with its own clock for a FET terahertz detector pixel. Users build sub-THz
 focal-plane tiles; each detector needs a low-power, offset-free front end
 beside it. The locked specification is `signoff/readout.limits.toml`; what is
-not met or not built yet is listed, a row each, in `signoff/pending`.
+not met or not built yet is listed, a row each, in `signoff/pending`. The
+block runs from 1.2 V on VDDA and VDDD; every figure is at 1.2 V, and no
+supply tolerance is characterised.
 
 ## What is here now
 
@@ -44,7 +46,7 @@ runs the bias cell, the oscillator and the clock generator, each on its
 own VDDD source, as readout wires them. Bench clock_pulses (`benches/clock_pulses.sp`)
 runs readout's blocks as readout wires them (`readout_blocks`, from the
 same netlister), so that signoff gives each its extracted netlist, and
-counts each chopper drive's rises a period. Both end each transient once the
+counts each chopper drive's rises a period. All three end each transient once the
 edges they measure are in (ngspice's autostop), and run with an option set
 of their own (doc/clock.md, numerics). The slow-ramp bench
 (`benches/clock_slow.sp`, a 10 ms supply ramp) is built but not in the

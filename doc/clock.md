@@ -203,8 +203,10 @@ option set); it gives the measured currents even where the bench printed
 
 Extracted, the oscillator runs 20 to 25 % slower than on the schematic at
 the same code (68.9 against 91.6 kHz at tt, 27 C), so at the sizing's code
-the frequency falls under 70 kHz at 8 of the 15 points; the trim search,
-which readout's clock bench runs, would choose a lower code. The layout's
+the frequency falls under 70 kHz at 8 of the 15 points. The trim search,
+which readout's clock bench runs, would choose another code, but at
+ss_cold, -20 C even the last code leaves the extracted clock under 70 kHz,
+so the built parts miss chop_frequency there. The layout's
 wiring adds about 1.5 pF to the oscillator (pex) and its parasitic
 capacitance is not in the sizing yet (design review R14; readout's rows
 still run on its schematic). The path draws 1.62 uA at tt, 27 C, where

@@ -27,7 +27,7 @@ are in the project's document "Second review of the plan".
 | R11 | The sizing derives C from R_TH, so halving R_TH in the sizing code re-derives C and the frequency does not move; with a top code of 1.6 a halved R_TH still trims back to 113 kHz at tt, 27 C. | The patch halves the drawn and netlisted R_TH after C is sized; the span's top is 1.5 (the plan, F1). | tests/faults/rhigh_halved.patch halves every section of the ladder in sizing/oscillator.tcl after C is sized, so the params that the netlister (rth, readout) and the layout (rth) read both carry it; it is a [[fault]] with `make -B cells`. In the signoff run at dd457bd it put the clock at 136.5 to 172.6 kHz at ff_hot and at fs_cold, 27 and 85 C, and signoff judged it caught (doc/oscillator.md); at 788f2d5 ngspice had stopped two of its runs. The top of 1.5 is asserted (tests/test_sizing_oscillator.py). |
 | R12 | ngspice's `reset` puts the temperature back to the deck's, so a search "at 27 C" after a reset runs at the row's temperature and the drift the row tests is never seen. | Codes by `alter` on the TRIM sources, the temperature set after any reset, every figure printed with the temperature read from a probe resistor; a test holds that the search ran at 27 C (the plan, section 2). | benches/clock.sp uses no reset: it reads the row's temperature from a probe resistor first, sets `option temp=27` for the search and the row's temperature for the measurement, applies codes with `alter`, and prints each run's temperature read back from the probe. benches/clock_post.py fails a run whose search was not at 27 C or whose measurement was not at the row's temperature; tests/test_clock_bench.py holds both on a stand-in and on the post script. |
 | R13 | The demodulated offset leaves a ripple at fchop that the 100 kS/s column aliases into the band when fchop drifts through 99 to 101 kHz. | The output filter takes 60 dB or more off fchop, or a ripple loop removes it; the noise bench samples at 100 kS/s with fchop near 100 kHz (the plan, F8). | Not built yet: `unbuilt:block:demodulator` and `readout:spec:input_noise*`. |
-| R14 | ss_cold needs 0.71 of R_TH at 27 C, below a span from 0.75; with 0.9 us of dead time and 2 % more capacitance it reads 69 kHz at -20 C. | Span 0.6 to 1.5 in steps of at most 1.2; C sized with the dead time and the node's parasitic capacitance included (the plan, F1). | sizing/oscillator.tcl: ladder 0.598 to 1.5 of the nominal, C sized from the half period less a hand dead time (0.76 us at tt) and 66 fF of node capacitance, and the predicted frequency at every corner and temperature with the searched code (build/sizing.txt); the clock bench's figures at ss_cold are in doc/oscillator.md. The layout's wiring adds about 150 fF more on each timing node (pex of oscillator), which the schematic rows do not see yet: `unbuilt:block:readout_layout` and `unbuilt:study:rc_extraction`. |
+| R14 | ss_cold needs 0.71 of R_TH at 27 C, below a span from 0.75; with 0.9 us of dead time and 2 % more capacitance it reads 69 kHz at -20 C. | Span 0.6 to 1.5 in steps of at most 1.2; C sized with the dead time and the node's parasitic capacitance included (the plan, F1). | sizing/oscillator.tcl: ladder 0.598 to 1.5 of the nominal, C sized from the half period less a hand dead time (0.76 us at tt) and 66 fF of node capacitance, and the predicted frequency at every corner and temperature with the searched code (build/sizing.txt); the clock bench's figures at ss_cold are in doc/oscillator.md. R14's case fails on the extracted blocks: the layout's wiring adds about 150 fF more on each timing node (pex of oscillator), and with the extracted bias cell, oscillator and clock generator the clock runs under 70 kHz at ss_cold, -20 C even at the last trim code (`readout:spec:chop_frequency*`). |
 | R15 | Resistor loads cannot give 30 dB in weak inversion at 1.2 V: 31.6 n UT across each load. | Active loads with common-mode feedback, or two stages, sized in code and checked at ff_hot and ss_cold (the plan, F3). | Not built yet: `unbuilt:block:preamplifier` and `readout:spec:chopped_gain*`. |
 | R16 | The integrating capacitor sits on the preamplifier's output, whose conductance leaks it, so Vos G / (4 A0) of the pair's offset is left (111 uV at 3 sigma with cascoded loads at G = 35.5); the hold and buffer add their own mismatch, unchopped. | A0 at least 15 G at every corner, a cascoded output or an active integrator; buffer devices of about 70 um2, or the output stage chopped (the plan, F2). | A0: the cascodes' two fingers in series and MiM output capacitors (a MOS capacitor's gate leak held A0 at 334 at ff_hot, 85 C). Bench preamp_static measures A0 at least 15 G at every corner and temperature, G the demodulator's planned gain from sizing/preamp.tcl (551 against 505 at fs_cold, 85 C, the least margin; doc/preamp.md, the run on the extracted cells at d486be0). The sizing prints A0 and 15 G at every point and names the least margin. The hold and buffer are `unbuilt:block:demodulator`; the offset they leave is `readout:spec:residual_offset*`. |
 | R17 | The sizing's shot-noise formula reads the kit's lv PMOS low (fnto 1.85, 1/f corner near 45 kHz), so the total at sf_hot is about 92 nV/rtHz; more current breaks the supply, because the clock path's legs alone came to 1.36 uA at ff_hot. | The noise budget from the kit's .noise at every corner; the clock path's legs cut, not only its crowbar current (the plan, section 3, F10). | Clock path: bench clock_supply (benches/clock_supply.sp) prints each block's VDDD current at every corner and temperature (doc/clock.md, supply). The legs were not cut: three attempts to halve the oscillator's comparators and to draw its logic's NMOS at W 0.5 L 0.13 um made its latch sit halfway (doc/oscillator.md, supply), so the path draws 1.25 uA at tt, 27 C and 2.48 uA at ff_hot, 85 C on the schematic, over the plan's 0.7 and 1.2. sizing/bias.tcl predicts the path at every corner and temperature (legs of I, switched charge scaled by the kit's drive, the NMOS leakage) and names the worst point of the block, 4.38 uA at ff_hot, 85 C against the specification's 4; tests/test_sizing_budget.py holds the prediction within 15 % of the bench's fixture at tt, 27 C and ff_hot, 85 C. Noise: sizing/preamp.tcl takes gamma, n and the 1/f coefficient of the lv NMOS and PMOS from the kit's .noise (benches/noise_dev.sp, rerun by tests/test_sizing_preamp.py, which also holds the one-device formula within 10 % of .noise), chooses the NMOS pair (0.71 uA a device against 1.57 as PMOS), counts the 1/f folded from the odd harmonics of fchop and prints the noise at every corner and temperature, the worst named (58.0 nV/rtHz at sf_hot and ss_cold, 85 C). Bench preamp_static measures it by .noise at every corner: 52.8 nV/rtHz white at sf_hot, 85 C, over the aim of 50, and a 1/f corner of 5 to 7.6 kHz (doc/preamp.md). The transient noise bench is `unbuilt:study:noise_from_dotnoise`. |
