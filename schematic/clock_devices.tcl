@@ -87,4 +87,3 @@ proc clkdev::ordered {nets order} {
     }
     return $order
 }
-

@@ -101,3 +101,26 @@ def run_bench_deck(run_dir, deck, may_fail, timeout=120):
         assert name not in fig, f"{name} printed twice"
         fig[name] = float(value)
     return res.stdout, fig
+
+
+def run_standin_deck(tmp_path, deck, includes, standin, params, may_fail, res="typ", cap="typ",
+                     temp_c=27, timeout=120):
+    """A bench DECK (its text) on a behavioural STANDIN at the kit's tt MOS
+    models and the RES and CAP corners, at TEMP_C, as run_bench_deck: each
+    .param line of PARAMS set in the stand-in (written as standin.spice),
+    each line of INCLUDES (each in the deck once) replaced by its partner,
+    and $ROOT by the tree; its log in tmp_path/run.log. Returns the figures."""
+    import pathlib
+    for name, value in params:
+        standin, n = re.subn(rf"^\.param {name} = \S+$", f".param {name} = {value}", standin, flags=re.M)
+        assert n == 1, name
+    for line, repl in includes:
+        assert deck.count(line) == 1, line
+        deck = deck.replace(line, repl)
+    title, body = deck.replace("$ROOT", str(ROOT)).split("\n", 1)
+    models = pathlib.Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/models"
+    head = (f".lib {models}/cornerMOSlv.lib mos_tt\n.lib {models}/cornerRES.lib res_{res}\n"
+            f".lib {models}/cornerCAP.lib cap_{cap}\n.temp {temp_c}\n")
+    (tmp_path / "standin.spice").write_text(standin)
+    (tmp_path / "bench.sp").write_text(f"{title}\n{head}{body}")
+    return run_bench_deck(tmp_path, "bench.sp", may_fail, timeout)[1]

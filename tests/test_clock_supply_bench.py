@@ -2,17 +2,15 @@
 against a behavioural stand-in for the bias cell, the oscillator and the
 clock generator (tests/cases/clock_supply_standin.spice), whose currents,
 frequency at every code and npn nodes are set here."""
-import pathlib
 import re
 
 import pytest
 
-from conftest import PDK_ROOT, ROOT, bench_may_fail, run_bench_deck
+from conftest import ROOT, bench_may_fail, run_standin_deck
 
 DECK = ROOT / "benches" / "clock_supply.sp"
 STANDIN = (ROOT / "tests" / "cases" / "clock_supply_standin.spice").read_text()
 INCLUDE = ".include $ROOT/build/spice/readout.spice"
-MODELS = pathlib.Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/models"
 MAY_FAIL = bench_may_fail("clock_supply")
 
 
@@ -20,18 +18,9 @@ def run(tmp_path, params=(), res="typ", cap="typ", temp_c=27, deck_text=None, ba
     """the bench's figures at the kit's tt MOS models and the RES and CAP
     corners, on the stand-in (or BASE) with PARAMS; its log in tmp_path/run.log.
     An ngspice error, or a failed measure the bench does not list, fails."""
-    standin = STANDIN if base is None else base
-    for name, value in params:
-        standin, n = re.subn(rf"^\.param {name} = \S+$", f".param {name} = {value}", standin, flags=re.M)
-        assert n == 1, name
     deck = DECK.read_text() if deck_text is None else deck_text
-    assert deck.count(INCLUDE) == 1
-    title, body = deck.replace(INCLUDE, ".include standin.spice").replace("$ROOT", str(ROOT)).split("\n", 1)
-    head = (f".lib {MODELS}/cornerMOSlv.lib mos_tt\n.lib {MODELS}/cornerRES.lib res_{res}\n"
-            f".lib {MODELS}/cornerCAP.lib cap_{cap}\n.temp {temp_c}\n")
-    (tmp_path / "standin.spice").write_text(standin)
-    (tmp_path / "bench.sp").write_text(f"{title}\n{head}{body}")
-    return run_bench_deck(tmp_path, "bench.sp", MAY_FAIL, timeout)[1]
+    return run_standin_deck(tmp_path, deck, ((INCLUDE, ".include standin.spice"),),
+                            STANDIN if base is None else base, params, MAY_FAIL, res, cap, temp_c, timeout)
 
 
 def param(name):

@@ -138,7 +138,8 @@ The frequency is under 70 kHz at several points because the sizing's code
 was chosen for the schematic (the section on the clock path's supply); the
 rows read the rises alone, and the clock bench holds the frequency. With a
 5 ns largest step in place of the deck's 50 ns, sf_hot, -20 C reads one
-rise a period on every drive too (signoff sim at 6cb04af).
+rise a period on every drive too (signoff sim of the deck of 6cb04af
+with `tran 50n 200u 0 5n`).
 
 ## Middle nets of the series stacks
 
