@@ -24,5 +24,5 @@ fail CI.
 | bench preamp_static (its deck) | the bench runs the bias cell, the input chopper and the preamplifier with the chopper's drives held, not readout whole, because ngspice found no operating point of the whole readout at several corners (at tt, 27 C without node sets; at ss_cold, -20 C and sf_hot, 27 C with them), so HOLD itself is not exercised here (test_clock_hold does it at tt only); its operating point is ngspice's transient op from a 1 us ramp, and at ss_cold the outputs' difference has not fully settled by 60 us (about 0.2 mV) | input chopper and preamplifier |
 | sizing/chopper.tcl, the offset term and layout/cells/chopper.tcl (their author's report) | the chopper's charge-injection offset is a hand formula only (the whole channel charge, overlap feedthrough left out; no transient with mismatch checks it); the pair's VGS behind V_CM is taken from a diode-connected .op; the chopper cell's own bus-list proc (chopper_nets) refuses a switch on VSS or a net that is not a port, and no test drives those refusals | input chopper and preamplifier |
 | bench preamp_static on the schematics (`signoff sim ... preamp_static --schematic` at d486be0) | with the operating point it now takes (Newton, gmin and source stepping, then a transient op without a supply ramp) ngspice found no operating point at sf_hot, 27 C and ss_cold, 85 C on the schematics, where the extracted cells, which the sign-off run uses, gave all 15. With a ramped transient op the extracted cells failed at 12 of 15, and after a ramped transient op the following .ac and .noise found every node at 0 V; no single setting served both netlists | input chopper and preamplifier |
-| bench clock_pulses, its option set (signoff sim of the bench on the clock generator with the device table's bus order, d4253fb's layout, under several option sets) | with the clock benches' options the bench reads a burst on P2 and P2B at sf_hot, -20 C alone (5 rises a period), so the rows catch that layout at one point of 15. At ngspice's default options the same layout also read 1.8 to 3.2 rises at the other four corners at -20 C and 1.7 at ff_hot and sf_hot, 27 C, but 3 of the 15 runs stopped with "timestep too small" on the bias cell's npn13G2 (so did 3 of 15 on the new bus order, and 3 of 11 with gear at default tolerances), which would void the rows; with trtol 1 and chgtol 1e-15 and otherwise default tolerances tt, -20 C read 1. Whether those bursts are the circuit's or the integration's was not settled, so a weaker loop of the same kind could pass the rows | clock generator's bursts of pulses |
+| bench clock_pulses, its option set (signoff sim of the bench on the clock generator with the device table's bus order, d4253fb's layout, and on the new order, under several option sets) | with the clock benches' options the bench reads a burst on P2 and P2B at sf_hot, -20 C alone (5 rises a period), so the rows catch that layout at one point of 15. At ngspice's default options (trapezoidal) the same layout also read 1.8 to 3.2 rises at the other four corners at -20 C and 1.7 at ff_hot and sf_hot, 27 C, and with gear at default tolerances 1.7 at tt and 2 at ff_hot, -20 C; but at those options ngspice stopped runs with "timestep too small" on the bias cell's npn13G2 (trapezoidal: 3 of 15 on each order; gear: 5 of 15 on the old order, none of 15 on the new), which would void a row. With trtol 1 and chgtol 1e-15 and otherwise default tolerances tt, -20 C read 1. Whether those bursts are the circuit's or the integration's was not settled, so a weaker loop of the same kind could pass the rows | clock generator's bursts of pulses |
 | clock generator, the couplings left between the phases (found by reading the extracted clkgen at 695ddaf) | M1 beside M2 (7.3 fF) and E1 beside E2 (12.0 fF) in the long inverters' cells osc_pl and osc_nl, which the oscillator shares, and S1 beside S2 (8.0 fF) in the interleaved legs: when P2 rises, NS2 clears M2 and E2 rises, and both kick E1 the way that throws it back over F1's threshold. Bench clock_pulses reads one rise a period at all 15 points, but the margin was not measured | clock generator's bursts of pulses |
