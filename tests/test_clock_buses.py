@@ -2,8 +2,7 @@
 clkdev::sd_buses, schematic/clock_devices.tcl): each holds exactly the
 buses the row's device table needs (tile::table_nets), and no delay node of
 one phase lies beside a net of the other phase, or Ek beside its buffer's
-output Fk. In the device table's own order P2 lay beside E1, and the
-extracted clock generator rose a burst of pulses on phase 2 at -20 C."""
+output Fk. The device table's own order would put P2 beside E1."""
 import subprocess
 
 import pytest
@@ -13,20 +12,29 @@ from conftest import ROOT
 QUIET = {"VDDD", "VSS", "PH1", "INB"}
 
 
-def tcl(body):
-    script = ("set clk_drv_pm 2\nset clk_drv_nm 1\nset clk_starve_m 8\n"
-              "namespace eval tile {}\n"
+@pytest.fixture(scope="module")
+def params(tmp_path_factory):
+    build = tmp_path_factory.mktemp("build")
+    res = subprocess.run(["tclsh", str(ROOT / "sizing/sizing.tcl"), str(build)],
+                         capture_output=True, text=True, timeout=60)
+    assert res.returncode == 0, res.stderr
+    return build / "params.tcl"
+
+
+def tcl(params, body):
+    script = (f"source {params}\nnamespace eval tile {{}}\n"
               f"source {ROOT / 'layout/tile/fets.tcl'}\n"
-              f"source {ROOT / 'schematic/clock_devices.tcl'}\n" + body)
+              f"source {ROOT / 'schematic/netlist.tcl'}\n" + body)
     return subprocess.run(["tclsh", "/dev/stdin"], input=script, capture_output=True, text=True, timeout=60)
 
 
-def rows():
-    """{supply: (table below, table above, order below, order above)}"""
+def rows(params):
+    """{supply: (table below, table above, order below, order above)}, the
+    table's buses from the row's device table and its netlister's ports"""
     out = {}
-    for supply, table, ports in (("VDDD", "pu", "VDDD PH1 INB A1 A2 B1 B2 C1 C2 D1 D2 E1 E2 F1 F2 P1 P1B P2 P2B S1 S2 M1 M2 NM1 NM2"),
-                                 ("VSS", "nu", "VSS PH1 INB A1 A2 B1 B2 C1 C2 D1 D2 E1 E2 F1 F2 P1 P1B P2 P2B M1 M2 NM1 NM2")):
-        res = tcl(f"lassign [tile::table_nets [clkdev::{table}] {supply} {{{ports}}}] b a\n"
+    for supply, row in (("VDDD", "pu"), ("VSS", "nu")):
+        res = tcl(params, f"set ports [lrange [lindex [split [netlist::clk_{row}] \\n] 0] 2 end]\n"
+                  f"lassign [tile::table_nets [clkdev::{row}] {supply} $ports] b a\n"
                   f"puts $b\nputs $a\nputs [clkdev::sd_buses {supply}]\nputs [clkdev::gate_buses]\n")
         assert res.returncode == 0, res.stderr
         out[supply] = tuple(line.split() for line in res.stdout.splitlines())
@@ -41,15 +49,15 @@ def allowed(node):
 
 
 @pytest.mark.parametrize("supply", ["VDDD", "VSS"])
-def test_each_order_holds_the_row_buses(supply):
-    below, above, sd, gates = rows()[supply]
+def test_each_order_holds_the_row_buses(params, supply):
+    below, above, sd, gates = rows(params)[supply]
     assert sorted(below) == sorted(sd) and sorted(above) == sorted(gates)
     assert sd[0] == supply
 
 
 @pytest.mark.parametrize("supply", ["VDDD", "VSS"])
-def test_no_delay_node_lies_beside_the_other_phase(supply):
-    for order in rows()[supply][2:]:
+def test_no_delay_node_lies_beside_the_other_phase(params, supply):
+    for order in rows(params)[supply][2:]:
         for i, net in enumerate(order):
             if net[0] in "SME" and net[1:] in ("1", "2"):
                 for j in (i - 1, i + 1):
@@ -57,15 +65,15 @@ def test_no_delay_node_lies_beside_the_other_phase(supply):
                         assert order[j] in allowed(net), (net, order[j], order)
 
 
-def test_the_table_order_breaks_the_rule():
-    # the buses in the device table's order, as before the rule: P2 beside E1
-    below, above, _, _ = rows()["VDDD"]
+def test_the_table_order_breaks_the_rule(params):
+    # the buses in the device table's own order put P2 beside E1
+    below, above, _, _ = rows(params)["VDDD"]
     i = above.index("E1")
     assert {above[i - 1], above[i + 1]} - allowed("E1")
 
 
 @pytest.mark.parametrize("order", ["{PH1 INB}", "{PH1 INB D1 E1 B1 P1 C1 A1 F1 F2 A2 C2 P2 B2 E2 D2 D2}",
                                    "{PH1 INB D1 E1 B1 P1 C1 A1 F1 F2 A2 C2 P2 B2 E2 X2}"])
-def test_an_order_that_is_not_the_row_buses_fails(order):
-    res = tcl(f"puts [clkdev::ordered [clkdev::gate_buses] {order}]\n")
+def test_an_order_that_is_not_the_row_buses_fails(params, order):
+    res = tcl(params, f"puts [clkdev::ordered [clkdev::gate_buses] {order}]\n")
     assert res.returncode != 0 and "bus order" in res.stderr

@@ -37,8 +37,8 @@ Cph phase VSS 1n
 Rph phase VSS 1e15
 Bfr fr VSS V = V(phase) - floor(V(phase))
 BPH1 PH1 VSS V = V(VDDD,VSS)*0.5*(1 + tanh(200*cos(6.283185307179586*V(phase))))
-* phase k is on from its start sk for half a period less the gaps; a burst
-* of n pulses fills the first cp_win after sk
+* each phase is on for half a period less its gaps; a burst of pulses
+* fills the first cp_win of it (u1, u2: the cycles since the phase began)
 Bon1 on1 VSS V = (V(fr) > 0.75 + {cp_gap})*(V(fr) < 1) + (V(fr) < 0.25 - {cp_gap})
 Bon2 on2 VSS V = (V(fr) > 0.25 + {cp_gap})*(V(fr) < 0.75 - {cp_gap})
 Bu1 u1 VSS V = V(fr) - 0.75 - {cp_gap} + (V(fr) < 0.5)

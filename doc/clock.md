@@ -114,7 +114,7 @@ exactly one rise a period at every corner at -20, 27 and 85 C.
 
 `signoff sim -j 5 --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --at
 temp=-20,27,85 signoff/readout.toml clock_pulses` at 6cb04af (the analysis
-time is elapsed time, with up to nine runs at a time on 8 cores):
+time is elapsed time, with other runs beside it on the machine's 8 cores):
 
 | corner | T, C | code | fchop, kHz | rises of P1 / P1B / P2 / P2B | analysis time, s |
 |---|---|---|---|---|---|
